@@ -1,0 +1,34 @@
+# kimta build
+
+PYTHON ?= python3
+VENV := .venv
+VPY := $(VENV)/bin/python
+DESIGN := designs/opamp.toml
+CELLS := opamp_pair opamp_load opamp_cc
+
+.PHONY: all venv cells test signoff clean
+
+all: cells
+
+# Create the virtual environment once; the stamp tracks pyproject.toml
+$(VENV)/stamp: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --upgrade pip
+	$(VPY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/stamp
+
+cells: $(VENV)/stamp
+	$(VPY) -m kimta.cli cells --design $(DESIGN) --out build $(CELLS)
+
+test: $(VENV)/stamp
+	$(VPY) -m pytest -q
+
+signoff: cells
+	signoff run signoff/opamp.toml
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+clean:
+	rm -rf build

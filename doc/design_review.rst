@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any design work from three sides: ordinary operation, limits and mode changes, and budgets.
+Each finding was shown with a failing case, mostly by ngspice runs of the first-cut op-amp, and the plan was changed as the fix column says without moving any limit.
+The last column tells you which test or run holds each fix now, or which issue will add it.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - M9 was 0.42/22 um, past the end of the longest ``nfet_01v8`` bin at L = 20.2 um, so every bench stopped with "could not find a valid modelname". The nearest length, 0.42/20, stops every ss run because Pclm is not positive.
+     - High
+     - M9 is two 0.42/10 devices in series (423, 591 and 277 kOhm at tt, ss 85 C and ff -40 C). The sizer accepts a device only after an operating point of the written netlist has run at all five corners.
+     - Issue 2 adds a design-file test that refuses a finger longer than 20.2 um. Issue 4 adds the sizer cases for L over 20.2 um and for 0.42/20, which must stop and name the step, and the ``op`` bench at ``ss_hot``.
+   * - 2
+     - Tables were taken with 2 um fingers, but the pair is drawn with 10 um fingers in another bin. The predicted gds was 1.7 to 1.8 times that of ngspice and VSG was 45 mV low. M9 also lay off the table in W, L and VDS.
+     - High
+     - Tables are taken at finger widths of 0.42, 1, 2, 4 and 10 um, at L up to 16 um with 10 um added, and from VDS = 0 V. Every lookup uses the drawn finger width, and a lookup outside the grid fails. Devices that carry no current are held to gds alone.
+     - Issue 3 adds a case comparing W = 2 and W = 10 um at equal current density and one lookup just outside each axis, which must fail. The 10% agreement test for every device follows once issue 4 writes a sized netlist.
+   * - 3
+     - M3 and M4 were single fingers. An A B A B row puts their centroids one finger pitch (over 16 um) apart, so the intended layout failed the centroid check.
+     - High
+     - Each device has two equal 1/16 fingers placed A B B A, and the check holds both the pair and the mirror to equal centroids.
+     - Issue 2 adds the centroid check of ``kimta/layout/inspect.py`` on the built ``opamp_load`` and ``opamp_pair`` GDS, with an A B A B row kept as a case that must fail.
+   * - 4
+     - Each dummy shares diffusion with the outer source of the pair. With source, drain and bulk on one net, the dummies tied the tail to ``vdd``.
+     - High
+     - Both diffusion terminals of a dummy are on the net of the diffusion it shares (the tail). Its gate is at ``vdd`` and its bulk is the well.
+     - Issue 2 adds a placer test that each dummy's diffusion terminals equal the net of the shared diffusion, and the signoff ``lvs`` run on cell ``opamp_pair``.
+   * - 5
+     - A Cc cut at step 2 let steps 3 and 9 rebuild the design around the smaller Cc (about 64 degrees of phase margin) or stop for want of a table point, and a crash is not a catch. A quarter of M5's ratio came to half of M8's single finger.
+     - High
+     - Both faults patch the finished sizing after step 9. Cc alone goes to a quarter of its area and M5 alone goes from 8 fingers to 2. M8 has four fingers. The review runs gave 13 degrees at tt for the Cc fault and 80 to 100 kHz for the tail fault.
+     - Issue 4 adds both ``[[fault]]`` entries and a test that each patched ``sizing.json`` differs from the clean one in that device alone.
+   * - 6
+     - With Rz set at tt, Rz falls about 30% at ff -40 C while 1/gm6 falls 13%. The zero moves above p2 and the phase margin drops to about 59 degrees before layout wiring.
+     - Medium
+     - Step 9 sets Rz from the ff -40 C tables, which gave 66 degrees at that corner.
+     - Issue 4 adds the ``loop`` bench at ``ff_cold`` on the extracted netlist, and ff -40 C with capacitors high as a crossings case.
+   * - 7
+     - The whole comparator offset budget went to the input pair. Minimum-size cross-coupled pairs add about 6 and 12 mV of threshold sigma, about 14 mV in all against 5 mV.
+     - Medium, stretch row
+     - The sizer splits the budget (about 4 mV for the pair and 3 mV for the latch) and sizes the cross pairs from their measured threshold gains.
+     - Comparator issue, not yet filed. It adds an offset-injection run per cross pair and ``cmp_offset`` over 40 samples.
+   * - 8
+     - With each input held by 1 pF, kickback was 1.3 to 1.6 mV at the three corners and 1.9 mV with the larger pair of finding 7. The output latch's load also moved the threshold by about 5 mV.
+     - Medium, stretch row
+     - A kickback step follows the offset step and adds neutralising devices or isolates the pair's drains. It is accepted only when ``cmp_kick`` is under 1 mV at every corner. ``cmp_decide`` takes its overdrive from the threshold it measures first, which case 1 of the second review revises.
+     - Comparator issue, not yet filed. It adds ``cmp_kick`` at three corners on the extracted netlist.
+
+Second review
+-------------
+
+These cases were found by reading the plan for issue 6, and none of them has been simulated.
+None is built yet, and each is held by an ``unbuilt`` row on ``signoff/pending`` until the part that fixes it exists.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - 1
+     - The plan says the output latch's load shifts the comparator threshold by several millivolts. In a symmetric circuit only the stored SR state can do that, and the opposite state gives the opposite shift (for example +3 mV after one decision and -3 mV after the other). The bisection finds one threshold through one history, the offset row keeps only sigma and drops a constant shift, and ``cmp_decide`` adds its 1 mV overdrive to the threshold it measured. Every row can then pass while the quantiser has 6 mV of hysteresis.
+     - Medium, stretch row
+     - In the comparator design, identical buffers isolate the regeneration nodes from the SR latch. The threshold is measured after a stored 0 and after a stored 1, and ``cmp_decide`` applies its 1 mV overdrive against the worse of the two.
+     - Not built yet. Held by ``unbuilt:comparator_hysteresis``.
+   * - 2
+     - M9 (the nulling NMOS, gate at ``vdd``) sat on the output side of Cc. With the output at 1.2 V it has 0.6 V of VGS and 1.2 V of body bias, so it turns off and disconnects Cc. The stages are then left with about 80 fF and 5 pF, the crossover moves above 1 MHz and almost no phase margin remains against 55 degrees. On the first-stage side M9 stays near 0.65 V.
+     - High
+     - M9 joins the first-stage output to Cc, and Cc joins ``out``. The op-amp design file now states this rule. Cc's bottom plate, which carries the larger parasitic, goes to ``out``.
+     - Not built yet. Held by ``unbuilt:opamp_high_output_loop``. Issue 4 adds a loop run outside CI with the output near 1.2 V and the inputs at 0.5 V.
+   * - 3
+     - Plain Miller compensation limits the rejection of ``vss``. A ripple v on ``vss`` moves the source of M6, so its gate must follow. Cc couples that gate to the steady output, and the first stage must supply s Cc v. The follower error is then v s Cc/gm1, so the rejection is GBW/f. At 298 kHz and 1 kHz that is 298 (49.5 dB) against the 70 dB stretch row, which would need a GBW of 3.2 MHz while p2 sits at 670 kHz and the supply current is limited to 2 uA.
+     - Medium, stretch row
+     - Add GBW/f to the budget. Before layout, evaluate returning Cc through a cascode whose gate does not follow ``vss`` (for example a cascoded first-stage node or a current buffer), or record the analysis and three attempts that show the row is out of reach. Note that the row is a stretch row and gates nothing.
+     - Not built yet. Held by ``unbuilt:psrr_vss_analysis``.

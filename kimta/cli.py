@@ -1,0 +1,44 @@
+# Command line
+
+import argparse
+import sys
+from pathlib import Path
+
+from kimta import design as design_file
+from kimta import netlist, pdk
+from kimta.layout import opamp as opamp_layout
+
+
+def build_cells(arguments):
+    design = design_file.load(arguments.design)
+    out = Path(arguments.out)
+    names = arguments.cells or list(design.cells)
+    for name in names:
+        if name not in design.cells:
+            raise design_file.DesignError(f"{design.path}: no cell {name}")
+        spice = netlist.write_cell(design, design.cells[name], out / "cells" / f"{name}.spice")
+        gds = out / "gds" / f"{name}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        opamp_layout.write_cell(design, name, gds)
+        print(f"cell {name}: {spice} {gds}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kimta")
+    commands = parser.add_subparsers(dest="command", required=True)
+    cells = commands.add_parser("cells", help="write the schematic and layout of drawn cells")
+    cells.add_argument("--design", default="designs/opamp.toml")
+    cells.add_argument("--out", default="build")
+    cells.add_argument("cells", nargs="*")
+    cells.set_defaults(run=build_cells)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (design_file.DesignError, pdk.KitError, ValueError) as error:
+        print(f"kimta: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+# Design files
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kimta import pdk
+from kimta.layout import tech
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass
+class Mos:
+    name: str
+    model: str
+    w: float
+    l: float
+    fingers: int
+    drain: str = ""
+    gate: str = ""
+    source: str = ""
+    bulk: str = ""
+    series: int = 1
+
+    @property
+    def polarity(self):
+        return pdk.MOS_POLARITY[self.model]
+
+
+@dataclass
+class Capacitor:
+    name: str
+    model: str
+    w: float
+    l: float
+    top: str = ""
+    bottom: str = ""
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    pattern: str = ""
+    dummy_gate: str = ""
+    dummy_diffusion: list = field(default_factory=list)
+    capacitor: str = ""
+
+
+@dataclass
+class Design:
+    path: Path
+    kit: str
+    devices: dict
+    capacitors: dict
+    cells: dict
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise DesignError(f"{where}: '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: '{key}' must be a number, not {value!r}")
+    return float(value)
+
+
+def _whole(table, key, where, default=None):
+    value = table.get(key, default)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise DesignError(f"{where}: '{key}' must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def check_mos_size(where, w, l):
+    if l <= 0:
+        raise DesignError(f"{where}: length {l} um must be positive")
+    if w < tech.MIN_WIDTH:
+        raise DesignError(f"{where}: finger width {w} um is under the kit's minimum of {tech.MIN_WIDTH} um")
+    if l > tech.MAX_LENGTH:
+        raise DesignError(f"{where}: length {l} um is over the kit's longest bin, which ends at {tech.MAX_LENGTH} um")
+    if l < tech.MIN_LENGTH:
+        raise DesignError(f"{where}: length {l} um is under the kit's minimum of {tech.MIN_LENGTH} um")
+
+
+def _mos(name, table):
+    where = f"device {name}"
+    model = table.get("model", "")
+    if model not in pdk.MOS_POLARITY:
+        raise DesignError(f"{where}: model '{model}' is not a MOS device that kimta draws")
+    w = _number(table, "w", where)
+    l = _number(table, "l", where)
+    check_mos_size(where, w, l)
+    return Mos(name, model, w, l, _whole(table, "fingers", where),
+               table.get("drain", ""), table.get("gate", ""), table.get("source", ""),
+               table.get("bulk", ""), _whole(table, "series", where, 1))
+
+
+def _capacitor(name, table):
+    where = f"capacitor {name}"
+    if table.get("model") != "cap_mim_m3_1":
+        raise DesignError(f"{where}: model must be cap_mim_m3_1")
+    w = _number(table, "w", where)
+    l = _number(table, "l", where)
+    low = tech.rule("capm.1")
+    for side in (w, l):
+        if not low <= side <= tech.MIM_MAX_SIDE:
+            raise DesignError(f"{where}: side {side} um is outside {low} to {tech.MIM_MAX_SIDE} um")
+    return Capacitor(name, "cap_mim_m3_1", w, l, table.get("top", ""), table.get("bottom", ""))
+
+
+def _cell(name, table, devices, capacitors):
+    where = f"cell {name}"
+    ports = table.get("ports")
+    if not isinstance(ports, list) or not ports:
+        raise DesignError(f"{where}: 'ports' must list the cell's ports")
+    cell = Cell(name, list(ports), list(table.get("devices", [])), table.get("pattern", ""),
+                table.get("dummy_gate", ""), list(table.get("dummy_diffusion", [])),
+                table.get("capacitor", ""))
+    for device in cell.devices:
+        if device not in devices:
+            raise DesignError(f"{where}: device {device} is not defined")
+    if cell.devices:
+        letters = "ABCDEFGH"[:len(cell.devices)]
+        if not cell.pattern or set(cell.pattern) - set(letters):
+            raise DesignError(f"{where}: pattern '{cell.pattern}' must use only {letters}")
+        for letter, device in zip(letters, cell.devices):
+            if cell.pattern.count(letter) != devices[device].fingers:
+                raise DesignError(f"{where}: pattern places {cell.pattern.count(letter)} fingers "
+                                  f"of {device}, which has {devices[device].fingers}")
+    if cell.capacitor and cell.capacitor not in capacitors:
+        raise DesignError(f"{where}: capacitor {cell.capacitor} is not defined")
+    return cell
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design file not found: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    kit = data.get("kit", "")
+    try:
+        pdk.kit_root(kit)
+    except pdk.KitError as error:
+        raise DesignError(f"{path}: {error}") from None
+    devices = {name: _mos(name, table) for name, table in data.get("device", {}).items()}
+    capacitors = {name: _capacitor(name, table) for name, table in data.get("capacitor", {}).items()}
+    cells = {name: _cell(name, table, devices, capacitors) for name, table in data.get("cell", {}).items()}
+    if not cells:
+        raise DesignError(f"{path}: no [cell] tables")
+    return Design(path, kit, devices, capacitors, cells)

@@ -1,0 +1,139 @@
+# Layout checks on built GDS
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from kimta.layout import tech
+
+
+class InspectError(ValueError):
+    pass
+
+
+@dataclass
+class Gate:
+    gate: str
+    diffusion: frozenset
+    box: object          # gate box in um
+    area: float
+
+
+def _load(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise InspectError(f"layout not found: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InspectError(f"{path}: unreadable layout ({error})") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise InspectError(f"{path}: no cell {cell_name}")
+    return layout, cell
+
+
+def gates(path, cell_name):
+    """Every gate of the cell with its gate net and the nets of its diffusion."""
+    layout, cell = _load(path, cell_name)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def polygons(name):
+        return l2n.make_polygon_layer(layout.layer(*tech.LAYERS[name]), name)
+
+    poly, diff = polygons("poly"), polygons("diff")
+    licon, li, mcon = polygons("licon"), polygons("li"), polygons("mcon")
+    metals = [polygons(name) for name in ("met1", "via", "met2", "via2", "met3", "via3", "met4")]
+    gate_region = poly & diff
+    source_drain = diff - poly
+    l2n.register(source_drain, "source_drain")
+
+    # conduction path of every net
+    chain = [poly, licon, li, mcon] + metals
+    for layer in chain:
+        l2n.connect(layer)
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(source_drain)
+    l2n.connect(source_drain, licon)
+
+    # net names from the labels on li and metal
+    for metal, layer in (("li", li), ("met1", metals[0]), ("met2", metals[2]),
+                         ("met3", metals[4]), ("met4", metals[6])):
+        for datatype in tech.PINS[metal]:
+            text = l2n.make_text_layer(layout.layer(*datatype), f"{metal}_{datatype[1]}")
+            l2n.connect(layer, text)
+    l2n.extract_netlist()
+
+    def net_name(region, point):
+        net = l2n.probe_net(region, point)
+        if net is None:
+            return ""
+        return net.name or f"unnamed{net.cluster_id}"
+
+    found = []
+    step = 2 * tech.GRID
+    for polygon in gate_region.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        centre = box.center()
+        gate_net = net_name(poly, centre)
+        sides = set()
+        for point in (db.DPoint(box.left - step, centre.y), db.DPoint(box.right + step, centre.y),
+                      db.DPoint(centre.x, box.bottom - step), db.DPoint(centre.x, box.top + step)):
+            name = net_name(source_drain, point)
+            if name:
+                sides.add(name)
+        found.append(Gate(gate_net, frozenset(sides), box, polygon.area() * layout.dbu ** 2))
+    return found
+
+
+def centroid(found, gate_net, diffusion_nets):
+    """Area-weighted centre of the gates of one device."""
+    chosen = [item for item in found if item.gate == gate_net and item.diffusion == frozenset(diffusion_nets)]
+    if not chosen:
+        raise InspectError(f"no gate on {gate_net} between {sorted(diffusion_nets)}")
+    area = sum(item.area for item in chosen)
+    x = sum(item.box.center().x * item.area for item in chosen) / area
+    y = sum(item.box.center().y * item.area for item in chosen) / area
+    return x, y, len(chosen)
+
+
+def centroid_offset(path, cell_name, first, second):
+    """Distance between the gate centroids of two devices.
+
+    first and second are (gate net, (drain net, source net)) of each device.
+    """
+    found = gates(path, cell_name)
+    ax, ay, _ = centroid(found, first[0], first[1])
+    bx, by, _ = centroid(found, second[0], second[1])
+    return ((ax - bx) ** 2 + (ay - by) ** 2) ** 0.5
+
+
+def check_centroids(path, cell_name, first, second, tolerance=tech.GRID):
+    offset = centroid_offset(path, cell_name, first, second)
+    if offset > tolerance:
+        raise InspectError(f"{cell_name}: gate centroids {offset:.3f} um apart, over {tolerance} um")
+    return offset
+
+
+def check_guard_ring(path, cell_name):
+    """One closed tap ring that encloses every gate of the cell."""
+    layout, cell = _load(path, cell_name)
+    tap = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["tap"]))).merged()
+    rings = [polygon for polygon in tap.each() if polygon.holes() == 1]
+    if len(rings) != 1:
+        raise InspectError(f"{cell_name}: {len(rings)} closed tap rings, expected exactly one")
+    ring = rings[0]
+    inside = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    poly = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["poly"])))
+    diff = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["diff"])))
+    devices = poly & diff
+    if devices.is_empty():
+        raise InspectError(f"{cell_name}: no gate to enclose")
+    outside = devices - inside
+    if not outside.is_empty():
+        box = outside.bbox().to_dtype(layout.dbu)
+        raise InspectError(f"{cell_name}: gates outside the ring near ({box.center().x:.3f}, {box.center().y:.3f})")
+    return ring.bbox().to_dtype(layout.dbu)

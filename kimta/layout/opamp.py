@@ -1,0 +1,99 @@
+# Op-amp layout cells
+
+import klayout.db as db
+
+from kimta.layout import devices, place, route, tech
+from kimta.layout.tech import rule
+
+RING_MARGIN = 0.8
+
+
+def _check_row(design, cell):
+    mosfets = [design.devices[name] for name in cell.devices]
+    first = mosfets[0]
+    for mos in mosfets[1:]:
+        if (mos.model, mos.w, mos.l, mos.bulk) != (first.model, first.w, first.l, first.bulk):
+            raise ValueError(f"cell {cell.name}: the devices of one row must share model, finger size and bulk")
+    return mosfets
+
+
+def row_cell(layout, design, cell):
+    mosfets = _check_row(design, cell)
+    first = mosfets[0]
+    w, l, polarity = first.w, first.l, first.polarity
+    letters = {letter: (mos.name, mos.drain, mos.gate, mos.source) for letter, mos in zip("ABCDEFGH", mosfets)}
+    row = place.plan_row(cell.pattern, letters, cell.dummy_gate)
+    canvas = devices.Canvas(layout, cell.name)
+
+    # first device's gate on the top bus, the others below
+    gates = []
+    for mos in mosfets:
+        if mos.gate not in gates:
+            gates.append(mos.gate)
+    top_gates, bottom_gates = {gates[0]}, set(gates[1:])
+    geometry = devices.mos_row(canvas, row, w, l, polarity, top_gates, bottom_gates)
+
+    # straps, buses and the ring
+    ring_net = first.bulk
+    tap_polarity = "n" if polarity == "p" else "p"
+
+    def make_ring(content):
+        inner = content.enlarged(RING_MARGIN, RING_MARGIN)
+        outer = devices.tap_ring(canvas, inner.left, inner.bottom, inner.right, inner.top, tap_polarity)
+        if polarity == "p":
+            devices.nwell(canvas, outer, rule("difftap.10"))
+        return outer
+
+    nets = route.plan_nets(canvas, geometry, w, top_gates, bottom_gates, ring_net)
+    pins, ring = route.route(canvas, geometry, nets, w, make_ring)
+
+    # dummy gates tied to the ring with li
+    head_y = w + devices.BUS_GAP + devices.BUS_HEIGHT / 2
+    dummies = [(x0 + x1) / 2 for finger, x0, x1 in geometry.gates if finger.dummy]
+    middle = (ring.left + ring.right) / 2
+    half = rule("licon.1") / 2 + rule("li.5")
+    for x in dummies:
+        devices.poly_contact(canvas, x, head_y, metal=False)
+        edge = ring.left + devices.RING_TAP / 2 if x < middle else ring.right - devices.RING_TAP / 2
+        canvas.box("li", min(x, edge), head_y - half, max(x, edge), head_y + half)
+
+    # pins
+    for name, (metal, box) in pins.items():
+        canvas.pin(metal, name, *box)
+    ring_x = ring.left + devices.RING_TAP / 2
+    ring_y = (ring.bottom + ring.top) / 2
+    side = devices.RING_METAL / 2
+    canvas.pin("met1", ring_net, ring_x - side, ring_y - 0.5, ring_x + side, ring_y + 0.5)
+    return canvas.cell
+
+
+def cap_cell(layout, design, cell):
+    cap = design.capacitors[cell.capacitor]
+    canvas = devices.Canvas(layout, cell.name)
+    bottom, top = devices.mim_cap(canvas, cap.w, cap.l)
+
+    # bottom plate tab outside capm for its pin
+    tab = canvas.box("met3", bottom.right - 0.1, bottom.center().y - 0.5, bottom.right + 1.0, bottom.center().y + 0.5)
+    canvas.pin("met3", cap.bottom, tab.right - 0.6, tab.bottom, tab.right, tab.top)
+    centre = top.center()
+    canvas.pin("met4", cap.top, centre.x - 0.5, centre.y - 0.5, centre.x + 0.5, centre.y + 0.5)
+    return canvas.cell
+
+
+def build_cell(design, name):
+    cell = design.cells[name]
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    if cell.devices:
+        row_cell(layout, design, cell)
+    elif cell.capacitor:
+        cap_cell(layout, design, cell)
+    else:
+        raise ValueError(f"cell {name} has neither devices nor a capacitor")
+    return layout
+
+
+def write_cell(design, name, path):
+    layout = build_cell(design, name)
+    layout.write(str(path))
+    return path
