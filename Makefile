@@ -23,7 +23,7 @@ cells: $(VENV)/stamp
 	$(VPY) -m kimta.cli cells --design $(DESIGN) --out build $(CELLS)
 
 test: $(VENV)/stamp
-	$(VPY) -m pytest -q
+	$(VPY) -m pytest -v
 
 signoff: cells
 	signoff run signoff/opamp.toml

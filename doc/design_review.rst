@@ -76,7 +76,7 @@ None is built yet, and each is held by an ``unbuilt`` row on ``signoff/pending``
      - In the comparator design, identical buffers isolate the regeneration nodes from the SR latch. The threshold is measured after a stored 0 and after a stored 1, and ``cmp_decide`` applies its 1 mV overdrive against the worse of the two.
      - Not built yet. Held by ``unbuilt:comparator_hysteresis``.
    * - 2
-     - M9 (the nulling NMOS, gate at ``vdd``) sat on the output side of Cc. With the output at 1.2 V it has 0.6 V of VGS and 1.2 V of body bias, so it turns off and disconnects Cc. The stages are then left with about 80 fF and 5 pF, the crossover moves above 1 MHz and almost no phase margin remains against 55 degrees. On the first-stage side M9 stays near 0.65 V.
+     - The plan did not say which side of Cc the nulling NMOS M9 (gate at ``vdd``) is on. On the output side, with the output at 1.2 V it has 0.6 V of VGS and 1.2 V of body bias, so it turns off and disconnects Cc. The stages are then left with about 80 fF and 5 pF, the crossover moves above 1 MHz and almost no phase margin remains against 55 degrees. On the first-stage side M9 stays near 0.65 V.
      - High
      - M9 joins the first-stage output to Cc, and Cc joins ``out``. The op-amp design file now states this rule. Cc's bottom plate, which carries the larger parasitic, goes to ``out``.
      - Not built yet. Held by ``unbuilt:opamp_high_output_loop``. Issue 4 adds a loop run outside CI with the output near 1.2 V and the inputs at 0.5 V.

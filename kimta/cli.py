@@ -23,6 +23,17 @@ def build_cells(arguments):
         print(f"cell {name}: {spice} {gds}", flush=True)
 
 
+def inspect_cells(arguments):
+    from kimta.layout import inspect
+
+    design = design_file.load(arguments.design)
+    names = arguments.cells or [name for name, cell in design.cells.items() if len(cell.devices) == 2]
+    for name in names:
+        ring, offset = inspect.check_row_cell(design, name, Path(arguments.out) / "gds" / f"{name}.gds")
+        print(f"cell {name}: one closed ring {ring.width():.2f} x {ring.height():.2f} um around every gate, "
+              f"gate centroids {offset * 1000:.0f} nm apart", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kimta")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -31,10 +42,15 @@ def main(argv=None):
     cells.add_argument("--out", default="build")
     cells.add_argument("cells", nargs="*")
     cells.set_defaults(run=build_cells)
+    check = commands.add_parser("inspect", help="check guard ring and centroids of built row cells")
+    check.add_argument("--design", default="designs/opamp.toml")
+    check.add_argument("--out", default="build")
+    check.add_argument("cells", nargs="*")
+    check.set_defaults(run=inspect_cells)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (design_file.DesignError, pdk.KitError, ValueError) as error:
+    except (design_file.DesignError, pdk.KitError, ValueError, OSError) as error:
         print(f"kimta: {error}", file=sys.stderr)
         return 1
     return 0

@@ -100,22 +100,29 @@ def centroid(found, gate_net, diffusion_nets):
     return x, y, len(chosen)
 
 
-def centroid_offset(path, cell_name, first, second):
+def centroid_offset(found, first, second):
     """Distance between the gate centroids of two devices.
 
     first and second are (gate net, (drain net, source net)) of each device.
     """
-    found = gates(path, cell_name)
     ax, ay, _ = centroid(found, first[0], first[1])
     bx, by, _ = centroid(found, second[0], second[1])
     return ((ax - bx) ** 2 + (ay - by) ** 2) ** 0.5
 
 
-def check_centroids(path, cell_name, first, second, tolerance=tech.GRID):
-    offset = centroid_offset(path, cell_name, first, second)
-    if offset > tolerance:
-        raise InspectError(f"{cell_name}: gate centroids {offset:.3f} um apart, over {tolerance} um")
+def check_offset(offset, tolerance=tech.GRID):
+    # Compare in whole nanometres so that float noise never decides the check
+    if round(offset / tech.DBU) > round(tolerance / tech.DBU):
+        raise InspectError(f"gate centroids {offset:.3f} um apart, over {tolerance} um")
     return offset
+
+
+def check_centroids(path, cell_name, first, second, tolerance=tech.GRID):
+    found = gates(path, cell_name)
+    try:
+        return check_offset(centroid_offset(found, first, second), tolerance)
+    except InspectError as error:
+        raise InspectError(f"{cell_name}: {error}") from None
 
 
 def check_guard_ring(path, cell_name):
@@ -137,3 +144,17 @@ def check_guard_ring(path, cell_name):
         box = outside.bbox().to_dtype(layout.dbu)
         raise InspectError(f"{cell_name}: gates outside the ring near ({box.center().x:.3f}, {box.center().y:.3f})")
     return ring.bbox().to_dtype(layout.dbu)
+
+
+def check_row_cell(design, cell_name, path):
+    """Guard ring and common centroid of a drawn row cell."""
+    cell = design.cells[cell_name]
+    if len(cell.devices) != 2:
+        raise InspectError(f"{cell_name}: the centroid check compares two devices, not {len(cell.devices)}")
+    keys = []
+    for name in cell.devices:
+        mos = design.devices[name]
+        keys.append((mos.gate, (mos.drain, mos.source)))
+    ring = check_guard_ring(path, cell_name)
+    offset = check_centroids(path, cell_name, keys[0], keys[1])
+    return ring, offset

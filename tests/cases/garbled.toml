@@ -1,0 +1,4 @@
+# Broken TOML
+kit = "sky130"
+[device.M1
+model = nfet_01v8

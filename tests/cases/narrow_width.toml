@@ -1,0 +1,17 @@
+# One nfet of w = 0.41 um and l = 1.0 um
+kit = "sky130"
+
+[device.M1]
+model = "nfet_01v8"
+w = 0.41
+l = 1.0
+fingers = 1
+drain = "d"
+gate = "g"
+source = "vss"
+bulk = "vss"
+
+[cell.single]
+ports = ["d", "g", "vss"]
+devices = ["M1"]
+pattern = "A"
