@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc
 
-.PHONY: all venv cells test signoff clean
+.PHONY: all venv cells inspect test signoff clean
 
 all: cells
 
@@ -22,10 +22,13 @@ venv: $(VENV)/stamp
 cells: $(VENV)/stamp
 	$(VPY) -m kimta.cli cells --design $(DESIGN) --out build $(CELLS)
 
+inspect: cells
+	$(VPY) -m kimta.cli inspect --design $(DESIGN) --out build
+
 test: $(VENV)/stamp
 	$(VPY) -m pytest -v
 
-signoff: cells
+signoff: inspect
 	signoff run signoff/opamp.toml
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'

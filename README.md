@@ -1,0 +1,70 @@
+# kimta
+
+kimta sizes analog blocks for the SKY130 1.8 V devices with the gm/ID method. It characterises `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` with ngspice and sizes a block from the resulting gm/ID tables. It then writes the block's SPICE netlist, draws its layout with `klayout.db` and hands both to `signoff`. The tool is proved on the micropower blocks of a hearing-aid front end, a two-stage Miller op-amp and a dynamic latched comparator, following *Design and Simulation of Low Power Low Noise Analog Front End for Digital Hearing Aid*.
+
+## Current state
+
+The three central cells of the op-amp are drawn from `designs/opamp.toml`.
+
+| cell | devices | layout |
+|---|---|---|
+| `opamp_pair` | M1/M2 PMOS input pair, 4 fingers of 10/4 um each | common-centroid row with dummies, n-well guard ring |
+| `opamp_load` | M3/M4 NMOS mirror load, 2 fingers of 1/16 um each | A B B A row, p-tap ring |
+| `opamp_cc` | Cc, `sky130_fd_pr__cap_mim_m3_1` | 21 x 21 um |
+
+Characterisation, sizing, the benches, the whole op-amp, the comparator and the views are not built yet. Every one of them is listed in `signoff/pending`.
+
+## Tools
+
+| tool | version | use |
+|---|---|---|
+| ngspice | 45 | characterisation and testbenches |
+| Magic | 8.3 | DRC and extraction |
+| netgen | 1.5 | LVS |
+| KLayout | 0.30 | DRC, and the `klayout` Python module from PyPI, which provides `klayout.db` for layout generation |
+| OpenVAF | OpenVAF-reloaded | compiles the behavioural Verilog-A model |
+| `signoff` | the machine's own | runs DRC, LVS, extraction and the benches over corners and mismatch |
+
+Only `SIGNOFF PASS` on the last line of `signoff run` means that a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off.
+
+The Python packages (numpy, scipy, klayout, gdstk and pytest, with matplotlib as the optional extra `plot`) are installed from PyPI into `.venv` by make. Every package named here is served by PyPI, and none is replaced by a substitute.
+
+## Getting started
+
+Two commands set up a fresh clone. Each one creates `.venv` and installs what it needs.
+
+To build the cells from source into `build/` and sign them off, run:
+
+```
+make signoff
+```
+
+This draws the cells, checks that each row cell has one closed guard ring around every gate and that the gate centroids of its two devices coincide (`make inspect`), runs `signoff run signoff/opamp.toml` and then prints the open rows of `signoff/pending`. The run takes a few minutes.
+
+To run the tests, run:
+
+```
+make test
+```
+
+This runs pytest on `tests/`.
+
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps and exits with the status of `signoff run`.
+
+## Tree
+
+| folder | contents |
+|---|---|
+| `kimta/` | the Python package: design file, netlist writer, kit data and command line |
+| `kimta/layout/` | layer and rule values, device primitives, placer, router, cell generators and the guard-ring and centroid check |
+| `designs/` | design inputs per block, with the first-cut sizes and the cell patterns |
+| `cells/` | committed netlists with a generator header. signoff's `[[rebuilt]]` check holds them to the ones just built in `build/cells/`. |
+| `signoff/` | sign-off configuration, locked limits files and `pending` |
+| `tests/` | pytest, with `tests/cases` (inputs the project writes), `tests/fixtures` (files taken from elsewhere) and `tests/faults` (planted faults) |
+| `doc/` | method notes, with the findings of the design review in `doc/design_review.rst` |
+
+Generated netlists in `cells/` must not be edited. Change `designs/opamp.toml` or the generator, run `make cells` and copy the files from `build/cells/`.
+
+## Open items
+
+`signoff/pending` holds one row for each open item. Rows under `opamp` are read by signoff. Rows under `unbuilt` are the project's own list of what the specification asks for and does not exist yet. A row must be removed once nothing fails under it. No release is cut while the file holds a row.
