@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc
 
-.PHONY: all venv cells inspect test signoff clean
+.PHONY: all venv tables update-tables plots cells inspect test signoff clean
 
 all: cells
 
@@ -19,6 +19,18 @@ $(VENV)/stamp: pyproject.toml
 
 venv: $(VENV)/stamp
 
+# Sweep both devices at every corner into build/gmid; CI compares them with data/gmid
+tables: $(VENV)/stamp
+	$(VPY) -m kimta.cli characterise --out build/gmid --work build/characterise
+
+update-tables: tables
+	mkdir -p data/gmid
+	cp build/gmid/*.csv.xz build/gmid/fits.csv data/gmid/
+
+plots: $(VENV)/stamp
+	$(VPY) -m pip install --quiet -e '.[test,plot]'
+	$(VPY) -m kimta.cli plots --out build/plots
+
 cells: $(VENV)/stamp
 	$(VPY) -m kimta.cli cells --design $(DESIGN) --out build $(CELLS)
 
@@ -28,7 +40,7 @@ inspect: cells
 test: $(VENV)/stamp
 	$(VPY) -m pytest -v
 
-signoff: inspect
+signoff: inspect tables
 	signoff run signoff/opamp.toml
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'

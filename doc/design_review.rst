@@ -23,7 +23,7 @@ The last column tells you which test or run holds each fix now, or which issue w
      - Tables were taken with 2 um fingers, but the pair is drawn with 10 um fingers in another bin. The predicted gds was 1.7 to 1.8 times that of ngspice and VSG was 45 mV low. M9 also lay off the table in W, L and VDS.
      - High
      - Tables are taken at finger widths of 0.42, 1, 2, 4 and 10 um, at L up to 16 um with 10 um added, and from VDS = 0 V. Every lookup uses the drawn finger width, and a lookup outside the grid fails. Devices that carry no current are held to gds alone.
-     - Issue 3 adds a case comparing W = 2 and W = 10 um at equal current density and one lookup just outside each axis, which must fail. The 10% agreement test for every device follows once issue 4 writes a sized netlist.
+     - Issue 3 added a test that the pfet's gds/ID at W = 2 and W = 10 um, L = 4 um and equal current density differ in the tables, and lookups just outside each axis, which must fail (``tests/test_gmid.py``). The 10% agreement test for every device follows once issue 4 writes a sized netlist.
    * - 3
      - M3 and M4 were single fingers. An A B A B row puts their centroids one finger pitch (over 16 um) apart, so the intended layout failed the centroid check.
      - High

@@ -34,6 +34,20 @@ def inspect_cells(arguments):
               f"gate centroids {offset * 1000:.0f} nm apart", flush=True)
 
 
+def run_characterise(arguments):
+    from kimta import characterise, fits
+
+    characterise.characterise(arguments.out, arguments.work, arguments.jobs)
+    fits.write_fits(Path(arguments.out) / "fits.csv", arguments.out)
+
+
+def run_plots(arguments):
+    from kimta import characterise, plots
+
+    for device in characterise.DEVICES:
+        plots.draw(device, arguments.corner, arguments.tables, arguments.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kimta")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,10 +61,20 @@ def main(argv=None):
     check.add_argument("--out", default="build")
     check.add_argument("cells", nargs="*")
     check.set_defaults(run=inspect_cells)
+    sweep = commands.add_parser("characterise", help="sweep both devices at every corner and fit n and lambda")
+    sweep.add_argument("--out", default="build/gmid")
+    sweep.add_argument("--work", default="build/characterise")
+    sweep.add_argument("--jobs", type=int, default=None)
+    sweep.set_defaults(run=run_characterise)
+    figures = commands.add_parser("plots", help="draw the five-step figures")
+    figures.add_argument("--tables", default=None)
+    figures.add_argument("--corner", default="tt")
+    figures.add_argument("--out", default="build/plots")
+    figures.set_defaults(run=run_plots)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (design_file.DesignError, pdk.KitError, ValueError, OSError) as error:
+    except (design_file.DesignError, pdk.KitError, ValueError, OSError, RuntimeError) as error:
         print(f"kimta: {error}", file=sys.stderr)
         return 1
     return 0
