@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc
 
-.PHONY: all venv tables update-tables plots cells inspect test signoff clean
+.PHONY: all venv tables update-tables plots opamp cells inspect test signoff clean
 
 all: cells
 
@@ -31,11 +31,15 @@ plots: $(VENV)/stamp
 	$(VPY) -m pip install --quiet -e '.[test,plot]'
 	$(VPY) -m kimta.cli plots --out build/plots
 
-cells: $(VENV)/stamp
-	$(VPY) -m kimta.cli cells --design $(DESIGN) --out build $(CELLS)
+# Size the op-amp from the committed tables and write its netlist
+opamp: $(VENV)/stamp
+	$(VPY) -m kimta.cli size opamp --design $(DESIGN) --limits signoff/opamp.limits.toml --out build
+
+cells: opamp
+	$(VPY) -m kimta.cli cells --design $(DESIGN) --sizing build/opamp/sizing.json --out build $(CELLS)
 
 inspect: cells
-	$(VPY) -m kimta.cli inspect --design $(DESIGN) --out build
+	$(VPY) -m kimta.cli inspect --design $(DESIGN) --sizing build/opamp/sizing.json --out build
 
 test: $(VENV)/stamp
 	$(VPY) -m pytest -v

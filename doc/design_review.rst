@@ -85,3 +85,43 @@ None is built yet, and each is held by an ``unbuilt`` row on ``signoff/pending``
      - Medium, stretch row
      - Add GBW/f to the budget. Before layout, evaluate returning Cc through a cascode whose gate does not follow ``vss`` (for example a cascoded first-stage node or a current buffer), or record the analysis and three attempts that show the row is out of reach. Note that the row is a stretch row and gates nothing.
      - Not built yet. Held by ``unbuilt:psrr_vss_analysis``.
+
+Findings during characterisation and sizing
+-------------------------------------------
+
+These cases came up while the tables and the sizer were built, each shown by a run of the sizer against ngspice.
+
+.. list-table:: Characterisation and sizing
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - The plan's grid stops at VDS = 1.2 V and VSB = 0.6 V, but M7 sits at VSD = 1.3 V in the follower and the nulling devices' source is the first-stage output (0.55 to 0.69 V). The sizer stopped at step 9 with "vds = 1.3 V is outside 0 to 1.2 V".
+     - High
+     - VDS runs to 1.8 V and VSB to 0.9 V.
+     - ``tests/test_opamp.py``, prediction against ngspice ``.op`` at three corners.
+   * - 10
+     - M5 sits at VSD = 0.21 to 0.41 V, where its gds halves between the grid points 0.3 and 0.6 V. A linear interpolation predicted gds 23% high at ``ss_hot`` and 13% high at ``ff_cold``, against the 10% acceptance.
+     - High
+     - Grid points at 0.2 and 0.4 V, and a monotone cubic on the logarithm of ID, gm, gds, gmb and cgg along VDS. The worst error is now 0.3%.
+     - ``tests/test_opamp.py``
+   * - 11
+     - gm/ID of the 10/4 um pfet is flat within 0.1 /V from about 5 to 60 nA per square, so a gm/ID target there has several answers or none (17.4 /V found only a branch at 79 nA per square).
+     - Medium
+     - The pair's gm/ID choice is made as a current density (10 nA per square), and ``by_gmid`` stays for targets off the plateau with a named branch.
+     - ``tests/test_gmid.py``, hump case.
+   * - 12
+     - Rz at ``ss_hot`` is about twice its ``ff_cold`` value, so with Rz set at ``ff_cold`` the zero falls to 290 kHz, below gm1/(2 pi Cc) = 257 kHz times 1.2. The AC unity-gain frequency at ``ss_hot`` was 28% above gm1/(2 pi Cc).
+     - Medium
+     - The predicted unity-gain frequency comes from a pole-zero model that holds the zero, and is within 6% of the AC run. The phase margin and any slow settling of the doublet at ``ss_hot`` are left to the ``loop`` bench.
+     - ``tests/test_opamp.py``; ``loop`` bench not built yet (``unbuilt:opamp_benches``).
+   * - 13
+     - The dummies' gates sit at ``vdd`` over a tail near 1.5 V and at ``vss`` over n1, so their VGS (-0.32 V and -0.61 V) lies below the table. Their gds cannot be predicted, although the plan holds them to gds alone.
+     - Low
+     - None yet. The sizer does not predict them, and a test records that the lookup fails.
+     - Still open, held by ``unbuilt:dummy_prediction``.

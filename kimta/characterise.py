@@ -15,8 +15,11 @@ from kimta import pdk
 
 WIDTHS = (0.42, 1.0, 2.0, 4.0, 10.0)
 LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0, 10.0, 16.0)
-VDS = (0.0, 0.05, 0.1, 0.3, 0.6, 0.9, 1.2)
-VSB = (0.0, 0.3, 0.6)
+# VDS reaches 1.8 V because the second-stage source sits at 1.3 V, with extra
+# points at 0.2 and 0.4 V where the tail source sits. VSB reaches 0.9 V because
+# the nulling device's source sits at the first-stage output, 0.55 to 0.7 V.
+VDS = (0.0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8)
+VSB = (0.0, 0.3, 0.6, 0.9)
 VGS_STEP = 0.005
 VGS_MAX = 1.8
 VGS = tuple(round(index * VGS_STEP, 3) for index in range(int(round(VGS_MAX / VGS_STEP)) + 1))
@@ -27,14 +30,16 @@ class Corner:
     name: str
     section: str
     temp: float
+    passives: str       # resistor and capacitor spread: nom, high or low
 
 
+# The first three are the specification's corners, the last two the crossings
 CORNERS = {
-    "tt": Corner("tt", "tt", 27.0),
-    "ss_hot": Corner("ss_hot", "ss", 85.0),
-    "ff_cold": Corner("ff_cold", "ff", -40.0),
-    "ss_cold": Corner("ss_cold", "ss", -40.0),
-    "ff_hot": Corner("ff_hot", "ff", 85.0),
+    "tt": Corner("tt", "tt", 27.0, "nom"),
+    "ss_hot": Corner("ss_hot", "ss", 85.0, "high"),
+    "ff_cold": Corner("ff_cold", "ff", -40.0, "low"),
+    "ss_cold": Corner("ss_cold", "ss", -40.0, "nom"),
+    "ff_hot": Corner("ff_hot", "ff", 85.0, "nom"),
 }
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
@@ -101,14 +106,14 @@ def deck(device, corner, library):
 
 
 def _read_sweep(path, device, expected_rows):
-    text = path.read_text().splitlines()
-    if not text:
-        raise CharacteriseError(f"{path}: empty sweep output")
-    names = text[0].split()
-    try:
-        values = np.array([[float(word) for word in line.split()] for line in text[1:]])
-    except ValueError as error:
-        raise CharacteriseError(f"{path}: unreadable number ({error})") from None
+    with path.open() as handle:
+        names = handle.readline().split()
+        if not names:
+            raise CharacteriseError(f"{path}: empty sweep output")
+        try:
+            values = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise CharacteriseError(f"{path}: unreadable number ({error})") from None
     if values.shape != (expected_rows, len(names)):
         raise CharacteriseError(f"{path}: {values.shape} values, expected {expected_rows} rows of {len(names)}")
     return names, values
@@ -166,11 +171,8 @@ def header(device, corner):
 
 
 def format_rows(table):
-    lines = [",".join(COLUMNS)]
-    for row in table:
-        axes = f"{row[0]:g},{row[1]:g},{row[2]:g},{row[3]:g},{row[4]:.3f}"
-        values = ",".join(f"{value:.4e}" for value in row[5:])
-        lines.append(f"{axes},{values}")
+    row_format = "%g,%g,%g,%g,%.3f," + ",".join(["%.4e"] * len(QUANTITIES))
+    lines = [",".join(COLUMNS)] + [row_format % tuple(row) for row in table.tolist()]
     return "\n".join(lines) + "\n"
 
 

@@ -1,6 +1,7 @@
 # Command line
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -10,7 +11,13 @@ from kimta.layout import opamp as opamp_layout
 
 
 def build_cells(arguments):
-    design = design_file.load(arguments.design)
+    if arguments.sizing:
+        from kimta import opamp
+
+        sizing = json.loads(Path(arguments.sizing).read_text())
+        design = opamp.sized_design(sizing, arguments.design)
+    else:
+        design = design_file.load(arguments.design)
     out = Path(arguments.out)
     names = arguments.cells or list(design.cells)
     for name in names:
@@ -26,7 +33,12 @@ def build_cells(arguments):
 def inspect_cells(arguments):
     from kimta.layout import inspect
 
-    design = design_file.load(arguments.design)
+    if arguments.sizing:
+        from kimta import opamp
+
+        design = opamp.sized_design(json.loads(Path(arguments.sizing).read_text()), arguments.design)
+    else:
+        design = design_file.load(arguments.design)
     names = arguments.cells or [name for name, cell in design.cells.items() if len(cell.devices) == 2]
     for name in names:
         ring, offset = inspect.check_row_cell(design, name, Path(arguments.out) / "gds" / f"{name}.gds")
@@ -48,17 +60,27 @@ def run_plots(arguments):
         plots.draw(device, arguments.corner, arguments.tables, arguments.out)
 
 
+def run_size(arguments):
+    from kimta import opamp
+
+    if arguments.block != "opamp":
+        raise design_file.DesignError(f"kimta sizes the opamp only, not '{arguments.block}'")
+    opamp.run(arguments.design, arguments.limits, arguments.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kimta")
     commands = parser.add_subparsers(dest="command", required=True)
     cells = commands.add_parser("cells", help="write the schematic and layout of drawn cells")
     cells.add_argument("--design", default="designs/opamp.toml")
     cells.add_argument("--out", default="build")
+    cells.add_argument("--sizing", default=None, help="sizing.json whose finger counts and sizes replace the design's")
     cells.add_argument("cells", nargs="*")
     cells.set_defaults(run=build_cells)
     check = commands.add_parser("inspect", help="check guard ring and centroids of built row cells")
     check.add_argument("--design", default="designs/opamp.toml")
     check.add_argument("--out", default="build")
+    check.add_argument("--sizing", default=None)
     check.add_argument("cells", nargs="*")
     check.set_defaults(run=inspect_cells)
     sweep = commands.add_parser("characterise", help="sweep both devices at every corner and fit n and lambda")
@@ -71,10 +93,16 @@ def main(argv=None):
     figures.add_argument("--corner", default="tt")
     figures.add_argument("--out", default="build/plots")
     figures.set_defaults(run=run_plots)
+    sizer = commands.add_parser("size", help="size a block and write its netlist and sizing.json")
+    sizer.add_argument("block")
+    sizer.add_argument("--design", default="designs/opamp.toml")
+    sizer.add_argument("--limits", default="signoff/opamp.limits.toml")
+    sizer.add_argument("--out", default="build")
+    sizer.set_defaults(run=run_size)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (design_file.DesignError, pdk.KitError, ValueError, OSError, RuntimeError) as error:
+    except (design_file.DesignError, pdk.KitError, ValueError, OSError, RuntimeError, KeyError) as error:
         print(f"kimta: {error}", file=sys.stderr)
         return 1
     return 0

@@ -18,7 +18,7 @@ class Mos:
     model: str
     w: float
     l: float
-    fingers: int
+    fingers: int | None
     drain: str = ""
     gate: str = ""
     source: str = ""
@@ -34,8 +34,8 @@ class Mos:
 class Capacitor:
     name: str
     model: str
-    w: float
-    l: float
+    w: float | None
+    l: float | None
     top: str = ""
     bottom: str = ""
 
@@ -87,7 +87,7 @@ def check_mos_size(where, w, l):
         raise DesignError(f"{where}: length {l} um is under the kit's minimum of {tech.MIN_LENGTH} um")
 
 
-def _mos(name, table):
+def _mos(name, table, require_sizes):
     where = f"device {name}"
     model = table.get("model", "")
     if model not in pdk.MOS_POLARITY:
@@ -95,22 +95,42 @@ def _mos(name, table):
     w = _number(table, "w", where)
     l = _number(table, "l", where)
     check_mos_size(where, w, l)
-    return Mos(name, model, w, l, _whole(table, "fingers", where),
+    fingers = None
+    if require_sizes or "fingers" in table:
+        fingers = _whole(table, "fingers", where)
+    return Mos(name, model, w, l, fingers,
                table.get("drain", ""), table.get("gate", ""), table.get("source", ""),
                table.get("bulk", ""), _whole(table, "series", where, 1))
 
 
-def _capacitor(name, table):
+def _capacitor(name, table, require_sizes):
     where = f"capacitor {name}"
     if table.get("model") != "cap_mim_m3_1":
         raise DesignError(f"{where}: model must be cap_mim_m3_1")
+    if not require_sizes and "w" not in table:
+        return Capacitor(name, "cap_mim_m3_1", None, None, table.get("top", ""), table.get("bottom", ""))
     w = _number(table, "w", where)
     l = _number(table, "l", where)
+    check_mim_size(where, w, l)
+    return Capacitor(name, "cap_mim_m3_1", w, l, table.get("top", ""), table.get("bottom", ""))
+
+
+def check_mim_size(where, w, l):
     low = tech.rule("capm.1")
     for side in (w, l):
         if not low <= side <= tech.MIM_MAX_SIDE:
             raise DesignError(f"{where}: side {side} um is outside {low} to {tech.MIM_MAX_SIDE} um")
-    return Capacitor(name, "cap_mim_m3_1", w, l, table.get("top", ""), table.get("bottom", ""))
+
+
+def check_cell(cell, devices):
+    letters = "ABCDEFGH"[:len(cell.devices)]
+    if not cell.pattern or set(cell.pattern) - set(letters):
+        raise DesignError(f"cell {cell.name}: pattern '{cell.pattern}' must use only {letters}")
+    for letter, device in zip(letters, cell.devices):
+        fingers = devices[device].fingers
+        if fingers is not None and cell.pattern.count(letter) != fingers:
+            raise DesignError(f"cell {cell.name}: pattern places {cell.pattern.count(letter)} fingers "
+                              f"of {device}, which has {fingers}")
 
 
 def _cell(name, table, devices, capacitors):
@@ -125,19 +145,14 @@ def _cell(name, table, devices, capacitors):
         if device not in devices:
             raise DesignError(f"{where}: device {device} is not defined")
     if cell.devices:
-        letters = "ABCDEFGH"[:len(cell.devices)]
-        if not cell.pattern or set(cell.pattern) - set(letters):
-            raise DesignError(f"{where}: pattern '{cell.pattern}' must use only {letters}")
-        for letter, device in zip(letters, cell.devices):
-            if cell.pattern.count(letter) != devices[device].fingers:
-                raise DesignError(f"{where}: pattern places {cell.pattern.count(letter)} fingers "
-                                  f"of {device}, which has {devices[device].fingers}")
+        check_cell(cell, devices)
     if cell.capacitor and cell.capacitor not in capacitors:
         raise DesignError(f"{where}: capacitor {cell.capacitor} is not defined")
     return cell
 
 
-def load(path):
+def load(path, require_sizes=True):
+    """Read a design file; sizes that the sizer sets may be left out when require_sizes is False."""
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"design file not found: {path}")
@@ -150,8 +165,8 @@ def load(path):
         pdk.kit_root(kit)
     except pdk.KitError as error:
         raise DesignError(f"{path}: {error}") from None
-    devices = {name: _mos(name, table) for name, table in data.get("device", {}).items()}
-    capacitors = {name: _capacitor(name, table) for name, table in data.get("capacitor", {}).items()}
+    devices = {name: _mos(name, table, require_sizes) for name, table in data.get("device", {}).items()}
+    capacitors = {name: _capacitor(name, table, require_sizes) for name, table in data.get("capacitor", {}).items()}
     cells = {name: _cell(name, table, devices, capacitors) for name, table in data.get("cell", {}).items()}
     if not cells:
         raise DesignError(f"{path}: no [cell] tables")

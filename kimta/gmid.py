@@ -1,10 +1,12 @@
 # gm/ID tables and lookups
 
+import io
 import lzma
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from kimta import characterise, pdk
 
@@ -20,32 +22,41 @@ class TableError(ValueError):
 
 def _values(text, path):
     """Parse the rows of a table, naming the line of the first bad one."""
-    lines = text.splitlines()
-    rows = []
-    columns = None
-    for number, line in enumerate(lines, start=1):
-        if not line or line.startswith("#"):
+    lines = text.split("\n")
+    start = 0
+    while start < len(lines) and (not lines[start] or lines[start].startswith("#")):
+        start += 1
+    if start == len(lines):
+        raise TableError(f"{path}: no column line")
+    if lines[start].split(",") != characterise.COLUMNS:
+        raise TableError(f"{path}:{start + 1}: columns {lines[start].split(',')} are not {characterise.COLUMNS}")
+    body = "\n".join(lines[start + 1:])
+    try:
+        values = np.loadtxt(io.StringIO(body), delimiter=",", ndmin=2)
+    except ValueError:
+        values = None
+    if values is None or values.shape[1] != len(characterise.COLUMNS) or not np.all(np.isfinite(values)):
+        _find_bad_line(lines, start + 1, path)
+    if len(values) == 0:
+        raise TableError(f"{path}: no rows")
+    return values
+
+
+def _find_bad_line(lines, first, path):
+    for number in range(first, len(lines)):
+        line = lines[number]
+        if not line:
             continue
         words = line.split(",")
-        if columns is None:
-            if words != characterise.COLUMNS:
-                raise TableError(f"{path}:{number}: columns {words} are not {characterise.COLUMNS}")
-            columns = words
-            continue
-        if len(words) != len(columns):
-            raise TableError(f"{path}:{number}: {len(words)} fields, expected {len(columns)}")
+        if len(words) != len(characterise.COLUMNS):
+            raise TableError(f"{path}:{number + 1}: {len(words)} fields, expected {len(characterise.COLUMNS)}")
         try:
             row = [float(word) for word in words]
         except ValueError:
-            raise TableError(f"{path}:{number}: unreadable number in '{line[:60]}'") from None
+            raise TableError(f"{path}:{number + 1}: unreadable number in '{line[:60]}'") from None
         if not all(np.isfinite(row)):
-            raise TableError(f"{path}:{number}: value is not finite")
-        rows.append(row)
-    if columns is None:
-        raise TableError(f"{path}: no column line")
-    if not rows:
-        raise TableError(f"{path}: no rows")
-    return np.array(rows)
+            raise TableError(f"{path}:{number + 1}: value is not finite")
+    raise TableError(f"{path}: unreadable table")
 
 
 @dataclass
@@ -67,6 +78,33 @@ class Curve:
         current = self.values["id"]
         with np.errstate(divide="ignore", invalid="ignore"):
             return np.where(current > 0, self.values["gm"] / current, 0.0)
+
+
+POSITIVE = {"id", "gm", "gds", "gmb", "cgg"}
+
+
+def interpolate_vds(grid_vds, values, vds, names):
+    """Values at vds from values on the vds grid (axis 0), quantity by quantity.
+
+    Between 0 and the first positive grid point the interpolation is linear.
+    Above it a monotone cubic runs through every positive grid point, on the
+    logarithm of the quantities that stay positive, because gds falls by a
+    factor of two between 0.3 and 0.6 V and a straight line misses it by 20%.
+    """
+    grid_vds = np.asarray(grid_vds)
+    first = int(np.nonzero(grid_vds > 0)[0][0])
+    if vds <= grid_vds[first]:
+        fraction = (vds - grid_vds[first - 1]) / (grid_vds[first] - grid_vds[first - 1])
+        return (1 - fraction) * values[first - 1] + fraction * values[first]
+    upper = values[first:]
+    result = np.empty(values.shape[1:])
+    for index, name in enumerate(names):
+        column = upper[..., index]
+        if name in POSITIVE and np.all(column > 0):
+            result[..., index] = np.exp(PchipInterpolator(grid_vds[first:], np.log(column), axis=0)(vds))
+        else:
+            result[..., index] = PchipInterpolator(grid_vds[first:], column, axis=0)(vds)
+    return result
 
 
 class Table:
@@ -100,10 +138,11 @@ class Table:
     def curve(self, w, l, vds, vsb):
         wi, li = self._index("w", w), self._index("l", l)
         s0, s1, sf = self._bracket("vsb", vsb)
-        d0, d1, df = self._bracket("vds", vds)
+        self._bracket("vds", vds)
         block = self.grid[wi, li]
-        surface = ((1 - sf) * ((1 - df) * block[s0, d0] + df * block[s0, d1])
-                   + sf * ((1 - df) * block[s1, d0] + df * block[s1, d1]))
+        names = AXIS_NAMES + QUANTITIES
+        surface = ((1 - sf) * interpolate_vds(self.axes["vds"], block[s0], vds, names)
+                   + sf * interpolate_vds(self.axes["vds"], block[s1], vds, names))
         values = {name: surface[:, len(AXIS_NAMES) + index] for index, name in enumerate(QUANTITIES)}
         return Curve(self.axes["w"][wi], self.axes["l"][li], vds, vsb, self.axes["vgs"], values)
 
@@ -117,6 +156,50 @@ class Table:
         point["gmid"] = point["gm"] / point["id"] if point["id"] > 0 else 0.0
         point["density"] = point["id"] / (curve.w / curve.l)
         return point
+
+    def by_density(self, density, w, l, vds, vsb):
+        """The point where ID/(W/L) equals density, in A per square.
+
+        The point is found on every grid curve of vds at the two neighbouring
+        vsb values and then interpolated, because interpolating whole curves at
+        a fixed vgs smears the threshold shift of the body effect.
+        """
+        wi, li = self._index("w", w), self._index("l", l)
+        s0, s1, sf = self._bracket("vsb", vsb)
+        self._bracket("vds", vds)
+        vgs = self.axes["vgs"]
+        ratio = self.axes["w"][wi] / self.axes["l"][li]
+        names = QUANTITIES + ["vgs"]
+        sides = []
+        for side in (s0, s1):
+            rows = []
+            for di_, grid_vds in enumerate(self.axes["vds"]):
+                block = self.grid[wi, li, side, di_]
+                values = block[:, len(AXIS_NAMES)] / ratio
+                if grid_vds == 0:
+                    rows.append(np.full(len(names), np.nan))
+                    continue
+                if np.any(np.diff(values) <= 0):
+                    raise TableError(f"{self.device} {self.corner}: ID/(W/L) does not rise with vgs for "
+                                     f"w = {w:g}, l = {l:g} um, vds = {grid_vds:g} V, so a lookup by density "
+                                     f"has no single answer")
+                if not values[0] <= density <= values[-1]:
+                    raise TableError(f"{self.device} {self.corner}: ID/(W/L) = {density:.3g} A is off the table "
+                                     f"for w = {w:g}, l = {l:g} um ({values[0]:.3g} to {values[-1]:.3g} A)")
+                at = float(np.interp(np.log(density), np.log(values), vgs))
+                rows.append(np.array([float(np.interp(at, vgs, block[:, len(AXIS_NAMES) + index]))
+                                      for index in range(len(QUANTITIES))] + [at]))
+            rows = np.array(rows)
+            if vds <= self.axes["vds"][1]:
+                raise TableError(f"{self.device} {self.corner}: a lookup by density needs vds above "
+                                 f"{self.axes['vds'][1]:g} V, where the current is set by the gate")
+            sides.append(interpolate_vds(self.axes["vds"], rows, vds, names))
+        merged = (1 - sf) * sides[0] + sf * sides[1]
+        result = {name: float(value) for name, value in zip(names, merged)}
+        result.update(w=self.axes["w"][wi], l=self.axes["l"][li], vds=vds, vsb=vsb)
+        result["gmid"] = result["gm"] / result["id"]
+        result["density"] = result["id"] / ratio
+        return result
 
     def gmid_peak(self, w, l, vds, vsb):
         """Greatest gm/ID of a curve and the vgs where it sits."""

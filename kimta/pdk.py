@@ -38,3 +38,28 @@ def device_name(model):
     if model not in DEVICES:
         raise KitError(f"unknown device '{model}': kimta draws {', '.join(sorted(DEVICES))}")
     return DEVICES[model]
+
+
+# Matching constants of the mismatch models (sw_mm_vth0_* in the kit's
+# models_global.spice), mV um: the threshold sigma of one instance is the
+# constant over sqrt(W L) of that instance.
+VTH_MATCHING_MV_UM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856}
+
+# cap_mim_m3_1 area capacitance (F/um2) and width offset (um) of the kit's
+# parameters_cap_{nom,high,low}.spice; C = ca (w + dw) (l + dw)
+MIM = {
+    "nom": (2.0e-15, 0.15),
+    "high": (2.23e-15, 0.245),
+    "low": (1.78e-15, 0.055),
+}
+
+
+def mim_capacitance(w, l, spread="nom"):
+    area, offset = MIM[spread]
+    return area * (w + offset) * (l + offset)
+
+
+def mim_side(capacitance, spread="nom"):
+    """Side of a square cap_mim_m3_1 of the given capacitance."""
+    area, offset = MIM[spread]
+    return (capacitance / area) ** 0.5 - offset

@@ -4,7 +4,6 @@ from pathlib import Path
 
 import pytest
 
-from kimta import design
 from kimta.layout import opamp
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,8 +11,20 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture(scope="session")
-def opamp_design():
-    return design.load(ROOT / "designs" / "opamp.toml")
+def sized(tmp_path_factory):
+    """The op-amp sized once per session, with its netlist and corner check."""
+    from kimta import opamp as sizer
+
+    out = tmp_path_factory.mktemp("opamp")
+    sizing = sizer.run(ROOT / "designs" / "opamp.toml", ROOT / "signoff" / "opamp.limits.toml", out)
+    return sizing, out
+
+
+@pytest.fixture(scope="session")
+def opamp_design(sized):
+    from kimta import opamp as sizer
+
+    return sizer.sized_design(sized[0], ROOT / "designs" / "opamp.toml")
 
 
 @pytest.fixture(scope="session")

@@ -84,9 +84,9 @@ def test_pfet_bins_differ_across_widths(pfet):
     ("w", (0.41, L, VDS, VSB)),
     ("l", (W, 4.05, VDS, VSB)),
     ("l", (W, 16.05, VDS, VSB)),
-    ("vds", (W, L, 1.201, VSB)),
+    ("vds", (W, L, 1.801, VSB)),
     ("vds", (W, L, -0.001, VSB)),
-    ("vsb", (W, L, VDS, 0.601)),
+    ("vsb", (W, L, VDS, 0.901)),
     ("vsb", (W, L, VDS, -0.001)),
 ])
 def test_lookup_off_the_table_fails(nfet, axis, arguments):
@@ -102,7 +102,7 @@ def test_vgs_off_the_table_fails(nfet, vgs):
 
 def test_edges_of_the_table_load(nfet):
     nfet.at(0.42, 0.5, 0.0, 0.0, 0.0)
-    nfet.at(10.0, 16.0, 1.2, 0.6, 1.8)
+    nfet.at(10.0, 16.0, 1.8, 0.9, 1.8)
 
 
 def test_gmid_above_peak_fails(nfet):

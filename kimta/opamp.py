@@ -1,0 +1,572 @@
+# Two-stage Miller op-amp sizer
+
+import cmath
+import contextlib
+import copy
+import json
+import math
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from kimta import characterise, design as design_file, gmid, netlist, pdk, spice
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
+LIMIT_CORNERS = ("tt", "ss_hot", "ff_cold")
+OP_ITERATIONS = 12
+
+# Units of the specification's rows, to SI; offsets stay in mV
+UNITS = {"uA": 1e-6, "kHz": 1e3, "deg": 1.0, "dB": 1.0, "mV": 1.0, "nV/rtHz": 1.0}
+
+
+class SizingError(RuntimeError):
+    def __init__(self, step, message):
+        super().__init__(f"step {step}: {message}")
+        self.step = step
+
+
+@contextlib.contextmanager
+def step(number):
+    """Name the step in any table error raised inside it."""
+    try:
+        yield
+    except gmid.TableError as error:
+        raise SizingError(number, str(error)) from None
+
+
+def log(step, text):
+    print(f"step {step}: {text}", flush=True)
+
+
+def si(value, unit):
+    prefixes = [(1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, ""), (1e3, "k"), (1e6, "M")]
+    magnitude = abs(value)
+    scale, prefix = prefixes[0]
+    for candidate, name in prefixes:
+        if magnitude >= candidate * 0.9999:
+            scale, prefix = candidate, name
+    return f"{value / scale:.4g} {prefix}{unit}"
+
+
+# Inputs
+
+def load_limits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(0, f"limits file not found: {path}")
+    data = tomllib.loads(path.read_text())
+    rows = {row["name"]: row for row in data.get("spec", [])}
+    wanted = {"supply_current": "max", "unity_gain_bandwidth": "min", "phase_margin": "min",
+              "dc_gain": "min", "offset_sigma": "max", "input_noise": "max"}
+    limits = {}
+    for name, bound in wanted.items():
+        if name not in rows or bound not in rows[name]:
+            raise SizingError(0, f"{path}: row {name} with a {bound} bound is missing")
+        unit = rows[name].get("unit", "")
+        if unit not in UNITS:
+            raise SizingError(0, f"{path}: row {name} has unit '{unit}', which the sizer does not know")
+        limits[name] = float(rows[name][bound]) * UNITS[unit]
+    corners = {corner["name"]: corner for corner in data.get("corner", [])}
+    for name in LIMIT_CORNERS:
+        if name not in corners:
+            raise SizingError(0, f"{path}: corner {name} is missing")
+    limits["vdd"] = float(corners["tt"]["vdd"])
+    return limits
+
+
+def load_inputs(path):
+    path = Path(path)
+    loaded = design_file.load(path, require_sizes=False)
+    data = tomllib.loads(path.read_text())
+    if "opamp" not in data:
+        raise SizingError(0, f"{path}: no [opamp] table")
+    required = ["bias_current", "load", "input_common_mode", "output_wiring", "supply_margin", "gbw_margin",
+                "p2_ratio", "cc_ratio", "tail_ratio", "pair_density", "offset_margin", "headroom"]
+    inputs = {}
+    for key in required:
+        if key not in data["opamp"]:
+            raise SizingError(0, f"{path}: [opamp] has no '{key}'")
+        inputs[key] = data["opamp"][key]
+    for name in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9"):
+        if name not in loaded.devices:
+            raise SizingError(0, f"{path}: device {name} is missing")
+    if "Cc" not in loaded.capacitors:
+        raise SizingError(0, f"{path}: capacitor Cc is missing")
+    return loaded, inputs
+
+
+# Operating point from the tables
+
+def finger_point(table, mos, current, vds, vsb):
+    """Table point of one finger that carries current (A)."""
+    density = current / (mos.w / mos.l)
+    return table.by_density(density, mos.w, mos.l, vds, vsb)
+
+
+def scaled(point, fingers):
+    total = dict(point)
+    for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb"):
+        total[name] = point[name] * fingers
+    return total
+
+
+class OperatingPoint:
+    """Node voltages and device points of the follower at one corner, from the tables."""
+
+    def __init__(self, sizing, corner):
+        self.corner = corner
+        self.tables = {model: gmid.load(model, corner) for model in characterise.DEVICES}
+        devices = sizing["devices"]
+        inputs = sizing["inputs"]
+        vdd = sizing["limits"]["vdd"]
+        vcm = inputs["input_common_mode"]
+        iref = inputs["bias_current"]
+
+        def mos(name):
+            return design_file.Mos(name, devices[name]["model"], devices[name]["w"], devices[name]["l"],
+                                   devices[name]["fingers"])
+
+        m1, m3, m5, m6, m7, m8, m9 = (mos(name) for name in ("M1", "M3", "M5", "M6", "M7", "M8", "M9"))
+        pfet, nfet = self.tables["pfet_01v8"], self.tables["nfet_01v8"]
+
+        # reference diode
+        vsg8 = 0.9
+        for _ in range(OP_ITERATIONS):
+            p8 = finger_point(pfet, m8, iref / m8.fingers, vsg8, 0.0)
+            vsg8 = p8["vgs"]
+
+        # tail, pair and mirror
+        vsg1, vgs3 = 0.9, 0.6
+        for _ in range(OP_ITERATIONS):
+            tail = vcm + vsg1
+            if tail >= vdd:
+                raise SizingError(4, f"{corner}: the tail would sit at {tail:.3f} V, above vdd")
+            p5 = pfet.at(m5.w, m5.l, vdd - tail, 0.0, vsg8)
+            itail = p5["id"] * m5.fingers
+            p3 = finger_point(nfet, m3, itail / 2 / m3.fingers, vgs3, 0.0)
+            vgs3 = p3["vgs"]
+            p1 = finger_point(pfet, m1, itail / 2 / m1.fingers, tail - vgs3, vdd - tail)
+            vsg1 = p1["vgs"]
+
+        # second stage in the follower, output at the common mode
+        p7 = pfet.at(m7.w, m7.l, vdd - vcm, 0.0, vsg8)
+        isecond = p7["id"] * m7.fingers
+        p6 = finger_point(nfet, m6, isecond / m6.fingers, vcm, 0.0)
+        out1 = p6["vgs"]
+        p2 = finger_point(pfet, m1, itail / 2 / m1.fingers, tail - out1, vdd - tail)
+        p4 = nfet.at(m3.w, m3.l, out1, 0.0, vgs3)
+
+        # Nulling devices carry no current. The dummies' gates sit below the
+        # table's VGS range (gate at vdd over a tail near 1.5 V, gate at vss over
+        # n1), so their points are not predicted.
+        p9 = nfet.at(m9.w, m9.l, 0.0, out1, vdd - out1)
+
+        self.nodes = {"ibias": vdd - vsg8, "tail": tail, "n1": vgs3, "out1": out1, "out": vcm, "nz": out1}
+        self.points = {
+            "M1": scaled(p1, m1.fingers), "M2": scaled(p2, m1.fingers),
+            "M3": scaled(p3, m3.fingers), "M4": scaled(p4, m3.fingers),
+            "M5": scaled(p5, m5.fingers), "M6": scaled(p6, m6.fingers),
+            "M7": scaled(p7, m7.fingers), "M8": scaled(p8, m8.fingers),
+            "M9": p9,
+        }
+        self.supply = iref + itail + isecond
+
+
+def predicted_figures(sizing, op):
+    """Small-signal figures of the follower from one operating point."""
+    inputs = sizing["inputs"]
+    points = op.points
+    corner = op.corner
+    cc = sizing["capacitors"]["Cc"]["value"][characterise.CORNERS[corner].passives]
+    gm1, gm6 = points["M1"]["gm"], points["M6"]["gm"]
+    c1 = points["M6"]["cgg"] + abs(points["M4"]["cdb"]) + abs(points["M2"]["cgd"])
+    c2 = inputs["load"] + inputs["output_wiring"] + abs(points["M6"]["cdb"]) + abs(points["M7"]["cdb"])
+    series = sizing["devices"]["M9"]["series"]
+    rz = series / points["M9"]["gds"]
+
+    gbw = gm1 / (2 * math.pi * cc)
+    p2 = gm6 * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
+    zero = 1 / (2 * math.pi * cc * (rz - 1 / gm6)) if rz > 1 / gm6 else -1 / (2 * math.pi * cc * (1 / gm6 - rz))
+    p3 = 1 / (2 * math.pi * rz * c1)
+
+    # mirror pole at n1 and its zero at twice the frequency
+    cn1 = points["M3"]["cgg"] + points["M4"]["cgg"] + abs(points["M3"]["cdb"]) + abs(points["M1"]["cgd"])
+    mirror = points["M3"]["gm"] / (2 * math.pi * cn1)
+    gain1 = gm1 / (points["M2"]["gds"] + points["M4"]["gds"])
+    gain2 = gm6 / (points["M6"]["gds"] + points["M7"]["gds"])
+    gain = gain1 * gain2
+    dominant = gbw / gain
+
+    def loop(frequency):
+        s = 2j * math.pi * frequency
+        numerator = (1 + s / (2 * math.pi * zero)) * (1 + s / (2 * math.pi * 2 * mirror))
+        denominator = ((1 + s / (2 * math.pi * dominant)) * (1 + s / (2 * math.pi * p2))
+                       * (1 + s / (2 * math.pi * p3)) * (1 + s / (2 * math.pi * mirror)))
+        return gain * numerator / denominator
+
+    # unity-gain frequency by bisection on a log scale
+    low, high = dominant, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    ugb = math.sqrt(low * high)
+    phase = 180 + math.degrees(cmath.phase(loop(ugb)))
+    temp = characterise.CORNERS[corner].temp + 273.15
+    thermal = 2 * (4 * BOLTZMANN * temp * 0.7 / gm1) * (1 + points["M3"]["gm"] / gm1)
+    return {
+        "gbw_hz": gbw, "ugb_hz": ugb, "p2_hz": p2, "zero_hz": zero, "p3_hz": p3, "mirror_pole_hz": mirror, "rz_ohm": rz,
+        "cc_f": cc, "c1_f": c1, "c2_f": c2,
+        "phase_margin_deg": phase, "dc_gain_db": 20 * math.log10(gain),
+        "thermal_noise_nv": math.sqrt(thermal) * 1e9, "supply_a": op.supply,
+        "systematic_offset_mv": (op.nodes["out1"] - op.nodes["n1"]) * points["M4"]["gds"] / gm1 * 1e3,
+    }
+
+
+def offset_sigma(sizing):
+    """Input offset sigma (V) from the kit's matching constants."""
+    devices = sizing["devices"]
+
+    def device_sigma(name):
+        device = devices[name]
+        constant = pdk.VTH_MATCHING_MV_UM[device["model"]] * 1e-3
+        return constant / math.sqrt(device["w"] * device["l"]) / math.sqrt(device["fingers"])
+
+    op = sizing["predicted"]["tt"]
+    ratio = op["gm3_over_gm1"]
+    return math.sqrt(2 * device_sigma("M1") ** 2 + 2 * (ratio * device_sigma("M3")) ** 2)
+
+
+# Steps
+
+def size(design_path, limits_path, tables=None, work="build/opamp/op"):
+    loaded, inputs = load_inputs(design_path)
+    limits = load_limits(limits_path)
+    vdd = limits["vdd"]
+    devices = {}
+    for name, mos in loaded.devices.items():
+        devices[name] = {"model": mos.model, "w": mos.w, "l": mos.l, "fingers": mos.fingers, "series": mos.series,
+                         "drain": mos.drain, "gate": mos.gate, "source": mos.source, "bulk": mos.bulk, "step": ""}
+    sizing = {"generator": "kimta.opamp", "design": str(design_path), "limits": limits, "inputs": inputs,
+              "devices": devices, "capacitors": {}, "steps": {}}
+    iref = inputs["bias_current"]
+    pfet = gmid.load("pfet_01v8", "tt", tables)
+    nfet = gmid.load("nfet_01v8", "tt", tables)
+
+    # 1 power budget
+    with step(1):
+        itail = inputs["tail_ratio"] * iref
+        budget = limits["supply_current"] * (1 - inputs["supply_margin"])
+        second_budget = budget - iref - itail
+        log(1, f"reference {si(iref, 'A')}, tail {si(itail, 'A')}, supply limit {si(limits['supply_current'], 'A')} "
+               f"less {inputs['supply_margin'] * 100:g}% margin leaves {si(second_budget, 'A')} for the second stage")
+        if second_budget <= 0:
+            raise SizingError(1, f"reference {si(iref, 'A')} and tail {si(itail, 'A')} already spend the budget "
+                                 f"of {si(budget, 'A')}")
+        sizing["steps"]["1"] = {"reference_a": iref, "tail_a": itail, "second_stage_budget_a": second_budget}
+
+    # 2 compensation capacitor
+    with step(2):
+        cl = inputs["load"] + inputs["output_wiring"]
+        target = inputs["cc_ratio"] * inputs["load"]
+        side = math.ceil(pdk.mim_side(target) / 0.05) * 0.05
+        side = round(side, 3)
+        cap = loaded.capacitors["Cc"]
+        if side > 30.0:
+            raise SizingError(2, f"Cc of {si(target, 'F')} needs a {side:.2f} um MIM, over the model's 30 um")
+        value = {spread: pdk.mim_capacitance(side, side, spread) for spread in ("nom", "high", "low")}
+        sizing["capacitors"]["Cc"] = {"model": cap.model, "w": side, "l": side, "top": cap.top, "bottom": cap.bottom,
+                                      "value": value, "step": "2"}
+        log(2, f"Cc = {inputs['cc_ratio']:g} CL = {si(target, 'F')}: {side:.2f} x {side:.2f} um MIM, "
+               f"{si(value['nom'], 'F')} nominal, {si(value['high'], 'F')} high, {si(value['low'], 'F')} low")
+
+    # 3 input pair from the gm/ID choice
+    with step(3):
+        m1 = loaded.devices["M1"]
+        gbw_target = limits["unity_gain_bandwidth"] * inputs["gbw_margin"]
+        gm1_needed = 2 * math.pi * gbw_target * value["high"]
+        choice = pfet.by_density(inputs["pair_density"], m1.w, m1.l, 0.8, 0.4)
+        squares = (iref * inputs["tail_ratio"] / 2) / choice["density"]
+        fingers = max(2, 2 * round(squares * m1.l / m1.w / 2))
+        for name in ("M1", "M2"):
+            devices[name].update(fingers=fingers, step="3")
+        log(3, f"gm1 needed {si(gm1_needed, 'S')} for {si(gbw_target, 'Hz')} with Cc high; gm/ID "
+               f"{choice['gmid']:.2f} /V at {si(choice['density'], 'A')} per square gives W/L {squares:.2f}, "
+               f"{fingers} fingers of {m1.w:g}/{m1.l:g} um, gm1 {si(choice['gmid'] * iref, 'S')} at tt")
+
+    # 4 tail source
+    with step(4):
+        m8 = loaded.devices["M8"]
+        devices["M8"]["step"] = "6"
+        devices["M5"].update(fingers=inputs["tail_ratio"] * m8.fingers, step="4")
+        log(4, f"tail {si(itail, 'A')} = {inputs['tail_ratio']} x reference: M5 has {devices['M5']['fingers']} "
+               f"fingers against M8's {m8.fingers}")
+
+    # 5 second-stage current from p2
+    with step(5):
+        m3, m6 = loaded.devices["M3"], loaded.devices["M6"]
+        p3 = finger_point(nfet, m3, iref / m3.fingers, 0.6, 0.0)
+        for _ in range(OP_ITERATIONS):
+            p3 = finger_point(nfet, m3, iref / m3.fingers, p3["vgs"], 0.0)
+        p6 = nfet.at(m6.w, m6.l, inputs["input_common_mode"], 0.0, p3["vgs"])
+        gbw_tt = fingers * finger_point(pfet, m1, iref / fingers, 0.8, 0.4)["gm"] / (2 * math.pi * value["nom"])
+        gm6_needed = 2 * math.pi * inputs["p2_ratio"] * gbw_tt * cl
+        isecond = gm6_needed / p6["gmid"]
+        ratio = math.ceil(isecond / iref - 1e-9)
+        devices["M7"].update(fingers=ratio * m8.fingers, step="5")
+        total = iref + itail + ratio * iref
+        log(5, f"p2 = {inputs['p2_ratio']:g} GBW = {si(inputs['p2_ratio'] * gbw_tt, 'Hz')} needs gm6 "
+               f"{si(gm6_needed, 'S')}; at gm/ID {p6['gmid']:.1f} /V that is {si(isecond, 'A')}, "
+               f"so M7 = {ratio} x reference, {ratio * m8.fingers} fingers; supply {si(total, 'A')}")
+        if ratio * iref > second_budget:
+            raise SizingError(5, f"second stage needs {si(ratio * iref, 'A')}, over the {si(second_budget, 'A')} "
+                                 f"left by step 1")
+
+    # 6 reference
+    with step(6):
+        p8 = finger_point(pfet, m8, iref / m8.fingers, 0.9, 0.0)
+        for _ in range(OP_ITERATIONS):
+            p8 = finger_point(pfet, m8, iref / m8.fingers, p8["vgs"], 0.0)
+        log(6, f"M8 {m8.fingers} fingers of {m8.w:g}/{m8.l:g} um at {si(iref, 'A')}: VSG {p8['vgs']:.3f} V, "
+               f"ibias sits at {vdd - p8['vgs']:.3f} V")
+
+    # 7 mirror load
+    with step(7):
+        devices["M3"]["step"] = devices["M4"]["step"] = "7"
+        log(7, f"M3/M4 {m3.fingers} fingers of {m3.w:g}/{m3.l:g} um at {si(iref, 'A')}: VGS {p3['vgs']:.3f} V, "
+               f"gm/ID {p3['gmid']:.1f} /V")
+
+    # 8 second-stage driver with VGS6 = VGS4
+    with step(8):
+        squares6 = ratio * iref / p6["density"]
+        fingers6 = max(1, round(squares6 * m6.l / m6.w))
+        devices["M6"].update(fingers=fingers6, step="8")
+        log(8, f"M6 at VGS {p3['vgs']:.3f} V carries {si(p6['density'], 'A')} per square: W/L {squares6:.2f}, "
+               f"{fingers6} fingers of {m6.w:g}/{m6.l:g} um")
+
+    # 9 nulling device at the cold fast corner
+    with step(9):
+        devices["M9"]["step"] = "9"
+        cold = OperatingPoint(sizing | {"devices": devices}, "ff_cold")
+        gm6_cold = cold.points["M6"]["gm"]
+        cc_cold = value[characterise.CORNERS["ff_cold"].passives]
+        rz_target = (1 + cl / cc_cold) / gm6_cold
+        m9 = loaded.devices["M9"]
+        cold_nfet = gmid.load("nfet_01v8", "ff_cold", tables)
+        out1 = cold.nodes["out1"]
+        resistance = {length: m9.series / cold_nfet.at(m9.w, length, 0.0, out1, vdd - out1)["gds"]
+                      for length in characterise.LENGTHS}
+        longest = max(characterise.LENGTHS)
+        length_needed = longest * rz_target / resistance[longest]
+        if length_needed > pdk_longest():
+            raise SizingError(9, f"Rz {si(rz_target, 'Ohm')} needs {m9.series} devices of {m9.w:g}/"
+                                 f"{length_needed:.1f} um, over the kit's longest bin of {pdk_longest()} um")
+        chosen = min(characterise.LENGTHS, key=lambda length: abs(math.log(resistance[length] / rz_target)))
+        devices["M9"].update(l=chosen, fingers=1)
+        log(9, f"Rz = (1 + CL/Cc)/gm6 = {si(rz_target, 'Ohm')} at ff_cold (gm6 {si(gm6_cold, 'S')}); "
+               f"{m9.series} devices of {m9.w:g}/{chosen:g} um give {si(resistance[chosen], 'Ohm')}")
+
+    # predictions at every corner
+    with step("prediction"):
+        predict(sizing)
+    return check_predictions(sizing, gbw_target)
+
+
+def predict(sizing):
+    sizing["predicted"] = {}
+    sizing["nodes"] = {}
+    sizing["points"] = {}
+    for corner in characterise.CORNERS:
+        op = OperatingPoint(sizing, corner)
+        figures = predicted_figures(sizing, op)
+        figures["gm3_over_gm1"] = op.points["M3"]["gm"] / op.points["M1"]["gm"]
+        sizing["predicted"][corner] = figures
+        sizing["nodes"][corner] = op.nodes
+        sizing["points"][corner] = op.points
+    sigma = offset_sigma(sizing)
+    sizing["predicted"]["offset_sigma_v"] = sigma
+    for corner in characterise.CORNERS:
+        figures = sizing["predicted"][corner]
+        print(f"predicted {corner}: GBW {si(figures['gbw_hz'], 'Hz')}, UGB {si(figures['ugb_hz'], 'Hz')}, p2 {si(figures['p2_hz'], 'Hz')}, "
+              f"zero {si(figures['zero_hz'], 'Hz')}, mirror pole {si(figures['mirror_pole_hz'], 'Hz')}, phase margin {figures['phase_margin_deg']:.1f} deg, "
+              f"gain {figures['dc_gain_db']:.1f} dB, supply {si(figures['supply_a'], 'A')}", flush=True)
+    print(f"predicted offset sigma {sigma * 1e3:.2f} mV", flush=True)
+
+
+def check_predictions(sizing, gbw_target):
+    """Stop where a predicted figure misses its target, naming the step that owns it."""
+    limits, inputs = sizing["limits"], sizing["inputs"]
+    vdd = limits["vdd"]
+    sigma = sizing["predicted"]["offset_sigma_v"]
+    if sigma * inputs["offset_margin"] > limits["offset_sigma"] * 1e-3:
+        raise SizingError(7, f"offset sigma {sigma * 1e3:.2f} mV times margin {inputs['offset_margin']:g} is over "
+                             f"{limits['offset_sigma']:g} mV")
+    slow = sizing["predicted"]["ss_hot"]["gbw_hz"]
+    if slow < gbw_target:
+        raise SizingError(3, f"GBW at ss_hot {si(slow, 'Hz')} is under the target {si(gbw_target, 'Hz')}")
+    for corner in LIMIT_CORNERS:
+        figures = sizing["predicted"][corner]
+        if figures["phase_margin_deg"] < limits["phase_margin"]:
+            raise SizingError(9, f"{corner}: predicted phase margin {figures['phase_margin_deg']:.1f} deg is under "
+                                 f"{limits['phase_margin']:g} deg")
+        if figures["dc_gain_db"] < limits["dc_gain"]:
+            raise SizingError(7, f"{corner}: predicted gain {figures['dc_gain_db']:.1f} dB is under "
+                                 f"{limits['dc_gain']:g} dB")
+    for corner in characterise.CORNERS:
+        op = sizing["points"][corner]
+        headroom = (vdd - sizing["nodes"][corner]["tail"]) - op["M5"]["vdsat"]
+        if headroom < inputs["headroom"]:
+            raise SizingError(4, f"{corner}: M5 has {headroom * 1e3:.0f} mV over vdsat, under "
+                                 f"{inputs['headroom'] * 1e3:.0f} mV")
+    return sizing
+
+
+def pdk_longest():
+    from kimta.layout import tech
+    return tech.MAX_LENGTH
+
+
+# Netlist and corner check
+
+def sized_design(sizing, design_path):
+    """The design with the sizer's finger counts and lengths."""
+    loaded = design_file.load(design_path, require_sizes=False)
+    for name, device in sizing["devices"].items():
+        mos = loaded.devices[name]
+        mos.w, mos.l, mos.fingers, mos.series = device["w"], device["l"], device["fingers"], device["series"]
+        design_file.check_mos_size(f"device {name}", mos.w, mos.l)
+    for name, cap in sizing["capacitors"].items():
+        loaded.capacitors[name].w = cap["w"]
+        loaded.capacitors[name].l = cap["l"]
+        design_file.check_mim_size(f"capacitor {name}", cap["w"], cap["l"])
+    for cell in loaded.cells.values():
+        if cell.devices:
+            design_file.check_cell(cell, loaded.devices)
+    return loaded
+
+
+def opamp_lines(sized):
+    lines = [f".subckt opamp {' '.join(PORTS)}"]
+    for name in ("M8", "M5", "M1", "M2", "M3", "M4", "M6", "M7"):
+        mos = sized.devices[name]
+        lines += netlist.mos_lines(name, mos, mos.drain, mos.gate, mos.source, mos.bulk)
+
+    # dummies of the pair and of the mirror
+    for cell_name in ("opamp_pair", "opamp_load"):
+        cell = sized.cells[cell_name]
+        first = sized.devices[cell.devices[0]]
+        prefix = "DP" if cell_name == "opamp_pair" else "DL"
+        for index, net in enumerate(cell.dummy_diffusion, start=1):
+            lines.append(f"X{prefix}{index} {net} {cell.dummy_gate} {net} {first.bulk} "
+                         f"{pdk.device_name(first.model)} w={first.w:g} l={first.l:g}")
+
+    # nulling devices in series from out1 to nz
+    m9 = sized.devices["M9"]
+    nodes = [m9.source] + [f"nz{index}" for index in range(1, m9.series)] + [m9.drain]
+    for index in range(m9.series):
+        lines.append(f"XM9_{index + 1} {nodes[index + 1]} {m9.gate} {nodes[index]} {m9.bulk} "
+                     f"{pdk.device_name(m9.model)} w={m9.w:g} l={m9.l:g}")
+    cap = sized.capacitors["Cc"]
+    lines.append(f"XCc {cap.top} {cap.bottom} {pdk.device_name(cap.model)} w={cap.w:g} l={cap.l:g}")
+    lines.append(".ends")
+    return lines
+
+
+def write_netlist(sized, path, source):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    header = ["* opamp: two-stage Miller op-amp", f"* Generated by kimta.opamp from {source}; do not edit"]
+    path.write_text("\n".join(header + opamp_lines(sized)) + "\n")
+    return path
+
+
+def follower_deck(netlist_text, corner, vdd, vcm, bias, load, probes):
+    lines = [f"* opamp follower operating point, {corner}"] + spice.corner_lines(corner)
+    lines += [netlist_text, "xdut inp out out ibias vdd 0 opamp", f"vdd vdd 0 {vdd}", f"vin inp 0 {vcm}",
+              f"ibias ibias 0 {bias}", f"cload out 0 {load}", ".control", "op"]
+    lines += [f"print {probe}" for probe in probes]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def device_probes(sized):
+    """ngspice probe of every instance, by device name."""
+    probes = {}
+    for name in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"):
+        mos = sized.devices[name]
+        model = pdk.device_name(mos.model)
+        probes[name] = [f"m.xdut.x{name.lower()}_{index}.m{model}" for index in range(1, mos.fingers + 1)]
+    m9 = sized.devices["M9"]
+    probes["M9"] = [f"m.xdut.xm9_{index}.m{pdk.device_name(m9.model)}" for index in range(1, m9.series + 1)]
+    return probes
+
+
+def corner_check(sizing, sized, netlist_path, work, corners=tuple(characterise.CORNERS)):
+    """Operating point of the written netlist at every corner, per device."""
+    text = Path(netlist_path).read_text()
+    probes = device_probes(sized)
+    vectors = [f"@{instance}[{quantity}]" for instances in probes.values() for instance in instances
+               for quantity in ("id", "gm", "gds")]
+    inputs = sizing["inputs"]
+
+    def one(corner):
+        deck = follower_deck(text, corner, sizing["limits"]["vdd"], inputs["input_common_mode"],
+                             inputs["bias_current"], inputs["load"], vectors + ["i(vdd)", "v(xdut.out1)",
+                                                                               "v(xdut.tail)", "v(xdut.n1)"])
+        try:
+            values = spice.run(deck, Path(work) / corner, timeout=300)
+        except spice.SpiceError as error:
+            raise SizingError(chosen_by(sizing, error.log or str(error)),
+                              f"operating point at {corner} failed: {error}") from None
+        result = {"supply_a": -values["i(vdd)"], "out1": values["v(xdut.out1)"], "tail": values["v(xdut.tail)"],
+                  "n1": values["v(xdut.n1)"], "devices": {}}
+        for name, instances in probes.items():
+            each = [{quantity: values[f"@{instance}[{quantity}]".lower()] for quantity in ("id", "gm", "gds")}
+                    for instance in instances]
+            if name == "M9":
+                result["devices"][name] = {"gds": each[0]["gds"], "gds_each": [item["gds"] for item in each]}
+            else:
+                result["devices"][name] = {quantity: sum(item[quantity] for item in each)
+                                           for quantity in ("id", "gm", "gds")}
+        return corner, result
+
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        return dict(pool.map(one, corners))
+
+
+def chosen_by(sizing, message):
+    """Step that chose the device named in an ngspice message."""
+    match = re.search(r"device instance m\.xdut\.x(m\d+)_\d+\.", message.lower())
+    if match:
+        name = match.group(1).upper()
+        if name in sizing["devices"]:
+            return sizing["devices"][name]["step"] or "0"
+    return "corner check"
+
+
+def write_sizing(sizing, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    record = copy.deepcopy(sizing)
+    path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def run(design_path="designs/opamp.toml", limits_path="signoff/opamp.limits.toml", out="build", tables=None):
+    sizing = size(design_path, limits_path, tables)
+    sized = sized_design(sizing, design_path)
+    netlist_path = write_netlist(sized, Path(out) / "cells" / "opamp.spice", Path(design_path).name)
+    print(f"netlist: {netlist_path}", flush=True)
+    simulated = corner_check(sizing, sized, netlist_path, Path(out) / "opamp" / "op")
+    for corner, result in simulated.items():
+        print(f"corner check {corner}: supply {si(result['supply_a'], 'A')}, out1 {result['out1']:.3f} V, "
+              f"tail {result['tail']:.3f} V", flush=True)
+    sizing["simulated"] = simulated
+    path = write_sizing(sizing, Path(out) / "opamp" / "sizing.json")
+    print(f"sizing: {path}", flush=True)
+    return sizing

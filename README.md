@@ -6,7 +6,9 @@ kimta sizes analog blocks for the SKY130 1.8 V devices with the gm/ID method. It
 
 The gm/ID tables of both devices are built at five corners (`make tables`, about 4 minutes on 8 cores) and committed in `data/gmid/`, with the fitted slope factor n and lambda in `data/gmid/fits.csv`. `doc/characterisation.md` describes the sweeps, the lookups and the fits, and `make plots` draws the report's five-step figures into `build/plots/`.
 
-The three central cells of the op-amp are drawn from `designs/opamp.toml`.
+`make opamp` sizes the two-stage Miller op-amp from the committed tables in nine steps and writes `build/opamp/sizing.json` and the netlist `build/cells/opamp.spice` (committed as `cells/opamp.spice`). `doc/sizing.md` gives the steps, the sized devices and the predictions.
+
+The three central cells of the op-amp are drawn from `designs/opamp.toml` with the finger counts and sizes of `sizing.json`.
 
 | cell | devices | layout |
 |---|---|---|
@@ -14,7 +16,7 @@ The three central cells of the op-amp are drawn from `designs/opamp.toml`.
 | `opamp_load` | M3/M4 NMOS mirror load, 2 fingers of 1/16 um each | A B B A row, p-tap ring |
 | `opamp_cc` | Cc, `sky130_fd_pr__cap_mim_m3_1` | 21 x 21 um |
 
-Sizing, the benches, the whole op-amp, the comparator and the views are not built yet. Every one of them is listed in `signoff/pending`.
+The benches, the layout of the whole op-amp, the comparator and the views are not built yet. Every one of them is listed in `signoff/pending`.
 
 ## Tools
 
@@ -41,7 +43,7 @@ To build the cells from source into `build/` and sign them off, run:
 make signoff
 ```
 
-This rebuilds the gm/ID tables into `build/gmid/`, draws the cells, checks that each row cell has one closed guard ring around every gate and that the gate centroids of its two devices coincide (`make inspect`), runs `signoff run signoff/opamp.toml` and then prints the open rows of `signoff/pending`. The run takes a few minutes.
+This rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells, checks that each row cell has one closed guard ring around every gate and that the gate centroids of its two devices coincide (`make inspect`), runs `signoff run signoff/opamp.toml` and then prints the open rows of `signoff/pending`. The run takes a few minutes.
 
 To run the tests, run:
 
@@ -57,7 +59,7 @@ CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps a
 
 | folder | contents |
 |---|---|
-| `kimta/` | the Python package: kit data, characterisation, gm/ID lookups, fits, design file, netlist writer and command line |
+| `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, op-amp sizer, design file, netlist writer and command line |
 | `kimta/layout/` | layer and rule values, device primitives, placer, router, cell generators and the guard-ring and centroid check |
 | `designs/` | design inputs per block, with the first-cut sizes and the cell patterns |
 | `data/gmid/` | committed gm/ID tables and fits, which signoff's `[[rebuilt]]` check holds to the ones just built in `build/gmid/` |

@@ -11,8 +11,8 @@ One ngspice run covers one device at one corner. Its deck holds one instance of 
 | finger width | 0.42, 1, 2, 4 and 10 um |
 | length | 0.5, 1, 2, 4, 8, 10 and 16 um |
 | VGS | 0 to 1.8 V in 5 mV steps |
-| VDS | 0, 0.05, 0.1, 0.3, 0.6, 0.9 and 1.2 V |
-| VSB | 0, 0.3 and 0.6 V |
+| VDS | 0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.9, 1.2, 1.5 and 1.8 V |
+| VSB | 0, 0.3, 0.6 and 0.9 V |
 
 | corner | model section | temperature |
 |---|---|---|
@@ -22,15 +22,17 @@ One ngspice run covers one device at one corner. Its deck holds one instance of 
 | `ss_cold` | ss | -40 C |
 | `ff_hot` | ff | 85 C |
 
-The width is an axis of the table and is never scaled, because the model's bins disagree from one width to the next. Each point holds ID, gm, gds, gmb, cgg, cgs, cgd, cdb, vth and vdsat as ngspice's BSIM4 probes give them. The source is grounded, and for the pfet every voltage is a magnitude. The probes already return ID, vth and vdsat of the pfet as positive numbers.
+VDS reaches 1.8 V because the source of M7 sits 1.3 V from its drain in the follower, and the points at 0.2 and 0.4 V are where the tail source M5 sits (0.21 V at `ff_cold`, 0.41 V at `ss_hot`). VSB reaches 0.9 V because the nulling devices' source is the first-stage output, 0.55 to 0.69 V over the corners. The width is an axis of the table and is never scaled, because the model's bins disagree from one width to the next. Each point holds ID, gm, gds, gmb, cgg, cgs, cgd, cdb, vth and vdsat as ngspice's BSIM4 probes give them. The source is grounded, and for the pfet every voltage is a magnitude. The probes already return ID, vth and vdsat of the pfet as positive numbers.
 
-Every table is a CSV file of 265,335 rows (about 35 MB), stored xz-compressed as `DEVICE.CORNER.csv.xz` (about 5 MB), because ten plain files would not fit a reasonable repository. The compression uses fixed settings, so a rebuilt table is byte-equal to the committed one. Its header names the generator, the model section, the temperature and the columns with their units.
+Every table is a CSV file of 555,940 rows (about 73 MB), stored xz-compressed as `DEVICE.CORNER.csv.xz` (about 10 MB), because ten plain files of that size would not fit a reasonable repository. The compression uses fixed settings, so a rebuilt table is byte-equal to the committed one. Its header names the generator, the model section, the temperature and the columns with their units.
 
-The ten runs take about 4 minutes on 8 cores (3 min 58 s wall, 16 min 41 s of CPU in the `make tables` run of 2026-12-23 that wrote the committed tables). Each run has its own folder under `build/characterise/` with a `.spiceinit` that sets one thread.
+The ten runs take about 7 minutes on 8 cores (6 min 40 s wall, 28 min 5 s of CPU in the `make tables` run of 2026-12-23 that wrote the committed tables), so expect about 15 minutes on 2 cores. Each run has its own folder under `build/characterise/` with a `.spiceinit` that sets one thread.
 
 ## Lookups
 
-`kimta.gmid` reads a table and answers at a drawn finger width and length, which must lie on the grid exactly. VDS and VSB are interpolated linearly between grid points and VGS along the sweep. Any value outside the grid raises `TableError`, because kimta never extrapolates.
+`kimta.gmid` reads a table and answers at a drawn finger width and length, which must lie on the grid exactly. Any value outside the grid raises `TableError`, because kimta never extrapolates.
+
+VGS is interpolated linearly along the sweep and VSB linearly between grid points. Along VDS a monotone cubic runs through the grid points above 0 V, on the logarithm of ID, gm, gds, gmb and cgg. A straight line would miss gds badly, because the tail source's gds halves between 0.3 and 0.6 V, and a linear interpolation there was 23% high against ngspice. A lookup by current density (`Table.by_density`) finds the VGS of the density on each neighbouring grid curve before it interpolates, so the body effect's threshold shift is not smeared.
 
 A lookup by gm/ID (`Table.by_gmid`) finds every VGS where the curve crosses the target. The pfet's gm/ID falls to about 17 /V near 5 nA per square, stays there to about 100 nA per square with a small dip and rise, and then falls again. A target inside that band has several answers, so you must name the branch by a range of ID/(W/L). A lookup whose answer is not unique fails with the current density of each branch.
 

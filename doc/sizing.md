@@ -1,0 +1,69 @@
+# Sizing the op-amp
+
+`make opamp` sizes the two-stage Miller op-amp of *Design and Simulation of Low Power Low Noise Analog Front End for Digital Hearing Aid* (section 3.4.3) from the committed gm/ID tables. It reads its targets from `signoff/opamp.limits.toml` and its design inputs (lengths, finger widths, ratios, margins and the pair's operating point) from `designs/opamp.toml`. It writes `build/opamp/sizing.json` and the netlist `build/cells/opamp.spice`, whose committed copy is `cells/opamp.spice`.
+
+| port | function |
+|---|---|
+| `inp`, `inn` | non-inverting and inverting inputs |
+| `out` | output of the second stage |
+| `ibias` | bias input; the testbench sinks 100 nA from it |
+| `vdd`, `vss` | 1.8 V and ground |
+
+The 100 nA source belongs to the testbench, so the subcircuit holds no ideal element. Every finger is its own instance and no instance carries `m=`.
+
+## The nine steps
+
+Each step prints its inputs and outputs with units. A step that cannot meet its target stops the sizer with the step's number and its figures, and no netlist is written. Lookups that leave the table stop the step that made them.
+
+1. Power budget. The reference is the 100 nA bias and the tail is twice that. The supply limit less a 10% margin leaves 1.5 uA for the second stage.
+2. Cc. Cc is 0.18 CL, a square `cap_mim_m3_1` of 21.1 um (903 fF nominal, 1.016 pF with capacitors high, 797 fF low, from the kit's `parameters_cap_*` files).
+3. M1/M2. gm1 for 240 kHz (200 kHz with a 1.2 margin) with Cc high is 1.53 uS. The pair's gm/ID choice is made as a current density of 10 nA per square, on the flat part of the pfet hump where gm/ID (17.8 /V) does not pick a point. That gives four 10/4 um fingers per device and gm1 = 1.75 uS at `tt`.
+4. M5. The tail is twice the reference, so M5 has 8 fingers of 2/4 um against M8's 4.
+5. M7. p2 must sit at 2.2 times the `tt` GBW. At the gm/ID of M6 at VGS3 (18.8 /V) that needs 1.2 uA, so M7 is 12 times the reference, 48 fingers.
+6. M8. Four 2/4 um fingers carry the reference at VSG = 0.95 V.
+7. M3/M4. Two 1/16 um fingers each carry 100 nA at VGS = 0.61 V. The long fingers keep the load's flicker noise and offset down.
+8. M6. At VGS6 = VGS4, M6 carries 398 nA per square, so three 1/1 um fingers carry the second-stage current with no systematic offset.
+9. Nulling device. Rz = (1 + CL/Cc)/gm6 at `ff_cold` is 288 kOhm. Two 0.42/10 um devices in series give 308 kOhm there. Rz is set at the cold fast corner because it falls faster than 1/gm6 from `tt`.
+
+After step 9 the sizer writes the netlist and runs the follower's operating point at the five corners (`tt`, `ss_hot`, `ff_cold`, `ss_cold`, `ff_hot`). Any ngspice error stops it with the step that chose the failing device, which it reads from ngspice's "device instance" line.
+
+## Sized devices
+
+The figures come from the `make opamp` run of 2026-12-23 on the committed tables.
+
+| device | fingers | W/L per finger (um) | ID at `tt` | gm at `tt` | report, 0.18 um (W/L um) |
+|---|---|---|---|---|---|
+| M1, M2 | 4 each | 10/4 | 98.9 nA | 1.75 uS | 106/2 |
+| M3, M4 | 2 each | 1/16 | 98.9 nA | 1.71 uS | 26.2/2 |
+| M5 | 8 | 2/4 | 198 nA | 3.36 uS | 211/2 |
+| M6 | 3 | 1/1 | 1.21 uA | 22.7 uS | 105/2 |
+| M7 | 48 | 2/4 | 1.21 uA | 20.5 uS | 422/2 |
+| M8 | 4 | 2/4 | 100 nA | 1.70 uS | 211/2 |
+| M9 | 2 in series | 0.42/10 | none | gds 4.58 uS each | 0.109/10 |
+| Cc | one | 21.1 x 21.1 | | 903 fF | 3 pF |
+
+The report's sizes are only compared, never used as targets, because its process and load (10 pF written as 10 uF) differ.
+
+## Predictions
+
+The sizer predicts each device's point from the tables at the node voltages of the follower and then the small-signal figures below. The unity-gain frequency comes from a pole-zero model with the dominant pole, p2, the zero of Rz, the pole of Rz with the first-stage capacitance, and the mirror's pole-zero pair at n1.
+
+| corner | gm1/(2 pi Cc) | unity-gain frequency | p2 | zero | phase margin | DC gain |
+|---|---|---|---|---|---|---|
+| `tt` | 309 kHz | 324 kHz | 656 kHz | 449 kHz | 87.7 deg | 88.5 dB |
+| `ss_hot` | 257 kHz | 315 kHz | 595 kHz | 290 kHz | 96.6 deg | 89.1 dB |
+| `ff_cold` | 425 kHz | 401 kHz | 750 kHz | 740 kHz | 77.9 deg | 88.4 dB |
+
+The predicted supply current is 1.50 uA at every corner, and the offset sigma from the kit's matching constants is 1.05 mV. The tables hold no noise data, so the sizer predicts only the thermal floor (162 nV/rtHz at `tt`), and the load's flicker noise is left to the noise testbench.
+
+Note that Rz at `ss_hot` is nearly twice its `ff_cold` value (589 against 308 kOhm), so the zero falls below gm1/(2 pi Cc) there. The unity-gain frequency at `ss_hot` is then higher than gm1/(2 pi Cc) suggests, and the phase margin higher too.
+
+## Checks
+
+| check | result at `tt`, `ss_hot`, `ff_cold` | test |
+|---|---|---|
+| ID, gm and gds of M1 to M8, and gds of M9, against ngspice `.op` of the written netlist | within 0.3% | `tests/test_opamp.py` |
+| predicted unity-gain frequency against an AC simulation of the netlist | -2.9%, -5.3%, -2.5% | `tests/test_opamp.py` |
+| gm1/(2 pi Cc) against a hand calculation from gm1 and the kit's MIM formula | equal | `tests/test_opamp.py` |
+
+The dummies are not predicted. Their gates sit below the table's VGS range (VSG = -0.32 V for the pair's dummies, VGS = -0.61 V for the load's), and a lookup outside the table fails by design.
