@@ -67,3 +67,42 @@ Note that Rz at `ss_hot` is nearly twice its `ff_cold` value (589 against 308 kO
 | gm1/(2 pi Cc) against a hand calculation from gm1 and the kit's MIM formula | equal | `tests/test_opamp.py` |
 
 The dummies are not predicted. Their gates sit below the table's VGS range (VSG = -0.32 V for the pair's dummies, VGS = -0.61 V for the load's), and a lookup outside the table fails by design.
+
+## Testbenches
+
+The decks in `benches/opamp/` run the op-amp as a unity-gain follower with a 5 pF load, the input at 0.5 V and 100 nA sunk from `ibias`. signoff supplies the models, corner and seed.
+
+| bench | prints | method |
+|---|---|---|
+| `op` | `idd_ua` | operating point |
+| `loop` | `gain_db`, `ugb_khz`, `pm_deg` | voltage and current injection at the break between `out` and `inn`, combined as T = (Tv Ti - 1)/(Tv + Ti + 2) |
+| `noise` | `vn_1k_nv` | `.noise` at 1 kHz referred to the input source |
+| `offset` | `vos_mv` | `out` minus `inp`, one mismatch sample per run |
+| `cmrr` | `cmrr_100_db` | one signal on `inp` and in series with the feedback, so `out` carries Acm/(1 + Ad) of it |
+| `psrr` | `psrr_vdd_1k_db`, `psrr_vss_1k_db` | a 1 V ripple on each supply in turn |
+
+Until the whole block is laid out, signoff holds the schematic to each row. In the `signoff run --only spec` of 2026-12-23 on the netlist above, the worst value over `tt`, `ss_hot` and `ff_cold` was:
+
+| row | worst on the schematic | corner | limit |
+|---|---|---|---|
+| supply current | 1.506 uA | `ss_hot` | at most 2 uA |
+| DC gain | 88.4 dB | `tt` | at least 70 dB |
+| unity-gain bandwidth | 328 kHz | `ss_hot` | at least 200 kHz |
+| phase margin | 67.4 deg | `ff_cold` | at least 55 deg |
+| input noise at 1 kHz | 340 nV/rtHz | `ss_hot` | at most 400 nV/rtHz |
+| offset sigma, 40 samples | 1.07 mV | `tt` | at most 2 mV |
+| CMRR at 100 Hz (stretch) | 100.2 dB | `ff_cold` | at least 80 dB |
+| PSRR of `vdd` at 1 kHz (stretch) | 72.3 dB | `ss_hot` | at least 70 dB |
+| PSRR of `vss` at 1 kHz (stretch) | 47.5 dB, missed | `ss_hot` | at least 70 dB |
+
+The phase margin from the `loop` bench is 10 to 20 degrees below the sizer's prediction, so the prediction serves only as a first check. The rejection of `vss` sits near GBW/f, the bound of plain Miller compensation, and stays open in `signoff/pending`.
+
+## Planted faults
+
+| fault | patch | caught by, in the fault run of 2026-12-23 |
+|---|---|---|
+| tail mirror at a quarter of its ratio | `tests/faults/tail_quarter.patch`: M5 from 8 fingers to 2 after step 9 | unity-gain bandwidth 72.6 kHz at `ss_hot` |
+| Cc cut to a quarter | `tests/faults/cc_quarter.patch`: Cc from 21.1 to 10.55 um sides after step 9 | phase margin 7.8 deg at `ff_cold` |
+| one metal spacing narrowed | `tests/faults/narrow_metal_spacing.patch`: met2 bus pitch of the row router | `m2.2` in `opamp_pair` |
+
+`tests/test_faults.py` sizes a patched copy of the project and checks that each sizing fault changes its one device alone.
