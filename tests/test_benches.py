@@ -1,0 +1,91 @@
+# Testbench methods on a behavioural op-amp
+
+import cmath
+import math
+import re
+
+import pytest
+
+from kimta import spice
+
+from conftest import CASES, ROOT
+
+BENCHES = ROOT / "benches" / "opamp"
+GM1, R1, C1, GM2, R2, C2, CIN, CLOAD = 1.75e-6, 1e9, 1e-12, 20e-6, 100e3, 5e-12, 1e-12, 5e-12
+
+
+def _run(bench, tmp_path):
+    deck = (BENCHES / f"{bench}.sp").read_text().replace("{vdd}", "1.8")
+    title, rest = deck.split("\n", 1)
+    model = (CASES / "ideal_opamp.spice").read_text()
+    return spice.run(f"{title}\n{model}\n{rest}", tmp_path / bench, timeout=120)
+
+
+def _loop(frequency):
+    s = 2j * math.pi * frequency
+    first = GM1 / (1 / R1 + s * C1)
+    second = GM2 / (1 / R2 + s * (C2 + CLOAD + CIN))
+    return first * second
+
+
+def test_op_reads_supply_current(tmp_path):
+    values = _run("op", tmp_path)
+    assert values["idd_ua"] == pytest.approx(1.8 / 1.2e6 * 1e6, rel=1e-3)
+
+
+def test_loop_matches_the_loaded_two_pole_loop(tmp_path):
+    values = _run("loop", tmp_path)
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(_loop(middle)) > 1 else (low, middle)
+    ugb = math.sqrt(low * high)
+    margin = 180 + math.degrees(cmath.phase(_loop(ugb)))
+    gain = 20 * math.log10(abs(_loop(1.0)))
+    print(f"loop bench: {values['gain_db']:.2f} dB, {values['ugb_khz']:.2f} kHz, {values['pm_deg']:.2f} deg; "
+          f"by hand {gain:.2f} dB, {ugb / 1e3:.2f} kHz, {margin:.2f} deg")
+    assert values["gain_db"] == pytest.approx(gain, abs=0.05)
+    assert values["ugb_khz"] == pytest.approx(ugb / 1e3, rel=0.01)
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_noise_reads_the_input_resistor(tmp_path):
+    values = _run("noise", tmp_path)
+    expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 1e6) * 1e9
+    print(f"noise bench {values['vn_1k_nv']:.2f} nV/rtHz, 1 MOhm at 27 C {expected:.2f} nV/rtHz")
+    assert values["vn_1k_nv"] == pytest.approx(expected, rel=0.01)
+
+
+def test_offset_reads_the_planted_offset(tmp_path):
+    values = _run("offset", tmp_path)
+
+    # 1 mV planted (vos puts the inner input 1 mV below inp), plus the
+    # common-mode and supply terms and the finite gain
+    gain = R1 * GM2 * R2
+    source = 0.5 - 1e-3
+    out = gain * ((GM1 + 0.0875e-9) * source + 1.75e-9 * 1.8) / (1 + gain * GM1)
+    expected = (out - 0.5) * 1e3
+    print(f"offset bench {values['vos_mv']:.4f} mV, by hand {expected:.4f} mV")
+    assert values["vos_mv"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_cmrr_reads_the_common_mode_gain(tmp_path):
+    values = _run("cmrr", tmp_path)
+    expected = 20 * math.log10(1.75e-6 / 0.0875e-9)
+    print(f"cmrr bench {values['cmrr_100_db']:.2f} dB, expected {expected:.2f} dB")
+    assert values["cmrr_100_db"] == pytest.approx(expected, abs=0.2)
+
+
+def test_psrr_reads_each_supply_gain(tmp_path):
+    values = _run("psrr", tmp_path)
+    print(f"psrr bench vdd {values['psrr_vdd_1k_db']:.2f} dB, vss {values['psrr_vss_1k_db']:.2f} dB")
+    assert values["psrr_vdd_1k_db"] == pytest.approx(60.0, abs=0.2)
+    assert values["psrr_vss_1k_db"] == pytest.approx(40.0, abs=0.2)
+
+
+@pytest.mark.parametrize("bench", ["op", "loop", "noise", "offset", "cmrr", "psrr"])
+def test_every_bench_has_a_title_and_no_models(bench):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    assert text.startswith(f"* {bench}:")
+    assert not re.search(r"^\s*\.(lib|include|model)\b", text, re.MULTILINE | re.IGNORECASE)
+    assert "{vdd}" in text
