@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
 DESIGN := designs/opamp.toml
-CELLS := opamp_pair opamp_load opamp_cc
+CELLS := opamp_pair opamp_load opamp_cc opamp
 
 .PHONY: all venv tables update-tables plots opamp cells inspect test signoff clean
 

@@ -123,5 +123,35 @@ These cases came up while the tables and the sizer were built, each shown by a r
    * - 13
      - The dummies' gates sit at ``vdd`` over a tail near 1.5 V and at ``vss`` over n1, so their VGS (-0.32 V and -0.61 V) lies below the table. Their gds cannot be predicted, although the plan holds them to gds alone.
      - Low
-     - None yet. The sizer does not predict them, and a test records that the lookup fails.
-     - Still open, held by ``unbuilt:dummy_prediction``.
+     - Their gds at VDS = 0 is 1e-23 to 1e-27 S, where a 10% comparison means nothing. Each dummy is held instead to an off bound in the corner check's ``.op`` (the magnitude of ID at most 1 fA and gds at most 1 fS at all five corners), and the plan's sentence is read that way.
+     - ``tests/test_opamp.py``, the off bound and cases just past it.
+
+Review of the changed plan
+--------------------------
+
+The changes above were reviewed from the requirements and the changed plan alone, with the reviewer's own ngspice runs of the sized follower.
+
+.. list-table:: Changed plan
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The wider grid makes one table 84 MB of text, and xz at preset 6 takes about 100 s of it. Ten tables cost about 28 CPU minutes, so CI on 2 cores may approach 60 minutes.
+     - High
+     - The ten runs go in parallel, and preset 0 was measured (6 s, 16 MB against 99 s, 10 MB). Preset 6 stays, because committing the tables a third time at 160 MB costs more than 7 minutes of CI on 2 cores. CI's stage times are recorded with each run.
+     - Still open for 2-core machines; CI on this machine's 8 cores.
+   * - 15
+     - The sizer's phase margin is 10 to 12 degrees above the ``loop`` bench (88 against 79 at ``tt``, 78 against 67 at ``ff_cold``). The tail node's capacitance, which the pole-zero model leaves out, turns the mirror doublet towards a full pole.
+     - Medium
+     - The prediction is a first check only, and the ``loop`` bench on the extracted netlist holds the row. The tail node is not yet in the model.
+     - Still open; ``loop`` bench at three corners in signoff.
+   * - 16
+     - The noise prediction held only a strong-inversion thermal floor (162 nV/rtHz, against 204 nV/rtHz of weak-inversion shot noise). Flicker noise, about 235 nV/rtHz of the 320 at ``tt``, is not predicted, so a load of 0.42/8 um fingers (533 nV/rtHz) would pass the sizer.
+     - Medium
+     - The floor is now 2qI of the pair and the load. Flicker is not predicted, and the ``noise`` bench on the extracted netlist holds the row.
+     - Still open, held by ``unbuilt:noise_prediction``.

@@ -23,11 +23,20 @@ def build_cells(arguments):
     for name in names:
         if name not in design.cells:
             raise design_file.DesignError(f"{design.path}: no cell {name}")
-        spice = netlist.write_cell(design, design.cells[name], out / "cells" / f"{name}.spice")
+        # A block's schematic is the sizer's netlist, written apart from its layout
+        if design.cells[name].members:
+            spice = out / "cells" / f"{name}.spice"
+        else:
+            spice = netlist.write_cell(design, design.cells[name], out / "cells" / f"{name}.spice")
         gds = out / "gds" / f"{name}.gds"
         gds.parent.mkdir(parents=True, exist_ok=True)
         opamp_layout.write_cell(design, name, gds)
         print(f"cell {name}: {spice} {gds}", flush=True)
+        if design.cells[name].members:
+            from kimta.views import lef
+
+            written = lef.write(gds, name, design.cells[name].ports, out / "lef" / f"{name}.lef")
+            print(f"cell {name}: {written}", flush=True)
 
 
 def inspect_cells(arguments):
@@ -39,9 +48,14 @@ def inspect_cells(arguments):
         design = opamp.sized_design(json.loads(Path(arguments.sizing).read_text()), arguments.design)
     else:
         design = design_file.load(arguments.design)
-    names = arguments.cells or [name for name, cell in design.cells.items() if len(cell.devices) == 2]
+    names = arguments.cells or [name for name, cell in design.cells.items()
+                                if len(cell.devices) == 2 and cell.pattern != "auto" or cell.members]
     for name in names:
-        ring, offset = inspect.check_row_cell(design, name, Path(arguments.out) / "gds" / f"{name}.gds")
+        pairs = None
+        if design.cells[name].members:
+            pairs = [tuple(design.cells[member].devices) for member in design.cells[name].members
+                     if len(design.cells[member].devices) == 2 and design.cells[member].pattern != "auto"]
+        ring, offset = inspect.check_row_cell(design, name, Path(arguments.out) / "gds" / f"{name}.gds", pairs)
         print(f"cell {name}: one closed ring {ring.width():.2f} x {ring.height():.2f} um around every gate, "
               f"gate centroids {offset * 1000:.0f} nm apart", flush=True)
 

@@ -49,6 +49,24 @@ class Cell:
     dummy_gate: str = ""
     dummy_diffusion: list = field(default_factory=list)
     capacitor: str = ""
+    instances: int = 1
+    members: list = field(default_factory=list)
+
+    def row_pattern(self, devices):
+        """The finger order of one instance, generated where the design says auto."""
+        if self.pattern != "auto":
+            return self.pattern
+        counts = []
+        for name in self.devices:
+            mos = devices[name]
+            total = mos.series if mos.series > 1 else mos.fingers
+            if total % self.instances:
+                raise DesignError(f"cell {self.name}: {total} fingers of {name} do not split into "
+                                  f"{self.instances} instances")
+            counts.append(total // self.instances)
+        if any(devices[name].series > 1 for name in self.devices):
+            return "ABCDEFGH"[:counts[0]]
+        return common_centroid(counts)
 
 
 @dataclass
@@ -122,14 +140,55 @@ def check_mim_size(where, w, l):
             raise DesignError(f"{where}: side {side} um is outside {low} to {tech.MIM_MAX_SIDE} um")
 
 
+def common_centroid(counts):
+    """A palindromic finger order of one or two devices.
+
+    Fingers go in pairs that share a drain when every count is a multiple of
+    four, and singly otherwise, so the order mirrors about its middle.
+    """
+    if len(counts) == 1:
+        return "A" * counts[0]
+    if len(counts) != 2:
+        raise DesignError(f"no common-centroid order for {len(counts)} devices")
+    unit = 2 if all(count % 4 == 0 for count in counts) else 1
+    units = [count // unit for count in counts]
+    halves = [value // 2 for value in units]
+    middle = "".join(letter for letter, value in zip("AB", units) if value % 2)
+    if len(middle) > 1:
+        raise DesignError(f"finger counts {counts} have no common-centroid order")
+
+    # spread the second device evenly through the first half
+    half = []
+    total = halves[0] + halves[1]
+    placed = 0
+    for index in range(total):
+        if placed < halves[1] and (index + 1) * halves[1] >= (placed + 0.5) * total + 1e-9:
+            half.append("B")
+            placed += 1
+        else:
+            half.append("A")
+    if half.count("A") != halves[0]:
+        half = ["A"] * halves[0] + ["B"] * halves[1]
+    sequence = half + list(middle) + half[::-1]
+    return "".join(letter * unit for letter in sequence)
+
+
 def check_cell(cell, devices):
+    if cell.pattern == "auto" and any(devices[name].fingers is None for name in cell.devices):
+        return
+    pattern = cell.row_pattern(devices)
     letters = "ABCDEFGH"[:len(cell.devices)]
-    if not cell.pattern or set(cell.pattern) - set(letters):
-        raise DesignError(f"cell {cell.name}: pattern '{cell.pattern}' must use only {letters}")
+    if any(devices[name].series > 1 for name in cell.devices):
+        mos = devices[cell.devices[0]]
+        if len(cell.devices) != 1 or len(pattern) != mos.series:
+            raise DesignError(f"cell {cell.name}: a series device takes one letter per device in series")
+        return
+    if not pattern or set(pattern) - set(letters):
+        raise DesignError(f"cell {cell.name}: pattern '{pattern}' must use only {letters}")
     for letter, device in zip(letters, cell.devices):
         fingers = devices[device].fingers
-        if fingers is not None and cell.pattern.count(letter) != fingers:
-            raise DesignError(f"cell {cell.name}: pattern places {cell.pattern.count(letter)} fingers "
+        if fingers is not None and pattern.count(letter) * cell.instances != fingers:
+            raise DesignError(f"cell {cell.name}: pattern places {pattern.count(letter) * cell.instances} fingers "
                               f"of {device}, which has {fingers}")
 
 
@@ -140,7 +199,7 @@ def _cell(name, table, devices, capacitors):
         raise DesignError(f"{where}: 'ports' must list the cell's ports")
     cell = Cell(name, list(ports), list(table.get("devices", [])), table.get("pattern", ""),
                 table.get("dummy_gate", ""), list(table.get("dummy_diffusion", [])),
-                table.get("capacitor", ""))
+                table.get("capacitor", ""), _whole(table, "instances", where, 1), list(table.get("members", [])))
     for device in cell.devices:
         if device not in devices:
             raise DesignError(f"{where}: device {device} is not defined")
@@ -168,6 +227,10 @@ def load(path, require_sizes=True):
     devices = {name: _mos(name, table, require_sizes) for name, table in data.get("device", {}).items()}
     capacitors = {name: _capacitor(name, table, require_sizes) for name, table in data.get("capacitor", {}).items()}
     cells = {name: _cell(name, table, devices, capacitors) for name, table in data.get("cell", {}).items()}
+    for cell in cells.values():
+        for member in cell.members:
+            if member not in cells or cells[member].members:
+                raise DesignError(f"{path}: cell {cell.name} names member {member}, which is not a drawn cell")
     if not cells:
         raise DesignError(f"{path}: no [cell] tables")
     return Design(path, kit, devices, capacitors, cells)

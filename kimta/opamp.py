@@ -217,8 +217,9 @@ def predicted_figures(sizing, op):
             high = middle
     ugb = math.sqrt(low * high)
     phase = 180 + math.degrees(cmath.phase(loop(ugb)))
-    temp = characterise.CORNERS[corner].temp + 273.15
-    thermal = 2 * (4 * BOLTZMANN * temp * 0.7 / gm1) * (1 + points["M3"]["gm"] / gm1)
+    # Shot noise 2qI of the pair and the load in weak inversion; no flicker
+    id1 = points["M1"]["id"]
+    thermal = 2 * (2 * CHARGE * id1 / gm1 ** 2) * (1 + points["M3"]["gm"] / gm1)
     return {
         "gbw_hz": gbw, "ugb_hz": ugb, "p2_hz": p2, "zero_hz": zero, "p3_hz": p3, "mirror_pole_hz": mirror, "rz_ohm": rz,
         "cc_f": cc, "c1_f": c1, "c2_f": c2,
@@ -503,7 +504,25 @@ def device_probes(sized):
         probes[name] = [f"m.xdut.x{name.lower()}_{index}.m{model}" for index in range(1, mos.fingers + 1)]
     m9 = sized.devices["M9"]
     probes["M9"] = [f"m.xdut.xm9_{index}.m{pdk.device_name(m9.model)}" for index in range(1, m9.series + 1)]
+    for prefix, device in (("DP", "M1"), ("DL", "M3")):
+        model = pdk.device_name(sized.devices[device].model)
+        probes[prefix] = [f"m.xdut.x{prefix.lower()}{index}.m{model}" for index in (1, 2)]
     return probes
+
+
+# A dummy counts as off below these, at every corner
+DUMMY_CURRENT = 1e-15
+DUMMY_GDS = 1e-15
+
+
+def check_dummies(simulated):
+    """Every dummy of the written netlist is off in the corner check."""
+    for corner, result in simulated.items():
+        for name in ("DP", "DL"):
+            for index, item in enumerate(result["devices"][name]["each"], start=1):
+                if abs(item["id"]) > DUMMY_CURRENT or abs(item["gds"]) > DUMMY_GDS:
+                    raise SizingError("corner check", f"{corner}: dummy X{name}{index} is not off "
+                                                      f"(id {item['id']:.3g} A, gds {item['gds']:.3g} S)")
 
 
 def corner_check(sizing, sized, netlist_path, work, corners=tuple(characterise.CORNERS)):
@@ -530,6 +549,8 @@ def corner_check(sizing, sized, netlist_path, work, corners=tuple(characterise.C
                     for instance in instances]
             if name == "M9":
                 result["devices"][name] = {"gds": each[0]["gds"], "gds_each": [item["gds"] for item in each]}
+            elif name in ("DP", "DL"):
+                result["devices"][name] = {"each": each}
             else:
                 result["devices"][name] = {quantity: sum(item[quantity] for item in each)
                                            for quantity in ("id", "gm", "gds")}
@@ -566,6 +587,7 @@ def run(design_path="designs/opamp.toml", limits_path="signoff/opamp.limits.toml
     for corner, result in simulated.items():
         print(f"corner check {corner}: supply {si(result['supply_a'], 'A')}, out1 {result['out1']:.3f} V, "
               f"tail {result['tail']:.3f} V", flush=True)
+    check_dummies(simulated)
     sizing["simulated"] = simulated
     path = write_sizing(sizing, Path(out) / "opamp" / "sizing.json")
     print(f"sizing: {path}", flush=True)

@@ -32,6 +32,6 @@ def built(opamp_design, tmp_path_factory):
     """GDS of every op-amp cell, drawn once per session."""
     folder = tmp_path_factory.mktemp("gds")
     paths = {}
-    for name in opamp_design.cells:
+    for name in ("opamp_pair", "opamp_load", "opamp_cc", "opamp"):
         paths[name] = opamp.write_cell(opamp_design, name, folder / f"{name}.gds")
     return paths

@@ -71,9 +71,10 @@ def _ring_layout(path, rings, gate_at):
     layout.dbu = tech.DBU
     cell = layout.create_cell("ring")
     tap = layout.layer(*tech.LAYERS["tap"])
-    for x in range(rings):
-        outer = db.Region(db.DBox(x * 20, 0, x * 20 + 10, 10).to_itype(tech.DBU))
-        inner = db.Region(db.DBox(x * 20 + 1, 1, x * 20 + 9, 9).to_itype(tech.DBU))
+    for index in range(rings):
+        grow = 6 * index
+        outer = db.Region(db.DBox(-grow, -grow, 10 + grow, 10 + grow).to_itype(tech.DBU))
+        inner = db.Region(db.DBox(1 - grow, 1 - grow, 9 + grow, 9 + grow).to_itype(tech.DBU))
         cell.shapes(tap).insert(outer - inner)
     if rings == 0:
         cell.shapes(tap).insert(db.DBox(0, 0, 10, 1))
@@ -85,7 +86,7 @@ def _ring_layout(path, rings, gate_at):
 
 def test_guard_ring_cases(tmp_path):
     inspect.check_guard_ring(_ring_layout(tmp_path / "one.gds", 1, 4), "ring")
-    for rings, gate_at, words in ((0, 4, "0 closed tap rings"), (2, 4, "2 closed tap rings"),
+    for rings, gate_at, words in ((0, 4, "0 closed tap rings"), (2, 4, "2 closed tap rings around every gate"),
                                   (1, 12, "gates outside the ring")):
         path = _ring_layout(tmp_path / f"case{rings}{gate_at}.gds", rings, gate_at)
         with pytest.raises(inspect.InspectError, match=words):
@@ -101,6 +102,22 @@ def test_missing_or_garbled_layout_fails(tmp_path):
         inspect.check_guard_ring(garbled, "ring")
     with pytest.raises(inspect.InspectError, match="no cell"):
         inspect.check_guard_ring(_ring_layout(tmp_path / "one.gds", 1, 4), "other")
+
+
+def test_block_ring_and_centroids(opamp_design, built):
+    pairs = [("M1", "M2"), ("M3", "M4")]
+    ring, offset = inspect.check_row_cell(opamp_design, "opamp", built["opamp"], pairs)
+    print(f"opamp: ring {ring.width():.2f} x {ring.height():.2f} um, centroids {offset:.4f} um apart")
+    assert offset <= tech.GRID
+
+
+def test_block_gates_sit_on_their_nets(opamp_design, built):
+    found = inspect.gates(built["opamp"], "opamp")
+    for name, mos in opamp_design.devices.items():
+        if mos.series > 1:
+            continue
+        count = sum(1 for item in found if item.gate == mos.gate and item.diffusion == {mos.drain, mos.source})
+        assert count == mos.fingers, name
 
 
 def test_centroid_of_absent_device_fails(opamp_design, built):

@@ -44,6 +44,8 @@ def test_prediction_matches_op(sized, corner):
     simulated = sizing["simulated"][corner]["devices"]
     worst = {}
     for name, values in simulated.items():
+        if name in ("DP", "DL"):
+            continue
         quantities = ("gds",) if name == "M9" else ("id", "gm", "gds")
         key = name
         for quantity in quantities:
@@ -113,6 +115,26 @@ def test_dummies_lie_below_the_table(sized):
     print(f"pair dummy VSG {-vsg:.3f} V, load dummy VGS {vgs:.3f} V: below the table's 0 V, not predicted")
     with pytest.raises(gmid.TableError):
         gmid.load("pfet_01v8", "tt").at(10.0, 4.0, 0.0, 0.3, -vsg)
+
+
+def test_dummies_are_off(sized):
+    sizing, _ = sized
+    for corner, result in sizing["simulated"].items():
+        for name in ("DP", "DL"):
+            for item in result["devices"][name]["each"]:
+                print(f"{corner} {name}: id {item['id']:.3g} A, gds {item['gds']:.3g} S")
+                assert abs(item["id"]) <= opamp.DUMMY_CURRENT and abs(item["gds"]) <= opamp.DUMMY_GDS
+
+
+@pytest.mark.parametrize("field, value", [("id", 1.01e-15), ("gds", -1.01e-15)])
+def test_dummy_just_past_its_bound_fails(field, value):
+    item = {"id": 1e-20, "gds": 1e-20}
+    passing = {"tt": {"devices": {"DP": {"each": [dict(item), dict(item)]}, "DL": {"each": [dict(item), dict(item)]}}}}
+    opamp.check_dummies(passing)
+    failing = {"tt": {"devices": {"DP": {"each": [dict(item), {**item, field: value}]},
+                                  "DL": {"each": [dict(item), dict(item)]}}}}
+    with pytest.raises(opamp.SizingError, match="XDP2 is not off"):
+        opamp.check_dummies(failing)
 
 
 def test_every_device_named_its_step(sized):

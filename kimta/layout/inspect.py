@@ -38,6 +38,9 @@ def _load(path, cell_name):
 def gates(path, cell_name):
     """Every gate of the cell with its gate net and the nets of its diffusion."""
     layout, cell = _load(path, cell_name)
+
+    # Flatten first, so that the labels of member cells name the block's nets
+    cell.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     def polygons(name):
@@ -46,6 +49,12 @@ def gates(path, cell_name):
     poly, diff = polygons("poly"), polygons("diff")
     licon, li, mcon = polygons("licon"), polygons("li"), polygons("mcon")
     metals = [polygons(name) for name in ("met1", "via", "met2", "via2", "met3", "via3", "met4")]
+
+    # via3 on capm is the MIM's top-plate contact and must not join met3
+    capm = polygons("capm")
+    plain_via3 = metals[5] - capm
+    l2n.register(plain_via3, "plain_via3")
+    metals[5] = plain_via3
     gate_region = poly & diff
     source_drain = diff - poly
     l2n.register(source_drain, "source_drain")
@@ -126,35 +135,53 @@ def check_centroids(path, cell_name, first, second, tolerance=tech.GRID):
 
 
 def check_guard_ring(path, cell_name):
-    """One closed tap ring that encloses every gate of the cell."""
+    """Exactly one closed tap ring that encloses every gate of the cell.
+
+    Rings of the cell's members may sit inside it; only rings around every
+    gate count.
+    """
     layout, cell = _load(path, cell_name)
     tap = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["tap"]))).merged()
-    rings = [polygon for polygon in tap.each() if polygon.holes() == 1]
-    if len(rings) != 1:
-        raise InspectError(f"{cell_name}: {len(rings)} closed tap rings, expected exactly one")
-    ring = rings[0]
-    inside = db.Region(db.Polygon(list(ring.each_point_hole(0))))
     poly = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["poly"])))
     diff = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["diff"])))
     devices = poly & diff
     if devices.is_empty():
         raise InspectError(f"{cell_name}: no gate to enclose")
-    outside = devices - inside
-    if not outside.is_empty():
-        box = outside.bbox().to_dtype(layout.dbu)
-        raise InspectError(f"{cell_name}: gates outside the ring near ({box.center().x:.3f}, {box.center().y:.3f})")
-    return ring.bbox().to_dtype(layout.dbu)
+    rings = [polygon for polygon in tap.each() if polygon.holes() == 1]
+    if not rings:
+        raise InspectError(f"{cell_name}: 0 closed tap rings, expected exactly one around every gate")
+    around = [ring for ring in rings if (devices - db.Region(db.Polygon(list(ring.each_point_hole(0))))).is_empty()]
+    if len(around) != 1:
+        if not around:
+            largest = max(rings, key=lambda ring: ring.bbox().area())
+            outside = devices - db.Region(db.Polygon(list(largest.each_point_hole(0))))
+            box = outside.bbox().to_dtype(layout.dbu)
+            raise InspectError(f"{cell_name}: gates outside the ring near ({box.center().x:.3f}, {box.center().y:.3f})")
+        raise InspectError(f"{cell_name}: {len(around)} closed tap rings around every gate, expected exactly one")
+    return around[0].bbox().to_dtype(layout.dbu)
 
 
-def check_row_cell(design, cell_name, path):
-    """Guard ring and common centroid of a drawn row cell."""
+def check_row_cell(design, cell_name, path, pairs=None):
+    """Guard ring, and common centroid of each named pair of devices.
+
+    pairs defaults to the two devices of a row cell; a block names the pairs
+    of its members.
+    """
     cell = design.cells[cell_name]
-    if len(cell.devices) != 2:
-        raise InspectError(f"{cell_name}: the centroid check compares two devices, not {len(cell.devices)}")
-    keys = []
-    for name in cell.devices:
-        mos = design.devices[name]
-        keys.append((mos.gate, (mos.drain, mos.source)))
+    if pairs is None:
+        if len(cell.devices) != 2:
+            raise InspectError(f"{cell_name}: the centroid check compares two devices, not {len(cell.devices)}")
+        pairs = [tuple(cell.devices)]
     ring = check_guard_ring(path, cell_name)
-    offset = check_centroids(path, cell_name, keys[0], keys[1])
-    return ring, offset
+    found = gates(path, cell_name)
+    worst = 0.0
+    for first, second in pairs:
+        keys = []
+        for name in (first, second):
+            mos = design.devices[name]
+            keys.append((mos.gate, (mos.drain, mos.source)))
+        try:
+            worst = max(worst, check_offset(centroid_offset(found, keys[0], keys[1])))
+        except InspectError as error:
+            raise InspectError(f"{cell_name}: {first} and {second}: {error}") from None
+    return ring, worst

@@ -8,28 +8,39 @@ from kimta.layout.tech import rule
 RING_MARGIN = 0.8
 
 
-def _check_row(design, cell):
+def _row_devices(design, cell):
+    """(name, drain, gate, source) per letter, a series device as one link per letter."""
     mosfets = [design.devices[name] for name in cell.devices]
     first = mosfets[0]
     for mos in mosfets[1:]:
         if (mos.model, mos.w, mos.l, mos.bulk) != (first.model, first.w, first.l, first.bulk):
             raise ValueError(f"cell {cell.name}: the devices of one row must share model, finger size and bulk")
-    return mosfets
+    if first.series > 1:
+        nodes = [first.source] + [f"{first.drain}{index}" for index in range(1, first.series)] + [first.drain]
+        links = [(first.name, nodes[index + 1], first.gate, nodes[index]) for index in range(first.series)]
+        return first, dict(zip("ABCDEFGH", links))
+    return first, {letter: (mos.name, mos.drain, mos.gate, mos.source) for letter, mos in zip("ABCDEFGH", mosfets)}
+
+
+class Drawn:
+    """A drawn cell with the points where the block router may land on each net."""
+
+    def __init__(self, cell, access):
+        self.cell = cell
+        self.access = access
 
 
 def row_cell(layout, design, cell):
-    mosfets = _check_row(design, cell)
-    first = mosfets[0]
+    first, letters = _row_devices(design, cell)
     w, l, polarity = first.w, first.l, first.polarity
-    letters = {letter: (mos.name, mos.drain, mos.gate, mos.source) for letter, mos in zip("ABCDEFGH", mosfets)}
-    row = place.plan_row(cell.pattern, letters, cell.dummy_gate)
+    row = place.plan_row(cell.row_pattern(design.devices), letters, cell.dummy_gate)
     canvas = devices.Canvas(layout, cell.name)
 
     # first device's gate on the top bus, the others below
     gates = []
-    for mos in mosfets:
-        if mos.gate not in gates:
-            gates.append(mos.gate)
+    for _, _, gate, _ in letters.values():
+        if gate not in gates:
+            gates.append(gate)
     top_gates, bottom_gates = {gates[0]}, set(gates[1:])
     geometry = devices.mos_row(canvas, row, w, l, polarity, top_gates, bottom_gates)
 
@@ -64,7 +75,11 @@ def row_cell(layout, design, cell):
     ring_y = (ring.bottom + ring.top) / 2
     side = devices.RING_METAL / 2
     canvas.pin("met1", ring_net, ring_x - side, ring_y - 0.5, ring_x + side, ring_y + 0.5)
-    return canvas.cell
+
+    # landing points: bus ends, pads and the ring's right side
+    access = {name: net.access for name, net in nets.items() if net.access}
+    access[ring_net] = ("met1", ring.right - 1.0, ring.bottom + devices.RING_TAP / 2)
+    return Drawn(canvas.cell, access)
 
 
 def cap_cell(layout, design, cell):
@@ -77,19 +92,26 @@ def cap_cell(layout, design, cell):
     canvas.pin("met3", cap.bottom, tab.right - 0.6, tab.bottom, tab.right, tab.top)
     centre = top.center()
     canvas.pin("met4", cap.top, centre.x - 0.5, centre.y - 0.5, centre.x + 0.5, centre.y + 0.5)
-    return canvas.cell
+    access = {cap.bottom: ("met3", tab.right - 0.3, tab.center().y), cap.top: ("met4", top.right, centre.y)}
+    return Drawn(canvas.cell, access)
+
+
+def draw(layout, design, name):
+    cell = design.cells[name]
+    if cell.members:
+        from kimta.layout import block
+        return block.block_cell(layout, design, cell)
+    if cell.devices:
+        return row_cell(layout, design, cell)
+    if cell.capacitor:
+        return cap_cell(layout, design, cell)
+    raise ValueError(f"cell {name} has neither devices, a capacitor nor members")
 
 
 def build_cell(design, name):
-    cell = design.cells[name]
     layout = db.Layout()
     layout.dbu = tech.DBU
-    if cell.devices:
-        row_cell(layout, design, cell)
-    elif cell.capacitor:
-        cap_cell(layout, design, cell)
-    else:
-        raise ValueError(f"cell {name} has neither devices nor a capacitor")
+    draw(layout, design, name)
     return layout
 
 

@@ -6,7 +6,7 @@ from kimta.layout import devices
 from kimta.layout.tech import rule, snap
 
 BUS_WIDTH = 0.32      # met2 bus, a via with m2.5 on both sides
-BUS_PITCH = 0.62
+BUS_PITCH = 0.7       # leaves room for a block stub on met3 beside every bus
 BUS_CLEARANCE = 0.45  # from the poly bus to the first met2 bus
 BUS_OVERHANG = 0.3    # met2 past the outer via
 
@@ -28,6 +28,7 @@ class Net:
     side: str = ""
     bus_y: float = 0.0
     pin: tuple = ()
+    access: tuple = ()    # (metal, x, y) where the block router may land on the net
 
 
 def plan_nets(canvas, geometry, w, top_gates, bottom_gates, ring_net):
@@ -70,7 +71,9 @@ def route(canvas, geometry, nets, w, make_ring):
 
     # give sides to strip-only nets that need a bus
     counts = {"top": 0, "bottom": 0}
-    bussed = [net for net in nets.values() if len(net.endpoints) > 1 or (net.ring and net.endpoints)]
+    # Every net on diffusion gets a bus, so that the block can land on each at its own height
+    bussed = [net for net in nets.values()
+              if len(net.endpoints) > 1 or (net.ring and net.endpoints) or any(not end.side for end in net.endpoints)]
     for net in bussed:
         if net.side:
             counts[net.side] += 1
@@ -116,7 +119,9 @@ def route(canvas, geometry, nets, w, make_ring):
             canvas.box("met2", x0, net.bus_y - half, x1, net.bus_y + half)
             if not net.ring:
                 pins[net.name] = ("met2", (x0, net.bus_y - half, x0 + BUS_WIDTH, net.bus_y + half))
+                net.access = ("met2", snap(x1 - BUS_WIDTH / 2), net.bus_y)
         elif net.endpoints:
             box = net.endpoints[0].box
             pins[net.name] = ("met1", (box.left, box.bottom, box.right, box.top))
+            net.access = ("met1", net.endpoints[0].x, snap((box.bottom + box.top) / 2))
     return pins, ring_box
