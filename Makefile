@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc opamp
 
-.PHONY: all venv tables update-tables plots opamp cells inspect test signoff clean
+.PHONY: all venv tables update-tables plots opamp cells inspect test signoff datasheet mc500 crossings clean
 
 all: cells
 
@@ -48,6 +48,18 @@ signoff: inspect tables
 	signoff run signoff/opamp.toml
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+# Write the datasheet from the last sign-off run
+datasheet: $(VENV)/stamp
+	$(VPY) -m kimta.cli datasheet
+
+# Outside CI: 500 mismatch samples of the offset bench on the extracted netlist
+mc500: cells
+	signoff sim signoff/opamp.toml offset --samples 500 --out build/signoff/mc500
+
+# Outside CI: the crossings of corners and passives, and the loop at a 1.2 V output
+crossings: cells
+	signoff sim signoff/opamp_crossings.toml op loop loop_high --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low_supply,ss_hot_passives_low,ff_cold_passives_high
 
 clean:
 	rm -rf build

@@ -82,6 +82,13 @@ def run_size(arguments):
     opamp.run(arguments.design, arguments.limits, arguments.out)
 
 
+def run_datasheet(arguments):
+    from kimta.views import datasheet
+
+    path = datasheet.write(arguments.values, arguments.limits, arguments.sizing, arguments.out)
+    print(f"datasheet: {path}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kimta")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -113,6 +120,12 @@ def main(argv=None):
     sizer.add_argument("--limits", default="signoff/opamp.limits.toml")
     sizer.add_argument("--out", default="build")
     sizer.set_defaults(run=run_size)
+    sheet = commands.add_parser("datasheet", help="write the op-amp datasheet from signoff's values")
+    sheet.add_argument("--values", default="build/signoff/opamp/spec/values.csv")
+    sheet.add_argument("--limits", default="signoff/opamp.limits.toml")
+    sheet.add_argument("--sizing", default="build/opamp/sizing.json")
+    sheet.add_argument("--out", default="doc/datasheets/opamp.md")
+    sheet.set_defaults(run=run_datasheet)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -23,6 +23,17 @@ def weak_inversion_choice(table, w, l, density=10e-9):
     return point["gmid"], point["density"], vgs
 
 
+def _save(plt, figure, axes, x_label, y_label, title, path):
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
 def draw(device, corner="tt", folder=None, out="build/plots"):
     import matplotlib
     matplotlib.use("Agg")
@@ -48,15 +59,7 @@ def draw(device, corner="tt", folder=None, out="build/plots"):
                 derivative = np.gradient(curve.values["id"], curve.vgs)
                 axes.plot(curve.vgs[::12], derivative[::12], ".", color=line.get_color())
         axes.set_yscale(scale)
-        axes.set_xlabel("VGS (V)")
-        axes.set_ylabel(axis_label)
-        axes.set_title(label, fontsize=9)
-        axes.legend(fontsize=7)
-        path = out / f"{device}.{corner}.{name}.png"
-        figure.tight_layout()
-        figure.savefig(path, dpi=110)
-        plt.close(figure)
-        written.append(path)
+        written.append(_save(plt, figure, axes, "VGS (V)", axis_label, label, out / f"{device}.{corner}.{name}.png"))
 
     # step 5: gm/ID against density with the weak-inversion choice
     figure, axes = plt.subplots(figsize=(6, 4))
@@ -66,14 +69,7 @@ def draw(device, corner="tt", folder=None, out="build/plots"):
     axes.plot([density], [target], "ko")
     axes.annotate(f"choice at L = 4 um: {target:.1f} /V, {density * 1e9:.3g} nA", (density, target),
                   textcoords="offset points", xytext=(8, 8), fontsize=8)
-    axes.set_xlabel("ID/(W/L) (A)")
-    axes.set_ylabel("gm/ID (1/V)")
-    axes.set_title(label, fontsize=9)
-    axes.legend(fontsize=7)
-    path = out / f"{device}.{corner}.5_choice.png"
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
-    written.append(path)
+    written.append(_save(plt, figure, axes, "ID/(W/L) (A)", "gm/ID (1/V)", label,
+                         out / f"{device}.{corner}.5_choice.png"))
     print(f"plots: {len(written)} figures of {device} at {corner} in {out}", flush=True)
     return written

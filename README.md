@@ -55,6 +55,8 @@ This runs pytest on `tests/`.
 
 CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps and exits with the status of `signoff run`.
 
+Three more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` from the last sign-off run, `make mc500` runs 500 mismatch samples of the offset bench, and `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V.
+
 ## Tree
 
 | folder | contents |

@@ -108,3 +108,21 @@ The two offset figures come from different random draws, because the extracted n
 | one metal spacing narrowed | `tests/faults/narrow_metal_spacing.patch`: met2 bus pitch of the row router | `m2.2` in `opamp` |
 
 `tests/test_faults.py` sizes a patched copy of the project and checks that each sizing fault changes its one device alone.
+
+## Runs outside CI
+
+`make mc500` runs the `offset` bench for 500 mismatch samples on the extracted netlist. The run of 2026-12-23 gave an offset sigma of 1.11 mV at `tt`, from -3.14 to 3.02 mV, against 1.05 mV from the threshold constants. The 40-sample figures of the sign-off runs scatter about that value.
+
+`make crossings` runs `op`, `loop` and `loop_high` on the extracted netlist at the crossings of the specification's ranges (`signoff/opamp_crossings.toml`). `loop_high` holds the output at 1.2 V with the inputs at 0.5 V through a 0.7 V shift in the feedback, which leaves M9 on the first-stage side and Cc's bottom plate on `out`. The run of 2026-12-23 gave:
+
+| corner | supply current | unity-gain frequency | phase margin | phase margin at `out` = 1.2 V |
+|---|---|---|---|---|
+| `tt` | 1.504 uA | 310 kHz | 76.2 deg | 75.4 deg |
+| `ss_hot` | 1.506 uA | 313 kHz | 83.9 deg | 83.4 deg |
+| `ff_cold` | 1.501 uA | 377 kHz | 64.5 deg | 63.5 deg |
+| ss -40 C | 1.500 uA | 465 kHz | 74.6 deg | 74.3 deg |
+| ff 85 C at 1.62 V | 1.503 uA | 315 kHz | 79.1 deg | 78.5 deg |
+| ss 85 C, passives low | 1.506 uA | 352 kHz | 73.7 deg | |
+| ff -40 C, passives high | 1.501 uA | 320 kHz | 74.3 deg | |
+
+No crossing stops the block or misses a row. Note that a resistive divider from `out` is no way to set the output level here. A 14 and 10 MOhm divider put a pole near 60 kHz with the pair's input capacitance, and the loop then showed 29 degrees at `ff_cold` that belong to the testbench.
