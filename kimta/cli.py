@@ -79,7 +79,13 @@ def run_size(arguments):
 
     if arguments.block != "opamp":
         raise design_file.DesignError(f"kimta sizes the opamp only, not '{arguments.block}'")
-    opamp.run(arguments.design, arguments.limits, arguments.out)
+    sizing = opamp.run(arguments.design, arguments.limits, arguments.out)
+
+    # behavioural model at tt, compiled by its test
+    from kimta.views import veriloga
+
+    path = veriloga.write(sizing, "tt", Path(arguments.out) / "opamp" / "opamp_va.va")
+    print(f"model: {path}", flush=True)
 
 
 def run_datasheet(arguments):

@@ -59,7 +59,7 @@ module {MODULE}(inp, inn, out, vdd, vss);
 
     // swing and output stage
     parameter real margin = 0.05 from [0:inf);
-    parameter real knee = 2m from (0:inf);
+    parameter real knee = 1m from (0:inf);
     parameter real rout = 10 from (0:inf);
 
     real r1, c1, r2, c2, feed, high, low, target;

@@ -16,7 +16,7 @@ The three central cells of the op-amp are drawn from `designs/opamp.toml` with t
 | `opamp_load` | M3/M4 NMOS mirror load, 2 fingers of 1/16 um each | A B B A row, p-tap ring |
 | `opamp_cc` | Cc, `sky130_fd_pr__cap_mim_m3_1` | 21 x 21 um |
 
-The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abstract in `lef/opamp.lef`. The testbenches in `benches/opamp/` measure every row of the specification on the extracted netlist. The comparator, the Verilog-A model, the datasheet and the other items of `signoff/pending` are not built yet. Every one of them is listed in `signoff/pending`.
+The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abstract in `lef/opamp.lef`. The testbenches in `benches/opamp/` measure every row of the specification on the extracted netlist. `make opamp` also writes a behavioural Verilog-A model (`build/opamp/opamp_va.va`), which OpenVAF compiles in its test. The comparator and the other items of `signoff/pending` are not built yet. Every one of them is listed in `signoff/pending`.
 
 ## Tools
 
@@ -63,7 +63,7 @@ Three more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp
 |---|---|
 | `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, op-amp sizer, design file, netlist writer and command line |
 | `kimta/layout/` | layer and rule values, device primitives, placer, row router, cell generators, block assembly and the guard-ring and centroid check |
-| `kimta/views/` | LEF writer |
+| `kimta/views/` | LEF, Verilog-A and datasheet writers |
 | `benches/opamp/` | ngspice testbenches that signoff runs: `op`, `loop`, `noise`, `offset`, `cmrr`, `psrr` |
 | `designs/` | design inputs per block, with the first-cut sizes and the cell patterns |
 | `data/gmid/` | committed gm/ID tables and fits, which signoff's `[[rebuilt]]` check holds to the ones just built in `build/gmid/` |

@@ -126,3 +126,9 @@ The two offset figures come from different random draws, because the extracted n
 | ff -40 C, passives high | 1.501 uA | 320 kHz | 74.3 deg | |
 
 No crossing stops the block or misses a row. Note that a resistive divider from `out` is no way to set the output level here. A 14 and 10 MOhm divider put a pole near 60 kHz with the pair's input capacitance, and the loop then showed 29 degrees at `ff_cold` that belong to the testbench.
+
+## Behavioural model
+
+`make opamp` writes `build/opamp/opamp_va.va`, a Verilog-A module `opamp_va` with the ports `inp`, `inn`, `out`, `vdd` and `vss`. Its parameters come from the sizer's `tt` predictions: the DC gain, the dominant pole, p2, the zero of Rz, the input capacitance of M1, the systematic offset, the supply current, and output limits 50 mV inside the rails. The limit clamps the internal first-stage node, so that Newton converges when the follower starts saturated. OpenVAF compiles it, and ngspice loads it with `pre_osdi`.
+
+`tests/test_veriloga.py` runs the `loop` bench on the model and on the transistor netlist at `tt`. In the test run of 2026-12-23 the model gave 88.44 dB and 344.5 kHz against 88.42 dB and 330.1 kHz for the transistors (4.4% high). The model's phase margin is about 20 degrees higher, because it leaves out the mirror's pole and zero and the pole of Rz with the first-stage capacitance.
