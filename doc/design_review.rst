@@ -155,3 +155,33 @@ The changes above were reviewed from the requirements and the changed plan alone
      - Medium
      - The floor is now 2qI of the pair and the load. Flicker is not predicted, and the ``noise`` bench on the extracted netlist holds the row.
      - Still open, held by ``unbuilt:noise_prediction``.
+
+Review of the block layout
+--------------------------
+
+The layout of the whole op-amp was reviewed from the requirements and the changed plan alone, with the reviewer's own simulations of the sized schematic and rule arithmetic on the described geometry.
+
+.. list-table:: Block layout
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - Extraction kept capacitance only (``parasitics = "c"``), while the brief asks for the extracted R and C to be simulated. The longest gate bus, the poly of one M7 cell, is about 10 kOhm.
+     - Medium
+     - The block is extracted with ``parasitics = "rc"`` (3,054 resistors). Every row still holds, with 309 kHz and 64.6 degrees at the worst corners.
+     - signoff ``pex`` and ``spec`` on ``opamp``.
+   * - 18
+     - The guard-ring check asked only for one closed tap ring around every gate. A block ring with a floating n-well, an n-tap ring on ``vss`` or a p-tap ring would all pass it, and none of them is the n-well guard ring on ``vdd``.
+     - Medium
+     - The check also requires the ring's tap type (n-tap over n-well, or p-tap outside it) and its labelled net: n-tap on ``vdd`` for the block and the pfet rows, p-tap on ``vss`` for the nfet rows.
+     - ``tests/test_layout.py``, with the three rings above as cases that must fail.
+   * - 19
+     - A fixed finger order for the M8/M5 mirror has no place for the tail fault's 2 fingers of M5, so the fault's layout build would stop before the bandwidth row, and a crash is no catch.
+     - Low
+     - The order of the mirror, of M7 and of M6 is generated from the finger counts (A B A A B A for the tail fault).
+     - The ``tail_quarter`` fault run in signoff.

@@ -124,3 +124,37 @@ def test_centroid_of_absent_device_fails(opamp_design, built):
     found = inspect.gates(built["opamp_pair"], "opamp_pair")
     with pytest.raises(inspect.InspectError, match="no gate on"):
         inspect.centroid(found, "inp", ("n1", "tail"))
+
+
+def _typed_ring(path, well, label):
+    """A gate inside one tap ring, in n-well or not, with li on the ring labelled or not."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("ring")
+
+    def shape(name, box):
+        cell.shapes(layout.layer(*tech.LAYERS[name])).insert(box)
+
+    outer = db.Region(db.DBox(0, 0, 10, 10).to_itype(tech.DBU))
+    inner = db.Region(db.DBox(1, 1, 9, 9).to_itype(tech.DBU))
+    cell.shapes(layout.layer(*tech.LAYERS["tap"])).insert(outer - inner)
+    if well:
+        shape("nwell", db.DBox(-0.5, -0.5, 10.5, 10.5))
+    shape("licon", db.DBox(0.4, 4.9, 0.6, 5.1))
+    shape("li", db.DBox(0.3, 4.8, 0.7, 5.2))
+    if label:
+        cell.shapes(layout.layer(*tech.PINS["li"][1])).insert(db.DText(label, db.DTrans(0.5, 5.0)))
+    shape("diff", db.DBox(4, 4, 6, 6))
+    shape("poly", db.DBox(4.8, 3, 5.2, 7))
+    layout.write(str(path))
+    return path
+
+
+def test_ring_type_and_net(tmp_path):
+    inspect.check_guard_ring(_typed_ring(tmp_path / "good.gds", True, "vdd"), "ring", "n", "vdd")
+    for name, well, label, words in (("floating", True, "", "n-tap on unnamed"),
+                                     ("on_vss", True, "vss", "n-tap on vss"),
+                                     ("p_tap", False, "vdd", "p-tap on vdd")):
+        path = _typed_ring(tmp_path / f"{name}.gds", well, label)
+        with pytest.raises(inspect.InspectError, match=words):
+            inspect.check_guard_ring(path, "ring", "n", "vdd")

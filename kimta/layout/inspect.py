@@ -35,67 +35,93 @@ def _load(path, cell_name):
     return layout, cell
 
 
-def gates(path, cell_name):
-    """Every gate of the cell with its gate net and the nets of its diffusion."""
-    layout, cell = _load(path, cell_name)
+class Connectivity:
+    """Nets of a flattened cell, named by its labels on li and metal."""
 
-    # Flatten first, so that the labels of member cells name the block's nets
-    cell.flatten(-1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    def __init__(self, path, cell_name):
+        layout, cell = _load(path, cell_name)
 
-    def polygons(name):
-        return l2n.make_polygon_layer(layout.layer(*tech.LAYERS[name]), name)
+        # Flatten first, so that the labels of member cells name the block's nets
+        cell.flatten(-1, True)
+        self.layout = layout
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.l2n = l2n
 
-    poly, diff = polygons("poly"), polygons("diff")
-    licon, li, mcon = polygons("licon"), polygons("li"), polygons("mcon")
-    metals = [polygons(name) for name in ("met1", "via", "met2", "via2", "met3", "via3", "met4")]
+        def polygons(name):
+            return l2n.make_polygon_layer(layout.layer(*tech.LAYERS[name]), name)
 
-    # via3 on capm is the MIM's top-plate contact and must not join met3
-    capm = polygons("capm")
-    plain_via3 = metals[5] - capm
-    l2n.register(plain_via3, "plain_via3")
-    metals[5] = plain_via3
-    gate_region = poly & diff
-    source_drain = diff - poly
-    l2n.register(source_drain, "source_drain")
+        self.poly, self.diff, self.tap = polygons("poly"), polygons("diff"), polygons("tap")
+        self.nwell = polygons("nwell")
+        licon, li, mcon = polygons("licon"), polygons("li"), polygons("mcon")
+        metals = [polygons(name) for name in ("met1", "via", "met2", "via2", "met3", "via3", "met4")]
 
-    # conduction path of every net
-    chain = [poly, licon, li, mcon] + metals
-    for layer in chain:
-        l2n.connect(layer)
-    for lower, upper in zip(chain, chain[1:]):
-        l2n.connect(lower, upper)
-    l2n.connect(source_drain)
-    l2n.connect(source_drain, licon)
+        # via3 on capm is the MIM's top-plate contact and must not join met3
+        capm = polygons("capm")
+        plain_via3 = metals[5] - capm
+        l2n.register(plain_via3, "plain_via3")
+        metals[5] = plain_via3
+        self.gate_region = self.poly & self.diff
+        self.source_drain = self.diff - self.poly
+        l2n.register(self.source_drain, "source_drain")
 
-    # net names from the labels on li and metal
-    for metal, layer in (("li", li), ("met1", metals[0]), ("met2", metals[2]),
-                         ("met3", metals[4]), ("met4", metals[6])):
-        for datatype in tech.PINS[metal]:
-            text = l2n.make_text_layer(layout.layer(*datatype), f"{metal}_{datatype[1]}")
-            l2n.connect(layer, text)
-    l2n.extract_netlist()
+        # conduction path of every net
+        chain = [self.poly, licon, li, mcon] + metals
+        for layer in chain:
+            l2n.connect(layer)
+        for lower, upper in zip(chain, chain[1:]):
+            l2n.connect(lower, upper)
+        for layer in (self.source_drain, self.tap):
+            l2n.connect(layer)
+            l2n.connect(layer, licon)
 
-    def net_name(region, point):
-        net = l2n.probe_net(region, point)
+        # net names from the labels on li and metal
+        for metal, layer in (("li", li), ("met1", metals[0]), ("met2", metals[2]),
+                             ("met3", metals[4]), ("met4", metals[6])):
+            for datatype in tech.PINS[metal]:
+                text = l2n.make_text_layer(layout.layer(*datatype), f"{metal}_{datatype[1]}")
+                l2n.connect(layer, text)
+        l2n.extract_netlist()
+
+    def net_name(self, region, point):
+        net = self.l2n.probe_net(region, point)
         if net is None:
             return ""
         return net.name or f"unnamed{net.cluster_id}"
 
+
+def gates(path, cell_name):
+    """Every gate of the cell with its gate net and the nets of its diffusion."""
+    nets = Connectivity(path, cell_name)
     found = []
     step = 2 * tech.GRID
-    for polygon in gate_region.each():
-        box = polygon.bbox().to_dtype(layout.dbu)
+    for polygon in nets.gate_region.each():
+        box = polygon.bbox().to_dtype(nets.layout.dbu)
         centre = box.center()
-        gate_net = net_name(poly, centre)
+        gate_net = nets.net_name(nets.poly, centre)
         sides = set()
         for point in (db.DPoint(box.left - step, centre.y), db.DPoint(box.right + step, centre.y),
                       db.DPoint(centre.x, box.bottom - step), db.DPoint(centre.x, box.top + step)):
-            name = net_name(source_drain, point)
+            name = nets.net_name(nets.source_drain, point)
             if name:
                 sides.add(name)
-        found.append(Gate(gate_net, frozenset(sides), box, polygon.area() * layout.dbu ** 2))
+        found.append(Gate(gate_net, frozenset(sides), box, polygon.area() * nets.layout.dbu ** 2))
     return found
+
+
+def ring_identity(path, cell_name, ring):
+    """Tap type ('n' over n-well, 'p' outside it) and net of a ring polygon."""
+    nets = Connectivity(path, cell_name)
+    region = db.Region(ring)
+    inside = region & nets.nwell
+    if (region - nets.nwell).is_empty():
+        polarity = "n"
+    elif inside.is_empty():
+        polarity = "p"
+    else:
+        raise InspectError(f"{cell_name}: the ring lies partly in n-well")
+    point = ring.bbox().to_dtype(nets.layout.dbu)
+    edge = db.DPoint(point.left + tech.GRID * 4, point.center().y)
+    return polarity, nets.net_name(nets.tap, edge)
 
 
 def centroid(found, gate_net, diffusion_nets):
@@ -134,11 +160,12 @@ def check_centroids(path, cell_name, first, second, tolerance=tech.GRID):
         raise InspectError(f"{cell_name}: {error}") from None
 
 
-def check_guard_ring(path, cell_name):
+def check_guard_ring(path, cell_name, polarity=None, net=None):
     """Exactly one closed tap ring that encloses every gate of the cell.
 
     Rings of the cell's members may sit inside it; only rings around every
-    gate count.
+    gate count. With polarity and net given, the ring must be that type of
+    tap and sit on that labelled net.
     """
     layout, cell = _load(path, cell_name)
     tap = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["tap"]))).merged()
@@ -158,7 +185,21 @@ def check_guard_ring(path, cell_name):
             box = outside.bbox().to_dtype(layout.dbu)
             raise InspectError(f"{cell_name}: gates outside the ring near ({box.center().x:.3f}, {box.center().y:.3f})")
         raise InspectError(f"{cell_name}: {len(around)} closed tap rings around every gate, expected exactly one")
+    if polarity or net:
+        found = ring_identity(path, cell_name, around[0])
+        if (polarity and found[0] != polarity) or (net and found[1] != net):
+            raise InspectError(f"{cell_name}: the ring is {found[0]}-tap on {found[1] or 'no net'}, "
+                               f"expected {polarity or found[0]}-tap on {net or found[1]}")
     return around[0].bbox().to_dtype(layout.dbu)
+
+
+def expected_ring(design, cell_name):
+    """Tap type and net that a drawn cell's ring must have."""
+    cell = design.cells[cell_name]
+    if cell.members:
+        return "n", "vdd"
+    mos = design.devices[cell.devices[0]]
+    return ("n" if mos.polarity == "p" else "p"), mos.bulk
 
 
 def check_row_cell(design, cell_name, path, pairs=None):
@@ -172,7 +213,7 @@ def check_row_cell(design, cell_name, path, pairs=None):
         if len(cell.devices) != 2:
             raise InspectError(f"{cell_name}: the centroid check compares two devices, not {len(cell.devices)}")
         pairs = [tuple(cell.devices)]
-    ring = check_guard_ring(path, cell_name)
+    ring = check_guard_ring(path, cell_name, *expected_ring(design, cell_name))
     found = gates(path, cell_name)
     worst = 0.0
     for first, second in pairs:

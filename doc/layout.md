@@ -32,9 +32,9 @@ The block is 128.6 x 109.0 um (14,014 um2, against the 20,000 um2 stretch row), 
 
 ## Checks of the project's own
 
-`make inspect` reads each built GDS back and extracts its connectivity with KLayout. It checks that exactly one closed tap ring encloses every gate, and that the area-weighted gate centroids of M1 and M2, and of M3 and M4, coincide within one 5 nm grid step. The devices are found by their gate and diffusion nets, named by the labels. The tests keep an A B A B load and an A A B B A A B B pair as cases that must fail.
+`make inspect` reads each built GDS back and extracts its connectivity with KLayout. It checks that exactly one closed tap ring encloses every gate, that this ring is the right tap on the right net (n-tap over n-well on `vdd` for the block and the pfet rows, p-tap on `vss` for the nfet rows), and that the area-weighted gate centroids of M1 and M2, and of M3 and M4, coincide within one 5 nm grid step. The devices are found by their gate and diffusion nets, named by the labels. The tests keep an A B A B load and an A A B B A A B B pair as cases that must fail, and rings with a floating well, on the wrong net or of the wrong tap.
 
-DRC, LVS, extraction and the LEF check are signoff's.
+DRC, LVS, extraction and the LEF check are signoff's. The block is extracted with wire resistance as well as capacitance (`parasitics = "rc"`).
 
 ## Traps met on the way
 
