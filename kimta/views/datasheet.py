@@ -58,6 +58,10 @@ def spec_rows(limits_path, values):
     return table
 
 
+def _number(value):
+    return f"{value:,.0f}" if abs(value) >= 1000 else f"{value:.4g}"
+
+
 def commit_of(root):
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
     if result.returncode != 0:
@@ -97,8 +101,8 @@ def write(values_path, limits_path, sizing_path, out, root=".", date=None):
         state = "met" if row["met"] else "missed"
         if row["stretch"]:
             state += ", stretch row"
-        lines.append(f"| {row['about'] or row['name']} | {sign} {row['limit']:g} {row['unit']} | "
-                     f"{row['value']:.4g} {row['unit']} | {row['where']} | {state} |")
+        lines.append(f"| {row['about'] or row['name']} | {sign} {_number(row['limit'])} {row['unit']} | "
+                     f"{_number(row['value'])} {row['unit']} | {row['where']} | {state} |")
 
     lines += ["", "## Devices", "", "| device | fingers | W/L per finger (um) |", "|---|---|---|"]
     for name, device in sorted(sizing["devices"].items()):

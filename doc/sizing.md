@@ -81,22 +81,22 @@ The decks in `benches/opamp/` run the op-amp as a unity-gain follower with a 5 p
 | `cmrr` | `cmrr_100_db` | one signal on `inp` and in series with the feedback, so `out` carries Acm/(1 + Ad) of it |
 | `psrr` | `psrr_vdd_1k_db`, `psrr_vss_1k_db` | a 1 V ripple on each supply in turn |
 
-signoff runs every bench on the netlist that Magic extracts from the block's layout. The worst values over `tt`, `ss_hot` and `ff_cold` come from the `signoff run signoff/opamp.toml` of 2026-12-23, next to the same benches on the schematic in an earlier run that day.
+signoff runs every bench on the netlist that Magic extracts, with wire resistance and capacitance, from the block's layout. The worst values over `tt`, `ss_hot` and `ff_cold` come from the `signoff run signoff/opamp.toml` at commit 95983d1 (also in `doc/datasheets/opamp.md`), next to the same benches on the schematic in an earlier run that day.
 
 | row | worst after extraction | corner | on the schematic | limit |
 |---|---|---|---|---|
 | supply current | 1.506 uA | `ss_hot` | 1.506 uA | at most 2 uA |
 | DC gain | 88.4 dB | `tt` | 88.4 dB | at least 70 dB |
-| unity-gain bandwidth | 310 kHz | `tt` | 328 kHz | at least 200 kHz |
-| phase margin | 64.5 deg | `ff_cold` | 67.4 deg | at least 55 deg |
+| unity-gain bandwidth | 309 kHz | `tt` | 328 kHz | at least 200 kHz |
+| phase margin | 64.6 deg | `ff_cold` | 67.4 deg | at least 55 deg |
 | input noise at 1 kHz | 340 nV/rtHz | `ss_hot` | 340 nV/rtHz | at most 400 nV/rtHz |
-| offset sigma, 40 samples | 1.52 mV | `tt` | 1.07 mV | at most 2 mV |
+| offset sigma, 40 samples | 1.27 mV | `tt` | 1.07 mV | at most 2 mV |
 | CMRR at 100 Hz (stretch) | 100.0 dB | `ff_cold` | 100.2 dB | at least 80 dB |
 | PSRR of `vdd` at 1 kHz (stretch) | 71.6 dB | `ss_hot` | 72.3 dB | at least 70 dB |
 | PSRR of `vss` at 1 kHz (stretch) | 47.0 dB, missed | `ss_hot` | 47.5 dB | at least 70 dB |
 | area (stretch) | 14,014 um2 | | | at most 20,000 um2 |
 
-The two offset figures come from different random draws, because the extracted netlist numbers its devices in another order. With 40 samples each estimate carries about 11% of standard error, so the two are 1.5 standard errors either side of about 1.3 mV, above the sizer's 1.05 mV from the threshold constants alone. The phase margin from the `loop` bench is 10 to 20 degrees below the sizer's prediction, so the prediction serves only as a first check. The rejection of `vss` sits near GBW/f, the bound of plain Miller compensation, and stays open in `signoff/pending`.
+The two offset figures come from different random draws, because the extracted netlist numbers its devices in another order, and earlier extractions gave 1.52 mV. With 40 samples each estimate carries about 11% of standard error. The 500-sample run below settles it at 1.11 mV. The phase margin from the `loop` bench is 10 to 20 degrees below the sizer's prediction, so the prediction serves only as a first check. The rejection of `vss` sits near GBW/f, the bound of plain Miller compensation, and stays open in `signoff/pending`.
 
 ## Planted faults
 
