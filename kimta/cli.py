@@ -91,7 +91,8 @@ def run_size(arguments):
 def run_datasheet(arguments):
     from kimta.views import datasheet
 
-    path = datasheet.write(arguments.values, arguments.limits, arguments.sizing, arguments.out)
+    path = datasheet.write(arguments.values, arguments.limits, arguments.sizing, arguments.out,
+                           commit=arguments.commit)
     print(f"datasheet: {path}", flush=True)
 
 
@@ -131,6 +132,7 @@ def main(argv=None):
     sheet.add_argument("--limits", default="signoff/opamp.limits.toml")
     sheet.add_argument("--sizing", default="build/opamp/sizing.json")
     sheet.add_argument("--out", default="doc/datasheets/opamp.md")
+    sheet.add_argument("--commit", default=None, help="commit of the sign-off run; default HEAD")
     sheet.set_defaults(run=run_datasheet)
     arguments = parser.parse_args(argv)
     try:

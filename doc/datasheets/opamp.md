@@ -4,7 +4,7 @@
 
 A micropower two-stage Miller op-amp for SKY130 at 1.8 V, with a PMOS input pair in weak inversion, an NMOS mirror load, a Miller capacitor with a nulling device, and a 100 nA bias current taken from the `ibias` pin.
 
-Figures come from `signoff run signoff/opamp.toml` at commit 95983d1 with uncommitted changes on 2026-12-23, on the netlist extracted from the layout, as the worst value over the specification's corners.
+Figures come from `signoff run signoff/opamp.toml` at commit 95983d1 on 2026-12-23, on the netlist extracted from the layout, as the worst value over the specification's corners.
 
 ## Pins
 
