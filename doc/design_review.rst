@@ -171,7 +171,7 @@ The layout of the whole op-amp was reviewed from the requirements and the change
      - Fix
      - Test or run
    * - 17
-     - Extraction kept capacitance only (``parasitics = "c"``), while the brief asks for the extracted R and C to be simulated. The longest gate bus, the poly of one M7 cell, is about 10 kOhm.
+     - Extraction kept capacitance only (``parasitics = "c"``), while deliverable 5 is a re-simulation with the extracted R and C. The longest gate bus, the poly of one M7 cell, is about 10 kOhm.
      - Medium
      - The block is extracted with ``parasitics = "rc"`` (3,054 resistors). Every row still holds, with 309 kHz and 64.6 degrees at the worst corners.
      - signoff ``pex`` and ``spec`` on ``opamp``.

@@ -43,7 +43,7 @@ def test_loop_matches_the_loaded_two_pole_loop(tmp_path):
     margin = 180 + math.degrees(cmath.phase(_loop(ugb)))
     gain = 20 * math.log10(abs(_loop(1.0)))
     print(f"loop bench: {values['gain_db']:.2f} dB, {values['ugb_khz']:.2f} kHz, {values['pm_deg']:.2f} deg; "
-          f"by hand {gain:.2f} dB, {ugb / 1e3:.2f} kHz, {margin:.2f} deg")
+          f"analytic {gain:.2f} dB, {ugb / 1e3:.2f} kHz, {margin:.2f} deg")
     assert values["gain_db"] == pytest.approx(gain, abs=0.05)
     assert values["ugb_khz"] == pytest.approx(ugb / 1e3, rel=0.01)
     assert values["pm_deg"] == pytest.approx(margin, abs=0.5)
@@ -65,7 +65,7 @@ def test_offset_reads_the_planted_offset(tmp_path):
     source = 0.5 - 1e-3
     out = gain * ((GM1 + 0.0875e-9) * source + 1.75e-9 * 1.8) / (1 + gain * GM1)
     expected = (out - 0.5) * 1e3
-    print(f"offset bench {values['vos_mv']:.4f} mV, by hand {expected:.4f} mV")
+    print(f"offset bench {values['vos_mv']:.4f} mV, analytic {expected:.4f} mV")
     assert values["vos_mv"] == pytest.approx(expected, rel=1e-3)
 
 
