@@ -153,8 +153,8 @@ The changes above were reviewed from the requirements and the changed plan alone
    * - 16
      - The noise prediction held only a strong-inversion thermal floor (162 nV/rtHz, against 204 nV/rtHz of weak-inversion shot noise). Flicker noise, about 235 nV/rtHz of the 320 at ``tt``, is not predicted, so a load of 0.42/8 um fingers (533 nV/rtHz) would pass the sizer.
      - Medium
-     - The floor is now 2qI of the pair and the load. Flicker is not predicted, and the ``noise`` bench on the extracted netlist holds the row.
-     - Still open, held by ``unbuilt:noise_prediction``.
+     - The sizer runs the pair and the load alone in ngspice at their predicted points and adds their gate-referred noise at 1 kHz, flicker included. It predicts 320 nV/rtHz at ``tt`` and stops at step 7 for the 0.42/8 um load.
+     - ``tests/test_opamp.py``, against the ``noise`` bench, and the short load as a case that must stop.
 
 Review of the block layout
 --------------------------

@@ -84,7 +84,7 @@ def load_inputs(path):
     if "opamp" not in data:
         raise SizingError(0, f"{path}: no [opamp] table")
     required = ["bias_current", "load", "input_common_mode", "output_wiring", "supply_margin", "gbw_margin",
-                "p2_ratio", "cc_ratio", "tail_ratio", "pair_density", "offset_margin", "headroom"]
+                "p2_ratio", "cc_ratio", "tail_ratio", "pair_density", "offset_margin", "noise_margin", "headroom"]
     inputs = {}
     for key in required:
         if key not in data["opamp"]:
@@ -375,6 +375,10 @@ def size(design_path, limits_path, tables=None, work="build/opamp/op"):
     # predictions at every corner
     with step("prediction"):
         predict(sizing)
+    try:
+        predict_noise(sizing, loaded, Path(work) / "noise")
+    except spice.SpiceError as error:
+        raise SizingError(7, f"noise run failed: {error}") from None
     return check_predictions(sizing, gbw_target)
 
 
@@ -399,10 +403,53 @@ def predict(sizing):
     print(f"predicted offset sigma {sigma * 1e3:.2f} mV", flush=True)
 
 
+def device_noise(mos, point, corner, folder):
+    """Gate-referred noise density at 1 kHz of one device at its predicted point.
+
+    The tables hold no noise, so each device is run alone in ngspice with
+    its fingers in parallel, flicker and channel noise together.
+    """
+    model = pdk.device_name(mos.model)
+    sign = 1 if mos.polarity == "n" else -1
+    lines = [f"* {mos.name} noise at its operating point, {corner}"] + spice.corner_lines(corner)
+    lines += [f"vg g 0 dc {sign * point['vgs']:.6f} ac 1", f"vd d 0 dc {sign * point['vds']:.6f}",
+              f"vb b 0 dc {-sign * point['vsb']:.6f}", "hsense out 0 vd 1"]
+    lines += [f"x{index} d g 0 b {model} w={mos.w:g} l={mos.l:g}" for index in range(1, mos.fingers + 1)]
+    lines += [".control", "noise v(out) vg lin 1 1e3 1e3", "setplot noise1",
+              "let vn_gate = inoise_spectrum", "print vn_gate", "quit", ".endc", ".end"]
+    return spice.run("\n".join(lines) + "\n", folder)["vn_gate"]
+
+
+def predict_noise(sizing, loaded, work):
+    """Input noise at 1 kHz from the pair's and the load's own noise, at the specification's corners."""
+    jobs = [(corner, name) for corner in LIMIT_CORNERS for name in ("M1", "M3")]
+
+    def one(job):
+        corner, name = job
+        mos = loaded.devices[name]
+        mos.fingers = sizing["devices"][name]["fingers"]
+        return job, device_noise(mos, sizing["points"][corner][name], corner, Path(work) / f"{corner}_{name}")
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        densities = dict(pool.map(one, jobs))
+    for corner in LIMIT_CORNERS:
+        ratio = sizing["predicted"][corner]["gm3_over_gm1"]
+        total = math.sqrt(2 * densities[(corner, "M1")] ** 2 + 2 * (ratio * densities[(corner, "M3")]) ** 2)
+        sizing["predicted"][corner]["noise_1k_nv"] = total * 1e9
+        print(f"predicted {corner}: input noise at 1 kHz {total * 1e9:.0f} nV/rtHz (pair "
+              f"{densities[(corner, 'M1')] * 1e9:.0f}, load {densities[(corner, 'M3')] * 1e9:.0f} nV/rtHz "
+              f"at its gate)", flush=True)
+
+
 def check_predictions(sizing, gbw_target):
     """Stop where a predicted figure misses its target, naming the step that owns it."""
     limits, inputs = sizing["limits"], sizing["inputs"]
     vdd = limits["vdd"]
+    for corner in LIMIT_CORNERS:
+        noise = sizing["predicted"][corner]["noise_1k_nv"]
+        if noise * inputs["noise_margin"] > limits["input_noise"]:
+            raise SizingError(7, f"{corner}: input noise {noise:.0f} nV/rtHz times margin {inputs['noise_margin']:g} "
+                                 f"is over {limits['input_noise']:g} nV/rtHz")
     sigma = sizing["predicted"]["offset_sigma_v"]
     if sigma * inputs["offset_margin"] > limits["offset_sigma"] * 1e-3:
         raise SizingError(7, f"offset sigma {sigma * 1e3:.2f} mV times margin {inputs['offset_margin']:g} is over "
@@ -569,7 +616,7 @@ def write_sizing(sizing, path):
 
 
 def run(design_path="designs/opamp.toml", limits_path="signoff/opamp.limits.toml", out="build", tables=None):
-    sizing = size(design_path, limits_path, tables)
+    sizing = size(design_path, limits_path, tables, work=Path(out) / "opamp" / "op")
     sized = sized_design(sizing, design_path)
     netlist_path = write_netlist(sized, Path(out) / "cells" / "opamp.spice", Path(design_path).name)
     print(f"netlist: {netlist_path}", flush=True)

@@ -86,6 +86,23 @@ def test_predicted_gbw_matches_ac(sized, corner, tmp_path):
     assert abs(error) <= 0.20
 
 
+@pytest.mark.parametrize("corner", CHECKED)
+def test_predicted_noise_matches_the_bench(sized, corner, tmp_path):
+    sizing, out = sized
+    deck = (ROOT / "benches" / "opamp" / "noise.sp").read_text().replace("{vdd}", str(sizing["limits"]["vdd"]))
+    title, rest = deck.split("\n", 1)
+    text = "\n".join([title] + spice.corner_lines(corner) + [(out / "cells" / "opamp.spice").read_text(), rest])
+    bench = spice.run(text, tmp_path / corner)["vn_1k_nv"]
+    predicted = sizing["predicted"][corner]["noise_1k_nv"]
+    print(f"{corner}: predicted {predicted:.1f} nV/rtHz, noise bench on the netlist {bench:.1f} nV/rtHz")
+    assert predicted == pytest.approx(bench, rel=0.05)
+
+
+def test_short_load_stops_step_7(tmp_path):
+    with pytest.raises(opamp.SizingError, match=r"step 7: .*input noise .* is over 400 nV/rtHz"):
+        opamp.size(_override(tmp_path, "short_load"), LIMITS, work=tmp_path / "op")
+
+
 def test_gbw_by_hand(sized):
     sizing, _ = sized
     gm1 = sizing["points"]["tt"]["M1"]["gm"]

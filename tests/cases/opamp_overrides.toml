@@ -8,3 +8,12 @@ series = 1
 # A pair that is off the pfet table in current density
 [sparse_pair.opamp]
 pair_density = 1e-3
+
+# A short narrow load, whose flicker noise is over the limit
+[short_load.device.M3]
+w = 0.42
+l = 8.0
+
+[short_load.device.M4]
+w = 0.42
+l = 8.0

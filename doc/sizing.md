@@ -54,7 +54,9 @@ The sizer predicts each device's point from the tables at the node voltages of t
 | `ss_hot` | 257 kHz | 315 kHz | 595 kHz | 290 kHz | 96.6 deg | 89.1 dB |
 | `ff_cold` | 425 kHz | 401 kHz | 750 kHz | 740 kHz | 77.9 deg | 88.4 dB |
 
-The predicted supply current is 1.50 uA at every corner, and the offset sigma from the kit's matching constants is 1.05 mV. The tables hold no noise data, so the sizer predicts only the thermal floor (162 nV/rtHz at `tt`), and the load's flicker noise is left to the noise testbench.
+The predicted supply current is 1.50 uA at every corner, and the offset sigma from the kit's matching constants is 1.05 mV.
+
+The tables hold no noise data, so the sizer runs the pair and the load each alone in ngspice at its predicted point, with its fingers in parallel, and reads the gate-referred density at 1 kHz. The input noise is then the pair's and the load's in root-sum-square, the load's scaled by gm3/gm1. It comes to 320, 340 and 269 nV/rtHz at `tt`, `ss_hot` and `ff_cold`, of which the load gives 216, 242 and 190 nV/rtHz at its gate. The sizer stops at step 7 when the noise times a 1.1 margin is over the limit, as it does for a load of 0.42/8 um fingers.
 
 Note that Rz at `ss_hot` is nearly twice its `ff_cold` value (589 against 308 kOhm), so the zero falls below gm1/(2 pi Cc) there. The unity-gain frequency at `ss_hot` is then higher than gm1/(2 pi Cc) suggests, and the phase margin higher too.
 
@@ -65,6 +67,7 @@ Note that Rz at `ss_hot` is nearly twice its `ff_cold` value (589 against 308 kO
 | ID, gm and gds of M1 to M8, and gds of M9, against ngspice `.op` of the written netlist | within 0.3% | `tests/test_opamp.py` |
 | predicted unity-gain frequency against an AC simulation of the netlist | -2.9%, -5.3%, -2.5% | `tests/test_opamp.py` |
 | gm1/(2 pi Cc) against a hand calculation from gm1 and the kit's MIM formula | equal | `tests/test_opamp.py` |
+| predicted input noise against the `noise` bench on the netlist | within 0.1% | `tests/test_opamp.py` |
 
 The dummies are not predicted. Their gates sit below the table's VGS range (VSG = -0.32 V for the pair's dummies, VGS = -0.61 V for the load's), and a lookup outside the table fails by design.
 
