@@ -45,3 +45,12 @@ def test_patched_sizing_differs_in_one_device(sized, tmp_path, patch, device):
         assert patched["M5"][2] * 4 == clean["M5"][2]
     else:
         assert patched["Cc"][0] * patched["Cc"][1] == pytest.approx(clean["Cc"][0] * clean["Cc"][1] / 4)
+
+
+@pytest.mark.parametrize("patch", sorted(path.name for path in (ROOT / "tests" / "faults").glob("*.patch")))
+def test_fault_patch_applies_and_says_so(patch):
+    path = ROOT / "tests" / "faults" / patch
+    assert path.read_text().startswith("Deliberate test bug")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(path)], cwd=ROOT, capture_output=True, text=True)
+    print(f"{patch}: {result.stdout.strip()}")
+    assert result.returncode == 0, result.stdout + result.stderr
