@@ -59,7 +59,7 @@ Second review
 -------------
 
 These cases were found by reading the plan for issue 6, and none of them has been simulated.
-None is built yet, and each is held by an ``unbuilt`` row on ``signoff/pending`` until the part that fixes it exists.
+Each case that is not yet closed is held by a row on ``signoff/pending``.
 
 .. list-table:: Second review
    :header-rows: 1
@@ -79,12 +79,12 @@ None is built yet, and each is held by an ``unbuilt`` row on ``signoff/pending``
      - The plan did not say which side of Cc the nulling NMOS M9 (gate at ``vdd``) is on. On the output side, with the output at 1.2 V it has 0.6 V of VGS and 1.2 V of body bias, so it turns off and disconnects Cc. The stages are then left with about 80 fF and 5 pF, the crossover moves above 1 MHz and almost no phase margin remains against 55 degrees. On the first-stage side M9 stays near 0.65 V.
      - High
      - M9 joins the first-stage output to Cc, and Cc joins ``out``. The op-amp design file now states this rule. Cc's bottom plate, which carries the larger parasitic, goes to ``out``.
-     - Not built yet. Held by ``unbuilt:opamp_high_output_loop``. Issue 4 adds a loop run outside CI with the output near 1.2 V and the inputs at 0.5 V.
+     - Fixed. The ``loop_high`` bench of ``make crossings`` holds ``out`` at 1.2 V with the inputs at 0.5 V, and the phase margin stays within 1 degree of the 0.5 V case at five corners (63.5 degrees at ``ff_cold``).
    * - 3
      - Plain Miller compensation limits the rejection of ``vss``. A ripple v on ``vss`` moves the source of M6, so its gate must follow. Cc couples that gate to the steady output, and the first stage must supply s Cc v. The follower error is then v s Cc/gm1, so the rejection is GBW/f. At 298 kHz and 1 kHz that is 298 (49.5 dB) against the 70 dB stretch row, which would need a GBW of 3.2 MHz while p2 sits at 670 kHz and the supply current is limited to 2 uA.
      - Medium, stretch row
      - Add GBW/f to the budget. Before layout, evaluate returning Cc through a cascode whose gate does not follow ``vss`` (for example a cascoded first-stage node or a current buffer), or record the analysis and three attempts that show the row is out of reach. Note that the row is a stretch row and gates nothing.
-     - Not built yet. Held by ``unbuilt:psrr_vss_analysis``.
+     - Still open. The ``psrr`` bench gives 47.0 dB at ``ss_hot`` after extraction and 49.1 dB at ``tt``, as GBW/f predicts. No cascode return was tried. Held by ``unmet:psrr_vss``.
 
 Findings during characterisation and sizing
 -------------------------------------------
