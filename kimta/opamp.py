@@ -161,7 +161,7 @@ class OperatingPoint:
 
         # Nulling devices carry no current. The dummies' gates sit below the
         # table's VGS range (gate at vdd over a tail near 1.5 V, gate at vss over
-        # n1), so their points are not predicted.
+        # n1), so the corner check holds them to an off bound instead.
         p9 = nfet.at(m9.w, m9.l, 0.0, out1, vdd - out1)
 
         self.nodes = {"ibias": vdd - vsg8, "tail": tail, "n1": vgs3, "out1": out1, "out": vcm, "nz": out1}

@@ -1,11 +1,9 @@
 # Op-amp sizer
 
-import math
 import re
 import tomllib
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from kimta import gmid, opamp, spice
