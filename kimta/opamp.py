@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kimta import characterise, design as design_file, gmid, netlist, pdk, spice
+from kimta.layout import tech
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -278,8 +279,9 @@ def size(design_path, limits_path, tables=None, work="build/opamp/op"):
         side = math.ceil(pdk.mim_side(target) / 0.05) * 0.05
         side = round(side, 3)
         cap = loaded.capacitors["Cc"]
-        if side > 30.0:
-            raise SizingError(2, f"Cc of {si(target, 'F')} needs a {side:.2f} um MIM, over the model's 30 um")
+        if side > tech.MIM_MAX_SIDE:
+            raise SizingError(2, f"Cc of {si(target, 'F')} needs a {side:.2f} um MIM, over the model's "
+                                 f"{tech.MIM_MAX_SIDE:g} um")
         value = {spread: pdk.mim_capacitance(side, side, spread) for spread in ("nom", "high", "low")}
         sizing["capacitors"]["Cc"] = {"model": cap.model, "w": side, "l": side, "top": cap.top, "bottom": cap.bottom,
                                       "value": value, "step": "2"}
@@ -364,9 +366,9 @@ def size(design_path, limits_path, tables=None, work="build/opamp/op"):
                       for length in characterise.LENGTHS}
         longest = max(characterise.LENGTHS)
         length_needed = longest * rz_target / resistance[longest]
-        if length_needed > pdk_longest():
+        if length_needed > tech.MAX_LENGTH:
             raise SizingError(9, f"Rz {si(rz_target, 'Ohm')} needs {m9.series} devices of {m9.w:g}/"
-                                 f"{length_needed:.1f} um, over the kit's longest bin of {pdk_longest()} um")
+                                 f"{length_needed:.1f} um, over the kit's longest bin of {tech.MAX_LENGTH} um")
         chosen = min(characterise.LENGTHS, key=lambda length: abs(math.log(resistance[length] / rz_target)))
         devices["M9"].update(l=chosen, fingers=1)
         log(9, f"Rz = (1 + CL/Cc)/gm6 = {si(rz_target, 'Ohm')} at ff_cold (gm6 {si(gm6_cold, 'S')}); "
@@ -472,11 +474,6 @@ def check_predictions(sizing, gbw_target):
             raise SizingError(4, f"{corner}: M5 has {headroom * 1e3:.0f} mV over vdsat, under "
                                  f"{inputs['headroom'] * 1e3:.0f} mV")
     return sizing
-
-
-def pdk_longest():
-    from kimta.layout import tech
-    return tech.MAX_LENGTH
 
 
 # Netlist and corner check
