@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc opamp
 
-.PHONY: all venv tables update-tables plots opamp cells inspect test signoff datasheet mc500 crossings clean
+.PHONY: all venv tables update-tables plots opamp comparator cells inspect test signoff datasheet mc500 crossings clean
 
 all: cells
 
@@ -35,6 +35,10 @@ plots: $(VENV)/stamp
 opamp: $(VENV)/stamp
 	$(VPY) -m kimta.cli size opamp --design $(DESIGN) --limits signoff/opamp.limits.toml --out build
 
+# Size the comparator by its own benches and write its netlist
+comparator: $(VENV)/stamp
+	$(VPY) -m kimta.cli size comparator --design designs/comparator.toml --limits signoff/comparator.limits.toml --out build
+
 cells: opamp
 	$(VPY) -m kimta.cli cells --design $(DESIGN) --sizing build/opamp/sizing.json --out build $(CELLS)
 
@@ -44,8 +48,10 @@ inspect: cells
 test: $(VENV)/stamp
 	$(VPY) -m pytest -v
 
-signoff: inspect tables
+signoff: inspect tables comparator
 	signoff run signoff/opamp.toml
+	signoff run signoff/comparator.toml
+	$(VPY) -m kimta.cli measured --report build/signoff/comparator/report.json --limits signoff/comparator.limits.toml
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 

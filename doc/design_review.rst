@@ -185,3 +185,162 @@ The layout of the whole op-amp was reviewed from the requirements and the change
      - Low
      - The order of the mirror, of M7 and of M6 is generated from the finger counts (A B A A B A for the tail fault).
      - The ``tail_quarter`` fault run in signoff.
+
+Review of the second plan
+-------------------------
+
+The signed-off op-amp and the comparator plan were reviewed from five sides: the circuit, the layout, the tests, the tables and a comparator feasibility study.
+Each case was shown by runs on the built op-amp or on a first-cut comparator. The number in brackets is the finding's number in that review.
+
+.. list-table:: Second plan
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - (9) The ``cmrr`` bench ran the nominal netlist only (100 dB). Over 40 mismatch samples at ``tt`` it gave 81.7 to 133 dB.
+     - Medium, stretch row
+     - The row ``cmrr_mismatch`` holds every one of 40 samples to 80 dB. The bench needed no change, because signoff runs it under mismatch for that row.
+     - signoff's ``spec`` on ``cmrr_mismatch``. The extracted op-amp gives 79.34 dB at sample 34 (40 values from 79.34 to 111.1 dB), held by ``unmet:cmrr_mismatch``.
+   * - 21
+     - (10) With M9's gate at ``vdd``, Rz is 589 kOhm at ss 85 C against 309 kOhm at ff -40 C. The zero falls near 266 kHz and a 10 mV step settles to 0.1% in 5.76 us at ss 85 C against 3.70 us at ``tt``.
+     - Medium
+     - A replica bias for M9's gate and a small-step settling bench.
+     - Not built yet. Issue 11 (op-amp second revision) builds both.
+   * - 22
+     - (11) The op-amp slews at 0.15 to 0.21 V/us and leaves 11 to 31% of a 1 pF into 1 pF transfer at half a 256 kHz period.
+     - Medium
+     - The modulator's op-amp is sized from its own design file for about 1.3 MHz of GBW.
+     - Not built yet. The modulator comes after the preamplifier and is held by ``unbuilt:modulator``.
+   * - 23
+     - (12) Extracted wire capacitance is 51.6 fF on ``n1`` and 75.9 fF on ``out1``, the tail couples 10.07 fF to ``out1`` and 0.86 fF to ``n1``, and ``out1`` runs beside ``out`` for 112 um.
+     - Medium
+     - The router routes differential halves as mirror images with a chosen trunk order, and an own check holds each pair's wire capacitances within 10%.
+     - Not built yet. Issue 10 builds the router change and the check.
+   * - 24
+     - (13) The layout check judged the tap type from the well alone and only a block's outer ring. A p+ ring in n-well and a cut or n-tap M6 ring passed, and the M8/M5 mirror's centroid was never checked.
+     - Medium
+     - Implant and well, every member ring, and ``pattern = "auto"`` groups, each with its case.
+     - Not built yet. Issue 9 builds it, with the three edits as cases that must fail.
+   * - 25
+     - (14) Doubling the second-stage gain term, halving the offset sigma, flipping the Verilog-A zero or halving the centroid distance left every test passing.
+     - Medium
+     - Each predicted figure is compared with a second simulation or a hand figure.
+     - Issue 9 for the op-amp. For the comparator, ``tests/test_comparator.py`` holds the offset prediction to a hand figure and to 40 mismatch samples, and the threshold-gain method to a gain of 1 on the pair.
+   * - 26
+     - (15) gds was up to 16.2% low below VDS = 0.3 V, and linear VSB interpolation read ID 45% high in weak inversion.
+     - Medium
+     - VDS points at 0.075, 0.15 and 0.25 V, and VSB interpolation that holds in weak inversion or refuses.
+     - Not built yet. Issue 9.
+   * - 27
+     - (16) The fitted n belongs to deep subthreshold (1e-19 to 1e-13 A). At 10 nA per square n is 1.51 and 1.97 against the fitted 1.31 and 1.24.
+     - Low
+     - n at 10 nA per square beside the fit in ``fits.csv``.
+     - Not built yet. Issue 9.
+   * - 28
+     - (17) A plain StrongARM gave 2.6 to 2.9 mV of kickback on 1 pF. Cross-coupled neutralisers of 1 um gave 0.54 to 0.79 mV, and 2 um gave -1.7 mV.
+     - Medium, stretch row
+     - Step 5 of the comparator sizer sets a count of small neutraliser units from kickback runs.
+     - ``make comparator`` step 5, and ``cmp_kick`` at three corners in signoff. The row is still missed at large overdrive (row 34).
+   * - 29
+     - (18) An ideal clock source takes back its charge on the falling edge, so the clock's net energy was 1.8 fJ per cycle against about 24 fJ from a CMOS driver.
+     - Medium, stretch row
+     - ``energy_fj`` adds ``vdd`` times the charge that the clock delivers while it is high.
+     - ``tests/test_comparator_benches.py``, against C vdd squared on a known capacitor and a known ``vdd`` draw.
+   * - 30
+     - (19) With the trapezoidal method at default tolerance every decision of the first cut came out inverted.
+     - High
+     - Every comparator run uses ``method=gear`` from ``[spice]`` of ``signoff/comparator.toml``, and ``wrong_decisions`` counts wrong outputs.
+     - ``cmp_decide`` in signoff at three corners, and the convergence tests of ``tests/test_comparator.py``.
+   * - 31
+     - (20) A NOR latch behind nodes that reset low is cleared on every reset, and an unbuffered latch load can move the threshold with the stored decision.
+     - Medium, stretch row
+     - Identical buffers and a NAND latch. The row ``hysteresis`` holds the difference of the two thresholds to 0.5 mV.
+     - ``cmp_offset`` in signoff, and behavioural cases of 0.6 mV and of both signs in ``tests/test_comparator_benches.py``.
+
+The changed plan, reviewed once
+-------------------------------
+
+One reviewer read only the requirements, the changed plan and the two limits files, and showed each fault with its own ngspice runs of the first-cut comparator.
+
+.. list-table:: Changed comparator plan
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 32
+     - (21) With gear at default tolerance a +1 mV decision came out inverted or froze at 0.70 V, and the NAND latch's DC point sat at its metastable point.
+     - High
+     - ``reltol=1e-4``, a discarded large-input decision before every trial, the first decision left out of energy and timing, and an unresolved output counted wrong.
+     - ``tests/test_comparator.py``: decisions at 0.25 mV each side on the sized netlist; ``tests/test_comparator_benches.py``: unresolved trials count as wrong.
+   * - 33
+     - (22) With neutralisers the kick was 0.68 mV at 1 mV but 8.2 mV at 200 mV, and 17.8 mV with ``inn`` held stiff.
+     - High for the modulator, stretch row
+     - ``kick_mv`` is the worst over 1 to 200 mV each way, and ``cmp_kick`` prints ``kick_cm_mv`` and ``kick_stiff_mv``.
+     - ``cmp_kick`` in signoff at three corners; ``tests/test_comparator_benches.py`` checks the worst pick over overdrives and inputs.
+   * - 34
+     - (23) The schematic first cut reached 200 to 215 fJ at ss 85 C, and 5 fF on each internal node raised it to 264 fJ.
+     - Medium, stretch row
+     - Step 6 measures the cost of a wiring allowance on each internal node at ``ss_hot`` and holds the sum to 90% of the row, trying smaller tails.
+     - ``make comparator`` step 6. With 2 fF on each node the estimate is over 90% of the row (``doc/comparator.md``), which issue 10 checks on the extraction.
+   * - 35
+     - (24) One 0.42 um neutraliser finger moves the kick by about 1 mV, and 2 fF of input-to-drain wiring moved it from +0.68 to -0.86 mV.
+     - Medium
+     - Units of 0.42/0.15 um (about 0.12 mV each at 1 mV), stored wiring terms in ``designs/comparator.toml``, and one documented iteration after extraction.
+     - Units and the stored terms: ``make comparator`` step 5. The extraction and the iteration: issue 10.
+   * - 36
+     - (25) A cascode or current buffer could break the op-amp at the crossings or spend the 1.7 dB margin of ``cmrr_mismatch``.
+     - Low
+     - Every row at the three corners and the crossings, and no row lost that the first revision met.
+     - Not built yet. Issue 11.
+
+Findings while sizing the comparator
+------------------------------------
+
+.. list-table:: Comparator sizing
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 37
+     - With gear at ``reltol=1e-4`` and ngspice's default ``chgtol`` of 1e-14 C, the threshold of a sized netlist read -0.886 mV against -0.564 mV at ``reltol=1e-6``, and two decisions at 0.5 mV came out wrong in ``cmp_decide``.
+     - High
+     - ``chgtol=1e-16`` joins ``[spice]``. The threshold then agrees with ``reltol=1e-6`` within the 4.9 uV search step, at the same run time.
+     - ``tests/test_comparator.py``: the threshold moves less than 10 uV when ``reltol`` is cut tenfold.
+   * - 38
+     - The first netlist gave every finger of an A B B A cross-pair row a share of shared strips, so M3's outer sources on ``d1`` carried twice M4's diffusion on ``d2``, and the nominal threshold sat 0.56 mV off.
+     - Medium
+     - Outside the pair's row every device is drawn in twos that share their drain, each two an island of its own, so both halves carry the same diffusion whatever the finger order. Issue 10 draws them so.
+     - ``tests/test_comparator.py``: equal diffusion on each pair of nets, and ``d1``'s area by hand.
+   * - 39
+     - 2 fF of wiring on ``d1`` alone moves the threshold by more than 40 mV, outside the bisection's range.
+     - Medium
+     - The energy allowance goes on both halves at once. The layout must hold ``d1``/``d2`` and ``x1``/``x2`` wiring equal, far tighter than 10% of a few fF.
+     - Step 6 of ``make comparator``. The layout's match is issue 10's.
+   * - 40
+     - Every row of the comparator's specification is a stretch row, and signoff's ``spec`` check then ends in "no binding row is measured by a bench", so a bench that printed nothing would go unseen.
+     - Medium
+     - A ``tool:`` row on ``signoff/pending``, and an own check (``kimta measured``) in CI that every row of the limits file has a number in signoff's report.
+     - ``tests/test_measured.py``; the CI stage "every comparator row measured".
+   * - 41
+     - With a PMOS pair at 0.5 V the pair goes from weak inversion in reset to strong inversion at the end of a decision, so the kick grows as about 0.03 times the overdrive. Meeting 1 mV at 200 mV needs under about 5 fF of switched gate capacitance against about 36 fF in a pair sized for 4 mV.
+     - Medium, stretch row
+     - None within the planned StrongARM. Three attempts are recorded in ``doc/comparator.md``, and the row stays unmet with its best figure.
+     - ``cmp_kick`` in signoff; held by ``unmet:kickback``.
+   * - 42
+     - With ``inn`` held stiff, the common-mode kick on ``inp`` arrives before the latch settles, and a decision at 1 mV of one polarity came out wrong at every corner in the study.
+     - High for the modulator
+     - None in the comparator, whose rows hold both inputs on 1 pF. The modulator must not drive one input stiff, or must judge the decision after its own kick.
+     - ``kick_stiff_mv`` of ``cmp_kick``. The modulator's benches are not built yet (``unbuilt:modulator``).

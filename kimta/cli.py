@@ -75,10 +75,16 @@ def run_plots(arguments):
 
 
 def run_size(arguments):
+    if arguments.block == "comparator":
+        from kimta import comparator
+
+        comparator.run(arguments.design, arguments.limits, arguments.out)
+        return
+    if arguments.block != "opamp":
+        raise design_file.DesignError(f"kimta sizes the opamp and the comparator, not '{arguments.block}'")
+
     from kimta import opamp
 
-    if arguments.block != "opamp":
-        raise design_file.DesignError(f"kimta sizes the opamp only, not '{arguments.block}'")
     sizing = opamp.run(arguments.design, arguments.limits, arguments.out)
 
     # behavioural model at tt, compiled by its test
@@ -86,6 +92,14 @@ def run_size(arguments):
 
     path = veriloga.write(sizing, "tt", Path(arguments.out) / "opamp" / "opamp_va.va")
     print(f"model: {path}", flush=True)
+
+
+def run_measured(arguments):
+    from kimta import measured
+
+    for row, figure, value in measured.check(arguments.report, arguments.limits):
+        print(f"row {row}: {figure} = {value:g}", flush=True)
+    print(f"every row of {arguments.limits} has a figure in {arguments.report}", flush=True)
 
 
 def run_datasheet(arguments):
@@ -127,6 +141,10 @@ def main(argv=None):
     sizer.add_argument("--limits", default="signoff/opamp.limits.toml")
     sizer.add_argument("--out", default="build")
     sizer.set_defaults(run=run_size)
+    rows = commands.add_parser("measured", help="check that signoff measured every row of a limits file")
+    rows.add_argument("--report", default="build/signoff/comparator/report.json")
+    rows.add_argument("--limits", default="signoff/comparator.limits.toml")
+    rows.set_defaults(run=run_measured)
     sheet = commands.add_parser("datasheet", help="write the op-amp datasheet from signoff's values")
     sheet.add_argument("--values", default="build/signoff/opamp/spec/values.csv")
     sheet.add_argument("--limits", default="signoff/opamp.limits.toml")

@@ -3,17 +3,53 @@
 from pathlib import Path
 
 from kimta import pdk
+from kimta.layout.devices import STRIP
 
 
 def _number(value):
     return f"{value:g}"
 
 
-def mos_lines(prefix, mos, drain, gate, source, bulk):
+def mos_lines(prefix, mos, drain, gate, source, bulk, shares=None):
+    """One instance per finger; shares gives each finger's (drain, source) diffusion share."""
     model = pdk.device_name(mos.model)
     size = f"w={_number(mos.w)} l={_number(mos.l)}"
-    return [f"X{prefix}_{index} {drain} {gate} {source} {bulk} {model} {size}"
-            for index in range(1, mos.fingers + 1)]
+    lines = []
+    for index in range(1, mos.fingers + 1):
+        line = f"X{prefix}_{index} {drain} {gate} {source} {bulk} {model} {size}"
+        if shares is not None:
+            line += " " + junction_text(mos.w, *shares[index - 1])
+        lines.append(line)
+    return lines
+
+
+def junction_text(w, drain_share, source_share):
+    """Drain and source diffusion of one finger, a share of a drawn strip each.
+
+    A strip between two gates is shared by two fingers (share 1/2), a strip at
+    the end of a row belongs to one (share 1). Perimeters include the gate edge,
+    as the kit's own device symbols count them.
+    """
+    area = w * STRIP
+    perimeter = 2 * (w + STRIP)
+    return (f"ad={_number(round(area * drain_share, 6))} as={_number(round(area * source_share, 6))} "
+            f"pd={_number(round(perimeter * drain_share, 6))} ps={_number(round(perimeter * source_share, 6))}")
+
+
+def row_shares(count, dummies):
+    """(drain, source) shares of count fingers on one diffusion that ends in dummies."""
+    return [(0.5, 0.5)] * count if dummies else paired_shares(count)
+
+
+def paired_shares(count):
+    """(drain, source) shares of fingers drawn in twos that share their drain.
+
+    Each two is an island of its own with its sources at the ends, and an odd
+    finger is an island alone. Both halves of a differential circuit then see
+    the same diffusion whatever the finger order.
+    """
+    shares = [(0.5, 1.0)] * (count - count % 2)
+    return shares + [(1.0, 1.0)] * (count % 2)
 
 
 def cell_lines(design, cell):

@@ -1,81 +1,30 @@
 # Two-stage Miller op-amp sizer
 
 import cmath
-import contextlib
-import copy
-import json
 import math
-import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kimta import characterise, design as design_file, gmid, netlist, pdk, spice
 from kimta.layout import tech
+from kimta.sizer import LIMIT_CORNERS, SizingError, chosen_by, log, read_limits, run_decks, si, step, write_sizing
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
-LIMIT_CORNERS = ("tt", "ss_hot", "ff_cold")
 OP_ITERATIONS = 12
 
 # Units of the specification's rows, to SI; offsets stay in mV
 UNITS = {"uA": 1e-6, "kHz": 1e3, "deg": 1.0, "dB": 1.0, "mV": 1.0, "nV/rtHz": 1.0}
 
 
-class SizingError(RuntimeError):
-    def __init__(self, step, message):
-        super().__init__(f"step {step}: {message}")
-        self.step = step
-
-
-@contextlib.contextmanager
-def step(number):
-    """Name the step in any table error raised inside it."""
-    try:
-        yield
-    except gmid.TableError as error:
-        raise SizingError(number, str(error)) from None
-
-
-def log(step, text):
-    print(f"step {step}: {text}", flush=True)
-
-
-def si(value, unit):
-    prefixes = [(1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, ""), (1e3, "k"), (1e6, "M")]
-    magnitude = abs(value)
-    scale, prefix = prefixes[0]
-    for candidate, name in prefixes:
-        if magnitude >= candidate * 0.9999:
-            scale, prefix = candidate, name
-    return f"{value / scale:.4g} {prefix}{unit}"
-
-
 # Inputs
 
 def load_limits(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(0, f"limits file not found: {path}")
-    data = tomllib.loads(path.read_text())
-    rows = {row["name"]: row for row in data.get("spec", [])}
     wanted = {"supply_current": "max", "unity_gain_bandwidth": "min", "phase_margin": "min",
               "dc_gain": "min", "offset_sigma": "max", "input_noise": "max"}
-    limits = {}
-    for name, bound in wanted.items():
-        if name not in rows or bound not in rows[name]:
-            raise SizingError(0, f"{path}: row {name} with a {bound} bound is missing")
-        unit = rows[name].get("unit", "")
-        if unit not in UNITS:
-            raise SizingError(0, f"{path}: row {name} has unit '{unit}', which the sizer does not know")
-        limits[name] = float(rows[name][bound]) * UNITS[unit]
-    corners = {corner["name"]: corner for corner in data.get("corner", [])}
-    for name in LIMIT_CORNERS:
-        if name not in corners:
-            raise SizingError(0, f"{path}: corner {name} is missing")
-    limits["vdd"] = float(corners["tt"]["vdd"])
-    return limits
+    return read_limits(path, wanted, UNITS)
 
 
 def load_inputs(path):
@@ -236,8 +185,7 @@ def offset_sigma(sizing):
 
     def device_sigma(name):
         device = devices[name]
-        constant = pdk.VTH_MATCHING_MV_UM[device["model"]] * 1e-3
-        return constant / math.sqrt(device["w"] * device["l"]) / math.sqrt(device["fingers"])
+        return pdk.vth_sigma(device["model"], device["w"], device["l"]) / math.sqrt(device["fingers"])
 
     op = sizing["predicted"]["tt"]
     ratio = op["gm3_over_gm1"]
@@ -567,15 +515,12 @@ def corner_check(sizing, sized, netlist_path, work, corners=tuple(characterise.C
                for quantity in ("id", "gm", "gds")]
     inputs = sizing["inputs"]
 
-    def one(corner):
-        deck = follower_deck(text, corner, sizing["limits"]["vdd"], inputs["input_common_mode"],
-                             inputs["bias_current"], inputs["load"], vectors + ["i(vdd)", "v(xdut.out1)",
-                                                                               "v(xdut.tail)", "v(xdut.n1)"])
-        try:
-            values = spice.run(deck, Path(work) / corner, timeout=300)
-        except spice.SpiceError as error:
-            raise SizingError(chosen_by(sizing, error.log or str(error)),
-                              f"operating point at {corner} failed: {error}") from None
+    jobs = {corner: (follower_deck(text, corner, sizing["limits"]["vdd"], inputs["input_common_mode"],
+                                   inputs["bias_current"], inputs["load"],
+                                   vectors + ["i(vdd)", "v(xdut.out1)", "v(xdut.tail)", "v(xdut.n1)"]),
+                     Path(work) / corner) for corner in corners}
+    results = {}
+    for corner, values in run_decks(sizing, jobs, "operating point").items():
         result = {"supply_a": -values["i(vdd)"], "out1": values["v(xdut.out1)"], "tail": values["v(xdut.tail)"],
                   "n1": values["v(xdut.n1)"], "devices": {}}
         for name, instances in probes.items():
@@ -588,28 +533,8 @@ def corner_check(sizing, sized, netlist_path, work, corners=tuple(characterise.C
             else:
                 result["devices"][name] = {quantity: sum(item[quantity] for item in each)
                                            for quantity in ("id", "gm", "gds")}
-        return corner, result
-
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        return dict(pool.map(one, corners))
-
-
-def chosen_by(sizing, message):
-    """Step that chose the device named in an ngspice message."""
-    match = re.search(r"device instance m\.xdut\.x(m\d+)_\d+\.", message.lower())
-    if match:
-        name = match.group(1).upper()
-        if name in sizing["devices"]:
-            return sizing["devices"][name]["step"] or "0"
-    return "corner check"
-
-
-def write_sizing(sizing, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    record = copy.deepcopy(sizing)
-    path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
-    return path
+        results[corner] = result
+    return results
 
 
 def run(design_path="designs/opamp.toml", limits_path="signoff/opamp.limits.toml", out="build", tables=None):

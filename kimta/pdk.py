@@ -1,5 +1,6 @@
 # Kit lookup
 
+import math
 import os
 from pathlib import Path
 
@@ -44,6 +45,19 @@ def device_name(model):
 # models_global.spice), mV um: the threshold sigma of one instance is the
 # constant over sqrt(W L) of that instance.
 VTH_MATCHING_MV_UM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856}
+
+
+def vth_sigma(model, w, l):
+    """Threshold sigma (V) of one finger of w by l um.
+
+    The kit's nfet_01v8 scales its whole threshold shift, mismatch included, by
+    a factor that grows for short and narrow fingers (1.5 at 1/0.5 um, 4.1 at
+    0.42/0.15 um), while pfet_01v8 scales only its corner term.
+    """
+    sigma = VTH_MATCHING_MV_UM[model] * 1e-3 / math.sqrt(w * l)
+    if model == "nfet_01v8":
+        sigma *= (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+    return sigma
 
 # cap_mim_m3_1 area capacitance (F/um2) and width offset (um) of the kit's
 # parameters_cap_{nom,high,low}.spice; C = ca (w + dw) (l + dw)

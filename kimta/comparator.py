@@ -1,0 +1,429 @@
+# Dynamic latched comparator sizer
+
+import math
+import re
+import tomllib
+from pathlib import Path
+
+from kimta import design as design_file, netlist, pdk, spice
+from kimta.layout import tech
+from kimta.sizer import LIMIT_CORNERS, SizingError, log, read_limits, run_decks, si, write_sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches" / "comparator"
+CONFIG = ROOT / "signoff" / "comparator.toml"
+PORTS = ["inp", "inn", "clk", "outp", "outn", "vdd", "vss"]
+
+# Rows in the units that the benches print
+ROWS = {"offset_sigma": "max", "decision_time": "max", "energy": "max", "kickback": "max",
+        "hysteresis": "max", "wrong_decisions": "max"}
+UNITS = {"mV": 1.0, "ns": 1.0, "fJ": 1.0, "decisions": 1.0}
+FIGURES = {"offset_sigma": ("cmp_offset", "vos_mv"), "decision_time": ("cmp_decide", "tdecide_ns"),
+           "energy": ("cmp_decide", "energy_fj"), "kickback": ("cmp_kick", "kick_mv"),
+           "hysteresis": ("cmp_offset", "hyst_mv"), "wrong_decisions": ("cmp_decide", "wrong_decisions")}
+
+PAIR = ("M1", "M2")
+LENGTH_STEP = 0.05
+CROSS = ("M3", "M4", "M5", "M6")
+NEUTRALISERS = ("MC1", "MC2")
+DEVICES = ("MT",) + PAIR + CROSS + NEUTRALISERS + ("MR1", "MR2", "MR3", "MR4", "MBN1", "MBP1", "MBN2", "MBP2",
+                                                  "MLP1", "MLP2", "MLN1", "MLN2", "MLP3", "MLP4", "MLN3", "MLN4")
+ROLES = {"MT": "tail", "M1": "input pair", "M2": "input pair", "M3": "PMOS cross pair", "M4": "PMOS cross pair",
+         "M5": "NMOS cross pair", "M6": "NMOS cross pair", "MC1": "neutraliser", "MC2": "neutraliser"}
+INPUTS = ("clock_frequency", "input_common_mode", "source_capacitance", "offset_target", "pair_offset", "injection",
+          "latch_fingers", "neutraliser_units", "tail_options", "energy_margin", "wiring_allowance")
+WIRING = ("d1", "d2", "x1", "x2", "tail", "inp_d2", "inn_d1")
+
+
+# Inputs
+
+def load_limits(path):
+    return read_limits(path, ROWS, UNITS)
+
+
+def load_inputs(path):
+    path = Path(path)
+    loaded = design_file.load(path, require_sizes=False)
+    data = tomllib.loads(path.read_text())
+    if "comparator" not in data:
+        raise SizingError(0, f"{path}: no [comparator] table")
+    inputs = {}
+    for key in INPUTS:
+        if key not in data["comparator"]:
+            raise SizingError(0, f"{path}: [comparator] has no '{key}'")
+        inputs[key] = data["comparator"][key]
+    for name in DEVICES:
+        if name not in loaded.devices:
+            role = ROLES.get(name, "latch")
+            raise SizingError(0, f"{path}: device {name} ({role}) is missing")
+    wiring = data.get("wiring", {})
+    for key in WIRING:
+        if not isinstance(wiring.get(key), (int, float)) or isinstance(wiring.get(key), bool):
+            raise SizingError(0, f"{path}: [wiring] has no number '{key}'")
+    inputs["wiring"] = {key: float(wiring[key]) for key in WIRING}
+    inputs["wiring_extraction"] = str(wiring.get("extraction", ""))
+    return loaded, inputs
+
+
+def spice_options(config=CONFIG):
+    """The options that signoff gives every comparator run."""
+    config = Path(config)
+    if not config.is_file():
+        raise SizingError(0, f"sign-off configuration not found: {config}")
+    options = tomllib.loads(config.read_text()).get("spice", {}).get("options", "")
+    if not options:
+        raise SizingError(0, f"{config}: [spice] has no options")
+    return options
+
+
+# Netlist
+
+def shares(sized):
+    """(drain, source) diffusion shares of every finger as it will be drawn.
+
+    The input pair's row ends in dummies, so every strip of it is shared.
+    Every other device is drawn in twos that share their drain.
+    """
+    pair = sized.cells["comparator_pair"]
+    return {name: netlist.row_shares(mos.fingers, name in pair.devices and bool(pair.dummy_gate))
+            for name, mos in sized.devices.items()}
+
+
+def comparator_lines(sized, extra=()):
+    """The comparator subcircuit; extra lines go inside it, for the sizer's own runs."""
+    lines = [f".subckt comparator {' '.join(PORTS)}"]
+    junctions = shares(sized)
+    for name in DEVICES:
+        mos = sized.devices[name]
+        if mos.fingers == 0:
+            continue
+        lines += netlist.mos_lines(name, mos, mos.drain, mos.gate, mos.source, mos.bulk, junctions[name])
+
+    # pair dummies on the tail, gate off at vdd
+    pair = sized.cells["comparator_pair"]
+    first = sized.devices[pair.devices[0]]
+    model = pdk.device_name(first.model)
+    for index, net in enumerate(pair.dummy_diffusion, start=1):
+        lines.append(f"XDP{index} {net} {pair.dummy_gate} {net} {first.bulk} {model} w={first.w:g} l={first.l:g} "
+                     + netlist.junction_text(first.w, 0.5, 0.5))
+    lines += list(extra)
+    lines.append(".ends")
+    return lines
+
+
+def write_netlist(sized, path, source):
+    return netlist.write(path, "comparator: dynamic latched comparator", f"kimta.comparator from {source}",
+                         comparator_lines(sized))
+
+
+def sized_design(sizing, design_path):
+    """The design with the sizer's finger counts."""
+    loaded = design_file.load(design_path, require_sizes=False)
+    for name, device in sizing["devices"].items():
+        mos = loaded.devices[name]
+        mos.w, mos.l, mos.fingers = device["w"], device["l"], device["fingers"]
+        design_file.check_mos_size(f"device {name}", mos.w, mos.l)
+    for cell in loaded.cells.values():
+        if cell.devices and all(loaded.devices[name].fingers for name in cell.devices):
+            design_file.check_cell(cell, loaded.devices)
+    return loaded
+
+
+def wiring_lines(wiring):
+    """Stored wire capacitances as capacitors inside the subcircuit."""
+    lines = []
+    for key, value in wiring.items():
+        if value:
+            nodes = key.split("_") if "_" in key else (key, "vss")
+            lines.append(f"Cwire_{key} {nodes[0]} {nodes[1]} {value:g}")
+    return lines
+
+
+def injected_lines(lines, device, volts):
+    """Netlist lines with a gate offset on every finger of one device."""
+    prefix = f"X{device}_"
+    changed = []
+    gate = None
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith(prefix):
+            gate = words[2]
+            words[2] = f"{gate}_injected"
+            line = " ".join(words)
+        changed.append(line)
+    if gate is None:
+        raise SizingError(2, f"no instance of {device} to inject an offset into")
+    changed.insert(len(changed) - 1, f"Vinjected {gate}_injected {gate} dc {volts:g}")
+    return changed
+
+
+# Runs of the project's benches
+
+def bench_deck(bench, subcircuit, corner, vdd, options):
+    """A bench deck as signoff runs it: models, options, supply, the cell and the body."""
+    text = (BENCHES / f"{bench}.sp").read_text()
+    title, body = text.split("\n", 1)
+    inlined = []
+    for line in body.splitlines():
+        match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        inlined.append((BENCHES / match.group(1)).read_text() if match else line)
+    lines = [title] + spice.corner_lines(corner) + [f".option {options}", f".param vdd={vdd:g}"]
+    return "\n".join(lines + subcircuit + inlined) + "\n"
+
+
+def bench_runs(sizing, cases, work, what, step):
+    """Run (bench, corner, lines) cases keyed by name; returns the printed values by key."""
+    vdd, options = sizing["limits"]["vdd"], sizing["options"]
+    jobs = {key: (bench_deck(bench, lines, corner, vdd, options), Path(work) / key)
+            for key, (bench, corner, lines) in cases.items()}
+    return run_decks(sizing, jobs, what, timeout=600, otherwise=step)
+
+
+# Steps
+
+def pair_sigma(sizing, name="M1"):
+    device = sizing["devices"][name]
+    return math.sqrt(2) * pdk.vth_sigma(device["model"], device["w"], device["l"]) / math.sqrt(device["fingers"])
+
+
+def predicted_offset(sizing, gains):
+    """Offset sigma (V): each matched pair's threshold sigma times its measured threshold gain."""
+    terms = {"pair": gains["M1"] * pair_sigma(sizing, "M1"), "cross_p": gains["M3"] * pair_sigma(sizing, "M3"),
+             "cross_n": gains["M5"] * pair_sigma(sizing, "M5")}
+    return math.sqrt(sum(term ** 2 for term in terms.values())), terms
+
+
+def candidate(sizing, loaded, design_path):
+    """Netlist lines of the sizing as it stands, with the stored wiring."""
+    sized = sized_design(sizing, design_path)
+    return comparator_lines(sized, wiring_lines(sizing["inputs"]["wiring"]))
+
+
+def size(design_path, limits_path, work="build/comparator/runs", config=CONFIG):
+    loaded, inputs = load_inputs(design_path)
+    limits = load_limits(limits_path)
+    devices = {}
+    for name, mos in loaded.devices.items():
+        devices[name] = {"model": mos.model, "w": mos.w, "l": mos.l, "fingers": mos.fingers,
+                         "drain": mos.drain, "gate": mos.gate, "source": mos.source, "bulk": mos.bulk,
+                         "role": ROLES.get(name, "reset" if name.startswith("MR") else "buffer or latch"),
+                         "step": "3" if name in ("MT", "MR1", "MR2", "MR3", "MR4") else
+                                 "4" if name.startswith(("MB", "ML")) else ""}
+    sizing = {"generator": "kimta.comparator", "design": str(design_path), "limits": limits, "inputs": inputs,
+              "options": spice_options(config), "devices": devices, "steps": {}}
+    work = Path(work)
+
+    # 1 input pair from the matching constants
+    m1 = loaded.devices["M1"]
+    if not m1.fingers or m1.fingers % 4:
+        raise SizingError(1, f"{design_path}: M1 needs a finger count that is a multiple of 4, not {m1.fingers}")
+    length = tech.MIN_LENGTH
+    while math.sqrt(2) * pdk.vth_sigma(m1.model, m1.w, length) / math.sqrt(m1.fingers) > inputs["pair_offset"]:
+        length = round(length + LENGTH_STEP, 3)
+        if length > tech.MAX_LENGTH:
+            raise SizingError(1, f"{m1.fingers} fingers {m1.w:g} um wide need a length over the kit's longest bin "
+                                 f"of {tech.MAX_LENGTH} um for {inputs['pair_offset'] * 1e3:g} mV")
+    for name in PAIR:
+        devices[name].update(l=length, step="1")
+    finger_sigma = pdk.vth_sigma(m1.model, m1.w, length)
+    sigma = pair_sigma(sizing)
+    log(1, f"A_VT {pdk.VTH_MATCHING_MV_UM[m1.model]:g} mV um: {m1.fingers} fingers of {m1.w:g}/{length:g} um a side "
+           f"({finger_sigma * 1e3:.2f} mV each) give a pair sigma of {sigma * 1e3:.2f} mV against "
+           f"{inputs['pair_offset'] * 1e3:g} mV")
+    sizing["steps"]["1"] = {"length_um": length, "finger_sigma_v": finger_sigma, "pair_sigma_v": sigma}
+
+    # 2 cross pairs from their threshold gains
+    units_low = inputs["neutraliser_units"][0]
+    for name in NEUTRALISERS:
+        devices[name].update(fingers=units_low, step="5")
+    chosen = None
+    for count in inputs["latch_fingers"]:
+        for name in CROSS:
+            devices[name].update(fingers=count, step="2")
+        gains = threshold_gains(sizing, loaded, design_path, work / f"gains_{count}")
+        total, terms = predicted_offset(sizing, gains)
+        log(2, f"cross pairs of {count} fingers: threshold gains M1 {gains['M1']:.3f}, M3 {gains['M3']:.3f}, "
+               f"M5 {gains['M5']:.3f}; pair {terms['pair'] * 1e3:.2f} mV, PMOS cross {terms['cross_p'] * 1e3:.2f} mV, "
+               f"NMOS cross {terms['cross_n'] * 1e3:.2f} mV, total {total * 1e3:.2f} mV against "
+               f"{inputs['offset_target'] * 1e3:g} mV")
+        chosen = (count, gains, total, terms)
+        if total <= inputs["offset_target"]:
+            break
+    count, gains, total, terms = chosen
+    if total > inputs["offset_target"]:
+        log(2, f"miss: no finger count in {inputs['latch_fingers']} reaches {inputs['offset_target'] * 1e3:g} mV; "
+               f"{count} fingers kept at {total * 1e3:.2f} mV")
+    sizing["steps"]["2"] = {"fingers": count, "gains": gains, "terms_v": terms, "offset_sigma_v": total}
+
+    # 3 tail and reset devices
+    mt = loaded.devices["MT"]
+    log(3, f"MT {mt.fingers} x {mt.w:g}/{mt.l:g} um on clk; reset devices MR1 to MR4 "
+           f"{loaded.devices['MR1'].w:g}/{loaded.devices['MR1'].l:g} um")
+
+    # 4 buffers and SR latch
+    log(4, f"buffers {loaded.devices['MBN1'].w:g}/{loaded.devices['MBN1'].l:g} um n, "
+           f"{loaded.devices['MBP1'].w:g}/{loaded.devices['MBP1'].l:g} um p; NAND latch "
+           f"{loaded.devices['MLN1'].w:g}/{loaded.devices['MLN1'].l:g} um")
+
+    # 5 neutralisers from kickback runs
+    neutraliser_step(sizing, loaded, design_path, work / "kick")
+
+    # 6 energy, then 5 again where step 6 changed the tail
+    tail = (devices["MT"]["w"], devices["MT"]["l"])
+    energy_step(sizing, loaded, design_path, work / "energy")
+    if (devices["MT"]["w"], devices["MT"]["l"]) != tail:
+        log(5, f"again, because step 6 changed the tail to {devices['MT']['w']:g}/{devices['MT']['l']:g} um")
+        neutraliser_step(sizing, loaded, design_path, work / "kick_again")
+
+    # 7 check every row
+    check(sizing, loaded, design_path, work / "check")
+    return sizing
+
+
+def threshold_gains(sizing, loaded, design_path, work):
+    """Threshold shift per volt of gate offset on M1, M3 and M5, by the cmp_offset bench at tt."""
+    lines = candidate(sizing, loaded, design_path)
+    volts = sizing["inputs"]["injection"]
+    cases = {"none": ("cmp_offset", "tt", lines)}
+    for name in ("M1", "M3", "M5"):
+        cases[name] = ("cmp_offset", "tt", injected_lines(lines, name, volts))
+    values = bench_runs(sizing, cases, work, "threshold-gain run", "2")
+    base = values["none"]["vos_mv"]
+    return {name: abs(values[name]["vos_mv"] - base) * 1e-3 / volts for name in ("M1", "M3", "M5")}
+
+
+def neutraliser_units(sizing, loaded, design_path, work):
+    """The even unit count with the least worst kick over the corners and overdrives.
+
+    The kick at 1 and 5 mV is logged beside it. More units cut that kick, but
+    each unit's channel charges with its pair drain and costs energy.
+    """
+    low, high = sizing["inputs"]["neutraliser_units"]
+    counts = list(range(low + low % 2, high + 1, 2))
+    cases = {}
+    for units in counts:
+        for name in NEUTRALISERS:
+            sizing["devices"][name]["fingers"] = units
+        lines = candidate(sizing, loaded, design_path)
+        for corner in LIMIT_CORNERS:
+            cases[f"{units}_{corner}"] = ("cmp_kick", corner, lines)
+    values = bench_runs(sizing, cases, work, "kickback run", "5")
+    kicks = {}
+    for units in counts:
+        kicks[units] = {figure: max(values[f"{units}_{corner}"][figure] for corner in LIMIT_CORNERS)
+                        for figure in ("kick_mv", "kick_small_mv")}
+        log(5, f"{units} units a side: worst kick {kicks[units]['kick_mv']:.3f} mV, at 1 and 5 mV "
+               f"{kicks[units]['kick_small_mv']:.3f} mV")
+    best = min(counts, key=lambda units: (kicks[units]["kick_mv"], units))
+    mc = loaded.devices["MC1"]
+    log(5, f"{best} units of {mc.w:g}/{mc.l:g} um a side give the least worst kick, {kicks[best]['kick_mv']:.3f} mV, "
+           f"and {kicks[best]['kick_small_mv']:.3f} mV at 1 and 5 mV")
+    if kicks[best]["kick_mv"] > sizing["limits"]["kickback"]:
+        log(5, f"miss: kickback {kicks[best]['kick_mv']:.3f} mV is over {sizing['limits']['kickback']:g} mV "
+               f"at every count searched")
+    return best, kicks
+
+
+def neutraliser_step(sizing, loaded, design_path, work):
+    units, kicks = neutraliser_units(sizing, loaded, design_path, work)
+    for name in NEUTRALISERS:
+        sizing["devices"][name]["fingers"] = units
+    sizing["steps"]["5"] = {"units": units, "kicks_mv": {str(key): value for key, value in kicks.items()}}
+
+
+# The allowance goes on both halves of a differential node at once, because
+# 2 fF on d1 alone moves the threshold by tens of mV
+ALLOWANCE_NODES = {"d1 and d2": ("d1", "d2"), "x1 and x2": ("x1", "x2"), "tail": ("tail",)}
+
+
+def energy_estimate(sizing, loaded, design_path, work):
+    """Energy at ss_hot from cmp_decide, plus the cost of the wiring allowance on each internal node."""
+    lines = candidate(sizing, loaded, design_path)
+    allowance = sizing["inputs"]["wiring_allowance"]
+    cases = {"base": ("cmp_decide", "ss_hot", lines)}
+    for group, nodes in ALLOWANCE_NODES.items():
+        extra = wiring_lines({node: allowance for node in nodes})
+        cases[group] = ("cmp_decide", "ss_hot", lines[:-1] + extra + lines[-1:])
+    values = bench_runs(sizing, cases, work, "energy run", "6")
+    base = values["base"]["energy_fj"]
+    costs = {node: values[node]["energy_fj"] - base for node in ALLOWANCE_NODES}
+    return base, costs
+
+
+def energy_step(sizing, loaded, design_path, work):
+    """Hold the estimate at ss_hot to the row with its margin, trying the tail options in order."""
+    inputs, limits = sizing["inputs"], sizing["limits"]
+    budget = limits["energy"] * inputs["energy_margin"]
+    allowance = inputs["wiring_allowance"]
+    tried = []
+    for w, l in inputs["tail_options"]:
+        sizing["devices"]["MT"].update(w=w, l=l, step="6")
+        base, costs = energy_estimate(sizing, loaded, design_path, Path(work) / f"tail_{w:g}_{l:g}")
+        total = base + sum(costs.values())
+        tried.append({"w": w, "l": l, "schematic_fj": base, "allowance_fj": costs, "estimate_fj": total})
+        log(6, f"tail {w:g}/{l:g} um: {base:.1f} fJ at ss_hot on the schematic, plus "
+               + ", ".join(f"{node} {cost:.1f}" for node, cost in costs.items())
+               + f" fJ for {si(allowance, 'F')} of wiring on each node: {total:.1f} fJ against {budget:.1f} fJ "
+                 f"({inputs['energy_margin']:g} of {limits['energy']:g} fJ)")
+        if total <= budget:
+            break
+    best = min(tried, key=lambda item: item["estimate_fj"])
+    if best["estimate_fj"] > budget:
+        log(6, f"miss: no tail option holds the budget; {best['w']:g}/{best['l']:g} um kept at "
+               f"{best['estimate_fj']:.1f} fJ")
+    else:
+        best = tried[-1]
+    sizing["devices"]["MT"].update(w=best["w"], l=best["l"])
+    sizing["steps"]["6"] = {"budget_fj": budget, "tried": tried, "chosen": [best["w"], best["l"]]}
+
+
+def worst(values):
+    """(key, value) of the greatest value; every comparator row is a max row."""
+    if not values:
+        raise SizingError(7, "no values to judge")
+    key = max(values, key=lambda item: values[item])
+    return key, values[key]
+
+
+def judge(by_corner, limit):
+    """The worst corner of a max row, its value and whether it meets the limit."""
+    corner, value = worst(by_corner)
+    return corner, value, value <= limit
+
+
+def check(sizing, loaded, design_path, work):
+    """Every row at the three corners on the final netlist, and the offset from the matching constants."""
+    lines = candidate(sizing, loaded, design_path)
+    cases = {f"{bench}_{corner}": (bench, corner, lines) for bench in ("cmp_offset", "cmp_decide", "cmp_kick")
+             for corner in LIMIT_CORNERS}
+    values = bench_runs(sizing, cases, work, "check run", "7")
+    gains = threshold_gains(sizing, loaded, design_path, Path(work) / "gains")
+    sigma, terms = predicted_offset(sizing, gains)
+    limits = sizing["limits"]
+    checked = {"offset_sigma": {"tt": sigma * 1e3}}
+    for row, (bench, figure) in FIGURES.items():
+        if row != "offset_sigma":
+            checked[row] = {corner: values[f"{bench}_{corner}"][figure] for corner in LIMIT_CORNERS}
+    sizing["checked"] = {"gains": gains, "offset_terms_v": terms, "rows": checked,
+                         "runs": {key: dict(figures) for key, figures in values.items()}}
+    misses = []
+    for row, by_corner in checked.items():
+        corner, value, met = judge(by_corner, limits[row])
+        log(7, f"{row}: {value:.4g} at {corner} against at most {limits[row]:g} ({'met' if met else 'miss'}); "
+               + ", ".join(f"{key} {number:.4g}" for key, number in by_corner.items()))
+        if not met:
+            misses.append(row)
+    sizing["misses"] = misses
+    if misses:
+        log(7, f"stretch rows missed: {', '.join(misses)}; the netlist is still written")
+    return sizing
+
+
+def run(design_path="designs/comparator.toml", limits_path="signoff/comparator.limits.toml", out="build"):
+    sizing = size(design_path, limits_path, Path(out) / "comparator" / "runs")
+    sized = sized_design(sizing, design_path)
+    path = write_netlist(sized, Path(out) / "cells" / "comparator.spice", Path(design_path).name)
+    print(f"netlist: {path}", flush=True)
+    path = write_sizing(sizing, Path(out) / "comparator" / "sizing.json")
+    print(f"sizing: {path}", flush=True)
+    return sizing

@@ -1,0 +1,294 @@
+# Comparator sizer and netlist
+
+import math
+import os
+import re
+import statistics
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from kimta import comparator, netlist, pdk, spice
+from kimta.sizer import SizingError
+
+from conftest import ROOT
+
+DESIGN = ROOT / "designs" / "comparator.toml"
+LIMITS = ROOT / "signoff" / "comparator.limits.toml"
+SAMPLES = 40
+
+# 95% band of a sigma estimated from 40 samples, from the chi-square
+# distribution with 39 degrees of freedom (23.654 and 58.120)
+BAND = (math.sqrt(23.654 / 39), math.sqrt(58.120 / 39))
+
+
+@pytest.fixture(scope="session")
+def comparator_sized(tmp_path_factory):
+    """The comparator sized once per session, with its netlist."""
+    out = tmp_path_factory.mktemp("comparator")
+    sizing = comparator.run(DESIGN, LIMITS, out)
+    return sizing, out
+
+
+def _netlist(out):
+    return (Path(out) / "cells" / "comparator.spice").read_text()
+
+
+def _deck(bench, text, corner="tt", options=None, edits=(), library=None):
+    deck = comparator.bench_deck(bench, text.splitlines(), corner, 1.8, options or comparator.spice_options())
+    for old, new in edits:
+        assert old in deck, old
+        deck = deck.replace(old, new)
+    if library:
+        deck = re.sub(r"^(\.lib \S+) tt$", rf"\1 {library}", deck, count=1, flags=re.MULTILINE)
+    return deck
+
+
+# Offset prediction
+
+def test_pair_offset_by_hand(comparator_sized):
+    sizing, _ = comparator_sized
+    m1 = sizing["devices"]["M1"]
+    hand = 5.856e-3 * math.sqrt(2) / math.sqrt(m1["w"] * m1["l"] * m1["fingers"])
+    predicted = sizing["steps"]["1"]["pair_sigma_v"]
+    print(f"pair alone: A_VT sqrt(2)/sqrt(W L) = {hand * 1e3:.3f} mV, sizer {predicted * 1e3:.3f} mV")
+    assert predicted == pytest.approx(hand, rel=1e-9)
+
+
+def test_injected_pair_offset_moves_the_threshold_one_for_one(comparator_sized):
+    # Step 2 runs without neutralisers, where an offset on M1's gate is exactly
+    # an input offset. The neutralisers' gates sit on the inputs too, so the
+    # final check reads a little less than 1 for M1.
+    sizing, _ = comparator_sized
+    gain = sizing["steps"]["2"]["gains"]["M1"]
+    step = 2 * 0.04 / 2 ** 14 / sizing["inputs"]["injection"]
+    print(f"threshold gain of the input pair {gain:.4f}, expected 1 within {step:.4f}")
+    assert gain == pytest.approx(1.0, abs=step)
+
+
+def _sample(job):
+    text, seed, folder = job
+    deck = _deck("cmp_offset", text, library="tt_mm",
+                 edits=[(".option method=gear", f".option seed={seed} method=gear")])
+    return spice.run(deck, folder, timeout=600)["vos_mv"]
+
+
+def test_offset_prediction_within_the_band_of_40_samples(comparator_sized, tmp_path):
+    sizing, out = comparator_sized
+    jobs = [(_netlist(out), seed, tmp_path / f"sample_{seed}") for seed in range(1, SAMPLES + 1)]
+    with ThreadPoolExecutor(max_workers=min(SAMPLES, os.cpu_count() or 1)) as pool:
+        offsets = list(pool.map(_sample, jobs))
+    measured = statistics.stdev(offsets)
+    predicted = sizing["checked"]["rows"]["offset_sigma"]["tt"]
+    low, high = measured / BAND[1], measured / BAND[0]
+    print(f"40 samples: sigma {measured:.3f} mV, mean {statistics.mean(offsets):.3f} mV; predicted "
+          f"{predicted:.3f} mV; the band puts the true sigma between {low:.3f} and {high:.3f} mV")
+    assert low <= predicted <= high
+
+
+# Netlist
+
+def test_netlist_has_no_multiplier_and_no_ideal_element(comparator_sized):
+    _, out = comparator_sized
+    lines = _netlist(out).splitlines()
+    body = lines[lines.index(next(line for line in lines if line.startswith(".subckt comparator"))) + 1:]
+    body = body[:body.index(".ends")]
+    assert body
+    for line in body:
+        words = line.split()
+        assert words[0].startswith("X"), line
+        assert words[5].startswith("sky130_fd_pr__"), line
+        assert not re.search(r"\bm\s*=", line), line
+        assert all(f"{key}=" in line for key in ("ad", "as", "pd", "ps")), line
+
+
+def _diffusion(text):
+    """Drain and source area per net, from every instance's ad and as."""
+    areas = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        values = dict(word.split("=") for word in words[6:])
+        for net, key in ((words[1], "ad"), (words[3], "as")):
+            areas[net] = areas.get(net, 0.0) + float(values[key])
+    return areas
+
+
+def test_both_halves_carry_equal_diffusion(comparator_sized):
+    _, out = comparator_sized
+    areas = _diffusion(_netlist(out))
+    for first, second in (("d1", "d2"), ("x1", "x2"), ("b1", "b2"), ("outp", "outn"), ("sp", "sn")):
+        print(f"{first} {areas[first]:.4f} um2, {second} {areas[second]:.4f} um2")
+        assert areas[first] == pytest.approx(areas[second], rel=1e-9)
+
+
+def test_diffusion_area_by_hand(comparator_sized):
+    sizing, out = comparator_sized
+
+    # d1: the pair's drains share their strips, each cross-pair two owns its
+    # outer sources, each neutraliser two shares its drain and owns its sources
+    devices = sizing["devices"]
+    strip = 0.37
+    pair = devices["M1"]["fingers"] * devices["M1"]["w"] * strip * 0.5
+    cross = devices["M3"]["fingers"] * devices["M3"]["w"] * strip * 1.0
+    units = devices["MC2"]["fingers"]
+    neutraliser = units * devices["MC2"]["w"] * strip * 1.5
+    reset = devices["MR1"]["w"] * strip
+    hand = pair + cross + neutraliser + reset
+    print(f"d1 diffusion by hand {hand:.4f} um2, netlist {_diffusion(_netlist(out))['d1']:.4f} um2")
+    assert _diffusion(_netlist(out))["d1"] == pytest.approx(hand, rel=1e-6)
+
+
+@pytest.mark.parametrize("count, dummies, expected", [
+    (1, False, [(1.0, 1.0)]),
+    (2, False, [(0.5, 1.0), (0.5, 1.0)]),
+    (3, False, [(0.5, 1.0), (0.5, 1.0), (1.0, 1.0)]),
+    (2, True, [(0.5, 0.5), (0.5, 0.5)]),
+    (0, False, []),
+])
+def test_row_shares(count, dummies, expected):
+    assert netlist.row_shares(count, dummies) == expected
+
+
+def test_junction_text_by_hand():
+    # a finger of 2 um with a shared drain and its own source strip of 0.37 um
+    assert netlist.junction_text(2.0, 0.5, 1.0) == "ad=0.37 as=0.74 pd=2.37 ps=4.74"
+
+
+def test_injection_moves_only_one_device():
+    lines = [".subckt comparator inp inn clk outp outn vdd vss", "XM3_1 x1 x2 d1 vdd model w=1 l=1",
+             "XM3_2 x1 x2 d1 vdd model w=1 l=1", "XM4_1 x2 x1 d2 vdd model w=1 l=1", ".ends"]
+    changed = comparator.injected_lines(lines, "M3", 0.01)
+    assert changed[1].split()[2] == changed[2].split()[2] == "x2_injected"
+    assert changed[3] == lines[3]
+    assert changed[-2] == "Vinjected x2_injected x2 dc 0.01" and changed[-1] == ".ends"
+    with pytest.raises(SizingError, match="step 2: no instance of M9"):
+        comparator.injected_lines(lines, "M9", 0.01)
+
+
+# Worst pick
+
+@pytest.mark.parametrize("values, expected", [
+    ({"tt": 1.0, "ss_hot": 2.0, "ff_cold": 1.5}, ("ss_hot", 2.0)),
+    ({"tt": 2.0, "ss_hot": 1.0, "ff_cold": 1.5}, ("tt", 2.0)),
+    ({"tt": -3.0, "ss_hot": -1.0}, ("ss_hot", -1.0)),
+])
+def test_worst_takes_the_greatest(values, expected):
+    assert comparator.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(SizingError, match="no values"):
+        comparator.worst({})
+
+
+@pytest.mark.parametrize("row", sorted(comparator.ROWS))
+def test_a_row_just_past_its_limit_is_a_miss(row):
+    limit = comparator.load_limits(LIMITS)[row]
+    just_past = limit * 1.001 if limit else 1.0
+    assert comparator.judge({"tt": limit, "ss_hot": limit * 0.5}, limit) == ("tt", limit, True)
+    assert comparator.judge({"tt": limit * 0.5, "ss_hot": just_past}, limit) == ("ss_hot", just_past, False)
+
+
+# Failing inputs
+
+def _edited(tmp_path, source, old, new, name):
+    text = Path(source).read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_design_without_the_input_pair_fails(tmp_path):
+    text = DESIGN.read_text()
+    start = text.index("[device.M1]")
+    end = text.index("# Cross pairs")
+    path = tmp_path / "no_pair.toml"
+    path.write_text(text[:start] + text[end:].replace('devices = ["M1", "M2"]\n', 'devices = []\n'))
+    with pytest.raises(Exception, match=re.escape(str(path))) as error:
+        comparator.size(path, LIMITS, tmp_path / "runs")
+    print(error.value)
+
+
+def test_limits_without_a_row_fail(tmp_path):
+    text = LIMITS.read_text()
+    start = text.index('name = "kickback"')
+    start = text.rindex("[[spec]]", 0, start)
+    end = text.index("[[spec]]", start + 1)
+    path = tmp_path / "limits.toml"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(SizingError, match=re.escape(f"{path}: row kickback")) as error:
+        comparator.size(DESIGN, path, tmp_path / "runs")
+    print(error.value)
+
+
+def test_unknown_kit_fails(tmp_path):
+    path = _edited(tmp_path, DESIGN, 'kit = "sky130"', 'kit = "nokit"', "nokit.toml")
+    with pytest.raises(Exception, match=re.escape(str(path)) + ".*unknown kit 'nokit'") as error:
+        comparator.size(path, LIMITS, tmp_path / "runs")
+    print(error.value)
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(Exception, match="design file not found"):
+        comparator.size(tmp_path / "absent.toml", LIMITS, tmp_path / "runs")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("kit = \n")
+    with pytest.raises(Exception, match="not valid TOML"):
+        comparator.size(garbled, LIMITS, tmp_path / "runs")
+    with pytest.raises(SizingError, match="limits file not found"):
+        comparator.size(DESIGN, tmp_path / "absent.toml", tmp_path / "runs")
+    with pytest.raises(SizingError, match="sign-off configuration not found"):
+        comparator.spice_options(tmp_path / "absent.toml")
+
+
+def test_failed_run_names_the_step_that_chose_the_device(comparator_sized, tmp_path):
+    sizing, out = comparator_sized
+    text = re.sub(r"^(XM5_\d+ .* w=)\S+ l=\S+", r"\g<1>0.42 l=20", _netlist(out), flags=re.MULTILINE)
+    with pytest.raises(SizingError, match=r"step 2: kickback run at ss_hot failed"):
+        comparator.bench_runs(sizing, {"ss_hot": ("cmp_kick", "ss_hot", text.splitlines())}, tmp_path, "kickback run",
+                              "5")
+
+
+# Convergence on the nominal netlist
+
+FINE = [("let steps = 14", "let steps = 17")]
+
+
+def test_threshold_holds_when_reltol_is_cut_tenfold(comparator_sized, tmp_path):
+    _, out = comparator_sized
+    options = comparator.spice_options()
+    tighter = options.replace("reltol=1e-4", "reltol=1e-5")
+    assert tighter != options
+    thresholds = {}
+    for name, chosen in (("reltol 1e-4", options), ("reltol 1e-5", tighter)):
+        values = spice.run(_deck("cmp_offset", _netlist(out), options=chosen, edits=FINE), tmp_path / name[-4:])
+        thresholds[name] = values["vos_mv"]
+    shift = abs(thresholds["reltol 1e-4"] - thresholds["reltol 1e-5"]) * 1e3
+    print(f"threshold {thresholds}; moved {shift:.2f} uV")
+    assert shift < 10
+
+
+def test_decisions_at_quarter_millivolt_have_the_right_sign(comparator_sized, tmp_path):
+    _, out = comparator_sized
+    edits = FINE + [(f"let offsets[{index}] = {value}", f"let offsets[{index}] = 0.25m")
+                    for index, value in enumerate(("0.5m", "1m", "2m", "5m"))]
+    values = spice.run(_deck("cmp_decide", _netlist(out), edits=edits), tmp_path / "quarter")
+    print(f"wrong decisions at 0.25 mV each side, after a stored 0 and a stored 1: {values['wrong_decisions']:g}")
+    assert values["wrong_decisions"] == 0
+
+
+def test_every_device_named_its_step(comparator_sized):
+    sizing, _ = comparator_sized
+    for name, device in sizing["devices"].items():
+        assert device["step"] in {"1", "2", "3", "4", "5", "6"}, name
+
+
+def test_vth_sigma_of_a_short_nfet_carries_the_kit_factor():
+    plain = 3.356e-3 / math.sqrt(0.42 * 0.15)
+    factor = (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 0.42 + 0.965) * (0.001 * 56 / 0.063 + 0.999)
+    assert pdk.vth_sigma("nfet_01v8", 0.42, 0.15) == pytest.approx(plain * factor)
+    assert pdk.vth_sigma("pfet_01v8", 0.42, 0.15) == pytest.approx(5.856e-3 / math.sqrt(0.063))
