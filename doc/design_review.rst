@@ -48,12 +48,12 @@ The last column tells you which test or run holds each fix now, or which issue w
      - The whole comparator offset budget went to the input pair. Minimum-size cross-coupled pairs add about 6 and 12 mV of threshold sigma, about 14 mV in all against 5 mV.
      - Medium, stretch row
      - The sizer splits the budget (about 4 mV for the pair and 3 mV for the latch) and sizes the cross pairs from their measured threshold gains.
-     - Comparator issue, not yet filed. It adds an offset-injection run per cross pair and ``cmp_offset`` over 40 samples.
+     - Step 2 of ``make comparator`` puts 10 mV on the gate of M1, M3 and M5 in turn (gains 1.000, 0.096 and 0.010), and ``cmp_offset`` runs over 40 samples in signoff (4.51 mV at commit e373401). ``tests/test_comparator.py`` holds the prediction to the 40-sample band.
    * - 8
      - With each input held by 1 pF, kickback was 1.3 to 1.6 mV at the three corners and 1.9 mV with the larger pair of finding 7. The output latch's load also moved the threshold by about 5 mV.
      - Medium, stretch row
      - A kickback step follows the offset step and adds neutralising devices or isolates the pair's drains. It is accepted only when ``cmp_kick`` is under 1 mV at every corner. ``cmp_decide`` takes its overdrive from the threshold it measures first, which case 1 of the second review revises.
-     - Comparator issue, not yet filed. It adds ``cmp_kick`` at three corners on the extracted netlist.
+     - Step 5 of ``make comparator`` and ``cmp_kick`` at three corners in signoff, on the schematic until issue 10 extracts the layout. The threshold shift from the latch's load does not arise with the buffers (row 31). The kick row is still missed (row 41).
 
 Second review
 -------------
@@ -74,7 +74,7 @@ Each case that is not yet closed is held by a row on ``signoff/pending``.
      - The plan says the output latch's load shifts the comparator threshold by several millivolts. In a symmetric circuit only the stored SR state can do that, and the opposite state gives the opposite shift (for example +3 mV after one decision and -3 mV after the other). The bisection finds one threshold through one history, the offset row keeps only sigma and drops a constant shift, and ``cmp_decide`` adds its 1 mV overdrive to the threshold it measured. Every row can then pass while the quantiser has 6 mV of hysteresis.
      - Medium, stretch row
      - In the comparator design, identical buffers isolate the regeneration nodes from the SR latch. The threshold is measured after a stored 0 and after a stored 1, and ``cmp_decide`` applies its 1 mV overdrive against the worse of the two.
-     - Not built yet. Held by ``unbuilt:comparator_hysteresis``.
+     - Built. ``cmp_offset`` prints ``hyst_mv`` (one 4.9 uV search step at three corners at commit e373401), and ``cmp_decide`` applies its overdrive past the worse threshold, checked by behavioural cases of both signs in ``tests/test_comparator_benches.py``.
    * - 2
      - The plan did not say which side of Cc the nulling NMOS M9 (gate at ``vdd``) is on. On the output side, with the output at 1.2 V it has 0.6 V of VGS and 1.2 V of body bias, so it turns off and disconnects Cc. The stages are then left with about 80 fF and 5 pF, the crossover moves above 1 MHz and almost no phase margin remains against 55 degrees. On the first-stage side M9 stays near 0.65 V.
      - High

@@ -16,7 +16,7 @@ The three central cells of the op-amp are drawn from `designs/opamp.toml` with t
 | `opamp_load` | M3/M4 NMOS mirror load, 2 fingers of 1/16 um each | A B B A row, p-tap ring |
 | `opamp_cc` | Cc, `sky130_fd_pr__cap_mim_m3_1` | 21 x 21 um |
 
-The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abstract in `lef/opamp.lef`. The testbenches in `benches/opamp/` measure every row of the specification on the extracted netlist. `make opamp` also writes a behavioural Verilog-A model (`build/opamp/opamp_va.va`), which OpenVAF compiles in its test. The comparator and the other items of `signoff/pending` are not built yet. Every one of them is listed in `signoff/pending`.
+The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abstract in `lef/opamp.lef`. The testbenches in `benches/opamp/` measure every row of the specification on the extracted netlist. `make opamp` also writes a behavioural Verilog-A model (`build/opamp/opamp_va.va`), which OpenVAF compiles in its test. `make comparator` sizes the dynamic latched comparator in seven steps from `designs/comparator.toml`, running the project's own comparator benches (`benches/comparator/`) through ngspice, and writes `build/comparator/sizing.json` and the netlist `build/cells/comparator.spice` (committed as `cells/comparator.spice`). `doc/comparator.md` gives the design, the steps and its figures at three corners. The comparator has no layout yet, so signoff measures its rows on the schematic. Every row of its specification is a stretch row, and signoff's `spec` check then reports that no binding row is measured. That stands as a `tool:` row in `signoff/pending`, and `kimta measured` checks after each run that every row has a figure.
 
 ## Tools
 
@@ -43,7 +43,7 @@ To build the cells from source into `build/` and sign them off, run:
 make signoff
 ```
 
-This rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells, checks that each row cell has one closed guard ring around every gate and that the gate centroids of its two devices coincide (`make inspect`), runs `signoff run signoff/opamp.toml` and then prints the open rows of `signoff/pending`. Most of its time goes to the tables, about 7 minutes on 8 cores.
+This rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells, checks that each row cell has one closed guard ring around every gate and that the gate centroids of its two devices coincide (`make inspect`), sizes the comparator, runs `signoff run signoff/opamp.toml` and `signoff run signoff/comparator.toml`, checks that every comparator row was measured, and then prints the open rows of `signoff/pending`. Most of its time goes to the tables, about 7 minutes on 8 cores.
 
 To run the tests, run:
 
@@ -53,7 +53,7 @@ make test
 
 This runs pytest on `tests/`.
 
-CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps and exits with the status of `signoff run`. A whole CI run took 15 minutes on this machine's 8 cores.
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the two signoff runs side by side, and fails when either signoff run or the comparator's measured check fails. A whole CI run took 15 minutes on this machine's 8 cores.
 
 Three more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` from the last sign-off run, `make mc500` runs 500 mismatch samples of the offset bench, and `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V.
 
@@ -61,10 +61,11 @@ Three more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp
 
 | folder | contents |
 |---|---|
-| `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, op-amp sizer, design file, netlist writer and command line |
+| `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, the shared sizer helpers, the op-amp and comparator sizers, design file, netlist writer, the check that every comparator row was measured, and command line |
 | `kimta/layout/` | layer and rule values, device primitives, placer, row router, cell generators, block assembly and the guard-ring and centroid check |
 | `kimta/views/` | LEF, Verilog-A and datasheet writers |
 | `benches/opamp/` | ngspice testbenches that signoff runs: `op`, `loop`, `noise`, `offset`, `cmrr`, `psrr` |
+| `benches/comparator/` | the comparator's testbenches `cmp_offset`, `cmp_decide` and `cmp_kick`, and the threshold search they share |
 | `designs/` | design inputs per block, with the first-cut sizes and the cell patterns |
 | `data/gmid/` | committed gm/ID tables and fits, which signoff's `[[rebuilt]]` check holds to the ones just built in `build/gmid/` |
 | `lef/` | committed LEF abstract of the block, held to the one just built |
@@ -73,7 +74,7 @@ Three more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp
 | `tests/` | pytest, with `tests/cases` (inputs the project writes), `tests/fixtures` (files taken from elsewhere) and `tests/faults` (planted faults) |
 | `doc/` | method notes, with the findings of the design review in `doc/design_review.rst` |
 
-Generated netlists in `cells/` must not be edited. Change `designs/opamp.toml` or the generator, run `make cells` and copy the files from `build/cells/`.
+Generated netlists in `cells/` must not be edited. Change `designs/opamp.toml` or `designs/comparator.toml`, or the generator, run `make cells` or `make comparator`, and copy the files from `build/cells/`.
 
 ## Open items
 

@@ -54,7 +54,7 @@ The sizer predicts each device's point from the tables at the node voltages of t
 | `ss_hot` | 257 kHz | 315 kHz | 595 kHz | 290 kHz | 96.6 deg | 89.1 dB |
 | `ff_cold` | 425 kHz | 401 kHz | 750 kHz | 740 kHz | 77.9 deg | 88.4 dB |
 
-The predicted supply current is 1.50 uA at every corner, and the offset sigma from the kit's matching constants is 1.05 mV.
+The predicted supply current is 1.50 uA at every corner, and the offset sigma from the kit's matching constants is 1.19 mV (`make opamp` at commit e373401). The nfet model scales its threshold mismatch by a factor that grows for short and narrow devices, 1.21 for the 1/16 um load, and the prediction applies it.
 
 The tables hold no noise data, so the sizer runs the pair and the load each alone in ngspice at its predicted point, with its fingers in parallel, and reads the gate-referred density at 1 kHz. The input noise is then the pair's and the load's in root-sum-square, the load's scaled by gm3/gm1. It comes to 320, 340 and 269 nV/rtHz at `tt`, `ss_hot` and `ff_cold`, of which the load gives 216, 242 and 190 nV/rtHz at its gate. The sizer stops at step 7 when the noise times a 1.1 margin is over the limit, as it does for a load of 0.42/8 um fingers.
 
@@ -99,6 +99,8 @@ signoff runs every bench on the netlist that Magic extracts, with wire resistanc
 | PSRR of `vss` at 1 kHz (stretch) | 47.0 dB, missed | `ss_hot` | 47.5 dB | at least 70 dB |
 | area (stretch) | 14,014 um2 | | | at most 20,000 um2 |
 
+The stretch row `cmrr_mismatch` holds the `cmrr` bench to 80 dB on each of 40 mismatch samples at `tt`. signoff at commit e373401, whose op-amp is the one above, gave 40 values from 79.34 to 111.1 dB after extraction, and sample 34 misses by 0.66 dB. The row stands as `unmet:cmrr_mismatch` on `signoff/pending`, and no design change has been tried for it.
+
 The two offset figures come from different random draws, because the extracted netlist numbers its devices in another order, and earlier extractions gave 1.52 mV. With 40 samples each estimate carries about 11% of standard error. The 500-sample run below settles it at 1.11 mV. The phase margin from the `loop` bench is 10 to 20 degrees below the sizer's prediction, so the prediction serves only as a first check. The rejection of `vss` sits near GBW/f, the bound of plain Miller compensation, and stays open in `signoff/pending`.
 
 ## Planted faults
@@ -114,7 +116,7 @@ The two offset figures come from different random draws, because the extracted n
 
 ## Runs outside CI
 
-`make mc500` runs the `offset` bench for 500 mismatch samples on the extracted netlist. The run of 2026-12-23 gave an offset sigma of 1.11 mV at `tt`, from -3.14 to 3.02 mV, against 1.05 mV from the threshold constants. The 40-sample figures of the sign-off runs scatter about that value.
+`make mc500` runs the `offset` bench for 500 mismatch samples on the extracted netlist. The run of 2026-12-23 gave an offset sigma of 1.11 mV at `tt`, from -3.14 to 3.02 mV, against 1.19 mV from the threshold constants with the nfet's factor (1.05 mV without it). The 40-sample figures of the sign-off runs scatter about that value.
 
 `make crossings` runs `op`, `loop` and `loop_high` on the extracted netlist at the crossings of the specification's ranges (`signoff/opamp_crossings.toml`). `loop_high` holds the output at 1.2 V with the inputs at 0.5 V through a 0.7 V shift in the feedback, which leaves M9 on the first-stage side and Cc's bottom plate on `out`. The run of 2026-12-23 gave:
 
