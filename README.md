@@ -78,4 +78,4 @@ Generated netlists in `cells/` must not be edited. Change `designs/opamp.toml` o
 
 ## Open items
 
-`signoff/pending` holds one row for each open item. Rows under `opamp` are read by signoff. Rows under `unbuilt` are the project's own list of what the specification asks for and does not exist yet. A row must be removed once nothing fails under it. No release is cut while the file holds a row.
+`signoff/pending` holds one row for each open item. Rows under `opamp` and `comparator` are read by signoff, and a reason that starts with `tool:` marks an item that signoff cannot judge for this design. Rows under `unmet` are built rows that miss their limit, with the best figure. Rows under `unbuilt` are the project's own list of what the specification asks for and does not exist yet. A row must be removed once nothing fails under it. No release is cut while the file holds a row.
