@@ -7,7 +7,7 @@ from pathlib import Path
 
 from kimta import design as design_file, netlist, pdk, spice
 from kimta.layout import tech
-from kimta.sizer import LIMIT_CORNERS, SizingError, log, read_limits, run_decks, si, write_sizing
+from kimta.sizer import LIMIT_CORNERS, SizingError, log, read_inputs, read_limits, run_decks, si, write_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "comparator"
@@ -43,15 +43,7 @@ def load_limits(path):
 
 def load_inputs(path):
     path = Path(path)
-    loaded = design_file.load(path, require_sizes=False)
-    data = tomllib.loads(path.read_text())
-    if "comparator" not in data:
-        raise SizingError(0, f"{path}: no [comparator] table")
-    inputs = {}
-    for key in INPUTS:
-        if key not in data["comparator"]:
-            raise SizingError(0, f"{path}: [comparator] has no '{key}'")
-        inputs[key] = data["comparator"][key]
+    loaded, data, inputs = read_inputs(path, "comparator", INPUTS)
     for name in DEVICES:
         if name not in loaded.devices:
             role = ROLES.get(name, "latch")

@@ -2,13 +2,13 @@
 
 import cmath
 import math
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kimta import characterise, design as design_file, gmid, netlist, pdk, spice
 from kimta.layout import tech
-from kimta.sizer import LIMIT_CORNERS, SizingError, chosen_by, log, read_limits, run_decks, si, step, write_sizing
+from kimta.sizer import (LIMIT_CORNERS, SizingError, chosen_by, log, read_inputs, read_limits, run_decks, si, step,
+                         write_sizing)
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -28,18 +28,9 @@ def load_limits(path):
 
 
 def load_inputs(path):
-    path = Path(path)
-    loaded = design_file.load(path, require_sizes=False)
-    data = tomllib.loads(path.read_text())
-    if "opamp" not in data:
-        raise SizingError(0, f"{path}: no [opamp] table")
     required = ["bias_current", "load", "input_common_mode", "output_wiring", "supply_margin", "gbw_margin",
                 "p2_ratio", "cc_ratio", "tail_ratio", "pair_density", "offset_margin", "noise_margin", "headroom"]
-    inputs = {}
-    for key in required:
-        if key not in data["opamp"]:
-            raise SizingError(0, f"{path}: [opamp] has no '{key}'")
-        inputs[key] = data["opamp"][key]
+    loaded, _, inputs = read_inputs(path, "opamp", required)
     for name in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9"):
         if name not in loaded.devices:
             raise SizingError(0, f"{path}: device {name} is missing")

@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kimta import gmid, spice
+from kimta import design as design_file, gmid, spice
 
 LIMIT_CORNERS = ("tt", "ss_hot", "ff_cold")
 
@@ -73,6 +73,23 @@ def read_limits(path, wanted, units, corners=LIMIT_CORNERS):
             raise SizingError(0, f"{path}: corner {name} is missing")
     limits["vdd"] = float(found[corners[0]]["vdd"])
     return limits
+
+
+# Design inputs
+
+def read_inputs(path, table, keys):
+    """The design, the whole file's data and the named keys of one table of a design file."""
+    path = Path(path)
+    loaded = design_file.load(path, require_sizes=False)
+    data = tomllib.loads(path.read_text())
+    if table not in data:
+        raise SizingError(0, f"{path}: no [{table}] table")
+    inputs = {}
+    for key in keys:
+        if key not in data[table]:
+            raise SizingError(0, f"{path}: [{table}] has no '{key}'")
+        inputs[key] = data[table][key]
+    return loaded, data, inputs
 
 
 # ngspice runs

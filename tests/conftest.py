@@ -10,6 +10,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+def subcircuit_body(path, name):
+    """Lines between .subckt NAME and .ends of a netlist file."""
+    lines = Path(path).read_text().splitlines()
+    body = lines[lines.index(next(line for line in lines if line.startswith(f".subckt {name}"))) + 1:]
+    return body[:body.index(".ends")]
+
+
 @pytest.fixture(scope="session")
 def sized(tmp_path_factory):
     """The op-amp sized once per session, with its netlist and corner check."""

@@ -12,7 +12,7 @@ import pytest
 from kimta import comparator, netlist, pdk, spice
 from kimta.sizer import SizingError
 
-from conftest import ROOT
+from conftest import ROOT, subcircuit_body
 
 DESIGN = ROOT / "designs" / "comparator.toml"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
@@ -91,9 +91,7 @@ def test_offset_prediction_within_the_band_of_40_samples(comparator_sized, tmp_p
 
 def test_netlist_has_no_multiplier_and_no_ideal_element(comparator_sized):
     _, out = comparator_sized
-    lines = _netlist(out).splitlines()
-    body = lines[lines.index(next(line for line in lines if line.startswith(".subckt comparator"))) + 1:]
-    body = body[:body.index(".ends")]
+    body = subcircuit_body(Path(out) / "cells" / "comparator.spice", "comparator")
     assert body
     for line in body:
         words = line.split()

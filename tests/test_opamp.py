@@ -8,7 +8,7 @@ import pytest
 
 from kimta import gmid, opamp, spice
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, subcircuit_body
 
 DESIGN = ROOT / "designs" / "opamp.toml"
 LIMITS = ROOT / "signoff" / "opamp.limits.toml"
@@ -112,9 +112,7 @@ def test_gbw_by_hand(sized):
 
 def test_netlist_has_no_multiplier_and_no_ideal_element(sized):
     _, out = sized
-    lines = (out / "cells" / "opamp.spice").read_text().splitlines()
-    body = lines[lines.index(next(line for line in lines if line.startswith(".subckt opamp"))) + 1:]
-    body = body[:body.index(".ends")]
+    body = subcircuit_body(out / "cells" / "opamp.spice", "opamp")
     assert body
     for line in body:
         words = line.split()
