@@ -279,6 +279,18 @@ def test_decisions_at_quarter_millivolt_have_the_right_sign(comparator_sized, tm
     assert values["wrong_decisions"] == 0
 
 
+def test_wiring_allowance_on_the_pair_drains_by_hand(comparator_sized):
+    # d1 and d2 both charge to vdd and are reset in every cycle, so each fF on
+    # them costs C vdd squared per decision
+    sizing, _ = comparator_sized
+    step = sizing["steps"]["6"]
+    chosen = next(item for item in step["tried"] if [item["w"], item["l"]] == step["chosen"])
+    hand = 2 * sizing["inputs"]["wiring_allowance"] * 1.8 ** 2 * 1e15
+    measured = chosen["allowance_fj"]["d1 and d2"]
+    print(f"allowance on d1 and d2: {measured:.2f} fJ from two cmp_decide runs, 2 C vdd^2 = {hand:.2f} fJ")
+    assert measured == pytest.approx(hand, rel=0.1)
+
+
 def test_every_device_named_its_step(comparator_sized):
     sizing, _ = comparator_sized
     for name, device in sizing["devices"].items():

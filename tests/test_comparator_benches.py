@@ -182,6 +182,11 @@ def test_kick_takes_the_worst_overdrive(tmp_path, side):
     for name in ("kick_mv", "kick_cm_mv", "kick_stiff_mv"):
         assert values[name] == pytest.approx(expected, rel=0.01)
 
+    # The kick at 1 and 5 mV is the one at 5 mV
+    small = 0.005 * 20e-15 / (20e-15 + HOLD) * 1e3
+    print(f"kick_small_mv {values['kick_small_mv']:.5f} mV, at 5 mV overdrive {small:.5f} mV")
+    assert values["kick_small_mv"] == pytest.approx(small, rel=0.02)
+
 
 # Failing inputs
 
