@@ -99,7 +99,7 @@ signoff runs every bench on the netlist that Magic extracts, with wire resistanc
 | PSRR of `vss` at 1 kHz (stretch) | 47.0 dB, missed | `ss_hot` | 47.5 dB | at least 70 dB |
 | area (stretch) | 14,014 um2 | | | at most 20,000 um2 |
 
-The stretch row `cmrr_mismatch` holds the `cmrr` bench to 80 dB on each of 40 mismatch samples at `tt`. signoff at commit e373401, whose op-amp is the one above, gave 40 values from 79.34 to 111.1 dB after extraction, and sample 34 misses by 0.66 dB. The row stands as `unmet:cmrr_mismatch` on `signoff/pending`, and no design change has been tried for it.
+The stretch row `cmrr_mismatch` holds the `cmrr` bench to 80 dB on each of 40 mismatch samples at `tt`. signoff at commit 48144d1 (a CI run on a clean clone), whose op-amp is the one above, gave 40 values from 79.34 to 111.1 dB after extraction, and sample 34 misses by 0.66 dB. The row stands as `unmet:cmrr_mismatch` on `signoff/pending`, and no design change has been tried for it.
 
 The two offset figures come from different random draws, because the extracted netlist numbers its devices in another order, and earlier extractions gave 1.52 mV. With 40 samples each estimate carries about 11% of standard error. The 500-sample run below settles it at 1.11 mV. The phase margin from the `loop` bench is 10 to 20 degrees below the sizer's prediction, so the prediction serves only as a first check. The rejection of `vss` sits near GBW/f, the bound of plain Miller compensation, and stays open in `signoff/pending`.
 
