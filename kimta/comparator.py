@@ -24,6 +24,12 @@ FIGURES = {"offset_sigma": ("cmp_offset", "vos_mv"), "decision_time": ("cmp_deci
 
 PAIR = ("M1", "M2")
 LENGTH_STEP = 0.05
+
+# One device of each matched pair takes the gate offset of the threshold-gain
+# runs. The reset devices count, because the nfet model's mismatch factor is
+# 4.1 at 0.42/0.15 um.
+OFFSET_GROUPS = {"pair": "M1", "cross_p": "M3", "cross_n": "M5", "reset_d": "MR1", "reset_x": "MR3",
+                 "neutraliser": "MC1"}
 CROSS = ("M3", "M4", "M5", "M6")
 NEUTRALISERS = ("MC1", "MC2")
 DEVICES = ("MT",) + PAIR + CROSS + NEUTRALISERS + ("MR1", "MR2", "MR3", "MR4", "MBN1", "MBP1", "MBN2", "MBP2",
@@ -32,7 +38,7 @@ ROLES = {"MT": "tail", "M1": "input pair", "M2": "input pair", "M3": "PMOS cross
          "M5": "NMOS cross pair", "M6": "NMOS cross pair", "MC1": "neutraliser", "MC2": "neutraliser"}
 INPUTS = ("clock_frequency", "input_common_mode", "source_capacitance", "offset_target", "pair_offset", "injection",
           "latch_fingers", "neutraliser_units", "tail_options", "energy_margin", "wiring_allowance")
-WIRING = ("d1", "d2", "x1", "x2", "tail", "inp_d2", "inn_d1")
+WIRING = ("d1", "d2", "x1", "x2", "tail", "clk", "b1", "b2", "outp", "outn", "inp_d2", "inn_d1")
 
 
 # Inputs
@@ -91,13 +97,13 @@ def comparator_lines(sized, extra=()):
             continue
         lines += netlist.mos_lines(name, mos, mos.drain, mos.gate, mos.source, mos.bulk, junctions[name])
 
-    # pair dummies on the tail, gate off at vdd
+    # pair dummies on the tail, gate off at vdd, each sharing its inner strip and owning its outer one
     pair = sized.cells["comparator_pair"]
     first = sized.devices[pair.devices[0]]
     model = pdk.device_name(first.model)
     for index, net in enumerate(pair.dummy_diffusion, start=1):
         lines.append(f"XDP{index} {net} {pair.dummy_gate} {net} {first.bulk} {model} w={first.w:g} l={first.l:g} "
-                     + netlist.junction_text(first.w, 0.5, 0.5))
+                     + netlist.junction_text(first.w, 0.5, 1.0))
     lines += list(extra)
     lines.append(".ends")
     return lines
@@ -180,8 +186,7 @@ def pair_sigma(sizing, name="M1"):
 
 def predicted_offset(sizing, gains):
     """Offset sigma (V): each matched pair's threshold sigma times its measured threshold gain."""
-    terms = {"pair": gains["M1"] * pair_sigma(sizing, "M1"), "cross_p": gains["M3"] * pair_sigma(sizing, "M3"),
-             "cross_n": gains["M5"] * pair_sigma(sizing, "M5")}
+    terms = {group: gains[name] * pair_sigma(sizing, name) for group, name in OFFSET_GROUPS.items() if name in gains}
     return math.sqrt(sum(term ** 2 for term in terms.values())), terms
 
 
@@ -234,17 +239,21 @@ def size(design_path, limits_path, work="build/comparator/runs", config=CONFIG):
             devices[name].update(fingers=count, step="2")
         gains = threshold_gains(sizing, loaded, design_path, work / f"gains_{count}")
         total, terms = predicted_offset(sizing, gains)
-        log(2, f"cross pairs of {count} fingers: threshold gains M1 {gains['M1']:.3f}, M3 {gains['M3']:.3f}, "
-               f"M5 {gains['M5']:.3f}; pair {terms['pair'] * 1e3:.2f} mV, PMOS cross {terms['cross_p'] * 1e3:.2f} mV, "
-               f"NMOS cross {terms['cross_n'] * 1e3:.2f} mV, total {total * 1e3:.2f} mV against "
-               f"{inputs['offset_target'] * 1e3:g} mV")
-        chosen = (count, gains, total, terms)
+        log(2, f"cross pairs of {count} fingers: threshold gains "
+               + ", ".join(f"{name} {gain:.4f}" for name, gain in gains.items()) + "; "
+               + ", ".join(f"{group} {term * 1e3:.2f}" for group, term in terms.items())
+               + f" mV, total {total * 1e3:.2f} mV against {inputs['offset_target'] * 1e3:g} mV")
+        if chosen is None or total < chosen[2]:
+            chosen = (count, gains, total, terms)
         if total <= inputs["offset_target"]:
+            chosen = (count, gains, total, terms)
             break
     count, gains, total, terms = chosen
+    for name in CROSS:
+        devices[name]["fingers"] = count
     if total > inputs["offset_target"]:
         log(2, f"miss: no finger count in {inputs['latch_fingers']} reaches {inputs['offset_target'] * 1e3:g} mV; "
-               f"{count} fingers kept at {total * 1e3:.2f} mV")
+               f"{count} fingers, the least total, kept at {total * 1e3:.2f} mV")
     sizing["steps"]["2"] = {"fingers": count, "gains": gains, "terms_v": terms, "offset_sigma_v": total}
 
     # 3 tail and reset devices
@@ -273,15 +282,16 @@ def size(design_path, limits_path, work="build/comparator/runs", config=CONFIG):
 
 
 def threshold_gains(sizing, loaded, design_path, work):
-    """Threshold shift per volt of gate offset on M1, M3 and M5, by the cmp_offset bench at tt."""
+    """Threshold shift per volt of gate offset on one device of each matched pair, by cmp_offset at tt."""
     lines = candidate(sizing, loaded, design_path)
     volts = sizing["inputs"]["injection"]
+    names = [name for name in OFFSET_GROUPS.values() if sizing["devices"][name]["fingers"]]
     cases = {"none": ("cmp_offset", "tt", lines)}
-    for name in ("M1", "M3", "M5"):
+    for name in names:
         cases[name] = ("cmp_offset", "tt", injected_lines(lines, name, volts))
     values = bench_runs(sizing, cases, work, "threshold-gain run", "2")
     base = values["none"]["vos_mv"]
-    return {name: abs(values[name]["vos_mv"] - base) * 1e-3 / volts for name in ("M1", "M3", "M5")}
+    return {name: abs(values[name]["vos_mv"] - base) * 1e-3 / volts for name in names}
 
 
 def neutraliser_units(sizing, loaded, design_path, work):
@@ -325,7 +335,8 @@ def neutraliser_step(sizing, loaded, design_path, work):
 
 # The allowance goes on both halves of a differential node at once, because
 # 2 fF on d1 alone moves the threshold by tens of mV
-ALLOWANCE_NODES = {"d1 and d2": ("d1", "d2"), "x1 and x2": ("x1", "x2"), "tail": ("tail",)}
+ALLOWANCE_NODES = {"d1 and d2": ("d1", "d2"), "x1 and x2": ("x1", "x2"), "tail": ("tail",), "clk": ("clk",),
+                   "b1 and b2": ("b1", "b2"), "outp and outn": ("outp", "outn")}
 
 
 def energy_estimate(sizing, loaded, design_path, work):
@@ -388,7 +399,12 @@ def check(sizing, loaded, design_path, work):
     lines = candidate(sizing, loaded, design_path)
     cases = {f"{bench}_{corner}": (bench, corner, lines) for bench in ("cmp_offset", "cmp_decide", "cmp_kick")
              for corner in LIMIT_CORNERS}
+
+    # Leakage sets the energy when the die is hot and fast, which no sign-off
+    # corner shows, so ff 85 C is run and printed beside the rows
+    cases["cmp_decide_ff_hot"] = ("cmp_decide", "ff_hot", lines)
     values = bench_runs(sizing, cases, work, "check run", "7")
+    log(7, f"energy at ff_hot (85 C, a crossing and no sign-off corner): {values['cmp_decide_ff_hot']['energy_fj']:.4g} fJ")
     gains = threshold_gains(sizing, loaded, design_path, Path(work) / "gains")
     sigma, terms = predicted_offset(sizing, gains)
     limits = sizing["limits"]

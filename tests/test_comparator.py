@@ -257,16 +257,20 @@ FINE = [("let steps = 14", "let steps = 17")]
 
 
 def test_threshold_holds_when_reltol_is_cut_tenfold(comparator_sized, tmp_path):
+    # A mismatch sample, because the nominal threshold sits at the search's
+    # first midpoint and could not move whatever the tolerance
     _, out = comparator_sized
     options = comparator.spice_options()
-    tighter = options.replace("reltol=1e-4", "reltol=1e-5")
-    assert tighter != options
+    reltol = re.search(r"reltol=(\S+)", options).group(1)
+    tighter = options.replace(f"reltol={reltol}", f"reltol={float(reltol) / 10:g}")
     thresholds = {}
-    for name, chosen in (("reltol 1e-4", options), ("reltol 1e-5", tighter)):
-        values = spice.run(_deck("cmp_offset", _netlist(out), options=chosen, edits=FINE), tmp_path / name[-4:])
-        thresholds[name] = values["vos_mv"]
-    shift = abs(thresholds["reltol 1e-4"] - thresholds["reltol 1e-5"]) * 1e3
-    print(f"threshold {thresholds}; moved {shift:.2f} uV")
+    for name, chosen in ((f"reltol {reltol}", options), (f"reltol {float(reltol) / 10:g}", tighter)):
+        seeded = [(".option method=gear", ".option seed=1 method=gear")] + FINE
+        deck = _deck("cmp_offset", _netlist(out), options=chosen, edits=seeded, library="tt_mm")
+        thresholds[name] = spice.run(deck, tmp_path / name.replace(" ", "_"))["vos_mv"]
+    values = list(thresholds.values())
+    shift = abs(values[0] - values[1]) * 1e3
+    print(f"threshold of mismatch sample 1: {thresholds}; moved {shift:.2f} uV")
     assert shift < 10
 
 

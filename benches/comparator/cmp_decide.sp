@@ -57,15 +57,20 @@ let slowest = 0
 let decision = 2
 while decision < 6
   let before = first + decision * period - 10n
+  let clock_edge = 0
+  let output_edge = 0
   meas tran clock_edge when v(clk)=$&half fall=1 td=$&before
   if decision % 2
     meas tran output_edge when v(outp)=$&rising rise=1 td=$&clock_edge
   else
     meas tran output_edge when v(outn)=$&rising rise=1 td=$&clock_edge
   end
+  * A failed measure leaves its vector at zero, so a delay that is not
+  * positive or longer than the half period stops the run without a figure
   let delay = output_edge - clock_edge
-  if delay gt period / 2
-    echo "Error: decision $&decision took longer than the half period"
+  if (clock_edge le 0) | (delay le 0) | (delay gt period / 2)
+    echo "Error: decision $&decision did not reach 90% of the supply within the half period"
+    quit 1
   end
   if delay gt slowest
     let slowest = delay

@@ -56,9 +56,11 @@ while stored < 2
     let step = step + 1
   end
 
-  * A search that never left one end of its range has no threshold inside it
+  * A search that never left one end of its range has no threshold inside it,
+  * so the run stops without a figure
   if (low eq -range) | (high eq range)
     echo "Error: threshold after a stored $&stored lies outside +-$&range V"
+    quit 1
   end
   if stored eq 0
     let th0 = (low + high) / 2

@@ -78,7 +78,7 @@ These figures come from `signoff run signoff/comparator.toml` at commit e373401,
 | common-mode kick (no row) | 16.1 mV | 18.3 mV | 13.4 mV | | |
 | kick with `inn` stiff (no row) | 16.1 mV | 18.3 mV | 13.4 mV | | |
 
-The hysteresis reads one search step, which is the resolution of the two searches. The sizer predicts an offset sigma of 3.88 mV from its threshold gains, and the 40 samples give 4.51 mV. The 95% band of a sigma from 40 samples is 0.78 to 1.22 times the estimate, so the two agree, but the prediction leaves out the reset devices, the tail and the neutralisers.
+The hysteresis reads one search step, which is the resolution of the two searches. The sizer predicts an offset sigma of 3.88 mV from its threshold gains, and the 40 samples give 4.51 mV. At 95%, the true sigma lies between 0.82 and 1.28 times a 40-sample estimate, so the two agree.
 
 ## Kickback
 
