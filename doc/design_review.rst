@@ -325,7 +325,7 @@ Findings while sizing the comparator
      - Outside the pair's row every device is drawn in twos that share their drain, each two an island of its own, so both halves carry the same diffusion whatever the finger order. Issue 10 draws them so.
      - ``tests/test_comparator.py``: equal diffusion on each pair of nets, and ``d1``'s area by hand.
    * - 39
-     - 2 fF of wiring on ``d1`` alone moves the threshold by more than 40 mV, outside the bisection's range.
+     - 2 fF of wiring on ``d1`` alone moves the threshold by more than 40 mV, outside the bisection's range. The review below measured about 20 mV per fF on ``d1`` and 5.7 mV per fF on ``x1``.
      - Medium
      - The energy allowance goes on both halves at once. The layout must hold ``d1``/``d2`` and ``x1``/``x2`` wiring equal, far tighter than 10% of a few fF.
      - Step 6 of ``make comparator``. The layout's match is issue 10's.
@@ -344,3 +344,73 @@ Findings while sizing the comparator
      - High for the modulator
      - None in the comparator, whose rows hold both inputs on 1 pF. The modulator must not drive one input stiff, or must judge the decision after its own kick.
      - ``kick_stiff_mv`` of ``cmp_kick``. The modulator's benches are not built yet (``unbuilt:modulator``).
+
+Review of the comparator design
+-------------------------------
+
+One reviewer read only the requirements, the plan, ``doc/comparator.md``, the design file, the sized netlist and the benches of commit e373401, and showed each fault with its own ngspice runs (about 180, at the sign-off options). The design was then changed as each entry says. The reviewer reproduced the document's figures at three corners, and found the metastable and reset behaviour, the NAND latch's inputs and the decision time at ss -40 C and at ff 85 C with 1.62 V sound.
+
+.. list-table:: Comparator design
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 43
+     - Leakage of the buffers' PMOS (0.84/0.15 um) and of the latch devices sets the energy when the die is hot: 333.9 fJ at ff 85 C, 237.8 fJ at ff 85 C and 1.62 V, 200.9 fJ at ``tt`` 85 C, against 172.4 fJ at ``ss_hot``. About 140 fJ of it is 40 nA of leakage over the half periods.
+     - Medium, stretch row
+     - The buffers' PMOS and every latch device are 0.35 um long (181.4 fJ at ff 85 C in the review). Step 7 prints the energy at ff 85 C.
+     - ``make comparator`` step 7 (190.6 fJ at ff 85 C at commit 93e794c). The whole crossings study is issue 10's.
+   * - 44
+     - The wiring allowance left out ``clk``, ``b1``, ``b2``, ``outp`` and ``outn``. With 2 fF on those too the estimate at ``ss_hot`` was 216.4 fJ against 198.1 fJ, and 0.6 fF on ``clk`` used up the margin.
+     - Medium, stretch row
+     - Step 6 puts the allowance on those nets too, and ``[wiring]`` holds terms for them.
+     - ``make comparator`` step 6 (228.6 fJ with the allowance at commit 93e794c, a printed miss of the step's budget); ``tests/test_comparator.py`` holds the cost on the pair drains to 2 C vdd squared.
+   * - 45
+     - The threshold moves about 20 mV per fF on ``d1``, and in the row A A B B B B A A the ``d1`` strips lie 9.42 um apart against 3.14 um for ``d2``, so plain straps give about 0.53 fF of imbalance and 6 to 10 mV of systematic offset, which the sigma row does not see.
+     - High for the layout, stretch row
+     - ``d1``/``d2`` and ``x1``/``x2`` wired with equal length, layer and neighbours, within about 0.05 fF.
+     - Not built yet. Issue 10 draws the layout and adds the pair check on the extraction. The nominal ``vos_mv`` at three corners is printed by signoff's ``cmp_offset``.
+   * - 46
+     - With ``inp`` held by 1 pF and ``inn`` stiff, the threshold moves to -4.9 mV at ``tt``, and decisions at -0.5 to -2 mV came out wrong in the kick setup. No bench sees it.
+     - Medium for the modulator
+     - None in the comparator, whose rows hold both inputs alike. The figure is in ``doc/comparator.md`` for the modulator.
+     - Not built yet. The modulator's benches (``unbuilt:modulator``).
+   * - 47
+     - ``cmp_decide`` kept the last measure's value when an output never reached 90%, so a polarity that never decided was dropped and the run printed 6.08 ns.
+     - Medium
+     - A delay that is not positive or longer than the half period stops the run without a figure (``quit 1``).
+     - ``tests/test_comparator_benches.py``: the never-resolving model fails.
+   * - 48
+     - ``cmp_kick`` stops at 200 mV, where the modulator's integrator sits 0.3 to 0.4 V from the threshold (12.1 mV at 400 mV).
+     - Low, stretch row
+     - None in the bench, whose overdrives are the plan's. The figures are in ``doc/comparator.md`` for the modulator.
+     - Not built yet. The modulator's residue benches.
+   * - 49
+     - The convergence case ran the nominal netlist, whose threshold sits at the search's first midpoint and cannot move. On mismatch sample 1 the threshold moved 19.5 uV from ``reltol=1e-4`` to 1e-5.
+     - Low
+     - The case runs mismatch sample 1, and ``[spice]`` uses ``reltol=1e-5`` (2.5 uV to 1e-6).
+     - ``tests/test_comparator.py``, convergence on a mismatch sample.
+   * - 50
+     - A threshold outside the search range echoed an error line and still printed ``vos_mv = -39.998`` with exit status 0.
+     - Low
+     - The search quits with status 1 and prints no figure.
+     - ``tests/test_comparator_benches.py``: thresholds outside the range fail.
+   * - 51
+     - The energy moves with the input common mode: 197.7 fJ at 0.3 V and 237.1 fJ at 0.9 V at ss 85 C.
+     - Low, stretch row
+     - None in the comparator, whose row is at 0.5 V. The modulator must state its comparator common mode.
+     - Not built yet. The modulator.
+   * - 52
+     - The offset prediction left out the reset devices (MR1's gain 0.017 with the nfet factor of 4.1) and read 3.88 mV against 4.37 mV over 110 samples.
+     - Low
+     - The prediction takes a gain for one device of every matched pair, the reset devices included, and MR1 and MR2 are 0.3 um long.
+     - ``tests/test_comparator.py``: the prediction within the band of 40 samples (3.84 mV predicted, 4.13 mV from signoff's 40 samples at commit 93e794c).
+   * - 53
+     - Each dummy's outer strip, which it owns alone, was given half a strip.
+     - Low
+     - The dummy's source takes the whole outer strip.
+     - ``cells/comparator.spice``, held by signoff's ``rebuilt``.
