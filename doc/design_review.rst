@@ -383,7 +383,7 @@ One reviewer read only the requirements, the plan, ``doc/comparator.md``, the de
      - ``cmp_decide`` kept the last measure's value when an output never reached 90%, so a polarity that never decided was dropped and the run printed 6.08 ns.
      - Medium
      - A delay that is not positive or longer than the half period stops the run without a figure (``quit 1``).
-     - ``tests/test_comparator_benches.py``: the never-resolving model fails.
+     - ``tests/test_comparator_benches.py``: a model whose ``outp`` stops at 79% of the supply fails.
    * - 48
      - ``cmp_kick`` stops at 200 mV, where the modulator's integrator sits 0.3 to 0.4 V from the threshold (12.1 mV at 400 mV).
      - Low, stretch row

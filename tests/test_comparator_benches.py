@@ -207,6 +207,13 @@ def test_unresolved_outputs_fail_or_are_all_wrong(tmp_path):
     assert values["wrong_decisions"] == 16
 
 
+def test_an_output_short_of_90_percent_fails(tmp_path):
+    # outp stops at 79% of the supply, past half but short of the 90% edge
+    with pytest.raises(spice.SpiceError) as failure:
+        _run("cmp_decide", tmp_path, peak_p=0.79)
+    print(f"outp at 79% of the supply: {failure.value}")
+
+
 def _without_vss_port():
     text = _model()
     assert " outn vdd vss " in text

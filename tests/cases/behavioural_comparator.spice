@@ -1,6 +1,6 @@
 * Behavioural latched comparator, for testing the comparator testbenches only
 .subckt comparator inp inn clk outp outn vdd vss vos=0 hyst=0 deadband=0 resolve=1 tau_p=10n tau_n=10n
-+ cclk=0 rload=1e15 ckickp=0 ckickn=0 ckick=0 kick_up=0 kick_down=0
++ cclk=0 rload=1e15 ckickp=0 ckickn=0 ckick=0 kick_up=0 kick_down=0 peak_p=1
 
 * Copy the supply
 * Every internal level comes from a B-source, so the cell draws nothing from
@@ -34,10 +34,10 @@ sclear state vss clear vss switch
 cstate state vss 100f
 rstate state vss 1e12
 
-* Drive each output through its own time constant
+* Drive each output through its own time constant, outp to peak_p of the supply
 * An unresolved cell leaves both outputs high, as a NAND latch with both
 * inputs asserted would.
-bdrivep drivep vss v = (1 - {resolve} + {resolve} * (v(state, vss) > v(half, vss))) * v(vdd, vss)
+bdrivep drivep vss v = (1 - {resolve} + {resolve} * (v(state, vss) > v(half, vss))) * v(vdd, vss) * {peak_p}
 bdriven driven vss v = (1 - {resolve} + {resolve} * (v(state, vss) < v(half, vss))) * v(vdd, vss)
 rdrivep drivep outp {tau_p / 1p}
 coutp outp vss 1p
