@@ -63,6 +63,39 @@ def load_inputs(path):
     return loaded, inputs
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise SizingError(0, f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def bench_conditions(benches=BENCHES):
+    """Clock, common mode and source capacitance as the benches write them."""
+    found = {}
+    patterns = {"clock_frequency": ("threshold.inc", r"^let period = (\S+)$", lambda value: 1 / value),
+                "input_common_mode": ("threshold.inc", r"^let common = (\S+)$", float),
+                "source_capacitance": ("cmp_kick.sp", r"^choldp inp 0 (\S+)$", float)}
+    for key, (name, pattern, convert) in patterns.items():
+        path = Path(benches) / name
+        match = re.search(pattern, path.read_text() if path.is_file() else "", re.MULTILINE)
+        if not match:
+            raise SizingError(0, f"{path}: no line matching {pattern!r}")
+        found[key] = convert(spice_number(match.group(1)))
+    return found
+
+
+def check_conditions(inputs, benches=BENCHES):
+    """The benches stand alone for signoff, so hold what they write to the design inputs."""
+    for key, value in bench_conditions(benches).items():
+        if not math.isclose(value, inputs[key], rel_tol=1e-6):
+            raise SizingError(0, f"{benches}: the benches run at {key} = {value:g}, the design file asks for "
+                                 f"{inputs[key]:g}")
+
+
 def spice_options(config=CONFIG):
     """The options that signoff gives every comparator run."""
     config = Path(config)
@@ -206,6 +239,7 @@ def size(design_path, limits_path, work="build/comparator/runs", config=CONFIG):
                          "role": ROLES.get(name, "reset" if name.startswith("MR") else "buffer or latch"),
                          "step": "3" if name in ("MT", "MR1", "MR2", "MR3", "MR4") else
                                  "4" if name.startswith(("MB", "ML")) else ""}
+    check_conditions(inputs)
     sizing = {"generator": "kimta.comparator", "design": str(design_path), "limits": limits, "inputs": inputs,
               "options": spice_options(config), "devices": devices, "steps": {}}
     work = Path(work)

@@ -230,6 +230,32 @@ def test_unknown_kit_fails(tmp_path):
     print(error.value)
 
 
+def test_benches_run_at_the_design_inputs():
+    found = comparator.bench_conditions()
+    inputs = comparator.load_inputs(DESIGN)[1]
+    for key, value in found.items():
+        print(f"{key}: benches {value:g}, design file {inputs[key]:g}")
+    comparator.check_conditions(inputs)
+
+
+@pytest.mark.parametrize("key, factor", [("clock_frequency", 1.001), ("input_common_mode", 0.999),
+                                         ("source_capacitance", 2.0)])
+def test_a_bench_off_the_design_inputs_fails(key, factor):
+    inputs = dict(comparator.load_inputs(DESIGN)[1])
+    inputs[key] *= factor
+    with pytest.raises(SizingError, match=f"{key} = "):
+        comparator.check_conditions(inputs)
+
+
+def test_a_bench_without_its_condition_fails(tmp_path):
+    (tmp_path / "threshold.inc").write_text("let period = 3.90625u\n")
+    (tmp_path / "cmp_kick.sp").write_text("choldp inp 0 1p\n")
+    with pytest.raises(SizingError, match="no line matching"):
+        comparator.bench_conditions(tmp_path)
+    with pytest.raises(SizingError, match="not a SPICE number"):
+        comparator.spice_number("1q")
+
+
 def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(Exception, match="design file not found"):
         comparator.size(tmp_path / "absent.toml", LIMITS, tmp_path / "runs")
