@@ -292,8 +292,9 @@ def size(design_path, limits_path, work="build/comparator/runs", config=CONFIG):
 
     # 3 tail and reset devices
     mt = loaded.devices["MT"]
-    log(3, f"MT {mt.fingers} x {mt.w:g}/{mt.l:g} um on clk; reset devices MR1 to MR4 "
-           f"{loaded.devices['MR1'].w:g}/{loaded.devices['MR1'].l:g} um")
+    reset = {name: loaded.devices[name] for name in ("MR1", "MR3")}
+    log(3, f"MT {mt.fingers} x {mt.w:g}/{mt.l:g} um on clk; reset devices of d1 and d2 "
+           f"{reset['MR1'].w:g}/{reset['MR1'].l:g} um, of x1 and x2 {reset['MR3'].w:g}/{reset['MR3'].l:g} um")
 
     # 4 buffers and SR latch
     log(4, f"buffers {loaded.devices['MBN1'].w:g}/{loaded.devices['MBN1'].l:g} um n, "
