@@ -53,7 +53,7 @@ make test
 
 This runs pytest on `tests/`.
 
-CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the two signoff runs side by side, and fails when either signoff run or the comparator's measured check fails. A whole CI run took 15 minutes on this machine's 8 cores.
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the two signoff runs side by side, and fails when either signoff run or the comparator's measured check fails. A whole CI run took 19 minutes on this machine's 8 cores at commit 7e1b219, 8.5 of them in the tests. It has not been timed on 2 cores.
 
 Three more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` from the last sign-off run, `make mc500` runs 500 mismatch samples of the offset bench, and `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V.
 
