@@ -73,27 +73,35 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+# Every place where a bench writes the clock, the common mode or the source
+CONDITIONS = {
+    "clock_frequency": [(name, pattern, lambda value: 1 / value) for name in ("threshold.inc", "cmp_kick.sp")
+                        for pattern in (r"^let period = (\S+)$", r"^vclk clk 0 pulse\(.* (\S+)\)$")],
+    "input_common_mode": [(name, r"^let common = (\S+)$", float) for name in ("threshold.inc", "cmp_kick.sp")],
+    "source_capacitance": [("cmp_kick.sp", rf"^chold{side} in{side} 0 (\S+)$", float) for side in "pn"],
+}
+
+
 def bench_conditions(benches=BENCHES):
-    """Clock, common mode and source capacitance as the benches write them."""
+    """Clock, common mode and source capacitance as the benches write them, one value per place."""
     found = {}
-    patterns = {"clock_frequency": ("threshold.inc", r"^let period = (\S+)$", lambda value: 1 / value),
-                "input_common_mode": ("threshold.inc", r"^let common = (\S+)$", float),
-                "source_capacitance": ("cmp_kick.sp", r"^choldp inp 0 (\S+)$", float)}
-    for key, (name, pattern, convert) in patterns.items():
-        path = Path(benches) / name
-        match = re.search(pattern, path.read_text() if path.is_file() else "", re.MULTILINE)
-        if not match:
-            raise SizingError(0, f"{path}: no line matching {pattern!r}")
-        found[key] = convert(spice_number(match.group(1)))
+    for key, places in CONDITIONS.items():
+        for name, pattern, convert in places:
+            path = Path(benches) / name
+            match = re.search(pattern, path.read_text() if path.is_file() else "", re.MULTILINE)
+            if not match:
+                raise SizingError(0, f"{path}: no line matching {pattern!r}")
+            found.setdefault(key, []).append((str(path), convert(spice_number(match.group(1)))))
     return found
 
 
 def check_conditions(inputs, benches=BENCHES):
     """The benches stand alone for signoff, so hold what they write to the design inputs."""
-    for key, value in bench_conditions(benches).items():
-        if not math.isclose(value, inputs[key], rel_tol=1e-6):
-            raise SizingError(0, f"{benches}: the benches run at {key} = {value:g}, the design file asks for "
-                                 f"{inputs[key]:g}")
+    for key, places in bench_conditions(benches).items():
+        for path, value in places:
+            if not math.isclose(value, inputs[key], rel_tol=1e-6):
+                raise SizingError(0, f"{path}: the bench runs at {key} = {value:g}, the design file asks for "
+                                     f"{inputs[key]:g}")
 
 
 def spice_options(config=CONFIG):
@@ -190,16 +198,19 @@ def injected_lines(lines, device, volts):
 
 # Runs of the project's benches
 
+def inlined(bench, benches=BENCHES):
+    """A bench's text with each .include of a file in the bench folder written out, as signoff does."""
+    text = (Path(benches) / f"{bench}.sp").read_text()
+    return re.sub(r"^[ \t]*\.include[ \t]+(\S+)[ \t]*$",
+                  lambda match: (Path(benches) / match.group(1).strip("\"'")).read_text(), text,
+                  flags=re.MULTILINE | re.IGNORECASE)
+
+
 def bench_deck(bench, subcircuit, corner, vdd, options):
     """A bench deck as signoff runs it: models, options, supply, the cell and the body."""
-    text = (BENCHES / f"{bench}.sp").read_text()
-    title, body = text.split("\n", 1)
-    inlined = []
-    for line in body.splitlines():
-        match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        inlined.append((BENCHES / match.group(1)).read_text() if match else line)
+    title, body = inlined(bench).split("\n", 1)
     lines = [title] + spice.corner_lines(corner) + [f".option {options}", f".param vdd={vdd:g}"]
-    return "\n".join(lines + subcircuit + inlined) + "\n"
+    return "\n".join(lines + subcircuit + [body])
 
 
 def bench_runs(sizing, cases, work, what, step):
@@ -405,12 +416,11 @@ def energy_step(sizing, loaded, design_path, work):
                  f"({inputs['energy_margin']:g} of {limits['energy']:g} fJ)")
         if total <= budget:
             break
-    best = min(tried, key=lambda item: item["estimate_fj"])
+    best = tried[-1]
     if best["estimate_fj"] > budget:
+        best = min(tried, key=lambda item: item["estimate_fj"])
         log(6, f"miss: no tail option holds the budget; {best['w']:g}/{best['l']:g} um kept at "
                f"{best['estimate_fj']:.1f} fJ")
-    else:
-        best = tried[-1]
     sizing["devices"]["MT"].update(w=best["w"], l=best["l"])
     sizing["steps"]["6"] = {"budget_fj": budget, "tried": tried, "chosen": [best["w"], best["l"]]}
 

@@ -59,6 +59,7 @@ def vth_sigma(model, w, l):
         sigma *= (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
     return sigma
 
+
 # cap_mim_m3_1 area capacitance (F/um2) and width offset (um) of the kit's
 # parameters_cap_{nom,high,low}.spice; C = ca (w + dw) (l + dw)
 MIM = {

@@ -36,7 +36,8 @@ def _netlist(out):
 
 
 def _deck(bench, text, corner="tt", options=None, edits=(), library=None):
-    deck = comparator.bench_deck(bench, text.splitlines(), corner, 1.8, options or comparator.spice_options())
+    vdd = comparator.load_limits(LIMITS)["vdd"]
+    deck = comparator.bench_deck(bench, text.splitlines(), corner, vdd, options or comparator.spice_options())
     for old, new in edits:
         assert old in deck, old
         deck = deck.replace(old, new)
@@ -233,8 +234,10 @@ def test_unknown_kit_fails(tmp_path):
 def test_benches_run_at_the_design_inputs():
     found = comparator.bench_conditions()
     inputs = comparator.load_inputs(DESIGN)[1]
-    for key, value in found.items():
-        print(f"{key}: benches {value:g}, design file {inputs[key]:g}")
+    for key, places in found.items():
+        for path, value in places:
+            print(f"{key}: {Path(path).name} {value:g}, design file {inputs[key]:g}")
+    assert len(found["clock_frequency"]) == 4 and len(found["source_capacitance"]) == 2
     comparator.check_conditions(inputs)
 
 

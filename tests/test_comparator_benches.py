@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from kimta import spice
+from kimta import comparator, spice
 
 from conftest import CASES, ROOT
 
@@ -48,13 +48,10 @@ def _model(**settings):
     return text
 
 
-def _inlined(bench):
-    text = (BENCHES / f"{bench}.sp").read_text()
-    return INCLUDE.sub(lambda match: (BENCHES / match.group(1).strip("\"'")).read_text(), text)
 
 
 def _deck(bench, model):
-    title, body = _inlined(bench).split("\n", 1)
+    title, body = comparator.inlined(bench).split("\n", 1)
     option = _options()
     lines = [title, f".param vdd={VDD}"] + ([f".option {option}"] if option else [])
 
@@ -240,7 +237,7 @@ def test_garbled_model_fails(tmp_path, bench, garble):
 def test_every_deck_follows_the_deck_rules(bench):
     text = (BENCHES / f"{bench}.sp").read_text()
     included = [name.strip("\"'") for name in INCLUDE.findall(text)]
-    inlined = _inlined(bench)
+    inlined = comparator.inlined(bench)
     print(f"{bench}: includes {included or 'nothing'}")
     assert text.startswith(f"* {bench}:")
     for name in included:
