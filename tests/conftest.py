@@ -10,6 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+def listed_miss(reason):
+    """Mark a case that still fails: pytest lists it under xfail, and it fails CI once it passes."""
+    return pytest.mark.xfail(strict=True, reason=f"listed miss: {reason}")
+
+
 def subcircuit_body(path, name):
     """Lines between .subckt NAME and .ends of a netlist file."""
     lines = Path(path).read_text().splitlines()
