@@ -52,8 +52,7 @@ signoff: inspect tables comparator
 	signoff run signoff/opamp.toml
 	signoff run signoff/comparator.toml
 	$(VPY) -m kimta.cli measured --report build/signoff/comparator/report.json --limits signoff/comparator.limits.toml
-	@echo "open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	$(VPY) -m kimta.cli pending --file signoff/pending
 
 # Write the datasheet from the last sign-off run
 datasheet: $(VENV)/stamp

@@ -5,22 +5,25 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from kimta import pdk
+from kimta import pdk, spice
 
 WIDTHS = (0.42, 1.0, 2.0, 4.0, 10.0)
 LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0, 10.0, 16.0)
-# VDS reaches 1.8 V because the second-stage source sits at 1.3 V, with extra
-# points at 0.2 and 0.4 V where the tail source sits. VSB reaches 0.9 V because
-# the nulling device's source sits at the first-stage output, 0.55 to 0.7 V.
-VDS = (0.0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8)
+# VDS reaches 1.8 V because the second-stage source sits at 1.3 V. Below
+# 0.3 V gds changes fastest, so the grid is densest there. VSB reaches 0.9 V
+# because the nulling device's source sits at the first-stage output.
+VDS = (0.0, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8)
 VSB = (0.0, 0.3, 0.6, 0.9)
-VGS_STEP = 0.005
+# The coarsest step that keeps every lookup test within 10% of ngspice, with
+# lookups interpolating ID, gm and gds geometrically between grid points
+VGS_STEP = 0.025
 VGS_MAX = 1.8
 VGS = tuple(round(index * VGS_STEP, 3) for index in range(int(round(VGS_MAX / VGS_STEP)) + 1))
 
@@ -54,6 +57,8 @@ QUANTITIES = (
     ("cgs", "cgs", "F"),
     ("cgd", "cgd", "F"),
     ("cdb", "cdb", "F"),
+    ("cgso", "cgso", "F"),
+    ("cgdo", "cgdo", "F"),
     ("vth", "vth", "V"),
     ("vdsat", "vdsat", "V"),
 )
@@ -193,15 +198,17 @@ def characterise(out, work, jobs=None, devices=DEVICES, corners=tuple(CORNERS)):
     out, work = Path(out), Path(work)
     out.mkdir(parents=True, exist_ok=True)
     plan = [(device, CORNERS[name]) for device in devices for name in corners]
-    jobs = jobs or max(1, min(len(plan), os.cpu_count() or 1))
+    jobs = jobs or max(1, min(len(plan), spice.cores()))
     print(f"characterise: {len(plan)} ngspice runs on {jobs} workers, "
           f"{len(geometries())} geometries x {len(VSB) * len(VDS)} sweeps of {len(VGS)} points each", flush=True)
 
     done = 0
+    start = time.monotonic()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         for path in pool.map(_one, plan, [out] * len(plan), [work] * len(plan)):
             done += 1
             print(f"characterise: {done} of {len(plan)} runs done, wrote {path}", flush=True)
+    print(f"characterise: {len(plan)} runs took {time.monotonic() - start:.0f} s on {jobs} workers", flush=True)
     return plan
 
 

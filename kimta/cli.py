@@ -102,6 +102,15 @@ def run_measured(arguments):
     print(f"every row of {arguments.limits} has a figure in {arguments.report}", flush=True)
 
 
+def run_pending(arguments):
+    from kimta import pending
+
+    rows = pending.read(arguments.file)
+    for key, reason in rows:
+        print(f"{key:<33} {reason}", flush=True)
+    print(f"{len(rows)} open items in {arguments.file}", flush=True)
+
+
 def run_datasheet(arguments):
     from kimta.views import datasheet
 
@@ -145,6 +154,9 @@ def main(argv=None):
     rows.add_argument("--report", default="build/signoff/comparator/report.json")
     rows.add_argument("--limits", default="signoff/comparator.limits.toml")
     rows.set_defaults(run=run_measured)
+    items = commands.add_parser("pending", help="print the open items, failing on a missing or unreadable list")
+    items.add_argument("--file", default="signoff/pending")
+    items.set_defaults(run=run_pending)
     sheet = commands.add_parser("datasheet", help="write the op-amp datasheet from signoff's values")
     sheet.add_argument("--values", default="build/signoff/opamp/spec/values.csv")
     sheet.add_argument("--limits", default="signoff/opamp.limits.toml")

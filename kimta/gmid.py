@@ -83,6 +83,40 @@ class Curve:
 POSITIVE = {"id", "gm", "gds", "gmb", "cgg"}
 
 
+def blend(low, high, fraction, names):
+    """Values a fraction of the way from low to high, quantity by quantity.
+
+    Quantities that stay positive are blended geometrically where both ends
+    are positive, because in weak inversion ID, gm and gds change by a factor
+    per step of VGS or VSB, and a straight line between grid points reads
+    them tens of percent high.
+    """
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    result = (1 - fraction) * low + fraction * high
+    for index, name in enumerate(names):
+        if name not in POSITIVE:
+            continue
+        first, second = low[..., index], high[..., index]
+        positive = (first > 0) & (second > 0)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            geometric = np.exp((1 - fraction) * np.log(np.where(positive, first, 1.0))
+                               + fraction * np.log(np.where(positive, second, 1.0)))
+        result[..., index] = np.where(positive, geometric, result[..., index])
+    return result
+
+
+def between(vgs, grid_vgs, columns, names):
+    """Values at vgs from columns on the vgs grid (axis 0)."""
+    upper = int(np.clip(np.searchsorted(grid_vgs, vgs), 1, len(grid_vgs) - 1))
+    fraction = float(np.clip((vgs - grid_vgs[upper - 1]) / (grid_vgs[upper] - grid_vgs[upper - 1]), 0.0, 1.0))
+    return blend(columns[upper - 1], columns[upper], fraction, names)
+
+
+def gate_capacitance(values):
+    """Intrinsic gate capacitance plus both overlaps, as the sizers use it."""
+    return values["cgg"] + values["cgso"] + values["cgdo"]
+
+
 def interpolate_vds(grid_vds, values, vds, names):
     """Values at vds from values on the vds grid (axis 0), quantity by quantity.
 
@@ -141,9 +175,10 @@ class Table:
         self._bracket("vds", vds)
         block = self.grid[wi, li]
         names = AXIS_NAMES + QUANTITIES
-        surface = ((1 - sf) * interpolate_vds(self.axes["vds"], block[s0], vds, names)
-                   + sf * interpolate_vds(self.axes["vds"], block[s1], vds, names))
+        surface = blend(interpolate_vds(self.axes["vds"], block[s0], vds, names),
+                        interpolate_vds(self.axes["vds"], block[s1], vds, names), sf, names)
         values = {name: surface[:, len(AXIS_NAMES) + index] for index, name in enumerate(QUANTITIES)}
+        values["cgate"] = gate_capacitance(values)
         return Curve(self.axes["w"][wi], self.axes["l"][li], vds, vsb, self.axes["vgs"], values)
 
     def at(self, w, l, vds, vsb, vgs):
@@ -151,7 +186,9 @@ class Table:
         low, high = curve.vgs[0], curve.vgs[-1]
         if not low - TOLERANCE <= vgs <= high + TOLERANCE:
             raise TableError(f"{self.device} {self.corner}: vgs = {vgs:g} V is outside {low:g} to {high:g} V")
-        point = {name: float(np.interp(vgs, curve.vgs, values)) for name, values in curve.values.items()}
+        names = list(curve.values)
+        columns = np.stack([curve.values[name] for name in names], axis=1)
+        point = dict(zip(names, (float(value) for value in between(vgs, curve.vgs, columns, names))))
         point.update(vgs=vgs, w=curve.w, l=curve.l, vds=vds, vsb=vsb)
         point["gmid"] = point["gm"] / point["id"] if point["id"] > 0 else 0.0
         point["density"] = point["id"] / (curve.w / curve.l)
@@ -187,8 +224,7 @@ class Table:
                     raise TableError(f"{self.device} {self.corner}: ID/(W/L) = {density:.3g} A is off the table "
                                      f"for w = {w:g}, l = {l:g} um ({values[0]:.3g} to {values[-1]:.3g} A)")
                 at = float(np.interp(np.log(density), np.log(values), vgs))
-                rows.append(np.array([float(np.interp(at, vgs, block[:, len(AXIS_NAMES) + index]))
-                                      for index in range(len(QUANTITIES))] + [at]))
+                rows.append(np.append(between(at, vgs, block[:, len(AXIS_NAMES):], QUANTITIES), at))
             rows = np.array(rows)
             if vds <= self.axes["vds"][1]:
                 raise TableError(f"{self.device} {self.corner}: a lookup by density needs vds above "
@@ -196,6 +232,7 @@ class Table:
             sides.append(interpolate_vds(self.axes["vds"], rows, vds, names))
         merged = (1 - sf) * sides[0] + sf * sides[1]
         result = {name: float(value) for name, value in zip(names, merged)}
+        result["cgate"] = gate_capacitance(result)
         result.update(w=self.axes["w"][wi], l=self.axes["l"][li], vds=vds, vsb=vsb)
         result["gmid"] = result["gm"] / result["id"]
         result["density"] = result["id"] / ratio

@@ -49,7 +49,7 @@ def finger_point(table, mos, current, vds, vsb):
 
 def scaled(point, fingers):
     total = dict(point)
-    for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb"):
+    for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "cgso", "cgdo", "cgate"):
         total[name] = point[name] * fingers
     return total
 
@@ -123,7 +123,7 @@ def predicted_figures(sizing, op):
     corner = op.corner
     cc = sizing["capacitors"]["Cc"]["value"][characterise.CORNERS[corner].passives]
     gm1, gm6 = points["M1"]["gm"], points["M6"]["gm"]
-    c1 = points["M6"]["cgg"] + abs(points["M4"]["cdb"]) + abs(points["M2"]["cgd"])
+    c1 = points["M6"]["cgate"] + abs(points["M4"]["cdb"]) + abs(points["M2"]["cgd"]) + points["M2"]["cgdo"]
     c2 = inputs["load"] + inputs["output_wiring"] + abs(points["M6"]["cdb"]) + abs(points["M7"]["cdb"])
     series = sizing["devices"]["M9"]["series"]
     rz = series / points["M9"]["gds"]
@@ -134,7 +134,8 @@ def predicted_figures(sizing, op):
     p3 = 1 / (2 * math.pi * rz * c1)
 
     # mirror pole at n1 and its zero at twice the frequency
-    cn1 = points["M3"]["cgg"] + points["M4"]["cgg"] + abs(points["M3"]["cdb"]) + abs(points["M1"]["cgd"])
+    cn1 = (points["M3"]["cgate"] + points["M4"]["cgate"] + abs(points["M3"]["cdb"]) + abs(points["M1"]["cgd"])
+           + points["M1"]["cgdo"])
     mirror = points["M3"]["gm"] / (2 * math.pi * cn1)
     gain1 = gm1 / (points["M2"]["gds"] + points["M4"]["gds"])
     gain2 = gm6 / (points["M6"]["gds"] + points["M7"]["gds"])
@@ -371,7 +372,7 @@ def predict_noise(sizing, loaded, work):
         mos.fingers = sizing["devices"][name]["fingers"]
         return job, device_noise(mos, sizing["points"][corner][name], corner, Path(work) / f"{corner}_{name}")
 
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(jobs), spice.cores())) as pool:
         densities = dict(pool.map(one, jobs))
     for corner in LIMIT_CORNERS:
         ratio = sizing["predicted"][corner]["gm3_over_gm1"]

@@ -3,7 +3,6 @@
 import contextlib
 import copy
 import json
-import os
 import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -121,7 +120,7 @@ def run_decks(sizing, jobs, what, timeout=300, otherwise="corner check"):
 
     if not jobs:
         return {}
-    with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(jobs), spice.cores())) as pool:
         return dict(pool.map(one, jobs.items()))
 
 

@@ -21,6 +21,14 @@ FAILURE = re.compile(r"error|fatal|could not find a valid modelname|not positive
 PRINTED = re.compile(r"^\s*([^\s=]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+def cores():
+    """Cores this process may run on, which taskset or a cpuset can cut below the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def corner_header(section, temp, passives="nom", kit="sky130"):
     """Model lines of a corner; a passive spread other than nom overrides the section's."""
     library = pdk.model_library(kit)

@@ -28,9 +28,28 @@ def test_n_matches_two_points(device):
 
 
 @pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_working_n_matches_the_current_slope(device):
+    table = gmid.load(device, "tt")
+    temp = characterise.CORNERS["tt"].temp
+    n, vgs = fits.working_slope_factor(table, W, L, temp)
+
+    # slope of ln(ID) over two grid steps either side of the point
+    curve = table.curve(W, L, fits.FIT_VDS, fits.FIT_VSB)
+    below = int(np.searchsorted(curve.vgs, vgs)) - 1
+    first, second = below - 1, below + 2
+    current = curve.values["id"]
+    thermal = fits.thermal_voltage(temp)
+    hand = (curve.vgs[second] - curve.vgs[first]) / (thermal * math.log(current[second] / current[first]))
+    density = table.at(W, L, fits.FIT_VDS, fits.FIT_VSB, vgs)["density"]
+    print(f"{device}: n at {density * 1e9:.2f} nA per square {n:.4f}, from the ln(ID) slope {hand:.4f}")
+    assert density == pytest.approx(fits.N_DENSITY, rel=0.01)
+    assert n == pytest.approx(hand, rel=0.05)
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
 def test_lambda_matches_equation_3_6(device):
     table = gmid.load(device, "tt")
-    _, _, lam, vgs = fits.fit(table, W, L, characterise.CORNERS["tt"].temp)
+    _, _, _, _, lam, vgs = fits.fit(table, W, L, characterise.CORNERS["tt"].temp)
     low, high = fits.LAMBDA_VDS[0], fits.LAMBDA_VDS[-1]
     first = table.at(W, L, low, 0.0, vgs)["id"]
     second = table.at(W, L, high, 0.0, vgs)["id"]

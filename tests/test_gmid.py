@@ -32,35 +32,50 @@ def test_derivative_matches_gm(device, region):
         index = int(np.argmin(np.abs(np.log(curve.density / 1e-9))))
     else:
         index = int(np.argmin(np.abs(curve.vgs - 1.5)))
+    # Differentiate ln(ID), which is exact for the exponential of weak inversion on the coarse grid
     step = curve.vgs[index + 1] - curve.vgs[index - 1]
-    derivative = (curve.values["id"][index + 1] - curve.values["id"][index - 1]) / step
+    current = curve.values["id"]
+    derivative = current[index] * (math.log(current[index + 1]) - math.log(current[index - 1])) / step
     error = derivative / curve.values["gm"][index] - 1
     print(f"{device} {region} at vgs {curve.vgs[index]:.3f} V: dID/dVGS {derivative:.4g} S, "
           f"gm {curve.values['gm'][index]:.4g} S, {error * 100:+.2f}%")
     assert abs(error) < 0.02
 
 
-def test_table_matches_single_device_op(tmp_path, nfet):
-    vgs = 0.6
+def single_device_op(folder, w, l, vds, vsb, vgs):
+    """id, gm, gds and the gate capacitance with overlaps from ngspice .op of one nfet."""
     library = pdk.model_library()
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "op.sp").write_text(
+    model = "msky130_fd_pr__nfet_01v8"
+    names = ("id", "gm", "gds", "cgg", "cgso", "cgdo")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "op.sp").write_text(
         "* single nfet operating point\n"
         f".lib {library} tt\n.temp 27\n"
-        f"vg g 0 {vgs}\nvd d 0 {VDS}\nvb b 0 0\n"
-        f"x1 d g 0 b sky130_fd_pr__nfet_01v8 w={W:g} l={L:g}\n"
+        f"vg g 0 {vgs}\nvd d 0 {vds}\nvb b 0 {-vsb}\n"
+        f"x1 d g 0 b sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}\n"
         ".control\nop\n"
-        "print @m.x1.msky130_fd_pr__nfet_01v8[id] @m.x1.msky130_fd_pr__nfet_01v8[gm] "
-        "@m.x1.msky130_fd_pr__nfet_01v8[gds]\nquit\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+        + "".join(f"print @m.x1.{model}[{name}]\n" for name in names)
+        + "quit\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     printed = {}
     for line in result.stdout.splitlines():
         if "[" in line and "=" in line:
             name, value = line.split("=")
             printed[name.strip().split("[")[1].rstrip("]")] = float(value)
-    assert set(printed) == {"id", "gm", "gds"}, result.stdout
-    point = nfet.at(W, L, VDS, VSB, vgs)
+    assert set(printed) == set(names), result.stdout
+    return printed
+
+
+# A grid point in the middle of the table and its far edge
+@pytest.mark.parametrize("w, l, vds, vsb, vgs", [(W, L, VDS, VSB, 0.6), (10.0, 16.0, 1.8, 0.9, 1.8)])
+def test_table_matches_single_device_op(tmp_path, nfet, w, l, vds, vsb, vgs):
+    printed = single_device_op(tmp_path, w, l, vds, vsb, vgs)
+    point = nfet.at(w, l, vds, vsb, vgs)
+    overlap = printed["cgso"] + printed["cgdo"]
+    print(f"overlaps {overlap * 1e15:.3f} fF on cgg {printed['cgg'] * 1e15:.3f} fF")
+    assert point["cgate"] == pytest.approx(printed["cgg"] + overlap, rel=0.01)
+    assert overlap > 0
     for name in ("id", "gm", "gds"):
         error = point[name] / printed[name] - 1
         print(f"{name}: table {point[name]:.5g}, .op {printed[name]:.5g}, {error * 100:+.3f}%")
@@ -100,9 +115,29 @@ def test_vgs_off_the_table_fails(nfet, vgs):
         nfet.at(W, L, VDS, VSB, vgs)
 
 
+@pytest.mark.parametrize("device", characterise.DEVICES)
+def test_overlaps_add_to_short_gates(device):
+    table = gmid.load(device, "tt")
+    shares = []
+    for l in (0.5, 1.0):
+        point = table.by_density(100e-9, 1.0, l, 0.6, 0.0)
+        shares.append((point["cgso"] + point["cgdo"]) / point["cgg"])
+        print(f"{device} 1/{l:g} um at 100 nA per square: overlaps add {shares[-1] * 100:.1f}% to cgg")
+        assert point["cgate"] == pytest.approx(point["cgg"] * (1 + shares[-1]), rel=1e-9)
+    assert shares[0] > shares[1] > 0.02
+
+
 def test_edges_of_the_table_load(nfet):
-    nfet.at(0.42, 0.5, 0.0, 0.0, 0.0)
-    nfet.at(10.0, 16.0, 1.8, 0.9, 1.8)
+    # no drain voltage, no current, at the near corner of the grid
+    near = nfet.at(0.42, 0.5, 0.0, 0.0, 0.0)
+    assert abs(near["id"]) < 1e-15
+
+    # at the far corner the device conducts, and the body effect lowers the current
+    far = nfet.at(10.0, 16.0, 1.8, 0.9, 1.8)
+    unbiased = nfet.at(10.0, 16.0, 1.8, 0.0, 1.8)
+    print(f"near id {near['id']:.3g} A, far id {far['id']:.4g} A, at vsb 0 {unbiased['id']:.4g} A")
+    assert 1e-6 < far["id"] < unbiased["id"]
+    assert far["gm"] > 0 and far["gds"] > 0 and far["vth"] > unbiased["vth"]
 
 
 def test_gmid_above_peak_fails(nfet):
@@ -143,8 +178,8 @@ def _synthetic(gmid_values):
     for vsb in (0.0, 0.6):
         for vds in (0.0, 1.2):
             for index, value in enumerate(gmid_values):
-                row = [1.0, 1.0, vsb, vds, vgs[index], current[index], value * current[index]] + [1e-12] * 8
-                rows.append(row)
+                row = [1.0, 1.0, vsb, vds, vgs[index], current[index], value * current[index]]
+                rows.append(row + [1e-12] * (len(characterise.COLUMNS) - len(row)))
     return gmid.Table("nfet_01v8", "tt", np.array(rows), "synthetic")
 
 
