@@ -81,3 +81,18 @@ def test_lookups_between_grid_points_match_ngspice(device, tmp_path):
               f"vsb {point['vsb']:g}, {point['density'] * 1e9:.3g} nA/sq")
     print(f"{device}: {len(found)} lookups, {len(misses)} values over {TOLERANCE:.0%}")
     assert not misses, "\n".join(misses)
+
+
+# The review's worst cases: ID read 45% high with VSB interpolated linearly,
+# and gds 16% low at VDS 0.15 V before that point joined the grid
+@pytest.mark.parametrize("device, lookup", [
+    ("nfet_01v8", lambda table: table.at(1.0, 1.0, 0.6, 0.15, 0.45)),
+    ("pfet_01v8", lambda table: table.by_density(1e-6, 1.0, 0.5, 0.15, 0.0)),
+], ids=["nfet_vsb", "pfet_vds"])
+def test_review_cases_match_ngspice(device, lookup, tmp_path):
+    point = lookup(gmid.load(device, "tt", TABLES))
+    spice = simulate(device, [point], tmp_path)[0]
+    for name in QUANTITIES:
+        error = point[name] / spice[name] - 1
+        print(f"{device} {name}: table {point[name]:.4g}, ngspice {spice[name]:.4g}, {error * 100:+.2f}%")
+        assert abs(error) < TOLERANCE
