@@ -40,7 +40,7 @@ def build_cells(arguments):
 
 
 def inspect_cells(arguments):
-    from kimta.layout import inspect
+    from kimta.layout import inspect, tech
 
     if arguments.sizing:
         from kimta import opamp
@@ -51,13 +51,38 @@ def inspect_cells(arguments):
     names = arguments.cells or [name for name, cell in design.cells.items()
                                 if len(cell.devices) == 2 and cell.pattern != "auto" or cell.members]
     for name in names:
-        pairs = None
-        if design.cells[name].members:
-            pairs = [tuple(design.cells[member].devices) for member in design.cells[name].members
-                     if len(design.cells[member].devices) == 2 and design.cells[member].pattern != "auto"]
-        ring, offset = inspect.check_row_cell(design, name, Path(arguments.out) / "gds" / f"{name}.gds", pairs)
-        print(f"cell {name}: one closed ring {ring.width():.2f} x {ring.height():.2f} um around every gate, "
-              f"gate centroids {offset * 1000:.0f} nm apart", flush=True)
+        if name not in design.cells:
+            raise design_file.DesignError(f"{design.path}: no cell {name}")
+        path = Path(arguments.out) / "gds" / f"{name}.gds"
+        pairs = inspect.matched_pairs(design, name)
+        listed = [pair for pair in pairs if (name, *pair) in inspect.LISTED_MISSES]
+        checked = [pair for pair in pairs if pair not in listed]
+
+        # rings and the centroids of every pair off the list
+        rings, worst, offset = inspect.check_row_cell(design, name, path, checked)
+        for ring in rings:
+            print(f"cell {name}: ring of {ring.label} is {ring.polarity}-tap on {ring.net}, "
+                  f"{ring.box.width():.2f} x {ring.box.height():.2f} um", flush=True)
+        if worst:
+            print(f"cell {name}: gate centroids of every matched pair off the list ({len(checked)}) within "
+                  f"{tech.GRID * 1000:.0f} nm, widest {worst[0]} and {worst[1]} at {offset * 1000:.0f} nm", flush=True)
+        elif listed:
+            print(f"cell {name}: every matched pair is a listed miss", flush=True)
+        else:
+            print(f"cell {name}: no matched pair of devices", flush=True)
+
+        # listed misses must still miss
+        found = inspect.gates(path, name) if listed else []
+        for first, second in listed:
+            offset = inspect.pair_offset(design, found, first, second)
+            try:
+                inspect.check_offset(offset)
+            except inspect.InspectError:
+                print(f"cell {name}: listed miss: gate centroids of {first} and {second} {offset:.3f} um apart "
+                      f"({inspect.LISTED_MISSES[(name, first, second)]})", flush=True)
+                continue
+            raise inspect.InspectError(f"cell {name}: {first} and {second} now meet the centroid check, "
+                                       "so take them off the listed misses")
 
 
 def run_characterise(arguments):

@@ -1,8 +1,10 @@
 # Layout checks on built GDS
 
 from dataclasses import dataclass
+from itertools import combinations
 from pathlib import Path
 
+import gdstk
 import klayout.db as db
 
 from kimta.layout import tech
@@ -10,6 +12,15 @@ from kimta.layout import tech
 
 class InspectError(ValueError):
     pass
+
+
+# Matched pairs that the drawn op-amp still misses, by cell and devices.
+# kimta inspect measures and prints each on every run, and fails once one
+# meets the check, so that the list only ever shrinks.
+LISTED_MISSES = {
+    ("opamp", "M8", "M7"): "the block stacks both opamp_m7 placements below opamp_mirror",
+    ("opamp", "M5", "M7"): "the block stacks both opamp_m7 placements below opamp_mirror",
+}
 
 
 @dataclass
@@ -20,38 +31,108 @@ class Gate:
     area: float
 
 
-def _load(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise InspectError(f"layout not found: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InspectError(f"{path}: unreadable layout ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise InspectError(f"{path}: no cell {cell_name}")
-    return layout, cell
+@dataclass
+class Member:
+    """One placed member cell of a block, with the gates it draws."""
+    cell: str
+    instance: int
+    gates: object        # Region of poly over diff, in dbu
+
+
+@dataclass
+class Ring:
+    label: str           # member cell and devices, or the block
+    box: object          # outer box of the tap in um
+    polarity: str
+    net: str
+
+
+def _polygon(polygon, scale):
+    return db.Polygon([db.Point(round(x * scale), round(y * scale)) for x, y in polygon.points])
+
+
+def _region(polygons, scale):
+    region = db.Region()
+    for polygon in polygons:
+        region.insert(_polygon(polygon, scale))
+    return region
+
+
+def _instances(reference):
+    """One reference per placed copy, the repetition spelled out."""
+    if reference.repetition.size == 0:
+        return [reference]
+    copies = []
+    for dx, dy in reference.repetition.offsets:
+        x, y = reference.origin
+        copies.append(gdstk.Reference(reference.cell, (x + dx, y + dy), reference.rotation,
+                                      reference.magnification, reference.x_reflection))
+    return copies
+
+
+class Drawing:
+    """A cell of a GDS file read with gdstk and flattened into an in-memory KLayout cell.
+
+    The generator writes with klayout.db, so the file is read with a reader of
+    its own to avoid sharing a misreading with it.
+    """
+
+    def __init__(self, path, cell_name):
+        path = Path(path)
+        if not path.is_file():
+            raise InspectError(f"layout not found: {path}")
+        try:
+            library = gdstk.read_gds(str(path))
+        except (OSError, RuntimeError) as error:
+            raise InspectError(f"{path}: unreadable layout ({error})") from None
+        cells = {cell.name: cell for cell in library.cells}
+        if cell_name not in cells:
+            raise InspectError(f"{path}: no cell {cell_name}")
+        top = cells[cell_name]
+        self.name = cell_name
+        self.scale = library.unit / (tech.DBU * 1e-6)
+
+        # flat copy of every shape and label
+        self.layout = db.Layout()
+        self.layout.dbu = tech.DBU
+        self.cell = self.layout.create_cell(cell_name)
+        for polygon in top.get_polygons(depth=None):
+            self.cell.shapes(self.layout.layer(polygon.layer, polygon.datatype)).insert(_polygon(polygon, self.scale))
+        for label in top.get_labels(depth=None):
+            x, y = label.origin
+            text = db.Text(label.text, db.Trans(round(x * self.scale), round(y * self.scale)))
+            self.cell.shapes(self.layout.layer(label.layer, label.texttype)).insert(text)
+
+        # gates of each placed member, numbered in the order of the file
+        self.members = []
+        counts = {}
+        for reference in top.references:
+            name = reference.cell if isinstance(reference.cell, str) else reference.cell.name
+            for copy in _instances(reference):
+                counts[name] = counts.get(name, 0) + 1
+                shapes = {}
+                for layer in ("poly", "diff"):
+                    number, datatype = tech.LAYERS[layer]
+                    shapes[layer] = _region(copy.get_polygons(depth=None, layer=number, datatype=datatype), self.scale)
+                self.members.append(Member(name, counts[name], shapes["poly"] & shapes["diff"]))
+
+    def region(self, name):
+        return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*tech.LAYERS[name])))
 
 
 class Connectivity:
     """Nets of a flattened cell, named by its labels on li and metal."""
 
-    def __init__(self, path, cell_name):
-        layout, cell = _load(path, cell_name)
-
-        # Flatten first, so that the labels of member cells name the block's nets
-        cell.flatten(-1, True)
+    def __init__(self, drawing):
+        layout = drawing.layout
         self.layout = layout
-        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, drawing.cell, []))
         self.l2n = l2n
 
         def polygons(name):
             return l2n.make_polygon_layer(layout.layer(*tech.LAYERS[name]), name)
 
         self.poly, self.diff, self.tap = polygons("poly"), polygons("diff"), polygons("tap")
-        self.nwell = polygons("nwell")
         licon, li, mcon = polygons("licon"), polygons("li"), polygons("mcon")
         metals = [polygons(name) for name in ("met1", "via", "met2", "via2", "met3", "via3", "met4")]
 
@@ -89,9 +170,28 @@ class Connectivity:
         return net.name or f"unnamed{net.cluster_id}"
 
 
-def gates(path, cell_name):
-    """Every gate of the cell with its gate net and the nets of its diffusion."""
-    nets = Connectivity(path, cell_name)
+class Inspection:
+    """Shapes and nets of one built cell, read once for every check."""
+
+    def __init__(self, path, cell_name):
+        self.path = Path(path)
+        self.drawing = Drawing(path, cell_name)
+        self.name = cell_name
+        self.nets = Connectivity(self.drawing)
+        self.tap = self.drawing.region("tap").merged()
+        self.nsdm = self.drawing.region("nsdm").merged()
+        self.psdm = self.drawing.region("psdm").merged()
+        self.nwell = self.drawing.region("nwell").merged()
+        self.devices = self.drawing.region("poly") & self.drawing.region("diff")
+        self._gates = None
+
+    def gates(self):
+        if self._gates is None:
+            self._gates = _find_gates(self.nets)
+        return self._gates
+
+
+def _find_gates(nets):
     found = []
     step = 2 * tech.GRID
     for polygon in nets.gate_region.each():
@@ -108,21 +208,134 @@ def gates(path, cell_name):
     return found
 
 
-def ring_identity(path, cell_name, ring):
-    """Tap type ('n' over n-well, 'p' outside it) and net of a ring polygon."""
-    nets = Connectivity(path, cell_name)
-    region = db.Region(ring)
-    inside = region & nets.nwell
-    if (region - nets.nwell).is_empty():
-        polarity = "n"
-    elif inside.is_empty():
-        polarity = "p"
-    else:
-        raise InspectError(f"{cell_name}: the ring lies partly in n-well")
-    point = ring.bbox().to_dtype(nets.layout.dbu)
-    edge = db.DPoint(point.left + tech.GRID * 4, point.center().y)
-    return polarity, nets.net_name(nets.tap, edge)
+def gates(path, cell_name):
+    """Every gate of the cell with its gate net and the nets of its diffusion."""
+    return Inspection(path, cell_name).gates()
 
+
+# Tap rings
+
+def _closed_rings(tap):
+    return [polygon for polygon in tap.each() if polygon.holes() == 1]
+
+
+def _inside(ring):
+    return db.Region(db.Polygon(list(ring.each_point_hole(0))))
+
+
+def tap_type(inspection, ring):
+    """Tap type of a ring polygon: 'n' for nsdm in n-well, 'p' for psdm outside it, else what is drawn."""
+    region = db.Region(ring)
+
+    def cover(layer):
+        if (region & layer).is_empty():
+            return "none"
+        return "all" if (region - layer).is_empty() else "part"
+
+    implants = (cover(inspection.nsdm), cover(inspection.psdm))
+    implant = {("all", "none"): "nsdm", ("none", "all"): "psdm", ("none", "none"): "unimplanted"}.get(implants, "mixed-implant")
+    well = {"all": "in n-well", "none": "outside n-well", "part": "partly in n-well"}[cover(inspection.nwell)]
+    if (implant, well) == ("nsdm", "in n-well"):
+        return "n"
+    if (implant, well) == ("psdm", "outside n-well"):
+        return "p"
+    return f"{implant} tap {well}"
+
+
+def ring_identity(inspection, ring):
+    """Tap type and net of a ring polygon."""
+    box = ring.bbox().to_dtype(inspection.drawing.layout.dbu)
+    edge = db.DPoint(box.left + tech.GRID * 4, box.center().y)
+    return tap_type(inspection, ring), inspection.nets.net_name(inspection.nets.tap, edge)
+
+
+def _judge(inspection, label, ring, polarity, net):
+    found, on = ring_identity(inspection, ring)
+    kind = f"{found}-tap" if found in ("n", "p") else found
+    if (polarity and found != polarity) or (net and on != net):
+        raise InspectError(f"{label}: the ring is {kind} on {on or 'no net'}, "
+                           f"expected {polarity or found}-tap on {net or on}")
+    return Ring(label, ring.bbox().to_dtype(inspection.drawing.layout.dbu), found, on)
+
+
+def outer_ring(inspection, label, polarity=None, net=None):
+    """Exactly one closed tap ring that encloses every gate of the cell.
+
+    Rings of the cell's members may sit inside it; only rings around every
+    gate count. With polarity and net given, the ring must be that type of
+    tap and sit on that labelled net.
+    """
+    devices = inspection.devices
+    if devices.is_empty():
+        raise InspectError(f"{label}: no gate to enclose")
+    rings = _closed_rings(inspection.tap)
+    if not rings:
+        raise InspectError(f"{label}: 0 closed tap rings, expected exactly one around every gate")
+    around = [ring for ring in rings if (devices - _inside(ring)).is_empty()]
+    if len(around) != 1:
+        if not around:
+            largest = max(rings, key=lambda ring: ring.bbox().area())
+            box = (devices - _inside(largest)).bbox().to_dtype(tech.DBU)
+            raise InspectError(f"{label}: gates outside the ring near ({box.center().x:.3f}, {box.center().y:.3f})")
+        raise InspectError(f"{label}: {len(around)} closed tap rings around every gate, expected exactly one")
+    return _judge(inspection, label, around[0], polarity, net)
+
+
+def member_ring(inspection, member, label, polarity, net):
+    """Exactly one closed tap ring around the member's gates and no gate of another member."""
+    if member.gates.is_empty():
+        raise InspectError(f"{label}: no gate to enclose")
+    others = inspection.devices - member.gates
+    around = [ring for ring in _closed_rings(inspection.tap)
+              if (member.gates - _inside(ring)).is_empty() and (others & _inside(ring)).is_empty()]
+    if len(around) != 1:
+        raise InspectError(f"{label}: {len(around)} closed tap rings around its own gates alone, expected exactly one")
+    return _judge(inspection, label, around[0], polarity, net)
+
+
+def check_guard_ring(path, cell_name, polarity=None, net=None):
+    return outer_ring(Inspection(path, cell_name), cell_name, polarity, net).box
+
+
+def expected_ring(design, cell_name):
+    """Tap type and net that a drawn cell's ring must have."""
+    cell = design.cells[cell_name]
+    if cell.members:
+        return "n", "vdd"
+    mos = design.devices[cell.devices[0]]
+    return ("n" if mos.polarity == "p" else "p"), mos.bulk
+
+
+def ring_label(design, cell_name, instance=None):
+    cell = design.cells[cell_name]
+    if cell.members:
+        return f"{cell_name} (block ring)"
+    name = cell_name if instance is None or cell.instances == 1 else f"{cell_name} instance {instance} of {cell.instances}"
+    return f"{name} ({', '.join(cell.devices)})"
+
+
+def check_rings(design, inspection):
+    """The cell's ring, and in a block the ring of every placed member, each of its own type and net."""
+    name = inspection.name
+    rings = [outer_ring(inspection, ring_label(design, name), *expected_ring(design, name))]
+    members = design.cells[name].members
+    for member in members:
+        cell = design.cells[member]
+        placed = [item for item in inspection.drawing.members if item.cell == member]
+        if len(placed) != cell.instances:
+            raise InspectError(f"{name}: {len(placed)} placements of {member} in the layout, expected {cell.instances}")
+        if not cell.devices:
+            continue
+        for item in placed:
+            label = ring_label(design, member, item.instance)
+            rings.append(member_ring(inspection, item, label, *expected_ring(design, member)))
+    foreign = sorted({item.cell for item in inspection.drawing.members} - set(members))
+    if members and foreign:
+        raise InspectError(f"{name}: placements of {', '.join(foreign)}, which are no members of the block")
+    return rings
+
+
+# Gate centroids
 
 def centroid(found, gate_net, diffusion_nets):
     """Area-weighted centre of the gates of one device."""
@@ -160,69 +373,77 @@ def check_centroids(path, cell_name, first, second, tolerance=tech.GRID):
         raise InspectError(f"{cell_name}: {error}") from None
 
 
-def check_guard_ring(path, cell_name, polarity=None, net=None):
-    """Exactly one closed tap ring that encloses every gate of the cell.
-
-    Rings of the cell's members may sit inside it; only rings around every
-    gate count. With polarity and net given, the ring must be that type of
-    tap and sit on that labelled net.
-    """
-    layout, cell = _load(path, cell_name)
-    tap = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["tap"]))).merged()
-    poly = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["poly"])))
-    diff = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["diff"])))
-    devices = poly & diff
-    if devices.is_empty():
-        raise InspectError(f"{cell_name}: no gate to enclose")
-    rings = [polygon for polygon in tap.each() if polygon.holes() == 1]
-    if not rings:
-        raise InspectError(f"{cell_name}: 0 closed tap rings, expected exactly one around every gate")
-    around = [ring for ring in rings if (devices - db.Region(db.Polygon(list(ring.each_point_hole(0))))).is_empty()]
-    if len(around) != 1:
-        if not around:
-            largest = max(rings, key=lambda ring: ring.bbox().area())
-            outside = devices - db.Region(db.Polygon(list(largest.each_point_hole(0))))
-            box = outside.bbox().to_dtype(layout.dbu)
-            raise InspectError(f"{cell_name}: gates outside the ring near ({box.center().x:.3f}, {box.center().y:.3f})")
-        raise InspectError(f"{cell_name}: {len(around)} closed tap rings around every gate, expected exactly one")
-    if polarity or net:
-        found = ring_identity(path, cell_name, around[0])
-        if (polarity and found[0] != polarity) or (net and found[1] != net):
-            raise InspectError(f"{cell_name}: the ring is {found[0]}-tap on {found[1] or 'no net'}, "
-                               f"expected {polarity or found[0]}-tap on {net or found[1]}")
-    return around[0].bbox().to_dtype(layout.dbu)
-
-
-def expected_ring(design, cell_name):
-    """Tap type and net that a drawn cell's ring must have."""
+def cell_devices(design, cell_name):
+    """Devices drawn in a cell, a block's taken from its members."""
     cell = design.cells[cell_name]
-    if cell.members:
-        return "n", "vdd"
-    mos = design.devices[cell.devices[0]]
-    return ("n" if mos.polarity == "p" else "p"), mos.bulk
+    names = list(cell.devices)
+    for member in cell.members:
+        names += [name for name in design.cells[member].devices if name not in names]
+    return names
+
+
+def matched_groups(design, names):
+    """Groups among the named devices whose gate centroids must coincide, in the order of names.
+
+    The devices of one row cell match, and so do devices of one model and
+    finger size that share gate, source and bulk (a mirror). Groups that share
+    a device join.
+    """
+    groups = [set(cell.devices) for cell in design.cells.values() if len(cell.devices) > 1]
+    mirrors = {}
+    for name, mos in design.devices.items():
+        if mos.series == 1:
+            mirrors.setdefault((mos.model, mos.w, mos.l, mos.gate, mos.source, mos.bulk), set()).add(name)
+    groups += [group for group in mirrors.values() if len(group) > 1]
+    joined = []
+    for group in groups:
+        for other in [item for item in joined if item & group]:
+            joined.remove(other)
+            group = group | other
+        joined.append(group)
+    present = [sorted(group & set(names), key=names.index) for group in joined]
+    return sorted((group for group in present if len(group) > 1), key=lambda group: names.index(group[0]))
+
+
+def matched_pairs(design, cell_name):
+    """Every two devices of each matched group drawn in the cell."""
+    return [pair for group in matched_groups(design, cell_devices(design, cell_name))
+            for pair in combinations(group, 2)]
+
+
+def pair_offset(design, found, first, second):
+    keys = []
+    for name in (first, second):
+        mos = design.devices[name]
+        keys.append((mos.gate, (mos.drain, mos.source)))
+    return centroid_offset(found, keys[0], keys[1])
+
+
+def worst_pair(offsets):
+    """The pair of largest centroid distance from a list of ((first, second), distance)."""
+    if not offsets:
+        return None, 0.0
+    return max(offsets, key=lambda item: item[1])
 
 
 def check_row_cell(design, cell_name, path, pairs=None):
-    """Guard ring, and common centroid of each named pair of devices.
+    """Every ring, and the common centroid of every matched pair of devices.
 
-    pairs defaults to the two devices of a row cell; a block names the pairs
-    of its members.
+    pairs defaults to every pair of each matched group drawn in the cell.
+    Returns the rings, the worst pair and its centroid distance.
     """
-    cell = design.cells[cell_name]
+    inspection = Inspection(path, cell_name)
+    rings = check_rings(design, inspection)
     if pairs is None:
-        if len(cell.devices) != 2:
-            raise InspectError(f"{cell_name}: the centroid check compares two devices, not {len(cell.devices)}")
-        pairs = [tuple(cell.devices)]
-    ring = check_guard_ring(path, cell_name, *expected_ring(design, cell_name))
-    found = gates(path, cell_name)
-    worst = 0.0
+        pairs = matched_pairs(design, cell_name)
+    found = inspection.gates()
+    offsets = []
     for first, second in pairs:
-        keys = []
-        for name in (first, second):
-            mos = design.devices[name]
-            keys.append((mos.gate, (mos.drain, mos.source)))
         try:
-            worst = max(worst, check_offset(centroid_offset(found, keys[0], keys[1])))
+            offset = pair_offset(design, found, first, second)
+            check_offset(offset)
         except InspectError as error:
             raise InspectError(f"{cell_name}: {first} and {second}: {error}") from None
-    return ring, worst
+        offsets.append(((first, second), offset))
+    pair, offset = worst_pair(offsets)
+    return rings, pair, offset

@@ -32,7 +32,22 @@ The block is 128.6 x 109.0 um (14,014 um2, against the 20,000 um2 stretch row), 
 
 ## Checks of the project's own
 
-`make inspect` reads each built GDS back and extracts its connectivity with KLayout. It checks that exactly one closed tap ring encloses every gate, that this ring is the right tap on the right net (n-tap over n-well on `vdd` for the block and the pfet rows, p-tap on `vss` for the nfet rows), and that the area-weighted gate centroids of M1 and M2, and of M3 and M4, coincide within one 5 nm grid step. The devices are found by their gate and diffusion nets, named by the labels. The tests keep an A B A B load and an A A B B A A B B pair as cases that must fail, and rings with a floating well, on the wrong net or of the wrong tap.
+`make inspect` reads each built GDS with gdstk, so that the check shares no reader with the KLayout code that wrote it, and extracts the connectivity of a flat copy with KLayout. The devices are found by their gate and diffusion nets, named by the labels.
+
+Every ring is checked, the cell's own and, in a block, that of every placed member. A cell's own ring must be the one closed tap ring that encloses every gate, and a member's ring the one closed tap ring around that member's gates and no others. A ring counts as n-tap if it is nsdm tap lying wholly in n-well and as p-tap if it is psdm tap lying wholly outside n-well, and any other ring fails. The block and the pfet rows need n-tap on `vdd`, the nfet rows p-tap on `vss`. A failure names the ring by its cell and devices, for example `opamp_driver (M6)`.
+
+The area-weighted gate centroids of matched devices must coincide within one 5 nm grid step. Devices match when they share a row cell, or when they have one model and finger size and share gate, source and bulk (a mirror), so the groups are M1 and M2, M3 and M4, and M8, M5 and M7. In a group of more than two devices every two of them must meet the limit, so no device's centroid may lie more than one grid step from another's.
+
+| pairs | cells checked in | result |
+|---|---|---|
+| M1, M2 | `opamp_pair`, `opamp` | pass |
+| M3, M4 | `opamp_load`, `opamp` | pass |
+| M8, M5 | `opamp_mirror`, `opamp` | pass |
+| M8, M7 and M5, M7 | `opamp` | listed miss |
+
+The block misses the last row because it stacks both `opamp_m7` placements below `opamp_mirror`, which puts M7's centroid 31.1 um from the mirror's in the `make inspect` run of 2026-12-23. `make inspect` prints the distance of each listed miss and fails once one of them meets the limit, so that you take it off `LISTED_MISSES` in `kimta/layout/inspect.py`. With no cells named, `kimta inspect` checks the block and the row cells whose finger order the design file fixes. Name a cell, such as `opamp_mirror`, to check its own GDS.
+
+The tests keep an A B A B load and an A A B B A A B B pair as cases that must fail, and they compare the centroid distance of both with the finger pitch of the row. Rings that float, sit on the wrong net, lack an implant or lie on the wrong side of the n-well must fail too. So must edits of a built block, namely its ring turned to psdm, the M6 ring cut, turned to nsdm or drawn over n-well, the mirror's n-well removed and one `opamp_m7` placement removed.
 
 DRC, LVS, extraction and the LEF check are signoff's. The block is extracted with wire resistance as well as capacitance (`parasitics = "rc"`).
 
