@@ -15,6 +15,9 @@ CHARGE = 1.602176634e-19
 PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
 OP_ITERATIONS = 12
 
+# Drain share of the channel charge in the kit's models (xpart = 0)
+PARTITION = 0.4
+
 # Units of the specification's rows, to SI; offsets stay in mV
 UNITS = {"uA": 1e-6, "kHz": 1e3, "deg": 1.0, "dB": 1.0, "mV": 1.0, "nV/rtHz": 1.0}
 
@@ -128,15 +131,27 @@ def predicted_figures(sizing, op):
     series = sizing["devices"]["M9"]["series"]
     rz = series / points["M9"]["gds"]
 
+    # The follower's output also drives M1's gate, whose source moves by half as much
+    c2 += points["M1"]["cgate"] - abs(points["M1"]["cgs"]) / 2
+
     gbw = gm1 / (2 * math.pi * cc)
     p2 = gm6 * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
     zero = 1 / (2 * math.pi * cc * (rz - 1 / gm6)) if rz > 1 / gm6 else -1 / (2 * math.pi * cc * (1 / gm6 - rz))
     p3 = 1 / (2 * math.pi * rz * c1)
 
-    # mirror pole at n1 and its zero at twice the frequency
+    # mirror pole at n1
     cn1 = (points["M3"]["cgate"] + points["M4"]["cgate"] + abs(points["M3"]["cdb"]) + abs(points["M1"]["cgd"])
            + points["M1"]["cgdo"])
-    mirror = points["M3"]["gm"] / (2 * math.pi * cn1)
+    mirror = points["M3"]["gm"] / (2 * math.pi * (cn1 - PARTITION * abs(points["M3"]["cgs"])))
+
+    # The drain current of each device lags its gate by its drain charge over
+    # gm, 0.4 Cgs/gm, which costs several degrees for these long devices in
+    # weak inversion. The pair's lag is a right half-plane zero, and M4's lag
+    # moves the mirror's zero up from twice its pole.
+    pair_delay = PARTITION * abs(points["M1"]["cgs"]) / gm1
+    mirror_delay = PARTITION * abs(points["M4"]["cgs"]) / points["M4"]["gm"]
+    transit = -1 / (2 * math.pi * pair_delay)
+    mirror_zero = 1 / (math.pi * (1 / (2 * math.pi * mirror) - mirror_delay))
     gain1 = gm1 / (points["M2"]["gds"] + points["M4"]["gds"])
     gain2 = gm6 / (points["M6"]["gds"] + points["M7"]["gds"])
     gain = gain1 * gain2
@@ -144,7 +159,8 @@ def predicted_figures(sizing, op):
 
     def loop(frequency):
         s = 2j * math.pi * frequency
-        numerator = (1 + s / (2 * math.pi * zero)) * (1 + s / (2 * math.pi * 2 * mirror))
+        numerator = ((1 + s / (2 * math.pi * zero)) * (1 + s / (2 * math.pi * mirror_zero))
+                     * (1 + s / (2 * math.pi * transit)))
         denominator = ((1 + s / (2 * math.pi * dominant)) * (1 + s / (2 * math.pi * p2))
                        * (1 + s / (2 * math.pi * p3)) * (1 + s / (2 * math.pi * mirror)))
         return gain * numerator / denominator
@@ -163,7 +179,8 @@ def predicted_figures(sizing, op):
     id1 = points["M1"]["id"]
     thermal = 2 * (2 * CHARGE * id1 / gm1 ** 2) * (1 + points["M3"]["gm"] / gm1)
     return {
-        "gbw_hz": gbw, "ugb_hz": ugb, "p2_hz": p2, "zero_hz": zero, "p3_hz": p3, "mirror_pole_hz": mirror, "rz_ohm": rz,
+        "gbw_hz": gbw, "ugb_hz": ugb, "p2_hz": p2, "zero_hz": zero, "p3_hz": p3, "mirror_pole_hz": mirror,
+        "mirror_zero_hz": mirror_zero, "transit_zero_hz": transit, "rz_ohm": rz,
         "cc_f": cc, "c1_f": c1, "c2_f": c2,
         "phase_margin_deg": phase, "dc_gain_db": 20 * math.log10(gain),
         "thermal_noise_nv": math.sqrt(thermal) * 1e9, "supply_a": op.supply,
@@ -207,7 +224,7 @@ def size(design_path, limits_path, tables=None, work="build/opamp/op"):
         second_budget = budget - iref - itail
         log(1, f"reference {si(iref, 'A')}, tail {si(itail, 'A')}, supply limit {si(limits['supply_current'], 'A')} "
                f"less {inputs['supply_margin'] * 100:g}% margin leaves {si(second_budget, 'A')} for the second stage")
-        if second_budget <= 0:
+        if not second_budget > 0:
             raise SizingError(1, f"reference {si(iref, 'A')} and tail {si(itail, 'A')} already spend the budget "
                                  f"of {si(budget, 'A')}")
         sizing["steps"]["1"] = {"reference_a": iref, "tail_a": itail, "second_stage_budget_a": second_budget}
@@ -266,7 +283,7 @@ def size(design_path, limits_path, tables=None, work="build/opamp/op"):
         log(5, f"p2 = {inputs['p2_ratio']:g} GBW = {si(inputs['p2_ratio'] * gbw_tt, 'Hz')} needs gm6 "
                f"{si(gm6_needed, 'S')}; at gm/ID {p6['gmid']:.1f} /V that is {si(isecond, 'A')}, "
                f"so M7 = {ratio} x reference, {ratio * m8.fingers} fingers; supply {si(total, 'A')}")
-        if ratio * iref > second_budget:
+        if not ratio * iref <= second_budget:
             raise SizingError(5, f"second stage needs {si(ratio * iref, 'A')}, over the {si(second_budget, 'A')} "
                                  f"left by step 1")
 
@@ -385,32 +402,33 @@ def predict_noise(sizing, loaded, work):
 
 def check_predictions(sizing, gbw_target):
     """Stop where a predicted figure misses its target, naming the step that owns it."""
+    # Each test is written as "not met" so that a nan figure stops the sizer
     limits, inputs = sizing["limits"], sizing["inputs"]
     vdd = limits["vdd"]
     for corner in LIMIT_CORNERS:
         noise = sizing["predicted"][corner]["noise_1k_nv"]
-        if noise * inputs["noise_margin"] > limits["input_noise"]:
+        if not noise * inputs["noise_margin"] <= limits["input_noise"]:
             raise SizingError(7, f"{corner}: input noise {noise:.0f} nV/rtHz times margin {inputs['noise_margin']:g} "
                                  f"is over {limits['input_noise']:g} nV/rtHz")
     sigma = sizing["predicted"]["offset_sigma_v"]
-    if sigma * inputs["offset_margin"] > limits["offset_sigma"] * 1e-3:
+    if not sigma * inputs["offset_margin"] <= limits["offset_sigma"] * 1e-3:
         raise SizingError(7, f"offset sigma {sigma * 1e3:.2f} mV times margin {inputs['offset_margin']:g} is over "
                              f"{limits['offset_sigma']:g} mV")
     slow = sizing["predicted"]["ss_hot"]["gbw_hz"]
-    if slow < gbw_target:
+    if not slow >= gbw_target:
         raise SizingError(3, f"GBW at ss_hot {si(slow, 'Hz')} is under the target {si(gbw_target, 'Hz')}")
     for corner in LIMIT_CORNERS:
         figures = sizing["predicted"][corner]
-        if figures["phase_margin_deg"] < limits["phase_margin"]:
+        if not figures["phase_margin_deg"] >= limits["phase_margin"]:
             raise SizingError(9, f"{corner}: predicted phase margin {figures['phase_margin_deg']:.1f} deg is under "
                                  f"{limits['phase_margin']:g} deg")
-        if figures["dc_gain_db"] < limits["dc_gain"]:
+        if not figures["dc_gain_db"] >= limits["dc_gain"]:
             raise SizingError(7, f"{corner}: predicted gain {figures['dc_gain_db']:.1f} dB is under "
                                  f"{limits['dc_gain']:g} dB")
     for corner in characterise.CORNERS:
         op = sizing["points"][corner]
         headroom = (vdd - sizing["nodes"][corner]["tail"]) - op["M5"]["vdsat"]
-        if headroom < inputs["headroom"]:
+        if not headroom >= inputs["headroom"]:
             raise SizingError(4, f"{corner}: M5 has {headroom * 1e3:.0f} mV over vdsat, under "
                                  f"{inputs['headroom'] * 1e3:.0f} mV")
     return sizing

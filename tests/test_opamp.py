@@ -1,18 +1,23 @@
 # Op-amp sizer
 
+import math
 import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from kimta import gmid, opamp, spice
+from kimta import gmid, opamp, pdk, spice
 
 from conftest import CASES, ROOT, subcircuit_body
 
 DESIGN = ROOT / "designs" / "opamp.toml"
 LIMITS = ROOT / "signoff" / "opamp.limits.toml"
 CHECKED = ("tt", "ss_hot", "ff_cold")
+
+# Largest differences from the simulations that a prediction may show
+GAIN_TOLERANCE_DB = 1.0
+PHASE_TOLERANCE_DEG = 3.0
 
 
 def _override(tmp_path, case):
@@ -57,7 +62,7 @@ def test_prediction_matches_op(sized, corner):
     assert all(abs(error) <= 0.10 for error, _ in worst.values())
 
 
-def _unity_gain_frequency(netlist_path, corner, sizing, folder):
+def _open_loop(netlist_path, corner, sizing, folder):
     inputs = sizing["inputs"]
     deck = "\n".join([f"* opamp open-loop gain, {corner}"] + spice.corner_lines(corner) + [
         Path(netlist_path).read_text(),
@@ -69,19 +74,106 @@ def _unity_gain_frequency(netlist_path, corner, sizing, folder):
         "lfeedback out inn 1e9",
         "cground inn 0 1",
         ".control", "ac dec 200 1 100meg",
-        "meas ac ugb when vdb(out)=0", "print ugb", "quit", ".endc", ".end"]) + "\n"
-    return spice.run(deck, folder)["ugb"]
+        "meas ac ugb when vdb(out)=0", "meas ac gain find vdb(out) at=1", "print ugb gain",
+        "quit", ".endc", ".end"]) + "\n"
+    return spice.run(deck, folder)
+
+
+@pytest.fixture(scope="module")
+def open_loop(sized, tmp_path_factory):
+    sizing, out = sized
+    folder = tmp_path_factory.mktemp("open_loop")
+    results = {}
+    for corner in CHECKED:
+        results[corner] = _open_loop(out / "cells" / "opamp.spice", corner, sizing, folder / corner)
+        print(f"open loop at {corner}: {results[corner]['gain']:.2f} dB at 1 Hz, unity gain at "
+              f"{results[corner]['ugb'] / 1e3:.1f} kHz", flush=True)
+    return results
 
 
 @pytest.mark.parametrize("corner", CHECKED)
-def test_predicted_gbw_matches_ac(sized, corner, tmp_path):
-    sizing, out = sized
-    ugb = _unity_gain_frequency(out / "cells" / "opamp.spice", corner, sizing, tmp_path / corner)
+def test_predicted_gbw_matches_ac(sized, open_loop, corner):
+    sizing, _ = sized
+    ugb = open_loop[corner]["ugb"]
     predicted = sizing["predicted"][corner]["ugb_hz"]
     error = predicted / ugb - 1
     print(f"{corner}: predicted unity-gain frequency {predicted / 1e3:.1f} kHz, AC {ugb / 1e3:.1f} kHz, "
           f"{error * 100:+.1f}%")
     assert abs(error) <= 0.20
+
+
+@pytest.mark.parametrize("corner", CHECKED)
+def test_predicted_gain_matches_ac(sized, open_loop, corner):
+    sizing, _ = sized
+    figures = sizing["predicted"][corner]
+
+    # compare at 1 Hz, where the dominant pole already takes a little
+    frequency = 1.0
+    dominant = figures["gbw_hz"] / 10 ** (figures["dc_gain_db"] / 20)
+    predicted = figures["dc_gain_db"] - 10 * math.log10(1 + (frequency / dominant) ** 2)
+    simulated = open_loop[corner]["gain"]
+    print(f"{corner}: predicted gain {predicted:.2f} dB at 1 Hz, AC {simulated:.2f} dB, "
+          f"{predicted - simulated:+.2f} dB against a tolerance of {GAIN_TOLERANCE_DB:g} dB")
+    assert abs(predicted - simulated) <= GAIN_TOLERANCE_DB
+
+
+@pytest.mark.parametrize("corner", CHECKED)
+def test_predicted_phase_margin_matches_the_loop_bench(sized, corner, tmp_path):
+    sizing, out = sized
+    deck = (ROOT / "benches" / "opamp" / "loop.sp").read_text().replace("{vdd}", str(sizing["limits"]["vdd"]))
+    title, rest = deck.split("\n", 1)
+
+    # The prediction counts the output wiring of the layout, so the bench on
+    # the schematic carries it as a capacitor on out.
+    wiring = f"cwiring out 0 {sizing['inputs']['output_wiring']:g}"
+    text = "\n".join([title] + spice.corner_lines(corner) + [(out / "cells" / "opamp.spice").read_text(), wiring,
+                                                               rest])
+    bench = spice.run(text, tmp_path / corner)["pm_deg"]
+    predicted = sizing["predicted"][corner]["phase_margin_deg"]
+    print(f"{corner}: predicted phase margin {predicted:.1f} deg, loop bench {bench:.1f} deg, "
+          f"{predicted - bench:+.1f} deg against a tolerance of {PHASE_TOLERANCE_DEG:g} deg")
+    assert abs(predicted - bench) <= PHASE_TOLERANCE_DEG
+
+
+def _kit_matching(model):
+    """Threshold matching constant (V um) of a device, read from the kit's models_global.spice."""
+    text = (pdk.model_library().parent / "continuous" / "models_global.spice").read_text()
+    match = re.search(rf"sw_mm_vth0_{pdk.device_name(model)}\s*=\s*([-+0-9.eE]+)", text)
+    assert match, f"no sw_mm_vth0 for {model}"
+    return float(match.group(1))
+
+
+def test_matching_constants_are_the_kit_values():
+    for model in ("nfet_01v8", "pfet_01v8"):
+        kit = _kit_matching(model)
+        print(f"{model}: kit {kit * 1e3:.4g} mV um, kimta {pdk.VTH_MATCHING_MV_UM[model]:.4g} mV um")
+        assert pdk.VTH_MATCHING_MV_UM[model] == pytest.approx(kit * 1e3, rel=1e-9)
+
+
+def test_offset_sigma_by_hand(sized):
+    sizing, _ = sized
+    devices = sizing["devices"]
+    simulated = sizing["simulated"]["tt"]["devices"]
+
+    # Pelgrom terms of each device, its fingers averaged
+    def device_sigma(name):
+        device = devices[name]
+        # The kit scales the nfet's mismatch up for short and narrow fingers, so
+        # the load's term is taken from pdk with that factor.
+        if device["model"] == "pfet_01v8":
+            finger = _kit_matching("pfet_01v8") / math.sqrt(device["w"] * device["l"])
+        else:
+            finger = pdk.vth_sigma(device["model"], device["w"], device["l"])
+        return finger / math.sqrt(device["fingers"])
+
+    pair = math.hypot(device_sigma("M1"), device_sigma("M2"))
+    mirror = math.hypot(device_sigma("M3"), device_sigma("M4"))
+    ratio = simulated["M3"]["gm"] / simulated["M1"]["gm"]
+    hand = math.hypot(pair, ratio * mirror)
+    predicted = sizing["predicted"]["offset_sigma_v"]
+    print(f"pair {pair * 1e3:.3f} mV, mirror {mirror * 1e3:.3f} mV at its gate, gm3/gm1 {ratio:.3f} from ngspice: "
+          f"{hand * 1e3:.3f} mV by hand, {predicted * 1e3:.3f} mV predicted")
+    assert predicted == pytest.approx(hand, rel=0.03)
 
 
 @pytest.mark.parametrize("corner", CHECKED)
@@ -121,13 +213,31 @@ def test_netlist_has_no_multiplier_and_no_ideal_element(sized):
         assert not re.search(r"\bm\s*=", line), line
 
 
-def test_dummies_lie_below_the_table(sized):
+@pytest.mark.parametrize("corner", CHECKED)
+def test_dummies_lie_below_the_table(sized, corner):
     sizing, _ = sized
-    vsg = sizing["limits"]["vdd"] - sizing["nodes"]["tt"]["tail"]
-    vgs = -sizing["nodes"]["tt"]["n1"]
-    print(f"pair dummy VSG {-vsg:.3f} V, load dummy VGS {vgs:.3f} V: below the table's 0 V, not predicted")
-    with pytest.raises(gmid.TableError):
-        gmid.load("pfet_01v8", "tt").at(10.0, 4.0, 0.0, 0.3, -vsg)
+    vdd = sizing["limits"]["vdd"]
+    simulated = sizing["simulated"][corner]
+    devices = sizing["devices"]
+
+    # gate and body of each dummy in the written netlist, as table magnitudes
+    dummies = {"DP": ("M1", simulated["tail"] - vdd, vdd - simulated["tail"]),
+               "DL": ("M3", -simulated["n1"], simulated["n1"])}
+    for name, (like, vgs, vsb) in dummies.items():
+        device = devices[like]
+        table = gmid.load(device["model"], corner)
+        lowest = float(table.curve(device["w"], device["l"], 0.0, vsb).vgs[0])
+        edge = table.at(device["w"], device["l"], 0.0, vsb, lowest)
+        worst = max(abs(item["gds"]) for item in simulated["devices"][name]["each"])
+        print(f"{corner} {name}: gate at {vgs:.3f} V against the table's lowest {lowest:g} V; gds {worst:.3g} S "
+              f"in ngspice, {edge['gds']:.3g} S in the table at its lowest VGS")
+        assert vgs < lowest
+        with pytest.raises(gmid.TableError, match=re.escape(f"vgs = {vgs:g} V is outside {lowest:g} to")):
+            table.at(device["w"], device["l"], 0.0, vsb, vgs)
+
+        # A dummy below the table conducts less than the table's edge
+        assert edge["gds"] > 0
+        assert worst <= edge["gds"]
 
 
 def test_dummies_are_off(sized):

@@ -10,11 +10,20 @@ from conftest import ROOT
 LOOP = ROOT / "benches" / "opamp" / "loop.sp"
 CORNER = "tt"
 
+# Largest differences between the model and the transistors
+GAIN_TOLERANCE_DB = 0.5
+UGB_TOLERANCE = 0.10
+PHASE_TOLERANCE_DEG = 3.0
+
 
 def _loop_deck(sizing, lines):
     deck = LOOP.read_text().replace("{vdd}", f"{sizing['limits']['vdd']:g}")
     title, rest = deck.split("\n", 1)
-    return "\n".join([title] + lines + [rest])
+
+    # The model's p2 counts the output wiring of the layout, so the bench on
+    # the schematic carries it as a capacitor on out.
+    wiring = f"cwiring out 0 {sizing['inputs']['output_wiring']:g}"
+    return "\n".join([title] + lines + [wiring, rest])
 
 
 def _model_lines(osdi):
@@ -66,17 +75,41 @@ def test_generated_file_names_its_generator(sized, tmp_path):
 
 def test_model_loop_matches_the_prediction(sized, model_loop):
     figures = sized[0]["predicted"][CORNER]
-    print(f"predicted {figures['dc_gain_db']:.2f} dB, {figures['ugb_hz'] / 1e3:.2f} kHz; "
-          f"model {model_loop['gain_db']:.2f} dB, {model_loop['ugb_khz']:.2f} kHz")
+    print(f"predicted {figures['dc_gain_db']:.2f} dB, {figures['ugb_hz'] / 1e3:.2f} kHz, "
+          f"{figures['phase_margin_deg']:.1f} deg; model {model_loop['gain_db']:.2f} dB, "
+          f"{model_loop['ugb_khz']:.2f} kHz, {model_loop['pm_deg']:.1f} deg")
     assert model_loop["gain_db"] == pytest.approx(figures["dc_gain_db"], abs=0.5)
     assert model_loop["ugb_khz"] * 1e3 == pytest.approx(figures["ugb_hz"], rel=0.10)
+    assert model_loop["pm_deg"] == pytest.approx(figures["phase_margin_deg"], abs=1.0)
 
 
 def test_model_loop_matches_the_transistor_loop(model_loop, transistor_loop):
     print(f"{'loop at ' + CORNER:<16}{'model':>10}{'transistor':>12}")
     for name, unit in (("gain_db", "dB"), ("ugb_khz", "kHz"), ("pm_deg", "deg")):
         print(f"{name + ' (' + unit + ')':<16}{model_loop[name]:>10.2f}{transistor_loop[name]:>12.2f}")
-    assert model_loop["ugb_khz"] == pytest.approx(transistor_loop["ugb_khz"], rel=0.20)
+    assert model_loop["gain_db"] == pytest.approx(transistor_loop["gain_db"], abs=GAIN_TOLERANCE_DB)
+    assert model_loop["ugb_khz"] == pytest.approx(transistor_loop["ugb_khz"], rel=UGB_TOLERANCE)
+    assert model_loop["pm_deg"] == pytest.approx(transistor_loop["pm_deg"], abs=PHASE_TOLERANCE_DEG)
+
+
+@pytest.mark.parametrize("name, field", [("third", "p3_hz"), ("mirror", "mirror_pole_hz"),
+                                         ("mirror_zero", "mirror_zero_hz")])
+def test_non_positive_parameter_fails(sized, name, field, tmp_path):
+    sizing = sized[0]
+    figures = {**sizing["predicted"][CORNER], field: 0.0}
+    changed = {**sizing, "predicted": {**sizing["predicted"], CORNER: figures}}
+    print(f"writing the model with {field} = 0", flush=True)
+    with pytest.raises(veriloga.VerilogAError, match=rf"{CORNER}: model parameter {name} is 0, not positive"):
+        veriloga.write(changed, CORNER, tmp_path / "opamp.va")
+    assert not (tmp_path / "opamp.va").exists()
+
+
+def test_missing_corner_fails(sized, tmp_path):
+    sizing = sized[0]
+    changed = {**sizing, "predicted": {corner: figures for corner, figures in sizing["predicted"].items()
+                                       if corner != CORNER}}
+    with pytest.raises(veriloga.VerilogAError, match=rf"no predictions for corner {CORNER}"):
+        veriloga.write(changed, CORNER, tmp_path / "opamp.va")
 
 
 def test_garbled_model_fails_to_compile(sized, tmp_path):

@@ -25,6 +25,10 @@ def parameters(sizing, corner):
         "dominant": figures["gbw_hz"] / gain,
         "second": figures["p2_hz"],
         "zero": figures["zero_hz"],
+        "third": figures["p3_hz"],
+        "mirror": figures["mirror_pole_hz"],
+        "mirror_zero": figures["mirror_zero_hz"],
+        "transit": figures["transit_zero_hz"],
         "offset": figures["systematic_offset_mv"] * 1e-3,
         "level": sizing["inputs"]["input_common_mode"],
         "supply": figures["supply_a"],
@@ -33,7 +37,7 @@ def parameters(sizing, corner):
 
 def write(sizing, corner, path):
     values = parameters(sizing, corner)
-    for name in ("gain", "gm", "cin", "dominant", "second", "supply"):
+    for name in ("gain", "gm", "cin", "dominant", "second", "third", "mirror", "mirror_zero", "supply"):
         if not values[name] > 0:
             raise VerilogAError(f"{corner}: model parameter {name} is {values[name]:g}, not positive")
 
@@ -44,7 +48,7 @@ def write(sizing, corner, path):
 module {MODULE}(inp, inn, out, vdd, vss);
     inout inp, inn, out, vdd, vss;
     electrical inp, inn, out, vdd, vss;
-    electrical stage, pole;
+    electrical stage, pole, doublet, last;
 
     // small-signal figures of the sized op-amp
     parameter real gain = {values['gain']:.6e} from (0:inf);
@@ -53,6 +57,10 @@ module {MODULE}(inp, inn, out, vdd, vss);
     parameter real dominant = {values['dominant']:.6e} from (0:inf);
     parameter real second = {values['second']:.6e} from (0:inf);
     parameter real zero = {values['zero']:.6e};
+    parameter real third = {values['third']:.6e} from (0:inf);
+    parameter real mirror = {values['mirror']:.6e} from (0:inf);
+    parameter real mirror_zero = {values['mirror_zero']:.6e} from (0:inf);
+    parameter real transit = {values['transit']:.6e};
     parameter real offset = {values['offset']:.6e};
     parameter real level = {values['level']:.6e};
     parameter real supply = {values['supply']:.6e} from [0:inf);
@@ -62,21 +70,27 @@ module {MODULE}(inp, inn, out, vdd, vss);
     parameter real knee = 1m from (0:inf);
     parameter real rout = 10 from (0:inf);
 
-    real r1, c1, r2, c2, feed, high, low, target;
+    real r1, c1, r2, c2, c3, c4, feed, feed_mirror, feed_transit, high, low, shaped, paired, target;
 
     analog begin
         r1 = gain / gm;
         c1 = 1 / (2 * `M_PI * dominant * r1);
         r2 = 1k;
         c2 = 1 / (2 * `M_PI * second * r2);
+        c3 = 1 / (2 * `M_PI * mirror * r2);
+        c4 = 1 / (2 * `M_PI * third * r2);
         high = V(vdd) - margin;
         low = V(vss) + margin;
 
-        // The feed-forward weight places the zero at p2 / feed, so a negative
-        // zero frequency gives a right half-plane zero and zero = 0 gives none.
+        // Each feed-forward weight places a zero at its pole over the weight, so
+        // a negative zero frequency gives a right half-plane zero and 0 gives none.
         feed = 0;
         if (zero != 0)
             feed = second / zero;
+        feed_mirror = mirror / mirror_zero;
+        feed_transit = 0;
+        if (transit != 0)
+            feed_transit = third / transit;
 
         // input capacitance
         I(inp, vss) <+ cin * ddt(V(inp, vss));
@@ -94,8 +108,16 @@ module {MODULE}(inp, inn, out, vdd, vss);
         // second pole
         I(pole) <+ (V(pole) - V(stage)) / r2 + c2 * ddt(V(pole));
 
-        // zero and output
-        target = V(pole) + feed * (V(stage) - V(pole));
+        // zero of Rz
+        shaped = V(pole) + feed * (V(stage) - V(pole));
+
+        // mirror pole and zero
+        I(doublet) <+ (V(doublet) - shaped) / r2 + c3 * ddt(V(doublet));
+        paired = V(doublet) + feed_mirror * (shaped - V(doublet));
+
+        // pole of Rz and the pair's right half-plane zero, then the output
+        I(last) <+ (V(last) - paired) / r2 + c4 * ddt(V(last));
+        target = V(last) + feed_transit * (paired - V(last));
         I(out) <+ (V(out) - target) / rout;
 
         // quiescent supply current

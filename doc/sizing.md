@@ -46,15 +46,17 @@ The report's sizes are only compared, never used as targets, because its process
 
 ## Predictions
 
-The sizer predicts each device's point from the tables at the node voltages of the follower and then the small-signal figures below. The unity-gain frequency comes from a pole-zero model with the dominant pole, p2, the zero of Rz, the pole of Rz with the first-stage capacitance, and the mirror's pole-zero pair at n1.
+The sizer predicts each device's point from the tables at the node voltages of the follower and then the small-signal figures below. The unity-gain frequency and the phase margin come from a pole-zero model of the loop with the dominant pole, p2, the zero of Rz, the pole of Rz with the first-stage capacitance, the mirror's pole-zero pair at n1 and a right half-plane zero of the input pair.
 
-| corner | gm1/(2 pi Cc) | unity-gain frequency | p2 | zero | phase margin | DC gain |
-|---|---|---|---|---|---|---|
-| `tt` | 309 kHz | 324 kHz | 656 kHz | 449 kHz | 87.7 deg | 88.5 dB |
-| `ss_hot` | 257 kHz | 315 kHz | 595 kHz | 290 kHz | 96.6 deg | 89.1 dB |
-| `ff_cold` | 425 kHz | 401 kHz | 750 kHz | 740 kHz | 77.9 deg | 88.4 dB |
+The last two come from the charge partition of the kit's models (`xpart = 0`), which gives the drain 40% of the channel charge. The drain current of a device then lags its gate by 0.4 Cgs/gm, which for the long pair in weak inversion is a right half-plane zero near 2.3 MHz and costs about 8 degrees at the unity-gain frequency. The same lag in M4 moves the mirror's zero up from twice its pole, and the diode M3 takes its own drain share off the capacitance at n1. The output's capacitance includes the gate of M1, with half of its gate-source part because the tail follows the input by half.
 
-The predicted supply current is 1.50 uA at every corner, and the offset sigma from the kit's matching constants is 1.19 mV (`make opamp` at commit e373401). The nfet model scales its threshold mismatch by a factor that grows for short and narrow devices, 1.21 for the 1/16 um load, and the prediction applies it.
+| corner | gm1/(2 pi Cc) | unity-gain frequency | p2 | zero | mirror pole and zero | phase margin | DC gain |
+|---|---|---|---|---|---|---|---|
+| `tt` | 309 kHz | 326 kHz | 617 kHz | 449 kHz | 972 kHz, 2.44 MHz | 77.5 deg | 88.5 dB |
+| `ss_hot` | 257 kHz | 317 kHz | 562 kHz | 290 kHz | 874 kHz, 2.19 MHz | 86.6 deg | 89.1 dB |
+| `ff_cold` | 425 kHz | 404 kHz | 702 kHz | 739 kHz | 1.10 MHz, 2.76 MHz | 65.3 deg | 88.4 dB |
+
+The predicted supply current is 1.50 uA at every corner, and the offset sigma from the kit's matching constants is 1.18 mV. These figures come from the sizer run on the tables of commit 41e9d03. The nfet model scales its threshold mismatch by a factor that grows for short and narrow devices, 1.21 for the 1/16 um load, and the prediction applies it.
 
 The tables hold no noise data, so the sizer runs the pair and the load each alone in ngspice at its predicted point, with its fingers in parallel, and reads the gate-referred density at 1 kHz. The input noise is then the pair's and the load's in root-sum-square, the load's scaled by gm3/gm1. It comes to 320, 340 and 269 nV/rtHz at `tt`, `ss_hot` and `ff_cold`, of which the load gives 216, 242 and 190 nV/rtHz at its gate. The sizer stops at step 7 when the noise times a 1.1 margin is over the limit, as it does for a load of 0.42/8 um fingers.
 
@@ -65,11 +67,16 @@ Note that Rz at `ss_hot` is nearly twice its `ff_cold` value (589 against 308 kO
 | check | result at `tt`, `ss_hot`, `ff_cold` | test |
 |---|---|---|
 | ID, gm and gds of M1 to M8, and gds of M9, against ngspice `.op` of the written netlist | within 0.3% | `tests/test_opamp.py` |
-| predicted unity-gain frequency against an AC simulation of the netlist | -2.9%, -5.3%, -2.5% | `tests/test_opamp.py` |
+| predicted unity-gain frequency against an AC simulation of the netlist, within 20% | -2.3%, -4.6%, -1.7% | `tests/test_opamp.py` |
+| predicted DC gain against the same AC simulation at 1 Hz, within 1 dB | +0.01, +0.02, +0.01 dB | `tests/test_opamp.py` |
+| predicted phase margin against the `loop` bench on the netlist with the output wiring added, within 3 deg | -1.5, -1.5, -1.3 deg | `tests/test_opamp.py` |
 | gm1/(2 pi Cc) against a hand calculation from gm1 and the kit's MIM formula | equal | `tests/test_opamp.py` |
+| offset sigma against a hand figure from the kit's `sw_mm_vth0` constants and gm3/gm1 from ngspice, within 3% | 1.183 against 1.186 mV at `tt` | `tests/test_opamp.py` |
 | predicted input noise against the `noise` bench on the netlist | within 0.1% | `tests/test_opamp.py` |
 
-The dummies are not predicted. Their gates sit below the table's VGS range (VSG = -0.32 V for the pair's dummies, VGS = -0.61 V for the load's), and a lookup outside the table fails by design.
+The figures are from the test run of the same tables. The loop bench adds the 0.2 pF of output wiring that the prediction counts for the layout. Without it the bench reads about 0.8 deg more.
+
+The dummies are not predicted. Their gates sit below the table's VGS range (VSG = -0.32 V for the pair's dummies, VGS = -0.61 V for the load's at `tt`), and a lookup outside the table fails by design. The test also holds each dummy's gds in ngspice below the table's gds at its lowest VGS.
 
 ## Testbenches
 
@@ -101,7 +108,7 @@ signoff runs every bench on the netlist that Magic extracts, with wire resistanc
 
 The stretch row `cmrr_mismatch` holds the `cmrr` bench to 80 dB on each of 40 mismatch samples at `tt`. signoff at commit 48144d1 (a CI run on a clean clone), whose op-amp is the one above, gave 40 values from 79.34 to 111.1 dB after extraction, and sample 34 misses by 0.66 dB. The row stands as `unmet:cmrr_mismatch` on `signoff/pending`, and no design change has been tried for it.
 
-The two offset figures come from different random draws, because the extracted netlist numbers its devices in another order, and earlier extractions gave 1.52 mV. With 40 samples each estimate carries about 11% of standard error. The 500-sample run below settles it at 1.11 mV. The phase margin from the `loop` bench is 10 to 20 degrees below the sizer's prediction, so the prediction serves only as a first check. The rejection of `vss` sits near GBW/f, the bound of plain Miller compensation, and stays open in `signoff/pending`.
+The two offset figures come from different random draws, because the extracted netlist numbers its devices in another order, and earlier extractions gave 1.52 mV. With 40 samples each estimate carries about 11% of standard error. The 500-sample run below settles it at 1.11 mV. The rejection of `vss` sits near GBW/f, the bound of plain Miller compensation, and stays open in `signoff/pending`.
 
 ## Planted faults
 
@@ -134,6 +141,6 @@ No crossing stops the block or misses a row. Note that a resistive divider from 
 
 ## Behavioural model
 
-`make opamp` writes `build/opamp/opamp_va.va`, a Verilog-A module `opamp_va` with the ports `inp`, `inn`, `out`, `vdd` and `vss`. Its parameters come from the sizer's `tt` predictions: the DC gain, the dominant pole, p2, the zero of Rz, the input capacitance of M1, the systematic offset, the supply current, and output limits 50 mV inside the rails. The limit clamps the internal first-stage node, so that Newton converges when the follower starts saturated. OpenVAF compiles it, and ngspice loads it with `pre_osdi`.
+`make opamp` writes `build/opamp/opamp_va.va`, a Verilog-A module `opamp_va` with the ports `inp`, `inn`, `out`, `vdd` and `vss`. Its parameters come from the sizer's `tt` predictions: the DC gain, the dominant pole, p2, the zero of Rz, the pole of Rz, the mirror's pole and zero, the pair's right half-plane zero, the input capacitance of M1, the systematic offset, the supply current, and output limits 50 mV inside the rails. The limit clamps the internal first-stage node, so that Newton converges when the follower starts saturated. OpenVAF compiles it, and ngspice loads it with `pre_osdi`.
 
-`tests/test_veriloga.py` runs the `loop` bench on the model and on the transistor netlist at `tt`. In the test run of 2026-12-23 the model gave 88.44 dB and 344.5 kHz against 88.42 dB and 330.1 kHz for the transistors (4.4% high). The model's phase margin is about 20 degrees higher, because it leaves out the mirror's pole and zero and the pole of Rz with the first-stage capacitance.
+`tests/test_veriloga.py` runs the `loop` bench on the model and on the transistor netlist at `tt`, both with the 0.2 pF of output wiring. The model must agree with the transistors within 0.5 dB of gain, 10% of unity-gain frequency and 3 deg of phase margin. In the test run on the tables of commit 41e9d03 the model gave 88.43 dB, 325.7 kHz and 77.5 deg against 88.42 dB, 327.1 kHz and 78.9 deg for the transistors.
