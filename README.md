@@ -4,7 +4,7 @@ kimta sizes analog blocks for the SKY130 1.8 V devices with the gm/ID method. It
 
 ## Current state
 
-The gm/ID tables of both devices are built at five corners (`make tables`, about 4 minutes on 8 cores) and committed in `data/gmid/`, with the fitted slope factor n and lambda in `data/gmid/fits.csv`. `doc/characterisation.md` describes the sweeps, the lookups and the fits, and `make plots` draws the report's five-step figures into `build/plots/`.
+The gm/ID tables of both devices are built at five corners (`make tables`, which prints its time, about 2 minutes on 5 or more cores) and committed in `data/gmid/` (33.5 MB of xz), with the fitted slope factor n and lambda in `data/gmid/fits.csv`. `doc/characterisation.md` describes the sweeps, the lookups and the fits, and `make plots` draws the report's five-step figures into `build/plots/`.
 
 `make opamp` sizes the two-stage Miller op-amp from the committed tables in nine steps and writes `build/opamp/sizing.json` and the netlist `build/cells/opamp.spice` (committed as `cells/opamp.spice`). `doc/sizing.md` gives the steps, the sized devices and the predictions.
 
@@ -31,7 +31,7 @@ The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abs
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means that a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off.
 
-The Python packages (numpy, scipy, klayout, gdstk and pytest, with matplotlib as the optional extra `plot`) are installed from PyPI into `.venv` by make. Every package named here is served by PyPI, and none is replaced by a substitute.
+The Python packages (numpy, scipy, klayout, gdstk and pytest, with matplotlib as the optional extra `plot`) are installed from PyPI into `.venv` by make. Every package named here is served by PyPI, and none is replaced by a substitute. The layout check reads the built GDS with gdstk, so that it shares no reader with the `klayout.db` generator that wrote the file.
 
 ## Getting started
 
@@ -43,7 +43,7 @@ To build the cells from source into `build/` and sign them off, run:
 make signoff
 ```
 
-This rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells, checks that each row cell has one closed guard ring around every gate and that the gate centroids of its two devices coincide (`make inspect`), sizes the comparator, runs `signoff run signoff/opamp.toml` and `signoff run signoff/comparator.toml`, checks that every comparator row was measured, and then prints the open rows of `signoff/pending`. Most of its time goes to the tables, about 7 minutes on 8 cores.
+This rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells, checks the guard ring of every cell and of every member of the block, judged by implant, well and net, and the gate centroids of every matched group (`make inspect`), sizes the comparator, runs `signoff run signoff/opamp.toml` and `signoff run signoff/comparator.toml`, checks that every comparator row was measured, and then prints the open rows of `signoff/pending`. Most of its time goes to sizing the comparator and to the two signoff runs.
 
 To run the tests, run:
 
@@ -79,3 +79,9 @@ Generated netlists in `cells/` must not be edited. Change `designs/opamp.toml` o
 ## Open items
 
 `signoff/pending` holds one row for each open item. Rows under `opamp` and `comparator` are read by signoff, and a reason that starts with `tool:` marks an item that signoff cannot judge for this design. Rows under `unmet` are built rows that miss their limit, with the best figure. Rows under `unbuilt` are the project's own list of what the specification asks for and does not exist yet. A row must be removed once nothing fails under it. No release is cut while the file holds a row.
+
+A test case that still fails is kept as a listed miss. It is marked with `listed_miss` in `tests/conftest.py`, which pytest reports as xfail in its summary, and it fails the run once it passes, so that the list only shrinks. `kimta inspect` keeps its own list of matched pairs that the drawn layout misses, prints their distances on every run and fails once one meets the check. These misses are listed now.
+
+| miss | figure | where |
+|---|---|---|
+| M7's gate centroid against M8 and M5 in the block | 31.146 um against one grid step | `tests/test_layout.py`, `kimta/layout/inspect.py` |
