@@ -3,6 +3,7 @@
 import csv
 import datetime
 import json
+import math
 import subprocess
 import tomllib
 from pathlib import Path
@@ -22,11 +23,16 @@ def read_values(path):
         reader = csv.DictReader(handle)
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
             raise DatasheetError(f"{path}: columns {reader.fieldnames} are not signoff's")
-        for number, record in enumerate(reader, start=2):
+        for record in reader:
+            number = reader.line_num
+            if None in record or None in record.values():
+                raise DatasheetError(f"{path}:{number}: fields do not match the columns {reader.fieldnames}")
             try:
                 value = float(record["value"])
             except (TypeError, ValueError):
                 raise DatasheetError(f"{path}:{number}: unreadable value {record['value']!r}") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{number}: value {record['value']!r} is not finite")
             rows.setdefault(record["row"], []).append((record["where"], value, record["unit"], record["netlist"]))
     if not rows:
         raise DatasheetError(f"{path}: no values")
@@ -35,6 +41,9 @@ def read_values(path):
 
 def worst(values, bound):
     """The value nearest the limit: the least for a min row, the greatest for a max row."""
+    # min() and max() keep whichever comes first around a nan, so refuse one
+    if not values or not all(math.isfinite(item[1]) for item in values):
+        raise DatasheetError(f"no finite values to pick the worst of: {values!r}")
     if bound == "min":
         return min(values, key=lambda item: item[1])
     if bound == "max":
