@@ -414,3 +414,88 @@ One reviewer read only the requirements, the plan, ``doc/comparator.md``, the de
      - Low
      - The dummy's source takes the whole outer strip.
      - ``cells/comparator.spice``, held by signoff's ``rebuilt``.
+   * - 54
+     - A doubled second-stage gain term passed every test (94.5 dB predicted against 88.4 dB from the loop bench), because the predicted gain had no second simulation.
+     - High
+     - The predicted DC gain is compared with an open-loop AC run of the written netlist at three corners.
+     - ``tests/test_opamp.py``: ``test_predicted_gain_matches_ac``, within 1 dB (+0.01 to +0.02 dB with the tables of commit 41e9d03).
+   * - 55
+     - The predicted phase margin was 8 to 12 degrees above the ``loop`` bench. The kit's models give the drain 40% of the channel charge (``xpart = 0``), so each drain current lags its gate by 0.4 Cgs/gm, about 63 ns for the long input pair, which the prediction left out.
+     - Medium
+     - The prediction adds the pair's lag as a right half-plane zero and M4's lag to the mirror zero, M1's gate to the output node, and the overlap capacitances to every gate.
+     - ``tests/test_opamp.py``: ``test_predicted_phase_margin_matches_the_loop_bench``, within 3 deg (-1.3 to -1.5 deg at three corners).
+   * - 56
+     - A halved offset sigma passed every test (0.52 mV against 1.05 mV).
+     - High
+     - The offset sigma is compared with a hand figure from the kit's matching constants and gm3/gm1 of the ngspice operating point.
+     - ``tests/test_opamp.py``: ``test_offset_sigma_by_hand`` and ``test_matching_constants_are_the_kit_values``, within 3%.
+   * - 57
+     - The Verilog-A model read about 100 degrees of phase margin against 79.7 from the transistors, and a flipped zero sense passed every test (24.8 deg with the same UGB).
+     - High
+     - The model gains the mirror's pole and zero, the pole of Rz and the pair's lag, and is held to the transistor loop.
+     - ``tests/test_veriloga.py``: gain within 0.5 dB, UGB within 10% and phase margin within 3 deg of the transistor loop, and within 1 deg of the prediction.
+   * - 58
+     - A halved centroid distance in the layout check passed every layout test, and the pick of the worst matched pair had no test.
+     - Medium
+     - The A B A B cases are held to the finger-pitch arithmetic, and the worst pair is picked by its own function.
+     - ``tests/test_layout.py``: ``test_abab_centroid_distance`` (one and two pitches within 1 nm) and ``test_worst_pair_in_both_orders``.
+   * - 59
+     - A block ring made p+ tap in n-well, a cut M6 ring and an M6 ring made n-tap all passed the layout check, and a failing ring was not named.
+     - High
+     - The check reads the tap type from the implant and the well, judges every member ring of a block with its own type and net, and names the ring that fails.
+     - ``tests/test_layout.py``: ``test_edited_block_fails`` with seven edits of a built ``opamp.gds``, and ``test_ring_type_and_net``.
+   * - 60
+     - The check skipped groups whose finger order the placer chooses (the M8/M5 mirror and M7), although ``doc/layout.md`` called the mirror common-centroid.
+     - Medium
+     - Every two devices of a matched group are checked. M8 and M5 meet the check. M7 sits 31.146 um from both in the block, which stacks the ``opamp_m7`` placements below the mirror.
+     - ``tests/test_layout.py``: ``test_block_centroids``, with M8-M7 and M5-M7 as listed misses, and ``kimta inspect``, which prints them on every run.
+   * - 61
+     - In a scan of 144 lookups between grid points, 16 read gds more than 10% off, all at VDS of 0.075 or 0.15 V (-16.2% for a pfet of L = 0.5 um at 1 uA per square). A 1/1 um nfet at VSB 0.15 V and VGS 0.45 V read ID 45% high, because VSB was interpolated linearly in weak inversion.
+     - High
+     - VDS points at 0.075, 0.15 and 0.25 V, and ID, gm, gds, gmb and cgg interpolated geometrically in VGS and VSB.
+     - ``tests/test_lookups.py``: 279 lookups per device between grid points against ngspice within 10% (worst 9.4%), and the two cases of the review (within 1%).
+   * - 62
+     - The gate capacitance that the sizer used left out the overlap capacitances, which add 12 to 23% to the nfet's at L of 1 um and below.
+     - Medium
+     - The tables carry cgso and cgdo, and the sizers use cgg + cgso + cgdo.
+     - ``tests/test_gmid.py``: the gate capacitance against a single-device ``.op`` within 1%, and the overlaps' share at L = 0.5 and 1 um.
+   * - 63
+     - ``fits.csv`` gave n only from the steepest slope, which lies at 1e-19 to 1e-13 A, where no device of the blocks works.
+     - Low
+     - ``n_10na`` gives n = 1/(UT gm/ID) at 10 nA per square beside it.
+     - ``tests/test_fits.py``: ``test_working_n_matches_the_current_slope``, within 5%.
+   * - 64
+     - The committed tables were 100 MB of xz, and each regeneration added as much to the history.
+     - Medium
+     - A VGS step of 25 mV with the three new VDS points gives 33.5 MB.
+     - The lookup and prediction tests above, on the tables of commit 41e9d03.
+   * - 65
+     - ``make opamp`` started one ngspice run per job whatever the core count, and CI had not been timed on 2 cores.
+     - Low
+     - Every parallel run is capped at the cores that the process may use (its affinity, so ``taskset`` counts), and ``.ci/run`` prints each stage's time.
+     - ``tests/test_sizer.py``, and the 2-core CI run recorded in the README.
+   * - 66
+     - ``.ci/run`` ended its pending stage with ``|| true``, so a missing or unreadable ``signoff/pending`` passed.
+     - Medium
+     - ``kimta pending`` reads the list and fails on a missing file, an unreadable file or a garbled row, and CI fails with it.
+     - ``tests/test_pending.py``.
+   * - 67
+     - ``test_edges_of_the_table_load`` asserted nothing, and ``test_dummies_lie_below_the_table`` could not fail because its gate voltage was always negative.
+     - Low
+     - The edge test holds the current at zero drain voltage and the body effect at the far corner, and the dummy test uses the dummies' bias from the written netlist's operating point.
+     - ``tests/test_gmid.py`` and ``tests/test_opamp.py``.
+   * - 68
+     - ``pyproject.toml`` installed gdstk, but no module imported it.
+     - Low
+     - The layout check reads the built GDS with gdstk, so it shares no reader with the ``klayout.db`` generator.
+     - ``tests/test_layout.py``.
+   * - 69
+     - The MIM side bound passed when loosened by a factor of 2, and the lower bound of ``by_density`` passed when dropped (below the table it clamped to VGS = 0). The minimum length, step 5's second-stage budget, the final checks on bandwidth at ss_hot, phase margin, gain, M5 headroom and offset, and the VDS bound and rising-current check of ``by_density`` had no case just past them.
+     - Medium
+     - Each check is written as "limit not met", so a nan figure also stops the sizer.
+     - ``tests/test_limits.py``: a case just past and one at or just inside each limit, and a nan for each final check. Each check was loosened once in a copy, and a case failed for all 26 changes.
+   * - 70
+     - ``datasheet.read_values`` accepted ``nan``, and the worst value then depended on the row order (with the nan row last, phase margin showed met at 64 degrees).
+     - Medium
+     - ``read_values`` and ``worst`` refuse a value that is not finite and a row with the wrong field count, naming the file and line.
+     - ``tests/test_datasheet.py``: nan and inf on either line, ``worst`` of unequal values in every order.
