@@ -53,7 +53,15 @@ make test
 
 This runs pytest on `tests/`.
 
-CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the two signoff runs side by side, and fails when either signoff run or the comparator's measured check fails. A whole CI run took 19 minutes on this machine's 8 cores at commit 7e1b219, 8.5 of them in the tests. It has not been timed on 2 cores.
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the two signoff runs side by side, and fails when either signoff run, the comparator's measured check or the listing of `signoff/pending` fails. It sizes the comparator once, before the tests, and the tests read that sizing through `KIMTA_COMPARATOR_BUILD`. Each stage prints its time. A run on a clean clone of commit f1a43b6, restricted to 2 cores with `taskset -c 0,1` and an empty HOME, passed in 38 min 12 s against the 60-minute limit.
+
+| stage | time on 2 cores |
+|---|---|
+| `make comparator`, with the virtual environment | 13 min 15 s |
+| `make test` | 11 min 53 s |
+| `make tables` | 3 min 8 s |
+| `make inspect` | 39 s |
+| both signoff runs side by side | 9 min 17 s |
 
 Three more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` from the last sign-off run, `make mc500` runs 500 mismatch samples of the offset bench, and `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V.
 
