@@ -189,6 +189,7 @@ class Table:
         names = list(curve.values)
         columns = np.stack([curve.values[name] for name in names], axis=1)
         point = dict(zip(names, (float(value) for value in between(vgs, curve.vgs, columns, names))))
+        point["cgate"] = gate_capacitance(point)
         point.update(vgs=vgs, w=curve.w, l=curve.l, vds=vds, vsb=vsb)
         point["gmid"] = point["gm"] / point["id"] if point["id"] > 0 else 0.0
         point["density"] = point["id"] / (curve.w / curve.l)

@@ -94,7 +94,7 @@ def _sample(job):
 def test_offset_prediction_within_the_band_of_40_samples(comparator_sized, tmp_path):
     sizing, out = comparator_sized
     jobs = [(_netlist(out), seed, tmp_path / f"sample_{seed}") for seed in range(1, SAMPLES + 1)]
-    with ThreadPoolExecutor(max_workers=min(SAMPLES, os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=min(SAMPLES, spice.cores())) as pool:
         offsets = list(pool.map(_sample, jobs))
     measured = statistics.stdev(offsets)
     predicted = sizing["checked"]["rows"]["offset_sigma"]["tt"]

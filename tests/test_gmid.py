@@ -126,6 +126,10 @@ def test_overlaps_add_to_short_gates(device):
         assert point["cgate"] == pytest.approx(point["cgg"] * (1 + shares[-1]), rel=1e-9)
     assert shares[0] > shares[1] > 0.02
 
+    # between grid points the sum is taken after the interpolation
+    point = table.at(1.0, 0.5, 0.5, 0.15, 0.8125)
+    assert point["cgate"] == pytest.approx(point["cgg"] + point["cgso"] + point["cgdo"], rel=1e-12)
+
 
 def test_edges_of_the_table_load(nfet):
     # no drain voltage, no current, at the near corner of the grid
