@@ -6,7 +6,8 @@ VPY := $(VENV)/bin/python
 DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc opamp
 
-.PHONY: all venv tables update-tables plots opamp comparator cells inspect test signoff datasheet mc500 crossings clean
+.PHONY: all venv tables update-tables plots opamp comparator cells comparator-cells inspect wirecap test signoff datasheet \
+	mc500 crossings comparator-crossings clean
 
 all: cells
 
@@ -42,8 +43,18 @@ comparator: $(VENV)/stamp
 cells: opamp
 	$(VPY) -m kimta.cli cells --design $(DESIGN) --sizing build/opamp/sizing.json --out build $(CELLS)
 
-inspect: cells
+# Draw the comparator from the sizing that make comparator wrote
+comparator-cells: $(VENV)/stamp
+	$(VPY) -m kimta.cli cells --design designs/comparator.toml --sizing build/comparator/sizing.json --out build comparator
+
+inspect: cells comparator-cells
 	$(VPY) -m kimta.cli inspect --design $(DESIGN) --sizing build/opamp/sizing.json --out build
+	$(VPY) -m kimta.cli inspect --design designs/comparator.toml --sizing build/comparator/sizing.json --out build
+
+# Hold the wire capacitance of each differential pair in signoff's extraction
+wirecap: $(VENV)/stamp
+	$(VPY) -m kimta.cli wirecap --netlist build/signoff/opamp/netlists/opamp.spice --design $(DESIGN) --cell opamp
+	$(VPY) -m kimta.cli wirecap --netlist build/signoff/comparator/netlists/comparator.spice --design designs/comparator.toml --cell comparator
 
 test: $(VENV)/stamp
 	$(VPY) -m pytest -v
@@ -65,6 +76,18 @@ mc500: cells
 # Outside CI: the crossings of corners and passives, and the loop at a 1.2 V output
 crossings: cells
 	signoff sim signoff/opamp_crossings.toml op loop loop_high --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low_supply,ss_hot_passives_low,ff_cold_passives_high
+
+# Outside CI: the comparator's shortest bench, and cmp_decide for the rows it
+# alone measures, at its corners and the crossings on the extracted netlist
+# (NETLIST=--schematic for the schematic). signoff sim runs a corner list in
+# parallel, so each corner is run alone.
+NETLIST ?=
+COMPARATOR_CORNERS := tt ss_hot ff_cold ss_cold ff_hot_low_supply ss_hot_passives_low ff_cold_passives_high
+comparator-crossings: comparator-cells
+	status=0; for corner in $(COMPARATOR_CORNERS); do \
+	  signoff sim signoff/comparator_crossings.toml cmp_kick cmp_decide --corner $$corner $(NETLIST) \
+	    --out build/signoff/comparator_crossings/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -10,14 +10,21 @@ from kimta import netlist, pdk
 from kimta.layout import opamp as opamp_layout
 
 
-def build_cells(arguments):
-    if arguments.sizing:
-        from kimta import opamp
+def sized(design_path, sizing_path):
+    """The design with a sizer's sizes, or as written when there is no sizing."""
+    if not sizing_path:
+        return design_file.load(design_path)
+    from kimta import comparator, opamp
 
-        sizing = json.loads(Path(arguments.sizing).read_text())
-        design = opamp.sized_design(sizing, arguments.design)
-    else:
-        design = design_file.load(arguments.design)
+    sizing = json.loads(Path(sizing_path).read_text())
+    sizers = {"kimta.opamp": opamp, "kimta.comparator": comparator}
+    if sizing.get("generator") not in sizers:
+        raise design_file.DesignError(f"{sizing_path}: written by {sizing.get('generator')!r}, not a kimta sizer")
+    return sizers[sizing["generator"]].sized_design(sizing, design_path)
+
+
+def build_cells(arguments):
+    design = sized(arguments.design, arguments.sizing)
     out = Path(arguments.out)
     names = arguments.cells or list(design.cells)
     for name in names:
@@ -42,12 +49,7 @@ def build_cells(arguments):
 def inspect_cells(arguments):
     from kimta.layout import inspect, tech
 
-    if arguments.sizing:
-        from kimta import opamp
-
-        design = opamp.sized_design(json.loads(Path(arguments.sizing).read_text()), arguments.design)
-    else:
-        design = design_file.load(arguments.design)
+    design = sized(arguments.design, arguments.sizing)
     names = arguments.cells or [name for name, cell in design.cells.items()
                                 if len(cell.devices) == 2 and cell.pattern != "auto" or cell.members]
     for name in names:
@@ -139,9 +141,52 @@ def run_pending(arguments):
 def run_datasheet(arguments):
     from kimta.views import datasheet
 
-    path = datasheet.write(arguments.values, arguments.limits, arguments.sizing, arguments.out,
-                           commit=arguments.commit)
+    paths = datasheet.default_paths(arguments.block)
+    path = datasheet.write(arguments.values or paths["values"], arguments.limits or paths["limits"],
+                           arguments.sizing or paths["sizing"], arguments.out or paths["out"],
+                           commit=arguments.commit, block=arguments.block)
     print(f"datasheet: {path}", flush=True)
+
+
+def run_wirecap(arguments):
+    from kimta import wirecap
+
+    design = design_file.load(arguments.design, require_sizes=False)
+    if arguments.cell not in design.cells:
+        raise design_file.DesignError(f"{design.path}: no cell {arguments.cell}")
+    caps = wirecap.read(arguments.netlist)
+
+    # print every pair before failing on any
+    failure = None
+    try:
+        rows = wirecap.check_pairs(caps, design.cells[arguments.cell].pairs)
+    except wirecap.PairError as error:
+        rows, failure = error.rows, error
+    for first, second, left, right, difference in rows:
+        print(f"pair {first}/{second}: {left:.2f} fF / {right:.2f} fF, {difference * 100:.1f} %", flush=True)
+    if failure:
+        raise failure
+    print(f"every pair of {arguments.cell} within 10 % in {arguments.netlist}", flush=True)
+
+
+def run_comparator_va(arguments):
+    from kimta.views import comparator_va
+
+    params = comparator_va.parameters(arguments.values, arguments.corner)
+    path = comparator_va.write(params, arguments.out)
+    print(f"comparator model at {arguments.corner}: delay {params['delay'] * 1e9:g} ns, hysteresis "
+          f"{params['hysteresis'] * 1e3:g} mV, threshold {params['threshold'] * 1e3:g} mV: {path}", flush=True)
+
+
+def run_wiring(arguments):
+    from kimta import comparator, wirecap
+
+    caps = wirecap.read(arguments.netlist)
+    terms = wirecap.wiring_terms(caps, comparator.WIRING_NODES, ("inp", "inn"), ("d1", "d2"))
+    print("[wiring]")
+    print(f'extraction = "{arguments.source}"')
+    for key, value in terms.items():
+        print(f"{key} = {value * 1e-15:.3e}")
 
 
 def main(argv=None):
@@ -182,13 +227,28 @@ def main(argv=None):
     items = commands.add_parser("pending", help="print the open items, failing on a missing or unreadable list")
     items.add_argument("--file", default="signoff/pending")
     items.set_defaults(run=run_pending)
-    sheet = commands.add_parser("datasheet", help="write the op-amp datasheet from signoff's values")
-    sheet.add_argument("--values", default="build/signoff/opamp/spec/values.csv")
-    sheet.add_argument("--limits", default="signoff/opamp.limits.toml")
-    sheet.add_argument("--sizing", default="build/opamp/sizing.json")
-    sheet.add_argument("--out", default="doc/datasheets/opamp.md")
+    sheet = commands.add_parser("datasheet", help="write a block's datasheet from signoff's values")
+    sheet.add_argument("--block", choices=["opamp", "comparator"], default="opamp")
+    sheet.add_argument("--values", default=None, help="default build/signoff/BLOCK/spec/values.csv")
+    sheet.add_argument("--limits", default=None, help="default signoff/BLOCK.limits.toml")
+    sheet.add_argument("--sizing", default=None, help="default build/BLOCK/sizing.json")
+    sheet.add_argument("--out", default=None, help="default doc/datasheets/BLOCK.md")
     sheet.add_argument("--commit", default=None, help="commit of the sign-off run; default HEAD")
     sheet.set_defaults(run=run_datasheet)
+    pairs = commands.add_parser("wirecap", help="hold the wire capacitance of each differential pair within 10 %%")
+    pairs.add_argument("--netlist", required=True, help="flat netlist extracted by signoff")
+    pairs.add_argument("--design", required=True)
+    pairs.add_argument("--cell", required=True)
+    pairs.set_defaults(run=run_wirecap)
+    model = commands.add_parser("comparator-va", help="write the comparator's Verilog-A model from signoff's values")
+    model.add_argument("--values", default="build/signoff/comparator/spec/values.csv")
+    model.add_argument("--corner", default="tt")
+    model.add_argument("--out", default="build/comparator/comparator.va")
+    model.set_defaults(run=run_comparator_va)
+    terms = commands.add_parser("wiring", help="print the comparator's [wiring] terms from an extracted netlist")
+    terms.add_argument("--netlist", default="build/signoff/comparator/netlists/comparator.spice")
+    terms.add_argument("--source", required=True, help="the run and commit that made the extraction")
+    terms.set_defaults(run=run_wiring)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -38,7 +38,8 @@ ROLES = {"MT": "tail", "M1": "input pair", "M2": "input pair", "M3": "PMOS cross
          "M5": "NMOS cross pair", "M6": "NMOS cross pair", "MC1": "neutraliser", "MC2": "neutraliser"}
 INPUTS = ("clock_frequency", "input_common_mode", "source_capacitance", "offset_target", "pair_offset", "injection",
           "latch_fingers", "neutraliser_units", "tail_options", "energy_margin", "wiring_allowance")
-WIRING = ("d1", "d2", "x1", "x2", "tail", "clk", "b1", "b2", "outp", "outn", "inp_d2", "inn_d1")
+WIRING_NODES = ("d1", "d2", "x1", "x2", "tail", "clk", "b1", "b2", "outp", "outn")
+WIRING = WIRING_NODES + ("inp_d1", "inp_d2", "inn_d1", "inn_d2")
 
 
 # Inputs

@@ -51,9 +51,16 @@ class Cell:
     capacitor: str = ""
     instances: int = 1
     members: list = field(default_factory=list)
+    pairs: list = field(default_factory=list)     # differential nets, first of each pair one half
+    trunks: list = field(default_factory=list)    # trunk order of a block, left to right
+    buses: dict = field(default_factory=dict)     # bus order of a row's sides, outward from the row
+    shielded: list = field(default_factory=list)  # nets kept behind a supply trunk from every pair
+    balance: dict = field(default_factory=dict)   # extra dummy wire of a block's net, um
 
     def row_pattern(self, devices):
         """The finger order of one instance, generated where the design says auto."""
+        if self.pattern == "each":
+            raise DesignError(f"cell {self.name}: a row of separate devices has no finger pattern")
         if self.pattern != "auto":
             return self.pattern
         counts = []
@@ -174,6 +181,10 @@ def common_centroid(counts):
 
 
 def check_cell(cell, devices):
+    if cell.pattern == "each":
+        if cell.instances != 1:
+            raise DesignError(f"cell {cell.name}: a row of separate devices is placed once")
+        return
     if cell.pattern == "auto" and any(devices[name].fingers is None for name in cell.devices):
         return
     pattern = cell.row_pattern(devices)
@@ -192,6 +203,27 @@ def check_cell(cell, devices):
                               f"of {device}, which has {fingers}")
 
 
+def _pairs(value, where):
+    if not isinstance(value, list) or any(not isinstance(pair, list) or len(pair) != 2 or pair[0] == pair[1]
+                                          or not all(isinstance(net, str) and net for net in pair) for pair in value):
+        raise DesignError(f"{where}: 'pairs' must list pairs of two different net names")
+    return [tuple(pair) for pair in value]
+
+
+def _buses(value, where):
+    if not isinstance(value, dict) or set(value) - {"top", "bottom"} or not all(
+            isinstance(names, list) and all(isinstance(net, str) and net for net in names) for names in value.values()):
+        raise DesignError(f"{where}: 'buses' may hold only lists of nets named top and bottom")
+    return {side: list(names) for side, names in value.items()}
+
+
+def _balance(value, where):
+    if not isinstance(value, dict) or not all(
+            isinstance(length, (int, float)) and not isinstance(length, bool) and length >= 0 for length in value.values()):
+        raise DesignError(f"{where}: 'balance' must map nets to lengths in um of at least 0")
+    return {net: float(length) for net, length in value.items()}
+
+
 def _cell(name, table, devices, capacitors):
     where = f"cell {name}"
     ports = table.get("ports")
@@ -199,7 +231,10 @@ def _cell(name, table, devices, capacitors):
         raise DesignError(f"{where}: 'ports' must list the cell's ports")
     cell = Cell(name, list(ports), list(table.get("devices", [])), table.get("pattern", ""),
                 table.get("dummy_gate", ""), list(table.get("dummy_diffusion", [])),
-                table.get("capacitor", ""), _whole(table, "instances", where, 1), list(table.get("members", [])))
+                table.get("capacitor", ""), _whole(table, "instances", where, 1), list(table.get("members", [])),
+                _pairs(table.get("pairs", []), where), list(table.get("trunks", [])),
+                _buses(table.get("buses", {}), where), list(table.get("shielded", [])),
+                _balance(table.get("balance", {}), where))
     for device in cell.devices:
         if device not in devices:
             raise DesignError(f"{where}: device {device} is not defined")

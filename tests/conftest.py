@@ -1,5 +1,7 @@
 # Shared fixtures
 
+import json
+import os
 from pathlib import Path
 
 import pytest
@@ -47,3 +49,28 @@ def built(opamp_design, tmp_path_factory):
     for name in ("opamp_pair", "opamp_load", "opamp_cc", "opamp"):
         paths[name] = opamp.write_cell(opamp_design, name, folder / f"{name}.gds")
     return paths
+
+
+@pytest.fixture(scope="session")
+def comparator_sized(tmp_path_factory):
+    """The comparator sized once per session, with its netlist.
+
+    CI sizes the comparator with make comparator before the tests and names
+    that build folder in KIMTA_COMPARATOR_BUILD, because a second sizing
+    costs 11 minutes on 2 cores. The tests then read its sizing.json and
+    netlist, and a missing file fails them.
+    """
+    from kimta import comparator
+
+    built = os.environ.get("KIMTA_COMPARATOR_BUILD")
+    if built:
+        out = Path(built)
+        sizing_path, netlist_path = out / "comparator" / "sizing.json", out / "cells" / "comparator.spice"
+        for path in (sizing_path, netlist_path):
+            if not path.is_file():
+                pytest.fail(f"KIMTA_COMPARATOR_BUILD names {out}, which holds no {path.relative_to(out)}")
+        print(f"comparator sized by make comparator in {out}", flush=True)
+        return json.loads(sizing_path.read_text()), out
+    out = tmp_path_factory.mktemp("comparator")
+    sizing = comparator.run(ROOT / "designs" / "comparator.toml", ROOT / "signoff" / "comparator.limits.toml", out)
+    return sizing, out

@@ -1,8 +1,6 @@
 # Comparator sizer and netlist
 
-import json
 import math
-import os
 import re
 import statistics
 from concurrent.futures import ThreadPoolExecutor
@@ -22,29 +20,6 @@ SAMPLES = 40
 # 95% band of a sigma estimated from 40 samples, from the chi-square
 # distribution with 39 degrees of freedom (23.654 and 58.120)
 BAND = (math.sqrt(23.654 / 39), math.sqrt(58.120 / 39))
-
-
-@pytest.fixture(scope="session")
-def comparator_sized(tmp_path_factory):
-    """The comparator sized once per session, with its netlist.
-
-    CI sizes the comparator with make comparator before the tests and names
-    that build folder in KIMTA_COMPARATOR_BUILD, because a second sizing
-    costs 11 minutes on 2 cores. The tests then read its sizing.json and
-    netlist, and a missing file fails them.
-    """
-    built = os.environ.get("KIMTA_COMPARATOR_BUILD")
-    if built:
-        out = Path(built)
-        sizing_path, netlist_path = out / "comparator" / "sizing.json", out / "cells" / "comparator.spice"
-        for path in (sizing_path, netlist_path):
-            if not path.is_file():
-                pytest.fail(f"KIMTA_COMPARATOR_BUILD names {out}, which holds no {path.relative_to(out)}")
-        print(f"comparator sized by make comparator in {out}", flush=True)
-        return json.loads(sizing_path.read_text()), out
-    out = tmp_path_factory.mktemp("comparator")
-    sizing = comparator.run(DESIGN, LIMITS, out)
-    return sizing, out
 
 
 def _netlist(out):

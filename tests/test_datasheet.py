@@ -1,7 +1,11 @@
 # Datasheet figures
 
+import json
+import tomllib
+
 import pytest
 
+from kimta import cli, comparator
 from kimta.views import datasheet
 
 from conftest import CASES, ROOT
@@ -93,3 +97,189 @@ def test_missed_phase_margin_in_both_orders(tmp_path, order):
 def test_row_with_the_wrong_field_count_fails(tmp_path, line):
     with pytest.raises(datasheet.DatasheetError, match=":2: fields do not match"):
         datasheet.read_values(_values(tmp_path, line))
+
+
+COMPARATOR_LIMITS = ROOT / "signoff" / "comparator.limits.toml"
+COMPARATOR_ROWS = [row["name"] for row in tomllib.loads(COMPARATOR_LIMITS.read_text())["spec"]]
+
+
+def _comparator_lines():
+    return (CASES / "comparator_values.csv").read_text().splitlines(keepends=True)
+
+
+def _comparator_sheet(tmp_path, values=None, sizing=None):
+    return datasheet.write(values or CASES / "comparator_values.csv", COMPARATOR_LIMITS,
+                           sizing or CASES / "comparator_sizing.json", tmp_path / "comparator.md",
+                           date="2026-12-23", commit="0000000", block="comparator").read_text()
+
+
+def _table(text, heading):
+    """Cells of the first table under a heading, header rows left out."""
+    lines = text.split(f"## {heading}\n", 1)[1].split("\n## ", 1)[0].splitlines()
+    rows = [line for line in lines if line.startswith("|")][2:]
+    return [[cell.strip() for cell in row.strip("|").split(" | ")] for row in rows]
+
+
+def test_opamp_sheet_is_unchanged(tmp_path):
+    path = datasheet.write(CASES / "opamp_values.csv", ROOT / "signoff" / "opamp.limits.toml",
+                           CASES / "opamp_sizing.json", tmp_path / "opamp.md", date="2026-12-23", commit="0000000")
+    print(f"op-amp sheet: {len(path.read_text().splitlines())} lines")
+    assert path.read_bytes() == (CASES / "opamp_datasheet.md").read_bytes()
+
+
+def test_comparator_sheet(tmp_path):
+    text = _comparator_sheet(tmp_path)
+    print(text)
+    assert text.startswith("# Dynamic latched comparator\n")
+    about = text.split("\n\n")[2]
+    for words in ("StrongARM latch", "PMOS input pair", "0.5 V", "NAND SR latch", "256 kHz", "high `clk` resets",
+                  "falling edge"):
+        assert words in about
+    assert ("`signoff run signoff/comparator.toml` at commit 0000000 on 2026-12-23, on the netlist extracted "
+            "from the layout") in text
+    assert "Every row is a stretch row" in text
+
+    pins = [name.strip("`") for row in _table(text, "Pins") for name in row[0].split(", ")]
+    assert pins == comparator.PORTS
+
+    performance = _table(text, "Performance")
+    assert len(performance) == len(COMPARATOR_ROWS)
+    assert all(row[4].endswith(", stretch row") for row in performance)
+    assert performance[0][2:] == ["4.2 mV", "tt, sigma of 40 samples", "met, stretch row"]
+    assert performance[3][2:] == ["7.25 mV", "ff_cold", "missed, stretch row"]
+    assert "Figures without a row" not in text
+
+    devices = {row[0]: row[1:] for row in _table(text, "Devices")}
+    sizing = json.loads((CASES / "comparator_sizing.json").read_text())["devices"]
+    assert list(devices) == list(comparator.DEVICES)
+    for name, (fingers, size) in devices.items():
+        assert (fingers, size) == (str(sizing[name]["fingers"]), f"{sizing[name]['w']:g}/{sizing[name]['l']:g}")
+    assert devices["MC1"] == devices["MC2"] == ["2", "0.42/0.15"]
+
+
+@pytest.mark.parametrize("name", COMPARATOR_ROWS)
+def test_comparator_row_missing_from_values_fails(tmp_path, name):
+    lines = [line for line in _comparator_lines() if not line.startswith(f"{name},")]
+    path = tmp_path / "values.csv"
+    path.write_text("".join(lines))
+    with pytest.raises(datasheet.DatasheetError, match=f"row {name} has no value"):
+        _comparator_sheet(tmp_path, values=path)
+    assert not (tmp_path / "comparator.md").exists()
+
+
+@pytest.mark.parametrize("name", COMPARATOR_ROWS)
+def test_comparator_nan_fails(tmp_path, name):
+    lines = _comparator_lines()
+    line = next(index for index, text in enumerate(lines) if text.startswith(f"{name},"))
+    fields = lines[line].rsplit(",", 3)
+    lines[line] = ",".join([fields[0], "nan", *fields[2:]])
+    path = tmp_path / "values.csv"
+    path.write_text("".join(lines))
+    with pytest.raises(datasheet.DatasheetError, match=rf"values.csv:{line + 1}: value 'nan' is not finite"):
+        _comparator_sheet(tmp_path, values=path)
+
+
+def _comparator_values(tmp_path, chosen):
+    """Every comparator row at tt, with the rows in chosen given as (where, value) lists."""
+    units = {row["name"]: row["unit"] for row in tomllib.loads(COMPARATOR_LIMITS.read_text())["spec"]}
+    lines = []
+    for name in COMPARATOR_ROWS:
+        for where, value in chosen.get(name, [("tt, sigma of 40 samples" if name == "offset_sigma" else "tt", 0)]):
+            lines.append(f'{name},"{where}",{value},{units[name]},layout\n')
+    return _values(tmp_path, "".join(lines))
+
+
+def _sample_where(name, corner):
+    return f"{corner}, sigma of 40 samples" if name == "offset_sigma" else corner
+
+
+@pytest.mark.parametrize("name", COMPARATOR_ROWS)
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_comparator_worst_in_both_orders(tmp_path, name, order):
+    values = [(_sample_where(name, "tt"), 2.0), (_sample_where(name, "ss_hot"), 3.0)]
+    values = [values[index] for index in order]
+    path = _comparator_values(tmp_path, {name: values})
+    row = next(row for row in datasheet.spec_rows(COMPARATOR_LIMITS, datasheet.read_values(path)) if row["name"] == name)
+    print(f"{name}: {values} gives {row['value']:g} at {row['where']}")
+    assert (row["value"], row["where"], row["bound"]) == (3.0, _sample_where(name, "ss_hot"), "max")
+
+
+@pytest.mark.parametrize("name", COMPARATOR_ROWS)
+def test_comparator_row_just_past_its_limit(tmp_path, name):
+    limit = next(row["max"] for row in tomllib.loads(COMPARATOR_LIMITS.read_text())["spec"] if row["name"] == name)
+    past = limit + 1 if name == "wrong_decisions" else limit * 1.001
+    met = {}
+    for value in (limit, past):
+        path = _comparator_values(tmp_path, {name: [(_sample_where(name, "tt"), value)]})
+        rows = datasheet.spec_rows(COMPARATOR_LIMITS, datasheet.read_values(path))
+        met[value] = next(row["met"] for row in rows if row["name"] == name)
+    print(f"{name}: {limit:g} met {met[limit]}, {past:g} met {met[past]}")
+    assert met == {limit: True, past: False}
+
+
+def test_comparator_figures_without_a_row(tmp_path):
+    lines = _comparator_lines() + ["kick_small,tt,2.27,mV,layout\n", "kick_small,ss_hot,2.55,mV,layout\n"]
+    path = tmp_path / "values.csv"
+    path.write_text("".join(lines))
+    extra = _table(_comparator_sheet(tmp_path, values=path), "Figures without a row")
+    print(extra)
+    assert extra == [["kick_small", "2.27 mV", "tt"], ["kick_small", "2.55 mV", "ss_hot"]]
+
+
+def test_schematic_figures_fail(tmp_path):
+    lines = _comparator_lines()
+    lines[5] = lines[5].replace(",layout", ",schematic")
+    path = tmp_path / "values.csv"
+    path.write_text("".join(lines))
+    with pytest.raises(datasheet.DatasheetError, match=r"rows \['energy'\] were not measured on the netlist extracted"):
+        _comparator_sheet(tmp_path, values=path)
+
+
+def test_sigma_row_without_its_samples_fails(tmp_path):
+    path = _comparator_values(tmp_path, {"offset_sigma": [("tt", 4.2)]})
+    with pytest.raises(datasheet.DatasheetError, match="row offset_sigma is a sigma over samples, but values.csv "
+                                                       "gives it at 'tt'"):
+        datasheet.spec_rows(COMPARATOR_LIMITS, datasheet.read_values(path))
+
+
+def test_comparator_sizing_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not found; run make comparator first"):
+        _comparator_sheet(tmp_path, sizing=tmp_path / "absent.json")
+    with pytest.raises(datasheet.DatasheetError, match="written by 'kimta.opamp', not kimta.comparator"):
+        _comparator_sheet(tmp_path, sizing=CASES / "opamp_sizing.json")
+    sizing = json.loads((CASES / "comparator_sizing.json").read_text())
+    del sizing["devices"]["MC2"]["fingers"]
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    with pytest.raises(datasheet.DatasheetError, match="device MC2 has no whole finger count"):
+        _comparator_sheet(tmp_path, sizing=path)
+    del sizing["devices"]["MC2"]
+    path.write_text(json.dumps(sizing))
+    with pytest.raises(datasheet.DatasheetError, match=r"the sizing has no devices \['MC2'\]"):
+        _comparator_sheet(tmp_path, sizing=path)
+    sizing["devices"]["MC2"] = sizing["devices"]["MX1"] = sizing["devices"]["MC1"]
+    path.write_text(json.dumps(sizing))
+    with pytest.raises(datasheet.DatasheetError, match=r"the sizing has devices \['MX1'\] that the comparator"):
+        _comparator_sheet(tmp_path, sizing=path)
+    with pytest.raises(datasheet.DatasheetError, match="no datasheet for block 'nokit'"):
+        datasheet.write(CASES / "comparator_values.csv", COMPARATOR_LIMITS, CASES / "comparator_sizing.json",
+                        tmp_path / "nokit.md", commit="0000000", block="nokit")
+
+
+def test_cli_paths_follow_the_block(tmp_path, capsys):
+    assert datasheet.default_paths("opamp") == {
+        "values": "build/signoff/opamp/spec/values.csv", "limits": "signoff/opamp.limits.toml",
+        "sizing": "build/opamp/sizing.json", "out": "doc/datasheets/opamp.md"}
+    assert datasheet.default_paths("comparator") == {
+        "values": "build/signoff/comparator/spec/values.csv", "limits": "signoff/comparator.limits.toml",
+        "sizing": "build/comparator/sizing.json", "out": "doc/datasheets/comparator.md"}
+    out = tmp_path / "comparator.md"
+    assert cli.main(["datasheet", "--block", "comparator", "--values", str(CASES / "comparator_values.csv"),
+                     "--limits", str(COMPARATOR_LIMITS), "--sizing", str(CASES / "comparator_sizing.json"),
+                     "--out", str(out), "--commit", "0000000"]) == 0
+    assert out.read_text().startswith("# Dynamic latched comparator\n")
+    assert cli.main(["datasheet", "--block", "comparator", "--values", str(CASES / "opamp_values.csv"),
+                     "--limits", str(COMPARATOR_LIMITS), "--sizing", str(CASES / "comparator_sizing.json"),
+                     "--out", str(tmp_path / "other.md"), "--commit", "0000000"]) == 1
+    assert "row decision_time has no value" in capsys.readouterr().err
+    assert not (tmp_path / "other.md").exists()

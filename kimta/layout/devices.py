@@ -98,11 +98,12 @@ def via_stack(canvas, x, y, bottom, top):
 class RowGeometry:
     """What the router needs of a drawn row, in um."""
     strips: list = field(default_factory=list)      # (net, x centre) of each contacted strip
+    strip_w: list = field(default_factory=list)     # diffusion width under each strip
     straps: list = field(default_factory=list)      # met1 strap box of each strip
     gates: list = field(default_factory=list)       # (finger, x0, x1) of each gate
+    pads: list = field(default_factory=list)        # (net, x, y, side) of each gate contact
     diff_box: object = None
-    top_bus: object = None                          # poly bus boxes by side
-    bottom_bus: object = None
+    height: float = 0.0                             # widest finger
     outline: object = None                          # everything the row draws
 
 
@@ -111,43 +112,57 @@ ISLAND_SPACE = 0.40   # diffusion break, above difftap.3
 BUS_GAP = 0.36        # gate end to poly bus, poly.8 plus poly.2 with margin
 BUS_HEIGHT = 0.35     # poly bus, a licon with licon.8a on both sides
 STRAP = 0.26          # met1 strap, a via with via.4a on both sides
-PAD = 0.35            # met1 pad on a poly contact, above m1.6
+PAD_X = 0.23          # met1 pad on a poly contact, m1.4 across the mcon
+PAD_Y = 0.37          # and m1.5 along it, above m1.6 in area
+HEAD = 0.33           # poly under a contact, licon.8a on both sides
 
 
-def mos_row(canvas, row, w, l, polarity, top_gates, bottom_gates):
+def mos_row(canvas, row, w, l, polarity, top_gates, bottom_gates, heads=False):
     """Draw a row of fingers on shared diffusion.
 
-    top_gates and bottom_gates are the gate nets joined by a poly bus above
-    and below the row. A dummy's gate gets a contact head above the row.
+    A finger of size 0 takes w and l. Each gate runs up (top_gates, or every
+    gate with heads) or down (bottom_gates) to a poly head with a contact in
+    its middle. Neighbouring fingers of one net that stand too close for heads
+    of their own share one. A dummy's gate runs up to the head row, where the
+    caller ties it.
     """
     geometry = RowGeometry()
     licon = rule("licon.1")
+    size = {id(finger): (finger.w or w, finger.l or l) for finger in row.fingers}
     x = 0.0
     islands = row.strips()
     finger_index = 0
     diff_boxes = []
-    for island_number, nets in enumerate(islands):
+    for nets in islands:
         start = x
+        widths = {size[id(row.fingers[finger_index + index])][0] for index in range(len(nets) - 1)}
+        if len(widths) != 1:
+            raise ValueError(f"fingers of widths {sorted(widths)} share one island of diffusion")
+        island_w = widths.pop()
         for strip_number, net in enumerate(nets):
             geometry.strips.append((net, snap(x + STRIP / 2)))
+            geometry.strip_w.append(island_w)
             x += STRIP
             if strip_number < len(nets) - 1:
-                geometry.gates.append((row.fingers[finger_index], snap(x), snap(x + l)))
+                finger = row.fingers[finger_index]
+                geometry.gates.append((finger, snap(x), snap(x + size[id(finger)][1])))
                 finger_index += 1
-                x += l
-        diff_boxes.append(canvas.box("diff", start, 0, x, w))
+                x += size[id(finger)][1]
+        diff_boxes.append(canvas.box("diff", start, 0, x, island_w))
         x += ISLAND_SPACE
     diff_box = diff_boxes[0]
     for box in diff_boxes[1:]:
         diff_box += box
     geometry.diff_box = diff_box
+    height = max(box.top for box in diff_boxes)
+    geometry.height = height
 
     # diffusion contacts and straps
-    for net, centre in geometry.strips:
+    for (net, centre), island_w in zip(geometry.strips, geometry.strip_w):
         half = licon / 2
-        ys = cut_positions(0, w, licon, rule("licon.2"), rule("licon.5c"))
+        ys = cut_positions(0, island_w, licon, rule("licon.2"), rule("licon.5c"))
         if not ys:
-            raise ValueError(f"finger width {w} um leaves no room for a diffusion contact")
+            raise ValueError(f"finger width {island_w} um leaves no room for a diffusion contact")
         for y in ys:
             canvas.box("licon", centre - half, y - half, centre + half, y + half)
         li_bottom = ys[0] - half - rule("li.5")
@@ -161,31 +176,59 @@ def mos_row(canvas, row, w, l, polarity, top_gates, bottom_gates):
         strap = canvas.box("met1", centre - STRAP / 2, li_bottom - margin, centre + STRAP / 2, li_top + margin)
         geometry.straps.append(strap)
 
-    # gates and poly buses
+    # gates, each up or down to a poly head of its own net
     endcap = rule("poly.8")
-    top_y0, top_y1 = w + BUS_GAP, w + BUS_GAP + BUS_HEIGHT
+    top_y0, top_y1 = height + BUS_GAP, height + BUS_GAP + BUS_HEIGHT
     bottom_y0, bottom_y1 = -BUS_GAP - BUS_HEIGHT, -BUS_GAP
-    top_span, bottom_span = [], []
-    for finger, x0, x1 in geometry.gates:
-        y0, y1 = -endcap, w + endcap
-        if finger.dummy or finger.gate in top_gates:
-            y1 = top_y1
-        if not finger.dummy and finger.gate in bottom_gates:
-            y0 = bottom_y0
+    rows = {"top": (top_y0, top_y1), "bottom": (bottom_y0, bottom_y1)}
+    bars = {"top": [], "bottom": []}
+    previous = None
+    for index, (finger, x0, x1) in enumerate(geometry.gates):
+        finger_w = size[id(finger)][0]
+        y0, y1 = -endcap, finger_w + endcap
+        if finger.dummy:
+            middle, stem = (x0 + x1) / 2, min(x1 - x0, HEAD) / 2
+            canvas.box("poly", x0, y0, x1, y1)
+            canvas.box("poly", middle - stem, y1, middle + stem, top_y1)
+            previous = None
+            continue
+        if heads or finger.gate in top_gates:
+            side = "top"
+        elif finger.gate in bottom_gates:
+            side = "bottom"
+        else:
+            raise ValueError(f"gate net {finger.gate} has no side")
         canvas.box("poly", x0, y0, x1, y1)
-        if not finger.dummy and finger.gate in top_gates:
-            top_span += [x0, x1]
-        if not finger.dummy and finger.gate in bottom_gates:
-            bottom_span += [x0, x1]
-    if top_span:
-        geometry.top_bus = canvas.box("poly", min(top_span), top_y0, max(top_span), top_y1)
-    if bottom_span:
-        geometry.bottom_bus = canvas.box("poly", min(bottom_span), bottom_y0, max(bottom_span), bottom_y1)
+
+        # a long finger reaches its head through a stem no wider than the head
+        middle = (x0 + x1) / 2
+        stem = min(x1 - x0, HEAD) / 2
+        if side == "top":
+            canvas.box("poly", middle - stem, y1, middle + stem, top_y1)
+        else:
+            canvas.box("poly", middle - stem, bottom_y0, middle + stem, y0)
+
+        # neighbours of one net too close for heads of their own share one
+        close = previous is not None and previous[1] == side and index - 1 not in row.breaks and \
+            middle - previous[2] < HEAD + rule("poly.2")
+        if close and previous[0] != finger.gate:
+            raise ValueError(f"gates of {previous[0]} and {finger.gate} are too close for heads of their own")
+        if close:
+            bars[side][-1][2] = middle
+        else:
+            bars[side].append([finger.gate, middle, middle])
+        previous = (finger.gate, side, middle)
+    for side, items in bars.items():
+        y0, y1 = rows[side]
+        for net, first, last in items:
+            middle = snap((first + last) / 2)
+            canvas.box("poly", first - HEAD / 2, y0, last + HEAD / 2, y1)
+            geometry.pads.append((net, middle, snap((y0 + y1) / 2), side))
 
     # implant
     implant = "psdm" if polarity == "p" else "nsdm"
     enclosure = rule("nsd.5a")
-    canvas.box(implant, diff_box.left - enclosure, -enclosure, diff_box.right + enclosure, w + enclosure)
+    canvas.box(implant, diff_box.left - enclosure, -enclosure, diff_box.right + enclosure, height + enclosure)
     geometry.outline = canvas.bbox("diff", "poly")
     return geometry
 
@@ -203,8 +246,7 @@ def poly_contact(canvas, x, y, metal=True):
         return None
     mcon = rule("ct.1") / 2
     canvas.box("mcon", x - mcon, y - mcon, x + mcon, y + mcon)
-    side = PAD / 2
-    return canvas.box("met1", x - side, y - side, x + side, y + side)
+    return canvas.box("met1", x - PAD_X / 2, y - PAD_Y / 2, x + PAD_X / 2, y + PAD_Y / 2)
 
 
 # Taps and guard ring

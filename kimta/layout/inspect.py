@@ -387,12 +387,15 @@ def matched_groups(design, names):
 
     The devices of one row cell match, and so do devices of one model and
     finger size that share gate, source and bulk (a mirror). Groups that share
-    a device join.
+    a device join. A row of separate devices (pattern "each") places single
+    fingers as mirror images, which have no common centroid, so its devices
+    join no group.
     """
-    groups = [set(cell.devices) for cell in design.cells.values() if len(cell.devices) > 1]
+    groups = [set(cell.devices) for cell in design.cells.values() if len(cell.devices) > 1 and cell.pattern != "each"]
+    separate = {name for cell in design.cells.values() if cell.pattern == "each" for name in cell.devices}
     mirrors = {}
     for name, mos in design.devices.items():
-        if mos.series == 1:
+        if mos.series == 1 and name not in separate:
             mirrors.setdefault((mos.model, mos.w, mos.l, mos.gate, mos.source, mos.bulk), set()).add(name)
     groups += [group for group in mirrors.values() if len(group) > 1]
     joined = []

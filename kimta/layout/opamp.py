@@ -13,7 +13,9 @@ def _row_devices(design, cell):
     mosfets = [design.devices[name] for name in cell.devices]
     first = mosfets[0]
     for mos in mosfets[1:]:
-        if (mos.model, mos.w, mos.l, mos.bulk) != (first.model, first.w, first.l, first.bulk):
+        if cell.pattern == "each" and (mos.polarity, mos.bulk) != (first.polarity, first.bulk):
+            raise ValueError(f"cell {cell.name}: the devices of one row must share polarity and bulk")
+        if cell.pattern != "each" and (mos.model, mos.w, mos.l, mos.bulk) != (first.model, first.w, first.l, first.bulk):
             raise ValueError(f"cell {cell.name}: the devices of one row must share model, finger size and bulk")
     if first.series > 1:
         nodes = [first.source] + [f"{first.drain}{index}" for index in range(1, first.series)] + [first.drain]
@@ -22,27 +24,51 @@ def _row_devices(design, cell):
     return first, {letter: (mos.name, mos.drain, mos.gate, mos.source) for letter, mos in zip("ABCDEFGH", mosfets)}
 
 
-class Drawn:
-    """A drawn cell with the points where the block router may land on each net."""
+def design_pairs(design):
+    """Every differential pair of nets that a block of the design names."""
+    return [pair for cell in design.cells.values() for pair in cell.pairs]
 
-    def __init__(self, cell, access):
+
+class Drawn:
+    """A drawn cell with the points where the block router may land on each net.
+
+    access maps a net to a list of (metal, x, y); wires maps a net to the
+    (layer, length) of each wire drawn for it.
+    """
+
+    def __init__(self, cell, access, wires=None):
         self.cell = cell
         self.access = access
+        self.wires = wires or {}
+
+
+def _plan(design, cell):
+    """The row of fingers, its default finger size and polarity, and its ring's net."""
+    if cell.pattern == "each":
+        mosfets = [design.devices[name] for name in cell.devices]
+        first = mosfets[0]
+        _row_devices(design, cell)
+        row = place.each_row([(mos.name, mos.drain, mos.gate, mos.source, mos.w, mos.l, mos.fingers)
+                              for mos in mosfets])
+        return first, row
+    first, letters = _row_devices(design, cell)
+    return first, place.plan_row(cell.row_pattern(design.devices), letters, cell.dummy_gate)
 
 
 def row_cell(layout, design, cell):
-    first, letters = _row_devices(design, cell)
+    first, row = _plan(design, cell)
     w, l, polarity = first.w, first.l, first.polarity
-    row = place.plan_row(cell.row_pattern(design.devices), letters, cell.dummy_gate)
     canvas = devices.Canvas(layout, cell.name)
 
-    # first device's gate on the top bus, the others below
+    # gates of short fingers, or of more than two nets, get heads of their own
     gates = []
-    for _, _, gate, _ in letters.values():
-        if gate not in gates:
-            gates.append(gate)
+    for finger in row.fingers:
+        if not finger.dummy and finger.gate not in gates:
+            gates.append(finger.gate)
+    shortest = min(finger.l or l for finger in row.fingers)
+    heads = cell.pattern == "each" or len(gates) > 2 or shortest + devices.STRIP < 2 * route.PAD_CLEARANCE
     top_gates, bottom_gates = {gates[0]}, set(gates[1:])
-    geometry = devices.mos_row(canvas, row, w, l, polarity, top_gates, bottom_gates)
+    geometry = devices.mos_row(canvas, row, w, l, polarity, top_gates, bottom_gates, heads)
 
     # straps, buses and the ring
     ring_net = first.bulk
@@ -55,11 +81,11 @@ def row_cell(layout, design, cell):
             devices.nwell(canvas, outer, rule("difftap.10"))
         return outer
 
-    nets = route.plan_nets(canvas, geometry, w, top_gates, bottom_gates, ring_net)
-    pins, ring = route.route(canvas, geometry, nets, w, make_ring)
+    nets = route.place_buses(route.plan_nets(canvas, geometry, ring_net, heads), cell.buses)
+    pins, ring = route.route(canvas, geometry, nets, make_ring, design_pairs(design), cell.buses)
 
     # dummy gates tied to the ring with li
-    head_y = w + devices.BUS_GAP + devices.BUS_HEIGHT / 2
+    head_y = geometry.height + devices.BUS_GAP + devices.BUS_HEIGHT / 2
     dummies = [(x0 + x1) / 2 for finger, x0, x1 in geometry.gates if finger.dummy]
     middle = (ring.left + ring.right) / 2
     half = rule("licon.1") / 2 + rule("li.5")
@@ -77,9 +103,13 @@ def row_cell(layout, design, cell):
     canvas.pin("met1", ring_net, ring_x - side, ring_y - 0.5, ring_x + side, ring_y + 0.5)
 
     # landing points: bus ends, pads and the ring's right side
-    access = {name: net.access for name, net in nets.items() if net.access}
-    access[ring_net] = ("met1", ring.right - 1.0, ring.bottom + devices.RING_TAP / 2)
-    return Drawn(canvas.cell, access)
+    access, wires = {}, {}
+    for net in nets:
+        if net.access:
+            access.setdefault(net.name, []).append(net.access)
+        wires.setdefault(net.name, []).extend(net.wires)
+    access.setdefault(ring_net, []).append(("met1", ring.right - 1.0, ring.bottom + devices.RING_TAP / 2))
+    return Drawn(canvas.cell, access, wires)
 
 
 def cap_cell(layout, design, cell):
@@ -92,7 +122,7 @@ def cap_cell(layout, design, cell):
     canvas.pin("met3", cap.bottom, tab.right - 0.6, tab.bottom, tab.right, tab.top)
     centre = top.center()
     canvas.pin("met4", cap.top, centre.x - 0.5, centre.y - 0.5, centre.x + 0.5, centre.y + 0.5)
-    access = {cap.bottom: ("met3", tab.right - 0.3, tab.center().y), cap.top: ("met4", top.right, centre.y)}
+    access = {cap.bottom: [("met3", tab.right - 0.3, tab.center().y)], cap.top: [("met4", top.right, centre.y)]}
     return Drawn(canvas.cell, access)
 
 

@@ -13,6 +13,8 @@ class Finger:
     gate: str
     left: str            # net of the diffusion on the left
     right: str           # net of the diffusion on the right
+    w: float = 0.0       # finger size, 0 for the row's own
+    l: float = 0.0
 
     @property
     def dummy(self):
@@ -94,3 +96,22 @@ def plan_row(pattern, devices, dummy_gate="", source_nets=()):
         fingers.append(Finger("", dummy_gate, fingers[-1].right, fingers[-1].right))
         breaks = [index + 1 for index in breaks]
     return Row(fingers, breaks)
+
+
+def each_row(devices):
+    """Every finger an island of its own, in the order given.
+
+    devices lists (name, drain, gate, source, w, l, fingers). The second half
+    of the row is drawn as the mirror image of the first, so that a row that
+    lists one half of a circuit and then the other is symmetric.
+    """
+    fingers = []
+    total = sum(item[6] for item in devices)
+    for name, drain, gate, source, w, l, count in devices:
+        for _ in range(count):
+            mirrored = len(fingers) >= total / 2
+            left, right = (drain, source) if mirrored else (source, drain)
+            fingers.append(Finger(name, gate, left, right, w, l))
+    if not fingers:
+        raise PlaceError("a row of no fingers")
+    return Row(fingers, list(range(len(fingers) - 1)))

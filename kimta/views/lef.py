@@ -8,7 +8,8 @@ from kimta.layout import tech
 
 LEF_LAYERS = [("li", "li1"), ("met1", "met1"), ("met2", "met2"), ("met3", "met3"), ("met4", "met4")]
 DIRECTIONS = {"inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"), "ibias": ("INPUT", "ANALOG"),
-              "out": ("OUTPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
+              "clk": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"), "outp": ("OUTPUT", "SIGNAL"),
+              "outn": ("OUTPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
 
 
 class LefError(ValueError):
@@ -27,6 +28,10 @@ def _rectangles(region, layout):
 
 def write(gds, cell_name, ports, path):
     """Pins from the labelled shapes of the top cell, every other metal as obstruction."""
+    # refuse a port of no known direction
+    unknown = [port for port in ports if port not in DIRECTIONS]
+    if unknown:
+        raise LefError(f"ports {unknown} of {cell_name} have no direction in kimta.views.lef.DIRECTIONS")
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(cell_name)
@@ -62,7 +67,7 @@ def write(gds, cell_name, ports, path):
 
     pinned = {metal: db.Region() for metal, _ in LEF_LAYERS}
     for port in ports:
-        direction, use = DIRECTIONS.get(port, ("INOUT", "SIGNAL"))
+        direction, use = DIRECTIONS[port]
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for metal, region in pins[port]:
             pinned[metal] += region
