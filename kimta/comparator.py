@@ -169,13 +169,13 @@ def sized_design(sizing, design_path):
     return loaded
 
 
-def wiring_lines(wiring):
+def wiring_lines(wiring, name="wire"):
     """Stored wire capacitances as capacitors inside the subcircuit."""
     lines = []
     for key, value in wiring.items():
         if value:
             nodes = key.split("_") if "_" in key else (key, "vss")
-            lines.append(f"Cwire_{key} {nodes[0]} {nodes[1]} {value:g}")
+            lines.append(f"C{name}_{key} {nodes[0]} {nodes[1]} {value:g}")
     return lines
 
 
@@ -392,7 +392,7 @@ def energy_estimate(sizing, loaded, design_path, work):
     allowance = sizing["inputs"]["wiring_allowance"]
     cases = {"base": ("cmp_decide", "ss_hot", lines)}
     for group, nodes in ALLOWANCE_NODES.items():
-        extra = wiring_lines({node: allowance for node in nodes})
+        extra = wiring_lines({node: allowance for node in nodes}, "allowance")
         cases[group] = ("cmp_decide", "ss_hot", lines[:-1] + extra + lines[-1:])
     values = bench_runs(sizing, cases, work, "energy run", "6")
     base = values["base"]["energy_fj"]
@@ -411,7 +411,7 @@ def energy_step(sizing, loaded, design_path, work):
         base, costs = energy_estimate(sizing, loaded, design_path, Path(work) / f"tail_{w:g}_{l:g}")
         total = base + sum(costs.values())
         tried.append({"w": w, "l": l, "schematic_fj": base, "allowance_fj": costs, "estimate_fj": total})
-        log(6, f"tail {w:g}/{l:g} um: {base:.1f} fJ at ss_hot on the schematic, plus "
+        log(6, f"tail {w:g}/{l:g} um: {base:.1f} fJ at ss_hot with the stored wiring, plus "
                + ", ".join(f"{node} {cost:.1f}" for node, cost in costs.items())
                + f" fJ for {si(allowance, 'F')} of wiring on each node: {total:.1f} fJ against {budget:.1f} fJ "
                  f"({inputs['energy_margin']:g} of {limits['energy']:g} fJ)")

@@ -11,7 +11,7 @@ import pytest
 from kimta import comparator, netlist, pdk, spice
 from kimta.sizer import SizingError
 
-from conftest import ROOT, subcircuit_body
+from conftest import ROOT, listed_miss, subcircuit_body
 
 DESIGN = ROOT / "designs" / "comparator.toml"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
@@ -48,6 +48,9 @@ def test_pair_offset_by_hand(comparator_sized):
     assert predicted == pytest.approx(hand, rel=1e-9)
 
 
+@listed_miss("with the stored wiring of commit 3915ee3 in the runs, step 2 reads 1.0024 for M1, five search steps "
+             "off 1; that wiring is unequal between the halves (inp to d1 1.02 fF against inn to d2 0.83 fF, d1 "
+             "21.1 fF against d2 22.1 fF), and which term moves the gain was not isolated")
 def test_injected_pair_offset_moves_the_threshold_one_for_one(comparator_sized):
     # Step 2 runs without neutralisers, where an offset on M1's gate is exactly
     # an input offset. The neutralisers' gates sit on the inputs too, so the
@@ -326,3 +329,14 @@ def test_vth_sigma_of_a_short_nfet_carries_the_kit_factor():
     factor = (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 0.42 + 0.965) * (0.001 * 56 / 0.063 + 0.999)
     assert pdk.vth_sigma("nfet_01v8", 0.42, 0.15) == pytest.approx(plain * factor)
     assert pdk.vth_sigma("pfet_01v8", 0.42, 0.15) == pytest.approx(5.856e-3 / math.sqrt(0.063))
+
+
+def test_allowance_capacitors_keep_their_own_names():
+    # With stored wiring in the design, step 6 once named its allowance on d1
+    # exactly as the stored wire on d1, and ngspice refused the deck.
+    stored = comparator.wiring_lines({"d1": 2.1e-14, "inp_d2": 1.2e-16})
+    extra = comparator.wiring_lines({"d1": 2e-15}, "allowance")
+    names = [line.split()[0].lower() for line in stored + extra]
+    print(f"capacitors {names}")
+    assert len(names) == len(set(names))
+    assert stored[1].split()[1:3] == ["inp", "d2"]

@@ -173,7 +173,7 @@ def test_comparator_rings_and_centroids(comparator_design, tmp_path):
     assert kinds["comparator_logic_n"] == ("p", "vss")
     assert kinds["comparator_logic_p"] == ("n", "vdd")
     assert len(rings) == 1 + len(comparator_design.cells["comparator"].members)
-    assert inspect.matched_pairs(comparator_design, "comparator") == [("M1", "M2"), ("M3", "M4"), ("M5", "M6"),
-                                                                       ("MC1", "MC2")]
+    assert sorted(inspect.matched_pairs(comparator_design, "comparator")) == [("M1", "M2"), ("M3", "M4"), ("M5", "M6"),
+                                                                               ("MC1", "MC2")]
     print(f"widest pair {pair} at {offset * 1000:.0f} nm")
     assert offset <= tech.GRID
