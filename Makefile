@@ -6,8 +6,8 @@ VPY := $(VENV)/bin/python
 DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc opamp
 
-.PHONY: all venv tables update-tables plots opamp comparator cells comparator-cells inspect wirecap test signoff datasheet \
-	mc500 crossings comparator-crossings clean
+.PHONY: all venv tables update-tables plots opamp comparator cells comparator-cells inspect wirecap comparator-va test \
+	signoff datasheet mc500 crossings comparator-crossings clean
 
 all: cells
 
@@ -43,8 +43,12 @@ comparator: $(VENV)/stamp
 cells: opamp
 	$(VPY) -m kimta.cli cells --design $(DESIGN) --sizing build/opamp/sizing.json --out build $(CELLS)
 
-# Draw the comparator from the sizing that make comparator wrote
-comparator-cells: $(VENV)/stamp
+# Draw the comparator from the sizing that make comparator wrote, sizing it
+# first only when there is none
+build/comparator/sizing.json:
+	$(MAKE) comparator
+
+comparator-cells: $(VENV)/stamp build/comparator/sizing.json
 	$(VPY) -m kimta.cli cells --design designs/comparator.toml --sizing build/comparator/sizing.json --out build comparator
 
 inspect: cells comparator-cells
@@ -59,15 +63,21 @@ wirecap: $(VENV)/stamp
 test: $(VENV)/stamp
 	$(VPY) -m pytest -v
 
-signoff: inspect tables comparator
+signoff: comparator inspect tables
 	signoff run signoff/opamp.toml
 	signoff run signoff/comparator.toml
 	$(VPY) -m kimta.cli measured --report build/signoff/comparator/report.json --limits signoff/comparator.limits.toml
+	$(MAKE) wirecap comparator-va
 	$(VPY) -m kimta.cli pending --file signoff/pending
 
-# Write the datasheet from the last sign-off run
+# Write the comparator's behavioural model from its sign-off figures at tt
+comparator-va: $(VENV)/stamp
+	$(VPY) -m kimta.cli comparator-va --values build/signoff/comparator/spec/values.csv --out build/comparator/comparator.va
+
+# Write both datasheets from the last sign-off runs
 datasheet: $(VENV)/stamp
-	$(VPY) -m kimta.cli datasheet
+	$(VPY) -m kimta.cli datasheet --block opamp
+	$(VPY) -m kimta.cli datasheet --block comparator
 
 # Outside CI: 500 mismatch samples of the offset bench on the extracted netlist
 mc500: cells

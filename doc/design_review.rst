@@ -499,3 +499,48 @@ One reviewer read only the requirements, the plan, ``doc/comparator.md``, the de
      - Medium
      - ``read_values`` and ``worst`` refuse a value that is not finite and a row with the wrong field count, naming the file and line.
      - ``tests/test_datasheet.py``: nan and inf on either line, ``worst`` of unequal values in every order.
+   * - 71
+     - The block's trunks were ordered alphabetically, which put ``n1`` and ``out1`` on either side of ``out``, and ``out1`` ran beside ``out`` for 112 um at 0.36 um. ``inp`` ran beside ``out1`` for 87 um and ``inn`` beside ``n1`` for 77 um, each input beside its own half's drain.
+     - High
+     - The design lists the trunk order, with a supply trunk between ``out`` and every pair net (``shielded``), and the router refuses an order that puts an input trunk beside a drain trunk. The tail bus runs between each input bus and the drain buses in both input rows.
+     - ``tests/test_routing.py``: the trunk order of both blocks, and four orders that must fail.
+   * - 72
+     - The extraction of the first op-amp layout gave ``n1`` 51.6 fF and ``out1`` 75.9 fF of wire, 47% apart, and a tail coupling of 10.07 fF to ``out1`` against 0.86 fF to ``n1``.
+     - High
+     - The two nets of each differential pair get buses of one span, stubs to the farther of their trunks, dummy stubs where one has more, and a top-up to equal total length; ``block.check_pairs`` refuses a block whose pairs differ in layers or by more than 5% in length. ``kimta wirecap`` holds the extracted wire capacitance of each pair within 10%.
+     - ``tests/test_routing.py`` and ``tests/test_wirecap.py``; ``make wirecap`` in CI on both sign-off extractions (``n1``/``out1`` 51.30/49.37 fF at commit 0bb88a3).
+   * - 73
+     - With equal routing, ``n1`` still carried 16.5% more wire capacitance than ``out1`` (49.53 against 42.52 fF), because the load's four 1/16 um gates put their poly on ``n1`` (``opamp_load`` extracted alone: 21.6 against 13.3 fF).
+     - Medium
+     - A design may give a net extra dummy wire for capacitance that routing cannot balance, kept apart from the routed length. ``out1`` gets 50 um of met3.
+     - ``make wirecap`` in CI (3.9%).
+   * - 74
+     - ``inn``'s poly bus was 34.6 um long with one contact at its end, and ``inp``'s 17.1 um.
+     - Medium
+     - Every finger runs to a head of its own, contacted in its middle, through a stem no wider than the head. Neighbouring short fingers of one net share one head, contacted in its middle.
+     - ``tests/test_routing.py``: a head at the middle of every gate, a shared head in the middle of two, and two nets too close for heads, which must fail.
+   * - 75
+     - A supply shield trunk spanned only its own members, so ``d1``, beside ``vss``, and ``d2``, beside ``vdd``, saw shields of different length. ``d1`` carried 19.2 fF and ``d2`` 21.8 fF, and the thresholds printed by the mismatch runs of that extracted comparator averaged about +5.7 mV.
+     - High
+     - Every supply trunk spans the whole block.
+     - ``make wirecap`` in CI on the comparator.
+   * - 76
+     - In the comparator's logic rows the buses stood in name order, so ``outn`` lay beside ``x1`` (4.4 fF) and ``outp`` beside ``x2``. The extracted comparator's hysteresis read 0.42 mV against the 0.5 mV row.
+     - Medium
+     - The logic rows list their buses in mirror order with ``b1`` and ``b2`` between the regeneration nodes and the latch outputs. ``cmp_offset`` at tt then read 0.117 mV.
+     - The comparator's sign-off run (hysteresis row).
+   * - 77
+     - With non-zero stored wiring, step 6 named its wiring allowance on ``d1`` exactly as the stored wire on ``d1``, and ngspice refused the deck.
+     - Medium
+     - The allowance capacitors carry a name of their own.
+     - ``tests/test_comparator.py``: ``test_allowance_capacitors_keep_their_own_names``.
+   * - 78
+     - The LEF writer gave a port with no known direction ``INOUT SIGNAL`` without a word, and the datasheet writer served only the op-amp.
+     - Low
+     - An unknown port fails naming it, and ``kimta datasheet --block comparator`` writes the comparator's sheet.
+     - ``tests/test_views.py`` and ``tests/test_datasheet.py``.
+   * - 79
+     - The centroid check grouped the single-finger reset devices MR1 and MR2 as a mirror, because they share gate, source and bulk, and a row of single fingers can have no common centroid.
+     - Low
+     - Devices of a row of separate devices join no matched group. Their mirror placement is not checked.
+     - ``tests/test_routing.py``: the comparator's rings and its four matched pairs.

@@ -121,11 +121,14 @@ def spice_options(config=CONFIG):
 def shares(sized):
     """(drain, source) diffusion shares of every finger as it will be drawn.
 
-    The input pair's row ends in dummies, so every strip of it is shared.
-    Every other device is drawn in twos that share their drain.
+    The input pair's row ends in dummies, so every strip of it is shared. A
+    row of islands gives each finger both its strips, and every other device
+    is drawn in twos that share their drain.
     """
     pair = sized.cells["comparator_pair"]
-    return {name: netlist.row_shares(mos.fingers, name in pair.devices and bool(pair.dummy_gate))
+    islands = {name for cell in sized.cells.values() if cell.islands for name in cell.devices}
+    return {name: [(1.0, 1.0)] * mos.fingers if name in islands
+            else netlist.row_shares(mos.fingers, name in pair.devices and bool(pair.dummy_gate))
             for name, mos in sized.devices.items()}
 
 
@@ -367,6 +370,8 @@ def neutraliser_units(sizing, loaded, design_path, work):
     mc = loaded.devices["MC1"]
     log(5, f"{best} units of {mc.w:g}/{mc.l:g} um a side give the least worst kick, {kicks[best]['kick_mv']:.3f} mV, "
            f"and {kicks[best]['kick_small_mv']:.3f} mV at 1 and 5 mV")
+    if best == counts[-1] and len(counts) > 1:
+        log(5, f"the least lies at the top of the range searched, {best} units; larger counts were not run")
     if kicks[best]["kick_mv"] > sizing["limits"]["kickback"]:
         log(5, f"miss: kickback {kicks[best]['kick_mv']:.3f} mV is over {sizing['limits']['kickback']:g} mV "
                f"at every count searched")

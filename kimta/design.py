@@ -56,6 +56,8 @@ class Cell:
     buses: dict = field(default_factory=dict)     # bus order of a row's sides, outward from the row
     shielded: list = field(default_factory=list)  # nets kept behind a supply trunk from every pair
     balance: dict = field(default_factory=dict)   # extra dummy wire of a block's net, um
+    islands: bool = False                         # every finger of the row an island of its own
+    heads: bool = False                           # every gate contacted above the row, every strip below
 
     def row_pattern(self, devices):
         """The finger order of one instance, generated where the design says auto."""
@@ -217,6 +219,13 @@ def _buses(value, where):
     return {side: list(names) for side, names in value.items()}
 
 
+def _flag(table, key, where):
+    value = table.get(key, False)
+    if not isinstance(value, bool):
+        raise DesignError(f"{where}: '{key}' must be true or false, not {value!r}")
+    return value
+
+
 def _balance(value, where):
     if not isinstance(value, dict) or not all(
             isinstance(length, (int, float)) and not isinstance(length, bool) and length >= 0 for length in value.values()):
@@ -234,7 +243,8 @@ def _cell(name, table, devices, capacitors):
                 table.get("capacitor", ""), _whole(table, "instances", where, 1), list(table.get("members", [])),
                 _pairs(table.get("pairs", []), where), list(table.get("trunks", [])),
                 _buses(table.get("buses", {}), where), list(table.get("shielded", [])),
-                _balance(table.get("balance", {}), where))
+                _balance(table.get("balance", {}), where), _flag(table, "islands", where),
+                _flag(table, "heads", where))
     for device in cell.devices:
         if device not in devices:
             raise DesignError(f"{where}: device {device} is not defined")

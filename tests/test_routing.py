@@ -6,7 +6,7 @@ import pytest
 from kimta import comparator, design
 from kimta.layout import block, devices, opamp, place, route, tech
 
-from conftest import ROOT
+from conftest import ROOT, listed_miss
 
 COMPARATOR = ROOT / "designs" / "comparator.toml"
 
@@ -177,3 +177,20 @@ def test_comparator_rings_and_centroids(comparator_design, tmp_path):
                                                                                ("MC1", "MC2")]
     print(f"widest pair {pair} at {offset * 1000:.0f} nm")
     assert offset <= tech.GRID
+
+
+# Weaknesses found by the review of this router, kept as cases
+
+@listed_miss("check_pairs compares the set of layers and the total length, not the length on each layer; in the "
+             "drawn comparator d1 has 31.6 um of met1 against 44.6 um for d2")
+def test_pair_lengths_are_held_on_each_layer():
+    wires = {"a": [("met1", 100.0), ("met4", 1.0)], "b": [("met1", 1.0), ("met4", 100.0)]}
+    with pytest.raises(block.BlockError):
+        block.check_pairs(wires, [("a", "b")])
+
+
+@listed_miss("check_trunk_order takes the inputs from the first pair and the drains from the second, so a design "
+             "that lists its pairs in another order is not checked")
+def test_trunk_order_names_inputs_and_drains():
+    with pytest.raises(block.BlockError):
+        block.check_trunk_order(["vss", "inp", "d1", "vdd"], [("inp", "inn"), ("x1", "x2"), ("d1", "d2")])

@@ -16,6 +16,7 @@ BAR_WIDTH = 1.0       # met4 from Cc's top plate to its trunk
 RING_MARGIN = 2.0
 LENGTH_TOLERANCE = 0.05
 SUPPLIES = ("vdd", "vss")
+DUMMY_REACH = 5.0     # how far past a pair's own span a dummy stub may lie
 
 
 class BlockError(ValueError):
@@ -216,6 +217,9 @@ def block_cell(layout, design, cell):
             length = max(min(amount, end - width - rule("m3.2")), shortest)
             taken = [y for values in spans.values() for y in values]
             y = _free_y(min(ys), max(ys), taken, clearance)
+            if y is None:
+                # look beside the span too, within the block
+                y = _free_y(max(min(ys) - DUMMY_REACH, bottom), min(max(ys) + DUMMY_REACH, 0.0), taken, clearance)
             if y is None:
                 raise BlockError(f"block {cell.name}: no room for a dummy stub of {net}")
             canvas.box("met3", end - length, y - half, end, y + half)

@@ -52,6 +52,8 @@ def _plan(design, cell):
                               for mos in mosfets])
         return first, row
     first, letters = _row_devices(design, cell)
+    if cell.islands:
+        return first, place.separate(cell.row_pattern(design.devices), letters)
     return first, place.plan_row(cell.row_pattern(design.devices), letters, cell.dummy_gate)
 
 
@@ -66,7 +68,7 @@ def row_cell(layout, design, cell):
         if not finger.dummy and finger.gate not in gates:
             gates.append(finger.gate)
     shortest = min(finger.l or l for finger in row.fingers)
-    heads = cell.pattern == "each" or len(gates) > 2 or shortest + devices.STRIP < 2 * route.PAD_CLEARANCE
+    heads = cell.heads or cell.pattern == "each" or len(gates) > 2 or shortest + devices.STRIP < 2 * route.PAD_CLEARANCE
     top_gates, bottom_gates = {gates[0]}, set(gates[1:])
     geometry = devices.mos_row(canvas, row, w, l, polarity, top_gates, bottom_gates, heads)
 

@@ -115,3 +115,22 @@ def each_row(devices):
     if not fingers:
         raise PlaceError("a row of no fingers")
     return Row(fingers, list(range(len(fingers) - 1)))
+
+
+
+def separate(pattern, devices):
+    """Every finger an island of its own in the pattern's order, the second half mirrored.
+
+    Each finger then owns both its strips, so matched devices carry equal
+    junctions whatever the order.
+    """
+    fingers = []
+    for index, letter in enumerate(pattern):
+        if letter not in devices:
+            raise PlaceError(f"pattern letter {letter} names no device")
+        name, drain, gate, source = devices[letter]
+        left, right = (drain, source) if index >= len(pattern) / 2 else (source, drain)
+        fingers.append(Finger(name, gate, left, right))
+    if not fingers:
+        raise PlaceError("empty pattern")
+    return Row(fingers, list(range(len(fingers) - 1)))

@@ -16,7 +16,11 @@ The three central cells of the op-amp are drawn from `designs/opamp.toml` with t
 | `opamp_load` | M3/M4 NMOS mirror load, 2 fingers of 1/16 um each | A B B A row, p-tap ring |
 | `opamp_cc` | Cc, `sky130_fd_pr__cap_mim_m3_1` | 21 x 21 um |
 
-The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abstract in `lef/opamp.lef`. The testbenches in `benches/opamp/` measure every row of the specification on the extracted netlist. `make opamp` also writes a behavioural Verilog-A model (`build/opamp/opamp_va.va`), which OpenVAF compiles in its test. `make comparator` sizes the dynamic latched comparator in seven steps from `designs/comparator.toml`, running the project's own comparator benches (`benches/comparator/`) through ngspice, and writes `build/comparator/sizing.json` and the netlist `build/cells/comparator.spice` (committed as `cells/comparator.spice`). `doc/comparator.md` gives the design, the steps and its figures at three corners. The comparator has no layout yet, so signoff measures its rows on the schematic. Every row of its specification is a stretch row, and signoff's `spec` check then reports that no binding row is measured. That stands as a `tool:` row in `signoff/pending`, and `kimta measured` checks after each run that every row has a figure.
+The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abstract in `lef/opamp.lef`. The testbenches in `benches/opamp/` measure every row of the specification on the extracted netlist. `make opamp` also writes a behavioural Verilog-A model (`build/opamp/opamp_va.va`), which OpenVAF compiles in its test.
+
+`make comparator` sizes the dynamic latched comparator in seven steps from `designs/comparator.toml`, running the project's own comparator benches (`benches/comparator/`) through ngspice with the wire capacitances of a stored extraction, and writes `build/comparator/sizing.json` and the netlist `build/cells/comparator.spice` (committed as `cells/comparator.spice`). `make comparator-cells` draws it as the block `comparator` with the op-amp's placer and router, with a LEF abstract in `lef/comparator.lef`, and signoff measures every row on its extracted netlist. `doc/comparator.md` gives the design, the steps, the layout and its figures at three corners, and `doc/datasheets/comparator.md` its datasheet. `kimta comparator-va` writes a behavioural Verilog-A model (`build/comparator/comparator.va`) from the sign-off figures at `tt`, which OpenVAF compiles in its test. Every row of the comparator's specification is a stretch row, and signoff's `spec` check then reports that no binding row is measured. That stands as a `tool:` row in `signoff/pending`, and `kimta measured` checks after each run that every row has a figure.
+
+The router draws the two nets of each differential pair alike, and `kimta wirecap` holds their extracted wire capacitances within 10% of each other (`make wirecap`, run by CI after sign-off). `kimta wiring` prints the comparator's `[wiring]` terms from an extracted netlist.
 
 ## Tools
 
@@ -43,7 +47,7 @@ To build the cells from source into `build/` and sign them off, run:
 make signoff
 ```
 
-This rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells, checks the guard ring of every cell and of every member of the block, judged by implant, well and net, and the gate centroids of every matched group (`make inspect`), sizes the comparator, runs `signoff run signoff/opamp.toml` and `signoff run signoff/comparator.toml`, checks that every comparator row was measured, and then prints the open rows of `signoff/pending`. Most of its time goes to sizing the comparator and to the two signoff runs.
+This sizes the comparator, rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells of both blocks, checks the guard ring of every cell and of every member of both blocks, judged by implant, well and net, and the gate centroids of every matched group (`make inspect`), runs `signoff run signoff/opamp.toml` and `signoff run signoff/comparator.toml`, checks that every comparator row was measured, holds the wire capacitance of each differential pair in both extractions, writes the comparator's Verilog-A model, and then prints the open rows of `signoff/pending`. Most of its time goes to sizing the comparator and to the two signoff runs.
 
 To run the tests, run:
 
@@ -63,26 +67,26 @@ CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps w
 | `make inspect` | 39 s |
 | both signoff runs side by side | 9 min 17 s |
 
-Three more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` from the last sign-off run, `make mc500` runs 500 mismatch samples of the offset bench, and `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V.
+Four more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` and `doc/datasheets/comparator.md` from the last sign-off runs, `make mc500` runs 500 mismatch samples of the op-amp's offset bench, `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V, and `make comparator-crossings` runs `cmp_kick` and `cmp_decide` on the comparator's extracted netlist at its corners and the crossings.
 
 ## Tree
 
 | folder | contents |
 |---|---|
-| `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, the shared sizer helpers, the op-amp and comparator sizers, design file, netlist writer, the check that every comparator row was measured, and command line |
+| `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, the shared sizer helpers, the op-amp and comparator sizers, design file, netlist writer, the check that every comparator row was measured, the pair wire-capacitance check, and command line |
 | `kimta/layout/` | layer and rule values, device primitives, placer, row router, cell generators, block assembly and the guard-ring and centroid check |
-| `kimta/views/` | LEF, Verilog-A and datasheet writers |
+| `kimta/views/` | LEF, Verilog-A and datasheet writers of both blocks |
 | `benches/opamp/` | ngspice testbenches that signoff runs: `op`, `loop`, `noise`, `offset`, `cmrr`, `psrr` |
 | `benches/comparator/` | the comparator's testbenches `cmp_offset`, `cmp_decide` and `cmp_kick`, and the threshold search they share |
 | `designs/` | design inputs per block, with the first-cut sizes and the cell patterns |
 | `data/gmid/` | committed gm/ID tables and fits, which signoff's `[[rebuilt]]` check holds to the ones just built in `build/gmid/` |
-| `lef/` | committed LEF abstract of the block, held to the one just built |
+| `lef/` | committed LEF abstracts of both blocks, held to the ones just built |
 | `cells/` | committed netlists with a generator header. signoff's `[[rebuilt]]` check holds them to the ones just built in `build/cells/`. |
 | `signoff/` | sign-off configuration, locked limits files and `pending` |
 | `tests/` | pytest, with `tests/cases` (inputs the project writes), `tests/fixtures` (files taken from elsewhere) and `tests/faults` (planted faults) |
 | `doc/` | method notes, with the findings of the design review in `doc/design_review.rst` |
 
-Generated netlists in `cells/` must not be edited. Change `designs/opamp.toml` or `designs/comparator.toml`, or the generator, run `make cells` or `make comparator`, and copy the files from `build/cells/`.
+Generated netlists in `cells/` and abstracts in `lef/` must not be edited. Change `designs/opamp.toml` or `designs/comparator.toml`, or the generator, run `make cells`, `make comparator` or `make comparator-cells`, and copy the files from `build/cells/` and `build/lef/`.
 
 ## Open items
 

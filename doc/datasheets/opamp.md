@@ -4,7 +4,7 @@
 
 A micropower two-stage Miller op-amp for SKY130 at 1.8 V, with a PMOS input pair in weak inversion, an NMOS mirror load, a Miller capacitor with a nulling device, and a 100 nA bias current taken from the `ibias` pin.
 
-Figures come from `signoff run signoff/opamp.toml` at commit 95983d1 on 2026-12-23, on the netlist extracted from the layout, as the worst value over the specification's corners.
+Figures come from `signoff run signoff/opamp.toml` at commit 0bb88a3 on 2026-12-23, on the netlist extracted from the layout, as the worst value over the specification's corners.
 
 ## Pins
 
@@ -21,14 +21,15 @@ Figures come from `signoff run signoff/opamp.toml` at commit 95983d1 on 2026-12-
 |---|---|---|---|---|
 | current drawn from vdd, bias branch included | at most 2 uA | 1.506 uA | ss_hot | met |
 | open-loop gain at 1 Hz, read by a loop probe in unity-gain feedback | at least 70 dB | 88.41 dB | tt | met |
-| frequency where the loop gain falls to 0 dB | at least 200 kHz | 309.5 kHz | tt | met |
-| 180 degrees plus the loop-gain phase at the unity-gain frequency | at least 55 deg | 64.58 deg | ff_cold | met |
+| frequency where the loop gain falls to 0 dB | at least 200 kHz | 313.3 kHz | tt | met |
+| 180 degrees plus the loop-gain phase at the unity-gain frequency | at least 55 deg | 64.89 deg | ff_cold | met |
 | input-referred noise density at 1 kHz | at most 400 nV/rtHz | 339.8 nV/rtHz | ss_hot | met |
-| input offset of the unity-gain follower, standard deviation over mismatch samples | at most 2 mV | 1.268 mV | tt, sigma of 40 samples | met |
-| common-mode rejection at 100 Hz | at least 80 dB | 100 dB | ff_cold | met, stretch row |
-| rejection of a ripple on vdd at 1 kHz | at least 70 dB | 71.59 dB | ss_hot | met, stretch row |
-| rejection of a ripple on vss at 1 kHz | at least 70 dB | 46.99 dB | ss_hot | missed, stretch row |
-| 0.02 mm2 for the whole block, guard ring included | at most 20,000 um2 | 14,014 um2 | the bounding box of opamp | met, stretch row |
+| input offset of the unity-gain follower, standard deviation over mismatch samples | at most 2 mV | 1.417 mV | tt, sigma of 40 samples | met |
+| common-mode rejection at 100 Hz | at least 80 dB | 100.2 dB | ff_cold | met, stretch row |
+| common-mode rejection at 100 Hz, held on every one of 40 mismatch samples | at least 80 dB | 80.46 dB | tt sample 30 | met, stretch row |
+| rejection of a ripple on vdd at 1 kHz | at least 70 dB | 71.43 dB | ss_hot | met, stretch row |
+| rejection of a ripple on vss at 1 kHz | at least 70 dB | 47.16 dB | ss_hot | missed, stretch row |
+| 0.02 mm2 for the whole block, guard ring included | at most 20,000 um2 | 12,537 um2 | the bounding box of opamp | met, stretch row |
 
 ## Devices
 
