@@ -544,3 +544,38 @@ One reviewer read only the requirements, the plan, ``doc/comparator.md``, the de
      - Low
      - Devices of a row of separate devices join no matched group. Their mirror placement is not checked.
      - ``tests/test_routing.py``: the comparator's rings and its four matched pairs.
+   * - 80
+     - Review of commit 0bb88a3: the extracted comparator draws 709 fJ at ``ss_hot`` against 210 fJ on its schematic and the 200 fJ row, with 14.6 to 28.8 fF of wire on every switching node against the sizer's 2 fF allowance. Drawn without the pair rules it drew 626.9 fJ.
+     - High
+     - Open. The row stays on ``signoff/pending`` (``unmet:energy``, 731.8 fJ at commit 3f057e0). The fix is a floorplan of two mirrored halves with rows abutted in signal order and short local straps, and a check of each node's absolute wire capacitance against the allowance.
+     - The comparator's sign-off run; ``doc/comparator.md``, "Energy".
+   * - 81
+     - Review of commit 0bb88a3: with no mismatch the extracted comparator's threshold read +3.41 mV at ``tt``, which the offset row, a sigma, cannot see. The cross-pair rows gave ``x1`` 0.185 um2 more drain diffusion than ``x2``.
+     - High
+     - Each finger of the cross pairs is an island of its own (``x1``/``x2`` now 0.2% apart), and ``d1`` carries 18 um of dummy met3, which nulls the threshold the rest of the wiring leaves (+6.12 mV without it). Dummies at the ends of the cross-pair rows were not added.
+     - The sign-off run at commit 3f057e0: the 40 sample thresholds average -0.56 mV. No check gates the nominal threshold.
+   * - 82
+     - Review of commit 0bb88a3: the 10% tolerance of ``kimta wirecap`` lets 2.5 fF of difference between ``d1`` and ``d2`` pass, which moved the threshold 6.15 mV, and totals hide unequal couplings (``inp``-``d1`` 1.21 fF against ``inn``-``d2`` 0.83 fF).
+     - Medium
+     - Open. The 10% comes from the issue. Both inputs drawn above the pair row with every drain strap below was tried and gave couplings less alike (1.03 against 0.45 fF), so the row keeps the tail between each input and the drains.
+     - ``doc/comparator.md``, "Layout".
+   * - 83
+     - Review of commit 0bb88a3: the stored wiring drops the inputs' coupling to the tail (3.4 fF each) and turns the coupling between twins (8.0 fF ``d1``-``d2``) into capacitance to ``vss``, so the sizer's kick at 1 and 5 mV read 25% under the extraction's.
+     - Medium
+     - Open. The one allowed iteration ran on the stored terms of commit 3915ee3. The next stored extraction should keep couplings between nets as such.
+     - ``doc/comparator.md``, "Wiring and the neutraliser trim".
+   * - 84
+     - Review of commit 0bb88a3: step 5 kept 8 units, the top of its range, without saying so, while the worst kick still fell.
+     - Medium
+     - Step 5 says when its least lies at the top of the range. A search to 16 units, run once, fell by under 0.03 mV a unit, so the range stays at 8.
+     - ``make comparator`` log; ``doc/comparator.md``, step 5.
+   * - 85
+     - Review of commit 0bb88a3: the clock's trunk stood between the latch outputs, and a held ``outp`` rose to 2.009 V at the clock's rising edge (1.909 V on the schematic).
+     - Low
+     - The clock's trunk now stands between two supplies. In the logic rows the clock bus still lies between ``outn`` and ``outp`` (3.5 and 3.3 fF), because the order that moved it put 1.65 fF more wire on ``x1`` than on ``x2``.
+     - Not run again after the change.
+   * - 86
+     - Review of commit 0bb88a3: ``block.check_pairs`` compares the set of layers and the total length only, and ``check_trunk_order`` takes the inputs and drains from the position of the pairs in the list.
+     - Low
+     - Open, each kept as a case.
+     - ``tests/test_routing.py``: two listed misses.

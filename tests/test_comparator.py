@@ -48,7 +48,7 @@ def test_pair_offset_by_hand(comparator_sized):
     assert predicted == pytest.approx(hand, rel=1e-9)
 
 
-@listed_miss("with the stored wiring of commit 3915ee3 in the runs, step 2 reads 1.0024 for M1, five search steps "
+@listed_miss("with the stored wiring of commit 3915ee3 in the runs, step 2 reads 1.002 for M1, four search steps "
              "off 1; that wiring is unequal between the halves (inp to d1 1.02 fF against inn to d2 0.83 fF, d1 "
              "21.1 fF against d2 22.1 fF), and which term moves the gain was not isolated")
 def test_injected_pair_offset_moves_the_threshold_one_for_one(comparator_sized):

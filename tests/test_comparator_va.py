@@ -15,9 +15,10 @@ CORNER = "tt"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
 NETLIST = ROOT / "cells" / "comparator.spice"
 
-# The figures of doc/comparator.md, from signoff run signoff/comparator.toml
-# at commit 93e794c on the schematic. The model's delay comes from this file
-# and never from the transistor run it is compared with.
+# Figures of cells/comparator.spice as committed at 3f057e0, from signoff sim
+# signoff/comparator.toml cmp_offset cmp_decide --corner tt --schematic
+# --samples 0. The model's delay comes from this file and never from the
+# transistor run it is compared with.
 FIGURES = CASES / "comparator_va_values.csv"
 
 # The threshold search resolves 4.9 uV, and the nominal netlist's systematic
@@ -202,8 +203,8 @@ def test_generated_file_names_its_generator(figures, tmp_path):
 
 def test_parameters_from_the_figures(figures):
     assert figures["threshold"] == 0.0
-    assert figures["delay"] == pytest.approx(6.95e-9, rel=1e-12)
-    assert figures["hysteresis"] == pytest.approx(4.9e-6, rel=1e-12)
+    assert figures["delay"] == pytest.approx(8.441e-9, rel=1e-12)
+    assert figures["hysteresis"] == pytest.approx(4.8828125e-6, rel=1e-12)
 
 
 def _edited(tmp_path, edit):
@@ -227,15 +228,15 @@ def test_missing_file_fails(tmp_path):
         comparator_va.parameters(path, CORNER)
 
 
-@pytest.mark.parametrize("word, message", [("nan", "is not finite"), ("6.95ns", "unreadable value")])
+@pytest.mark.parametrize("word, message", [("nan", "is not finite"), ("8.441ns", "unreadable value")])
 def test_garbled_figure_fails(tmp_path, word, message):
-    path = _edited(tmp_path, lambda lines: [line.replace(",6.95,", f",{word},") for line in lines])
-    with pytest.raises(comparator_va.ComparatorModelError, match=rf"{re.escape(str(path))}:3: .*{message}"):
+    path = _edited(tmp_path, lambda lines: [line.replace(",8.441,", f",{word},") for line in lines])
+    with pytest.raises(comparator_va.ComparatorModelError, match=rf"{re.escape(str(path))}:2: .*{message}"):
         comparator_va.parameters(path, CORNER)
 
 
 def test_figure_in_an_unknown_unit_fails(tmp_path):
-    path = _edited(tmp_path, lambda lines: [line.replace(",6.95,ns,", ",6.95,cycles,") for line in lines])
+    path = _edited(tmp_path, lambda lines: [line.replace(",8.441,ns,", ",8.441,cycles,") for line in lines])
     with pytest.raises(comparator_va.ComparatorModelError, match=rf"{re.escape(str(path))}: decision_time at "
                                                                  rf"{CORNER} is in 'cycles'"):
         comparator_va.parameters(path, CORNER)

@@ -97,3 +97,6 @@ A test case that still fails is kept as a listed miss. It is marked with `listed
 | miss | figure | where |
 |---|---|---|
 | M7's gate centroid against M8 and M5 in the block | 31.146 um against one grid step | `tests/test_layout.py`, `kimta/layout/inspect.py` |
+| the comparator's threshold gain of M1 with the stored wiring | 1.002 against 1 within one search step (0.0005) | `tests/test_comparator.py` |
+| `block.check_pairs` holds a pair's total length and set of layers, not the length on each layer | at commit 0bb88a3, `d1` had 31.6 um of met1 against 44.6 um for `d2` | `tests/test_routing.py` |
+| `block.check_trunk_order` takes the inputs from the first pair and the drains from the second | a design that lists its pairs in another order is not checked | `tests/test_routing.py` |

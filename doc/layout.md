@@ -63,11 +63,11 @@ The design names its differential pairs (`pairs`), the first net of each pair in
 |---|---|---|---|
 | `opamp` | `inn` / `inp` | 19.96 / 19.70 fF | 1.3% |
 | `opamp` | `n1` / `out1` | 51.30 / 49.37 fF | 3.9% |
-| `comparator` | see `doc/comparator.md` | | |
+| `comparator` | five pairs, see `doc/comparator.md` | within 3.9% | |
 
 The review of the first op-amp layout had found `n1` at 51.6 fF and `out1` at 75.9 fF, 47% apart, with 10.07 fF from the tail to `out1` against 0.86 fF to `n1`. With the new routing but without the balance wire, a `signoff extract` run before commit 3915ee3 read the pair at 49.53 and 42.52 fF (16.5%).
 
-The op-amp block is 122.8 x 102.1 um (12,537 um2, against the 20,000 um2 stretch row), and the comparator 39.4 x 73.7 um (2,903 um2), both from the `make cells` and `make comparator-cells` runs at commit 0bb88a3.
+The op-amp block is 122.8 x 102.1 um (12,537 um2, against the 20,000 um2 stretch row) in the sign-off run at commit 0bb88a3, and the comparator 41.0 x 73.7 um (3,021 um2) in the one at commit 3f057e0.
 
 ## Checks of the project's own
 
