@@ -579,3 +579,8 @@ One reviewer read only the requirements, the plan, ``doc/comparator.md``, the de
      - Low
      - Open, each kept as a case.
      - ``tests/test_routing.py``: two listed misses.
+   * - 87
+     - ``kimta measured`` looked for figures named ``spec.ROW.schematic``, which signoff writes for a run on the schematic. On the extracted netlist signoff names them ``spec.ROW``, so CI at commit 178f18f failed with "row offset_sigma has no figure" although every row had one.
+     - Medium
+     - A row's figure is ``spec.ROW`` or ``spec.ROW.`` with a netlist after the dot.
+     - ``tests/test_measured.py``: signoff's report of the extracted run at commit 178f18f, each row removed from it, and a longer row name that must not count.

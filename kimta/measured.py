@@ -47,7 +47,8 @@ def check(report_path, limits_path):
     found = figures(report_path)
     result = []
     for name in rows(limits_path):
-        keys = sorted(key for key in found if key.startswith(f"spec.{name}."))
+        # signoff names a figure of the extracted netlist spec.ROW, one of the schematic spec.ROW.schematic
+        keys = sorted(key for key in found if key == f"spec.{name}" or key.startswith(f"spec.{name}."))
         if not keys:
             raise MeasuredError(f"{report_path}: row {name} has no figure; its bench gave no value")
         for key in keys:

@@ -10,6 +10,9 @@ from conftest import ROOT
 
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
 REPORT = ROOT / "tests" / "fixtures" / "comparator_report.json"
+# signoff's report of the run on the extracted netlist at commit 178f18f, whose
+# figures carry no netlist suffix
+LAYOUT_REPORT = ROOT / "tests" / "fixtures" / "comparator_report_layout.json"
 
 
 def _report(tmp_path, change):
@@ -57,3 +60,30 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     empty.write_text('kind = "analog"\n')
     with pytest.raises(measured.MeasuredError, match="no named"):
         measured.check(REPORT, empty)
+
+
+def test_a_report_of_the_extracted_netlist_passes():
+    found = measured.check(LAYOUT_REPORT, LIMITS)
+    for row, figure, value in found:
+        print(f"{row}: {figure} = {value:g}")
+    assert [row for row, _, _ in found] == measured.rows(LIMITS)
+    assert ("offset_sigma", "spec.offset_sigma", pytest.approx(3.6546, rel=1e-4)) in found
+
+
+@pytest.mark.parametrize("row", ["offset_sigma", "energy"])
+def test_a_row_missing_from_the_extracted_report_fails(tmp_path, row):
+    report = json.loads(LAYOUT_REPORT.read_text())
+    report["figures"].pop(f"spec.{row}")
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    with pytest.raises(measured.MeasuredError, match=f"row {row} has no figure"):
+        measured.check(path, LIMITS)
+
+
+def test_a_longer_row_name_is_not_taken_for_a_row(tmp_path):
+    report = json.loads(LAYOUT_REPORT.read_text())
+    report["figures"]["spec.energy_total"] = report["figures"].pop("spec.energy")
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    with pytest.raises(measured.MeasuredError, match="row energy has no figure"):
+        measured.check(path, LIMITS)
