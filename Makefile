@@ -7,7 +7,7 @@ DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc opamp
 
 .PHONY: all venv tables update-tables plots opamp comparator cells comparator-cells inspect wirecap comparator-va test \
-	signoff datasheet mc500 crossings comparator-crossings clean
+	signoff datasheet mc500 crossings settle comparator-crossings clean
 
 all: cells
 
@@ -86,6 +86,10 @@ mc500: cells
 # Outside CI: the crossings of corners and passives, and the loop at a 1.2 V output
 crossings: cells
 	signoff sim signoff/opamp_crossings.toml op loop loop_high --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low_supply,ss_hot_passives_low,ff_cold_passives_high
+
+# Outside CI: the follower's settling after a 10 mV step at the three corners
+settle: cells
+	signoff sim signoff/opamp_settle.toml settle --corner tt,ss_hot,ff_cold --out build/signoff/opamp_settle
 
 # Outside CI: the comparator's shortest bench, and cmp_decide for the rows it
 # alone measures, at its corners and the crossings on the extracted netlist

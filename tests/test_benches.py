@@ -89,3 +89,60 @@ def test_every_bench_has_a_title_and_no_models(bench):
     assert text.startswith(f"* {bench}:")
     assert not re.search(r"^\s*\.(lib|include|model)\b", text, re.MULTILINE | re.IGNORECASE)
     assert "{vdd}" in text
+
+
+def _settle(model, tmp_path):
+    deck = (BENCHES / "settle.sp").read_text().replace("{vdd}", "1.8")
+    title, rest = deck.split("\n", 1)
+    return spice.run(f"{title}\n{model}\n{rest}", tmp_path / "settle", timeout=120)
+
+
+def test_settle_reads_tau_ln_1000_of_a_first_order_follower(tmp_path):
+    # 1 kOhm into 1 nF plus the bench's 5 pF load
+    tau = 1e3 * (1e-9 + 5e-12)
+    values = _settle((CASES / "first_order_follower.spice").read_text(), tmp_path)
+    expected = tau * math.log(1000) * 1e6
+    print(f"settle bench {values['settle_us']:.4f} us, tau ln(1000) {expected:.4f} us")
+    assert values["settle_us"] == pytest.approx(expected, rel=0.002)
+
+
+def test_settle_follows_the_time_constant(tmp_path):
+    # Halving tau halves the time, which a band taken on the wrong edge or
+    # from the wrong end of the record would not do
+    model = (CASES / "first_order_follower.spice").read_text().replace("r1 n1 out 1k", "r1 n1 out 500")
+    values = _settle(model, tmp_path)
+    expected = 500 * (1e-9 + 5e-12) * math.log(1000) * 1e6
+    print(f"settle bench {values['settle_us']:.4f} us, tau ln(1000) {expected:.4f} us")
+    assert values["settle_us"] == pytest.approx(expected, rel=0.002)
+
+
+def test_settle_of_a_follower_that_never_moves_fails(tmp_path):
+    # A follower whose output never leaves its start has no band to settle into
+    model = (CASES / "first_order_follower.spice").read_text().replace("ebuffer n1 0 inp 0 1", "vbuffer n1 0 0.495")
+    with pytest.raises(RuntimeError):
+        _settle(model, tmp_path)
+
+
+@pytest.mark.parametrize("resistance, settles", [("4.15k", True), ("4.4k", False)])
+def test_settle_needs_the_last_10_us_inside_the_band(tmp_path, resistance, settles):
+    # 4.15 kOhm leaves the band 28.9 us after the step, at 48.9 us, inside the
+    # bench's 50 us; 4.4 kOhm leaves it at 50.6 us
+    model = (CASES / "first_order_follower.spice").read_text().replace("r1 n1 out 1k", f"r1 n1 out {resistance}")
+    if settles:
+        print(f"settle bench {_settle(model, tmp_path)['settle_us']:.3f} us")
+        return
+    with pytest.raises(RuntimeError):
+        _settle(model, tmp_path)
+
+
+@pytest.mark.parametrize("gain, settles", [("0.55", True), ("0.45", False)])
+def test_settle_needs_the_output_to_move_half_the_step(tmp_path, gain, settles):
+    model = (CASES / "first_order_follower.spice").read_text().replace("ebuffer n1 0 inp 0 1",
+                                                                       f"ebuffer n1 0 inp 0 {gain}")
+    if settles:
+        values = _settle(model, tmp_path)
+        expected = 1e3 * (1e-9 + 5e-12) * math.log(1000) * 1e6
+        assert values["settle_us"] == pytest.approx(expected, rel=0.002)
+        return
+    with pytest.raises(RuntimeError):
+        _settle(model, tmp_path)

@@ -69,7 +69,7 @@ CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps w
 
 The 2-core run of commit f1a43b6 passed in 38 min 12 s, with the comparator signed off on its schematic. Since then the comparator runs its 40 mismatch samples on the extracted netlist with wire resistance, which took 13 min 39 s on 8 cores in its own sign-off run, and CI has not been timed on 2 cores again.
 
-Four more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` and `doc/datasheets/comparator.md` from the last sign-off runs, `make mc500` runs 500 mismatch samples of the op-amp's offset bench, `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V, and `make comparator-crossings` runs `cmp_kick` and `cmp_decide` on the comparator's extracted netlist at its corners and the crossings.
+Five more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` and `doc/datasheets/comparator.md` from the last sign-off runs, `make settle` runs the follower's settling bench at the three corners, `make mc500` runs 500 mismatch samples of the op-amp's offset bench, `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V, and `make comparator-crossings` runs `cmp_kick` and `cmp_decide` on the comparator's extracted netlist at its corners and the crossings.
 
 ## Tree
 

@@ -139,6 +139,8 @@ The two offset figures come from different random draws, because the extracted n
 
 No crossing stops the block or misses a row. Note that a resistive divider from `out` is no way to set the output level here. A 14 and 10 MOhm divider put a pole near 60 kHz with the pair's input capacitance, and the loop then showed 29 degrees at `ff_cold` that belong to the testbench.
 
+`make settle` runs the `settle` bench (`benches/opamp/settle.sp`) on the extracted netlist at the three corners. It steps the follower's input by 10 mV and prints the time from the step until the output last leaves a band of 0.1% of its move about its final value. The bench stops without a figure if the output moves less than half the step or is still outside the band in the last 10 us of its 40 us record. `tests/test_benches.py` checks it on a first-order follower, where it must read tau ln(1000) within 0.2%. The run on the layout of commit 4b4d757, with M9's gate on `vdd`, gave 3.63 us at `tt`, 5.78 us at `ss_hot` and 2.01 us at `ff_cold`, a spread of 2.9 to 1 between corners. The bench has no row yet.
+
 ## Behavioural model
 
 `make opamp` writes `build/opamp/opamp_va.va`, a Verilog-A module `opamp_va` with the ports `inp`, `inn`, `out`, `vdd` and `vss`. Its parameters come from the sizer's `tt` predictions: the DC gain, the dominant pole, p2, the zero of Rz, the pole of Rz, the mirror's pole and zero, the pair's right half-plane zero, the input capacitance of M1, the systematic offset, the supply current, and output limits 50 mV inside the rails. The limit clamps the internal first-stage node, so that Newton converges when the follower starts saturated. OpenVAF compiles it, and ngspice loads it with `pre_osdi`.
