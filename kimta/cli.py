@@ -166,7 +166,7 @@ def run_wirecap(arguments):
         print(f"pair {first}/{second}: {left:.2f} fF / {right:.2f} fF, {difference * 100:.1f} %", flush=True)
     if failure:
         raise failure
-    print(f"every pair of {arguments.cell} within 10 % in {arguments.netlist}", flush=True)
+    print(f"every pair of {arguments.cell} within {wirecap.TOLERANCE * 100:g} % in {arguments.netlist}", flush=True)
 
 
 def run_comparator_va(arguments):
@@ -182,7 +182,7 @@ def run_wiring(arguments):
     from kimta import comparator, wirecap
 
     caps = wirecap.read(arguments.netlist)
-    terms = wirecap.wiring_terms(caps, comparator.WIRING_NODES, ("inp", "inn"), ("d1", "d2"))
+    terms = wirecap.wiring_terms(caps, comparator.WIRING_NODES, comparator.WIRING_INPUTS, comparator.WIRING_DRAINS)
     print("[wiring]")
     print(f'extraction = "{arguments.source}"')
     for key, value in terms.items():
@@ -235,7 +235,7 @@ def main(argv=None):
     sheet.add_argument("--out", default=None, help="default doc/datasheets/BLOCK.md")
     sheet.add_argument("--commit", default=None, help="commit of the sign-off run; default HEAD")
     sheet.set_defaults(run=run_datasheet)
-    pairs = commands.add_parser("wirecap", help="hold the wire capacitance of each differential pair within 10 %%")
+    pairs = commands.add_parser("wirecap", help="hold the wire capacitances of each differential pair together")
     pairs.add_argument("--netlist", required=True, help="flat netlist extracted by signoff")
     pairs.add_argument("--design", required=True)
     pairs.add_argument("--cell", required=True)

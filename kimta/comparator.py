@@ -39,7 +39,9 @@ ROLES = {"MT": "tail", "M1": "input pair", "M2": "input pair", "M3": "PMOS cross
 INPUTS = ("clock_frequency", "input_common_mode", "source_capacitance", "offset_target", "pair_offset", "injection",
           "latch_fingers", "neutraliser_units", "tail_options", "energy_margin", "wiring_allowance")
 WIRING_NODES = ("d1", "d2", "x1", "x2", "tail", "clk", "b1", "b2", "outp", "outn")
-WIRING = WIRING_NODES + ("inp_d1", "inp_d2", "inn_d1", "inn_d2")
+WIRING_INPUTS = ("inp", "inn")
+WIRING_DRAINS = ("d1", "d2")
+WIRING = WIRING_NODES + tuple(f"{net}_{drain}" for net in WIRING_INPUTS for drain in WIRING_DRAINS)
 
 
 # Inputs

@@ -8,6 +8,9 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
          "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?(f)?")
 
+# Largest difference of a pair's wire capacitances, over the smaller
+TOLERANCE = 0.10
+
 # A relative margin on the limit, so that a pair exactly at the tolerance is not failed by rounding
 ROUNDING = 1e-9
 
@@ -165,7 +168,7 @@ def wiring_terms(caps, nodes, inputs, drains):
     return terms
 
 
-def check_pairs(caps, pairs, tolerance=0.10):
+def check_pairs(caps, pairs, tolerance=TOLERANCE):
     """Hold the two nets of each pair within tolerance of the smaller one.
 
     Returns (first, second, C1, C2, relative difference) per pair in fF, and

@@ -4,7 +4,7 @@ from collections import Counter
 
 import klayout.db as db
 
-from kimta.layout import devices, tech
+from kimta.layout import devices, route, tech
 from kimta.layout.tech import rule, snap
 
 GAP = 1.4             # between member rings, above nwell.2a
@@ -154,9 +154,10 @@ def block_cell(layout, design, cell):
     trunks = {}
     for index, net in enumerate(order):
         trunks.setdefault(net, []).append(snap(width + CHANNEL_GAP + TRUNK_WIDTH / 2 + index * TRUNK_PITCH))
-    twin = {}
-    for first, second in cell.pairs:
-        twin[first], twin[second] = second, first
+    missing = [net for net in cell.ports if net not in trunks]
+    if missing:
+        raise BlockError(f"block {cell.name}: ports {missing} reach no member")
+    twin = route.twins(cell.pairs)
     for net in twin:
         if net not in trunks:
             raise BlockError(f"block {cell.name}: pair net {net} has no trunk")
@@ -168,6 +169,14 @@ def block_cell(layout, design, cell):
     def stub_end(net):
         return max(trunks[net] + trunks.get(twin.get(net, net), [])) + size / 2 + rule("via3.5")
 
+    def stub(net, start, end, y):
+        """A met3 stub from start to end at y, with via3 onto every trunk of the net."""
+        canvas.box("met3", start, y - half, end, y + half)
+        for trunk in trunks[net]:
+            canvas.box("via3", trunk - size / 2, y - size / 2, trunk + size / 2, y + size / 2)
+        spans.setdefault(net, []).append(y)
+        return ("met3", snap(end - start))
+
     spans = {}
     stubs = {}
     for net in order:
@@ -177,15 +186,12 @@ def block_cell(layout, design, cell):
             if metal == "met4":
                 canvas.box("met4", x - 0.1, y - BAR_WIDTH / 2, trunks[net][0], y + BAR_WIDTH / 2)
                 wires.setdefault(net, []).append(("met4", snap(trunks[net][0] - x)))
+                spans.setdefault(net, []).append(y)
             else:
                 _land(canvas, metal, x, y)
-                end = stub_end(net)
-                canvas.box("met3", x - half, y - half, end, y + half)
-                stubs.setdefault(net, []).append((index, snap(end - x + half)))
-                wires.setdefault(net, []).append(("met3", snap(end - x + half)))
-                for trunk in trunks[net]:
-                    canvas.box("via3", trunk - size / 2, y - size / 2, trunk + size / 2, y + size / 2)
-            spans.setdefault(net, []).append(y)
+                wire = stub(net, x - half, stub_end(net), y)
+                stubs.setdefault(net, []).append((index, wire[1]))
+                wires.setdefault(net, []).append(wire)
 
     # dummy stubs where one net of a pair has more stubs in a member than its twin
     clearance = STUB_WIDTH + rule("m3.2")
@@ -200,12 +206,7 @@ def block_cell(layout, design, cell):
                     if y is None:
                         raise BlockError(f"block {cell.name}: no room for a dummy stub of {net} beside {member}")
                     end = stub_end(net)
-                    start = max(end - length, right + rule("m3.2"))
-                    canvas.box("met3", start, y - half, end, y + half)
-                    for trunk in trunks[net]:
-                        canvas.box("via3", trunk - size / 2, y - size / 2, trunk + size / 2, y + size / 2)
-                    wires.setdefault(net, []).append(("met3", snap(end - start)))
-                    spans[net].append(y)
+                    wires.setdefault(net, []).append(stub(net, max(end - length, right + rule("m3.2")), end, y))
 
     def dummies(net, amount, ys):
         """Dummy stubs of about amount um in all on the net, in the channel between ys."""
@@ -222,11 +223,7 @@ def block_cell(layout, design, cell):
                 y = _free_y(max(min(ys) - DUMMY_REACH, bottom), min(max(ys) + DUMMY_REACH, 0.0), taken, clearance)
             if y is None:
                 raise BlockError(f"block {cell.name}: no room for a dummy stub of {net}")
-            canvas.box("met3", end - length, y - half, end, y + half)
-            for trunk in trunks[net]:
-                canvas.box("via3", trunk - size / 2, y - size / 2, trunk + size / 2, y + size / 2)
-            drawn.append(("met3", snap(length)))
-            spans[net].append(y)
+            drawn.append(stub(net, end - length, end, y))
             amount -= length
         return drawn
 
@@ -239,12 +236,10 @@ def block_cell(layout, design, cell):
     # Balance the capacitance that routing cannot, such as a mirror's gate
     # poly on one net of a pair, with the stored extra wire of that net. It is
     # kept apart from the routed length.
-    balances = {}
     for net, amount in cell.balance.items():
         if net not in trunks:
             raise BlockError(f"block {cell.name}: balance names {net}, which has no trunk")
-        ys = spans[net] + (spans[twin[net]] if net in twin else [])
-        balances[net] = dummies(net, amount, ys)
+        dummies(net, amount, spans[net] + (spans[twin[net]] if net in twin else []))
 
     # block guard ring of n-tap in n-well, tied to vdd
     channel_right = max(max(xs) for xs in trunks.values()) + TRUNK_WIDTH / 2
@@ -277,14 +272,9 @@ def block_cell(layout, design, cell):
         if net in cell.ports:
             first = trunks[net][0]
             canvas.pin("met4", net, first - TRUNK_WIDTH / 2, high - 0.5, first + TRUNK_WIDTH / 2, high + 0.5)
-    missing = [net for net in cell.ports if net not in trunks]
-    if missing:
-        raise BlockError(f"block {cell.name}: ports {missing} reach no member")
     check_pairs(wires, cell.pairs)
 
     # Move the lower-left corner to the origin, where the LEF puts it
     box = canvas.cell.dbbox()
     canvas.cell.transform(db.DTrans(snap(-box.left), snap(-box.bottom)))
-    drawn = opamp.Drawn(canvas.cell, {}, wires)
-    drawn.balances = balances
-    return drawn
+    return opamp.Drawn(canvas.cell, {}, wires)

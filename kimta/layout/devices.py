@@ -112,9 +112,9 @@ ISLAND_SPACE = 0.40   # diffusion break, above difftap.3
 BUS_GAP = 0.36        # gate end to poly bus, poly.8 plus poly.2 with margin
 BUS_HEIGHT = 0.35     # poly bus, a licon with licon.8a on both sides
 STRAP = 0.26          # met1 strap, a via with via.4a on both sides
-PAD_X = 0.23          # met1 pad on a poly contact, m1.4 across the mcon
-PAD_Y = 0.37          # and m1.5 along it, above m1.6 in area
-HEAD = 0.33           # poly under a contact, licon.8a on both sides
+PAD_X = rule("ct.1") + 2 * rule("m1.4")        # met1 pad on a poly contact, across
+PAD_Y = 0.37          # and along it, above m1.5 and making m1.6's area
+HEAD = rule("licon.1") + 2 * rule("licon.8a")   # poly under a contact
 
 
 def mos_row(canvas, row, w, l, polarity, top_gates, bottom_gates, heads=False):

@@ -43,15 +43,12 @@ class Drawn:
 
 
 def _plan(design, cell):
-    """The row of fingers, its default finger size and polarity, and its ring's net."""
+    """The first device of the row and the row of fingers."""
+    first, letters = _row_devices(design, cell)
     if cell.pattern == "each":
         mosfets = [design.devices[name] for name in cell.devices]
-        first = mosfets[0]
-        _row_devices(design, cell)
-        row = place.each_row([(mos.name, mos.drain, mos.gate, mos.source, mos.w, mos.l, mos.fingers)
-                              for mos in mosfets])
-        return first, row
-    first, letters = _row_devices(design, cell)
+        return first, place.each_row([(mos.name, mos.drain, mos.gate, mos.source, mos.w, mos.l, mos.fingers)
+                                      for mos in mosfets])
     if cell.islands:
         return first, place.separate(cell.row_pattern(design.devices), letters)
     return first, place.plan_row(cell.row_pattern(design.devices), letters, cell.dummy_gate)

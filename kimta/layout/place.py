@@ -98,39 +98,37 @@ def plan_row(pattern, devices, dummy_gate="", source_nets=()):
     return Row(fingers, breaks)
 
 
-def each_row(devices):
-    """Every finger an island of its own, in the order given.
+def _islands(items):
+    """Every finger an island of its own, the second half mirrored.
 
-    devices lists (name, drain, gate, source, w, l, fingers). The second half
-    of the row is drawn as the mirror image of the first, so that a row that
-    lists one half of a circuit and then the other is symmetric.
+    items lists (name, drain, gate, source, w, l) per finger, in order.
     """
-    fingers = []
-    total = sum(item[6] for item in devices)
-    for name, drain, gate, source, w, l, count in devices:
-        for _ in range(count):
-            mirrored = len(fingers) >= total / 2
-            left, right = (drain, source) if mirrored else (source, drain)
-            fingers.append(Finger(name, gate, left, right, w, l))
-    if not fingers:
+    if not items:
         raise PlaceError("a row of no fingers")
+    fingers = []
+    for index, (name, drain, gate, source, w, l) in enumerate(items):
+        left, right = (drain, source) if index >= len(items) / 2 else (source, drain)
+        fingers.append(Finger(name, gate, left, right, w, l))
     return Row(fingers, list(range(len(fingers) - 1)))
 
 
+def each_row(devices):
+    """Separate devices in the order given, so that a row that lists one half
+    of a circuit and then the other is symmetric.
+
+    devices lists (name, drain, gate, source, w, l, fingers).
+    """
+    return _islands([(name, drain, gate, source, w, l)
+                     for name, drain, gate, source, w, l, count in devices for _ in range(count)])
+
 
 def separate(pattern, devices):
-    """Every finger an island of its own in the pattern's order, the second half mirrored.
+    """The pattern's fingers, each an island of its own.
 
     Each finger then owns both its strips, so matched devices carry equal
     junctions whatever the order.
     """
-    fingers = []
-    for index, letter in enumerate(pattern):
+    for letter in pattern:
         if letter not in devices:
             raise PlaceError(f"pattern letter {letter} names no device")
-        name, drain, gate, source = devices[letter]
-        left, right = (drain, source) if index >= len(pattern) / 2 else (source, drain)
-        fingers.append(Finger(name, gate, left, right))
-    if not fingers:
-        raise PlaceError("empty pattern")
-    return Row(fingers, list(range(len(fingers) - 1)))
+    return _islands([devices[letter] + (0.0, 0.0) for letter in pattern])

@@ -10,7 +10,7 @@ BUS_PITCH = 0.65      # leaves room for a block stub on met3 beside every bus
 BUS_CLEARANCE = 0.45  # from the poly bus to the first met2 bus
 BUS_OVERHANG = 0.3    # met2 past the outer via
 # A strap must clear a gate pad on its way to a bus on the pad's side
-PAD_CLEARANCE = devices.STRAP / 2 + devices.STRAP / 2 + rule("m1.2")
+PAD_CLEARANCE = devices.STRAP + rule("m1.2")
 
 
 class RouteError(ValueError):
@@ -37,10 +37,6 @@ class Net:
     span: tuple = ()
     access: tuple = ()    # (metal, x, y) where the block router may land on the net
     wires: list = field(default_factory=list)   # (layer, length) of every wire drawn for it
-
-    @property
-    def key(self):
-        return (self.name, self.side)
 
 
 def plan_nets(canvas, geometry, ring_net, heads=False):
@@ -91,7 +87,7 @@ def choose_sides(nets, pads, pairs=()):
             if _blocked(net, pads, net.side):
                 raise RouteError(f"net {net.name}: a strip lies too near a gate pad on the {net.side} side")
             counts[net.side] += 1
-    twin = _twins(pairs)
+    twin = twins(pairs)
     by_name = {net.name: net for net in bussed}
     for net in bussed:
         if net.side:
@@ -108,7 +104,8 @@ def choose_sides(nets, pads, pairs=()):
     return bussed
 
 
-def _twins(pairs):
+def twins(pairs):
+    """Each net of a pair mapped to the other."""
     twin = {}
     for first, second in pairs:
         twin[first], twin[second] = second, first
@@ -154,11 +151,11 @@ def route(canvas, geometry, nets, make_ring, pairs=(), buses=None):
     bussed = choose_sides(nets, geometry.pads, pairs)
 
     # stack buses outward from the row, the ring's net outermost and pairs together
-    twin = _twins(pairs)
+    twin = twins(pairs)
     offsets = {"top": 0, "bottom": 0}
-
     listed = buses or {}
     firsts = {first for first, _ in pairs}
+    keys = sorted({min(pair) for pair in pairs})
 
     # unlisted nets in mirror order: first halves, single nets, second halves reversed
     def order(net):
@@ -169,10 +166,8 @@ def route(canvas, geometry, nets, make_ring, pairs=(), buses=None):
             return (4, 0, net.name)
         if net.name not in twin:
             return (2, 0, net.name)
-        key = min(net.name, twin[net.name])
-        if net.name in firsts:
-            return (1, 0, key)
-        return (3, 0, "".join(chr(0x10FFFF - ord(letter)) for letter in key))
+        rank = keys.index(min(net.name, twin[net.name]))
+        return (1, rank, "") if net.name in firsts else (3, -rank, "")
 
     for net in sorted(bussed, key=order):
         step = offsets[net.side] * BUS_PITCH
