@@ -7,7 +7,7 @@ DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc opamp
 
 .PHONY: all venv tables update-tables plots opamp comparator cells comparator-cells inspect wirecap comparator-va test \
-	signoff datasheet mc500 crossings settle comparator-crossings clean
+	spread signoff datasheet mc500 crossings ranges attempts comparator-crossings clean
 
 all: cells
 
@@ -55,6 +55,10 @@ inspect: cells comparator-cells
 	$(VPY) -m kimta.cli inspect --design $(DESIGN) --sizing build/opamp/sizing.json --out build
 	$(VPY) -m kimta.cli inspect --design designs/comparator.toml --sizing build/comparator/sizing.json --out build
 
+# Hold the follower's settling time at its three corners within 1.5 to 1
+spread: $(VENV)/stamp
+	$(VPY) -m kimta.cli spread --values build/signoff/opamp/spec/values.csv --row settling --most 1.5
+
 # Hold the wire capacitance of each differential pair in signoff's extraction
 wirecap: $(VENV)/stamp
 	$(VPY) -m kimta.cli wirecap --netlist build/signoff/opamp/netlists/opamp.spice --design $(DESIGN) --cell opamp
@@ -66,8 +70,7 @@ test: $(VENV)/stamp
 signoff: comparator inspect tables
 	signoff run signoff/opamp.toml
 	signoff run signoff/comparator.toml
-	$(VPY) -m kimta.cli measured --report build/signoff/comparator/report.json --limits signoff/comparator.limits.toml
-	$(MAKE) wirecap comparator-va
+	$(MAKE) spread wirecap comparator-va
 	$(VPY) -m kimta.cli pending --file signoff/pending
 
 # Write the comparator's behavioural model from its sign-off figures at tt
@@ -87,9 +90,26 @@ mc500: cells
 crossings: cells
 	signoff sim signoff/opamp_crossings.toml op loop loop_high --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low_supply,ss_hot_passives_low,ff_cold_passives_high
 
-# Outside CI: the follower's settling after a 10 mV step at the three corners
-settle: cells
-	signoff sim signoff/opamp_settle.toml settle --corner tt,ss_hot,ff_cold --out build/signoff/opamp_settle
+# Outside CI: the input common-mode range and the output swing, where the
+# follower's loop gain at 1 Hz holds the dc_gain row's min, at five corners
+ranges: cells
+	signoff sim signoff/opamp_ranges.toml ranges --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --out build/signoff/opamp_ranges
+
+# Outside CI: each compensation attempt sized from its own design file, and
+# the signed-off design beside them, on their schematics at the corners and
+# the crossings, with 40 mismatch samples at tt
+ATTEMPTS := miller cascode buffer cascode_fast
+ATTEMPT_CORNERS := tt,ss_hot,ff_cold,ss_cold,ff_hot_low_supply,ss_hot_passives_low,ff_cold_passives_high
+attempts: $(VENV)/stamp
+	status=0; for attempt in $(ATTEMPTS); do \
+	  design=designs/opamp_$$attempt.toml; [ $$attempt = miller ] && design=$(DESIGN); \
+	  $(VPY) -m kimta.cli size opamp --design $$design --limits signoff/opamp.limits.toml \
+	    --out build/attempts/$$attempt > build/attempts/$$attempt.log 2>&1 || { status=1; continue; }; \
+	  signoff sim signoff/opamp_attempt.toml op loop loop_high noise cmrr psrr settle --corner $(ATTEMPT_CORNERS) \
+	    -D attempt=$$attempt --out build/signoff/attempts/$$attempt || status=1; \
+	  signoff sim signoff/opamp_attempt.toml offset cmrr --samples 40 --corner tt \
+	    -D attempt=$$attempt --out build/signoff/attempts/$${attempt}_mismatch || status=1; \
+	done; exit $$status
 
 # Outside CI: the comparator's shortest bench, and cmp_decide for the rows it
 # alone measures, at its corners and the crossings on the extracted netlist

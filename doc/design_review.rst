@@ -584,3 +584,88 @@ One reviewer read only the requirements, the plan, ``doc/comparator.md``, the de
      - Medium
      - A row's figure is ``spec.ROW`` or ``spec.ROW.`` with a netlist after the dot.
      - ``tests/test_measured.py``: signoff's report of the extracted run at commit 178f18f, each row removed from it, and a longer row name that must not count.
+
+Review of the preamplifier plan
+-------------------------------
+
+A feasibility study ran a first cut of the preamplifier around the signed-off op-amp at schematic level. One reviewer then read only the requirements, the plan and the limits files, and showed each fault with its own ngspice runs. No part of the preamplifier is built yet, so every test or run below is one that the preamplifier's issues must add.
+
+.. list-table:: Preamplifier plan
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 88
+     - (26) Two diode-connected pfet_01v8 of 10/2 um measured about 12 TOhm at tt, because the channel passes 2.4 pA at a VSG of 0.5 V. The lower cut-off ran from 0.0009 to 2.9 Hz over five corners and the output DC to 1.17 V at -40 C.
+     - High
+     - A replica-biased NMOS pseudo-resistor (18.7 to 46.5 Hz, 0.500 to 0.513 V in the study).
+     - Not built yet. Issue 12 adds ``low_cutoff``, ``low_cutoff_floor`` and ``output_level`` at three corners and ``low_cutoff_mismatch``.
+   * - 89
+     - (27) With the unselected capacitors parked on the input side the summing node carries all 43 pF, and the noise at the 3 pF setting was 4,725 nV/rtHz against 465.
+     - High
+     - The gain switches sit at the summing node.
+     - Not built yet. Issue 12 adds ``noise_3p``.
+   * - 90
+     - (28) With ``vcm`` as the parking node, fed through 1 MOhm, the upper cut-off at 3 pF fell from 68 to 4.9 kHz and ``gain_3p`` to 9.33 dB.
+     - High
+     - A low-impedance parking node of its own, and benches that feed ``vcm`` through the largest source impedance the datasheet allows, with its noise.
+     - Not built yet. Issue 12 adds ``pre_ac`` and ``pre_noise`` with that impedance.
+   * - 91
+     - (29) Under 10 mV peak to peak at 1 kHz the output's mean rose from 0.500 to 0.599 V, and single-period THD fell from 10.7% to 0.51% over twenty periods at tt.
+     - Medium
+     - ``pre_thd`` waits until the period-to-period change of the mean is below a stated bound, fails if it never is, and prints the mean.
+     - Not built yet. Issue 12 adds the bench and a test of its settle rule on a record that never settles.
+   * - 92
+     - (30) After a 20 ms burst of 50 mV at 1 kHz at 30 pF the output sat on the rail until about 30 ms and came back within 10 mV after 221 to 296 ms.
+     - Medium
+     - The binding row ``recovery`` at 1 s and the bench ``pre_burst``.
+     - Not built yet. Issue 12 adds ``pre_burst``.
+   * - 93
+     - (31) The plan placed the signed-off op-amp unchanged and also asked for more bandwidth. The upper cut-off at 30 pF and ss 85 C was 7.94 kHz against 8 kHz, before extraction.
+     - Medium
+     - The preamplifier has its own op-amp, sized by the same sizer for its load and bandwidth, inside the 2 uA.
+     - Not built yet. Issue 12 sizes it, and issue 19 judges ``high_cutoff`` after extraction.
+   * - 94
+     - (32) The pseudo-resistor's current saturates at about UT 2 pi f_low Cf, about 5 pA at ss 85 C, and about 1.5 pA of summing-node junction leakage pulls the same way (10.8 mV at the output).
+     - Low
+     - The sizer holds the ceiling at 85 C to three times the summed leakage.
+     - Not built yet. Issue 12 adds the sizer's check and ``output_level`` at ``ss_hot``.
+
+Review of the comparator's energy plan and the preamplifier's layout plan
+-------------------------------------------------------------------------
+
+A study took the first drawn comparator's energy apart net by net. One reviewer then read only the requirements, the plan and the limits files and showed each fault with its own ngspice runs.
+
+.. list-table:: Comparator energy and preamplifier layout plans
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 95
+     - (33) With the trimmed netlist (no neutraliser units, 0.15 um resets, 0.42 um buffer PMOS), equal wire on all twelve switching nets gave 168.4 fJ at ss 85 C with none, 218.9 fJ at 2 fF and 291.1 fJ at 5 fF.
+     - Medium, stretch row
+     - The wiring is judged by its energy, about 31 fJ in all, with each net's extracted capacitance printed.
+     - Not built yet. Issue 17 draws the compact floorplan and judges ``energy`` on its extraction, with the per-net table of ``kimta wiring``.
+   * - 96
+     - (34) Setting ``ad`` and ``pd`` of all eight pair fingers to zero saved 4.3 fJ at ss 85 C.
+     - Medium
+     - Dropped from the plan. The route with margin is a first stage whose integration stops by itself, under its own review.
+     - Not built yet. Issue 18 records the attempts for ``energy``.
+   * - 97
+     - (35) A one-row A A B B B B A A pair mirrors onto itself, so a check for each device's twin at its mirror position fails on a correct pair, and cross-pair halves in opposite halves fail the centroid check.
+     - Medium
+     - The pair is a two-row cross-quad judged by its centroids, and every per-half device is judged by its mirror twin only.
+     - Not built yet. Issue 17 adds ``make inspect`` on the new floorplan with a shifted device and a broken quad as planted cases.
+   * - 98
+     - (36) The feedback array at 2 units moves ``gain_30p`` by 6 dB, while 35 fF from ``out`` to the summing node moves it by about 0.34 dB.
+     - Low
+     - None in the plan. The summing node's coupling to each net is printed after extraction and the gain rows are judged after extraction.
+     - Not built yet. Issue 19 adds both.

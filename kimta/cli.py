@@ -51,7 +51,7 @@ def inspect_cells(arguments):
 
     design = sized(arguments.design, arguments.sizing)
     names = arguments.cells or [name for name, cell in design.cells.items()
-                                if len(cell.devices) == 2 and cell.pattern != "auto" or cell.members]
+                                if len(cell.devices) == 2 and cell.pattern not in ("auto", "each") or cell.members]
     for name in names:
         if name not in design.cells:
             raise design_file.DesignError(f"{design.path}: no cell {name}")
@@ -113,6 +113,9 @@ def run_size(arguments):
     from kimta import opamp
 
     sizing = opamp.run(arguments.design, arguments.limits, arguments.out)
+    if sizing["predicted"]["tt"]["phase_margin_deg"] is None:
+        print(f"model: none, because {sizing['inputs']['compensation']} compensation has no loop model", flush=True)
+        return
 
     # behavioural model at tt, compiled by its test
     from kimta.views import veriloga
@@ -121,12 +124,11 @@ def run_size(arguments):
     print(f"model: {path}", flush=True)
 
 
-def run_measured(arguments):
-    from kimta import measured
+def run_spread(arguments):
+    from kimta import spread
 
-    for row, figure, value in measured.check(arguments.report, arguments.limits):
-        print(f"row {row}: {figure} = {value:g}", flush=True)
-    print(f"every row of {arguments.limits} has a figure in {arguments.report}", flush=True)
+    _, text = spread.check(arguments.values, arguments.row, arguments.most)
+    print(f"{text}, at most {arguments.most:g} to 1", flush=True)
 
 
 def run_pending(arguments):
@@ -220,10 +222,6 @@ def main(argv=None):
     sizer.add_argument("--limits", default="signoff/opamp.limits.toml")
     sizer.add_argument("--out", default="build")
     sizer.set_defaults(run=run_size)
-    rows = commands.add_parser("measured", help="check that signoff measured every row of a limits file")
-    rows.add_argument("--report", default="build/signoff/comparator/report.json")
-    rows.add_argument("--limits", default="signoff/comparator.limits.toml")
-    rows.set_defaults(run=run_measured)
     items = commands.add_parser("pending", help="print the open items, failing on a missing or unreadable list")
     items.add_argument("--file", default="signoff/pending")
     items.set_defaults(run=run_pending)
@@ -249,6 +247,11 @@ def main(argv=None):
     terms.add_argument("--netlist", default="build/signoff/comparator/netlists/comparator.spice")
     terms.add_argument("--source", required=True, help="the run and commit that made the extraction")
     terms.set_defaults(run=run_wiring)
+    ratio = commands.add_parser("spread", help="hold a row's largest value over its least across the corners")
+    ratio.add_argument("--values", default="build/signoff/opamp/spec/values.csv")
+    ratio.add_argument("--row", required=True)
+    ratio.add_argument("--most", type=float, required=True, help="largest ratio allowed")
+    ratio.set_defaults(run=run_spread)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

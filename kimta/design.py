@@ -149,22 +149,42 @@ def check_mim_size(where, w, l):
             raise DesignError(f"{where}: side {side} um is outside {low} to {tech.MIM_MAX_SIDE} um")
 
 
+LETTERS = "ABCDEFGH"
+
+
+def _spread(counts):
+    """Letters in proportion to counts, each placed where it lags its share the most."""
+    total = sum(counts)
+    placed = [0] * len(counts)
+    order = []
+    for index in range(total):
+        lag = [(index + 1) * count / total - done for count, done in zip(counts, placed)]
+        letter = max(range(len(counts)), key=lambda item: (lag[item], -item))
+        placed[letter] += 1
+        order.append(LETTERS[letter])
+    return order
+
+
 def common_centroid(counts):
-    """A palindromic finger order of one or two devices.
+    """A palindromic finger order of one or more devices.
 
     Fingers go in pairs that share a drain when every count is a multiple of
     four, and singly otherwise, so the order mirrors about its middle.
     """
     if len(counts) == 1:
         return "A" * counts[0]
-    if len(counts) != 2:
+    if not 2 <= len(counts) <= len(LETTERS):
         raise DesignError(f"no common-centroid order for {len(counts)} devices")
     unit = 2 if all(count % 4 == 0 for count in counts) else 1
     units = [count // unit for count in counts]
     halves = [value // 2 for value in units]
-    middle = "".join(letter for letter, value in zip("AB", units) if value % 2)
+    middle = "".join(letter for letter, value in zip(LETTERS, units) if value % 2)
     if len(middle) > 1:
         raise DesignError(f"finger counts {counts} have no common-centroid order")
+    if len(counts) > 2:
+        half = _spread(halves)
+        sequence = half + list(middle) + half[::-1]
+        return "".join(letter * unit for letter in sequence)
 
     # spread the second device evenly through the first half
     half = []

@@ -17,6 +17,14 @@ def listed_miss(reason):
     return pytest.mark.xfail(strict=True, reason=f"listed miss: {reason}")
 
 
+def wired(netlist, wiring):
+    """The op-amp netlist with the sizer's wiring term on each node, as a capacitor to vss."""
+    lines = netlist.splitlines()
+    end = lines.index(".ends")
+    added = [f"Cwiring_{node} {node} vss {farads:g}" for node, farads in sorted(wiring.items())]
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
 def subcircuit_body(path, name):
     """Lines between .subckt NAME and .ends of a netlist file."""
     lines = Path(path).read_text().splitlines()

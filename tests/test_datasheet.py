@@ -1,6 +1,7 @@
 # Datasheet figures
 
 import json
+import re
 import tomllib
 
 import pytest
@@ -120,11 +121,111 @@ def _table(text, heading):
     return [[cell.strip() for cell in row.strip("|").split(" | ")] for row in rows]
 
 
+OPAMP_LIMITS = ROOT / "signoff" / "opamp.limits.toml"
+RANGES = CASES / "opamp_ranges_values.csv"
+
+
+def _opamp_sheet(tmp_path, ranges=RANGES, limits=OPAMP_LIMITS):
+    return datasheet.write(CASES / "opamp_values.csv", limits, CASES / "opamp_sizing.json", tmp_path / "opamp.md",
+                           date="2026-12-23", commit="0000000", ranges=ranges)
+
+
 def test_opamp_sheet_is_unchanged(tmp_path):
-    path = datasheet.write(CASES / "opamp_values.csv", ROOT / "signoff" / "opamp.limits.toml",
-                           CASES / "opamp_sizing.json", tmp_path / "opamp.md", date="2026-12-23", commit="0000000")
-    print(f"op-amp sheet: {len(path.read_text().splitlines())} lines")
-    assert path.read_bytes() == (CASES / "opamp_datasheet.md").read_bytes()
+    # The sheet is the stored one with the Ranges section added before Devices
+    text = _opamp_sheet(tmp_path).read_text()
+    print(f"op-amp sheet: {len(text.splitlines())} lines")
+    before, rest = text.split("\n## Ranges\n", 1)
+    after = rest[rest.index("\n## Devices\n"):]
+    assert before + after == (CASES / "opamp_datasheet.md").read_text()
+
+
+def test_opamp_sheet_ranges_table(tmp_path):
+    text = _opamp_sheet(tmp_path).read_text()
+    section = text.split("## Ranges\n", 1)[1].split("\n## ", 1)[0]
+    print(section)
+    assert "at or above 70 dB, the limit of the DC gain row" in section
+    assert "`signoff sim signoff/opamp_ranges.toml ranges` (`make ranges`)" in section
+    rows = _table(text, "Ranges")
+    assert [row[0] for row in rows] == list(datasheet.RANGE_CORNERS)
+    assert rows[0] == ["tt", "0.000", "1.131", "0.106", "1.716"]
+    assert rows[3] == ["ss_cold", "0.000", "0.963", "0.092", "1.726"]
+
+
+def test_ranges_threshold_follows_the_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(OPAMP_LIMITS.read_text().replace("min = 70.0\nunit = \"dB\"", "min = 75.0\nunit = \"dB\"", 1))
+    section = _opamp_sheet(tmp_path, limits=limits).read_text().split("## Ranges\n", 1)[1]
+    assert "at or above 75 dB, the limit of the DC gain row" in section
+
+
+def test_ranges_file_missing_fails_naming_it(tmp_path, monkeypatch):
+    with pytest.raises(datasheet.DatasheetError, match="absent.csv not found; run make ranges first"):
+        _opamp_sheet(tmp_path, ranges=tmp_path / "absent.csv")
+    assert not (tmp_path / "opamp.md").exists()
+
+    # by default the sheet reads the values.csv of make ranges from the working folder
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(datasheet.DatasheetError,
+                       match="build/signoff/opamp_ranges/spec/values.csv not found; run make ranges first"):
+        _opamp_sheet(tmp_path, ranges=None)
+    assert not (tmp_path / "opamp.md").exists()
+
+
+def _ranges_file(tmp_path, lines):
+    path = tmp_path / "ranges.csv"
+    path.write_text("".join(lines))
+    return path
+
+
+def _ranges_lines():
+    return RANGES.read_text().splitlines(keepends=True)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:3] + ["icmr_low,ss_cold,low,V,layout\n"] + lines[4:],
+     r"ranges.csv:4: unreadable value 'low'"),
+    (lambda lines: lines[:3] + ["icmr_low,ss_cold,0.0\n"] + lines[4:], r"ranges.csv:4: fields do not match"),
+    (lambda lines: lines[:3] + ["icmr_low,ss_cold,nan,V,layout\n"] + lines[4:],
+     r"ranges.csv:4: value 'nan' is not finite"),
+    (lambda lines: ["row,corner,value,unit,netlist\n"] + lines[1:], r"ranges.csv: columns .* are not signoff's"),
+    (lambda lines: lines[:1], r"ranges.csv: no values"),
+    (lambda lines: [line for line in lines if ",ff_hot," not in line],
+     r"ranges.csv: no icmr_low, icmr_high, swing_low, swing_high at corner ff_hot"),
+    (lambda lines: [line for line in lines if not line.startswith("swing_high,ss_cold,")],
+     r"ranges.csv: no swing_high at corner ss_cold"),
+    (lambda lines: [line for line in lines if not line.startswith("icmr_high,")],
+     r"ranges.csv: no icmr_high at corner tt"),
+    (lambda lines: lines + ["swing_low,tt,0.2,V,layout\n"], r"ranges.csv: row swing_low has two values at tt"),
+    (lambda lines: lines + ["swing_low,ff_hot_low_supply,0.2,V,layout\n"],
+     r"ranges.csv: row swing_low at 'ff_hot_low_supply', which is none of the corners"),
+    (lambda lines: [line.replace(",layout", ",schematic") if line.startswith("icmr_high,tt,") else line
+                    for line in lines],
+     r"ranges.csv: row icmr_high at tt was not measured on the netlist extracted from the layout"),
+    (lambda lines: [line.replace(",V,", ",mV,") if line.startswith("swing_low,tt,") else line for line in lines],
+     r"ranges.csv: row swing_low at tt is in 'mV', not V"),
+    (lambda lines: [line.replace("0.1064", "1.8") if line.startswith("swing_low,tt,") else line for line in lines],
+     r"ranges.csv: a range at tt ends below its start"),
+])
+def test_garbled_or_short_ranges_fail_naming_the_file(tmp_path, change, message):
+    path = _ranges_file(tmp_path, change(_ranges_lines()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        _opamp_sheet(tmp_path, ranges=path)
+    assert not (tmp_path / "opamp.md").exists()
+
+
+def test_ranges_corners_are_the_make_target_s():
+    recipe = re.search(r"^ranges: cells\n\t.*--corner (\S+)", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    assert tuple(recipe.group(1).split(",")) == datasheet.RANGE_CORNERS
+    config = tomllib.loads((ROOT / "signoff" / "opamp_ranges.toml").read_text())
+    rows = {row["name"]: row for row in config["spec"]}
+    assert tuple(rows) == datasheet.RANGE_ROWS
+    assert all(row["unit"] == "V" and row["figure"].startswith("ranges.") for row in rows.values())
+
+
+def test_comparator_sheet_has_no_ranges(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="the comparator sheet has no ranges table"):
+        datasheet.write(CASES / "comparator_values.csv", COMPARATOR_LIMITS, CASES / "comparator_sizing.json",
+                        tmp_path / "comparator.md", commit="0000000", block="comparator", ranges=RANGES)
 
 
 def test_comparator_sheet(tmp_path):
@@ -137,16 +238,19 @@ def test_comparator_sheet(tmp_path):
         assert words in about
     assert ("`signoff run signoff/comparator.toml` at commit 0000000 on 2026-12-23, on the netlist extracted "
             "from the layout") in text
-    assert "Every row is a stretch row" in text
+    assert "Every row is a stretch row" not in text
+    binding = [row for row in _table(text, "Performance") if row[0].startswith("binding: every trial decision")]
+    assert len(binding) == 1 and binding[0][-1] == "met"
 
     pins = [name.strip("`") for row in _table(text, "Pins") for name in row[0].split(", ")]
     assert pins == comparator.PORTS
 
     performance = _table(text, "Performance")
     assert len(performance) == len(COMPARATOR_ROWS)
-    assert all(row[4].endswith(", stretch row") for row in performance)
-    assert performance[0][2:] == ["4.2 mV", "tt, sigma of 40 samples", "met, stretch row"]
-    assert performance[3][2:] == ["7.25 mV", "ff_cold", "missed, stretch row"]
+    assert performance[0] == binding[0]
+    assert all(row[4].endswith(", stretch row") for row in performance[1:])
+    assert performance[1][2:] == ["4.2 mV", "tt, sigma of 40 samples", "met, stretch row"]
+    assert performance[4][2:] == ["7.25 mV", "ff_cold", "missed, stretch row"]
     assert "Figures without a row" not in text
 
     devices = {row[0]: row[1:] for row in _table(text, "Devices")}
@@ -207,7 +311,8 @@ def test_comparator_worst_in_both_orders(tmp_path, name, order):
 @pytest.mark.parametrize("name", COMPARATOR_ROWS)
 def test_comparator_row_just_past_its_limit(tmp_path, name):
     limit = next(row["max"] for row in tomllib.loads(COMPARATOR_LIMITS.read_text())["spec"] if row["name"] == name)
-    past = limit + 1 if name == "wrong_decisions" else limit * 1.001
+    # a count limit of 0 is passed by one decision
+    past = limit + 1 if limit == 0 else limit * 1.001
     met = {}
     for value in (limit, past):
         path = _comparator_values(tmp_path, {name: [(_sample_where(name, "tt"), value)]})
@@ -228,7 +333,8 @@ def test_comparator_figures_without_a_row(tmp_path):
 
 def test_schematic_figures_fail(tmp_path):
     lines = _comparator_lines()
-    lines[5] = lines[5].replace(",layout", ",schematic")
+    energy = next(index for index, line in enumerate(lines) if line.startswith("energy,"))
+    lines[energy] = lines[energy].replace(",layout", ",schematic")
     path = tmp_path / "values.csv"
     path.write_text("".join(lines))
     with pytest.raises(datasheet.DatasheetError, match=r"rows \['energy'\] were not measured on the netlist extracted"):
@@ -281,5 +387,17 @@ def test_cli_paths_follow_the_block(tmp_path, capsys):
     assert cli.main(["datasheet", "--block", "comparator", "--values", str(CASES / "opamp_values.csv"),
                      "--limits", str(COMPARATOR_LIMITS), "--sizing", str(CASES / "comparator_sizing.json"),
                      "--out", str(tmp_path / "other.md"), "--commit", "0000000"]) == 1
-    assert "row decision_time has no value" in capsys.readouterr().err
+    assert "row quantiser_function has no value" in capsys.readouterr().err
     assert not (tmp_path / "other.md").exists()
+
+
+def test_opamp_devices_in_number_order_and_the_replica_named():
+    sizing = json.loads((CASES / "opamp_sizing.json").read_text())
+    device = {"fingers": 1, "series": 1, "w": 1.0, "l": 1.0}
+    sizing["devices"] |= {"M10": device, "M11": device, "M12": device}
+    _, about, _, devices = datasheet.BLOCKS["opamp"](sizing)
+    names = [line.split(" | ")[0].lstrip("| ") for line in devices[2:]]
+    print(about)
+    print(names)
+    assert "a nulling device whose gate sits on a replica of M6 and M9" in about
+    assert names[-5:] == ["M9", "M10", "M11", "M12", "Cc"] and names[0] == "M1"

@@ -42,3 +42,25 @@ def test_pattern_must_match_fingers(tmp_path):
     path.write_text(text)
     with pytest.raises(design.DesignError, match="places 1 fingers of M4, which has 2"):
         design.load(path)
+
+
+@pytest.mark.parametrize("counts", [[4, 8], [2, 2], [4, 8, 4], [4, 2, 4], [4, 4, 8], [8, 8, 2]])
+def test_common_centroid_orders_share_their_middle(counts):
+    pattern = design.common_centroid(counts)
+    print(f"{counts}: {pattern}")
+    assert pattern == pattern[::-1]
+    middle = (len(pattern) - 1) / 2
+    for letter, count in zip("ABCDEFGH", counts):
+        places = [index for index, item in enumerate(pattern) if item == letter]
+        assert len(places) == count
+        assert sum(places) / count == pytest.approx(middle)
+
+
+def test_three_device_order_spreads_the_smaller_devices():
+    assert design.common_centroid([4, 8, 4]) == "BBAACCBBBBCCAABB"
+
+
+@pytest.mark.parametrize("counts", [[1, 1, 3], [1, 1], [1] * 9])
+def test_counts_with_no_common_centroid_fail(counts):
+    with pytest.raises(design.DesignError, match="no common-centroid order"):
+        design.common_centroid(counts)

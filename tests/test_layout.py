@@ -213,8 +213,9 @@ def test_block_groups(opamp_design):
     pairs = inspect.matched_pairs(opamp_design, "opamp")
     print(f"opamp: matched pairs {pairs}")
     assert sorted(tuple(sorted(pair)) for pair in pairs) == sorted(
-        [("M1", "M2"), ("M5", "M8"), ("M7", "M8"), ("M5", "M7"), ("M3", "M4")])
-    assert inspect.matched_pairs(opamp_design, "opamp_mirror") == [("M8", "M5")]
+        [("M1", "M2"), ("M5", "M8"), ("M7", "M8"), ("M5", "M7"), ("M10", "M8"), ("M10", "M5"), ("M10", "M7"),
+         ("M3", "M4")])
+    assert inspect.matched_pairs(opamp_design, "opamp_mirror") == [("M8", "M5"), ("M8", "M10"), ("M5", "M10")]
     assert inspect.matched_pairs(opamp_design, "opamp_m7") == []
 
 
@@ -234,8 +235,11 @@ def test_block_rings(opamp_design, built):
     pytest.param(("M1", "M2"), id="M1-M2"),
     pytest.param(("M3", "M4"), id="M3-M4"),
     pytest.param(("M8", "M5"), id="M8-M5"),
+    pytest.param(("M8", "M10"), id="M8-M10"),
+    pytest.param(("M5", "M10"), id="M5-M10"),
     pytest.param(("M8", "M7"), id="M8-M7", marks=listed_miss(MIRROR_MISS)),
     pytest.param(("M5", "M7"), id="M5-M7", marks=listed_miss(MIRROR_MISS)),
+    pytest.param(("M10", "M7"), id="M10-M7", marks=listed_miss(MIRROR_MISS)),
 ])
 def test_block_centroids(opamp_design, built, pair):
     found = inspect.gates(built["opamp"], "opamp")
@@ -245,7 +249,7 @@ def test_block_centroids(opamp_design, built, pair):
 
 
 def test_listed_misses_are_the_tests():
-    assert sorted(inspect.LISTED_MISSES) == [("opamp", "M5", "M7"), ("opamp", "M8", "M7")]
+    assert sorted(inspect.LISTED_MISSES) == [("opamp", "M10", "M7"), ("opamp", "M5", "M7"), ("opamp", "M8", "M7")]
 
 
 def test_block_gates_sit_on_their_nets(opamp_design, built):
@@ -312,7 +316,7 @@ EDITS = {
     "m6_ring_n_tap": ("opamp_driver", lambda cell: (_swap_implant(cell, "psdm", "nsdm"), _well_under_ring(cell)),
                       r"opamp_driver \(M6\): the ring is n-tap on vss, expected p-tap on vss"),
     "mirror_ring_no_well": ("opamp_mirror", lambda cell: cell.remove(*_polygons(cell, "nwell")),
-                            r"opamp_mirror \(M8, M5\): the ring is nsdm tap outside n-well"),
+                            r"opamp_mirror \(M8, M5, M10\): the ring is nsdm tap outside n-well"),
     "one_m7_placement": ("opamp", _drop_one_m7, "opamp: 1 placements of opamp_m7 in the layout, expected 2"),
 }
 
@@ -345,7 +349,7 @@ def test_inspect_command(built, sized, tmp_path, capsys):
     print(printed.out, printed.err)
     assert status == 0
     assert "cell opamp: ring of opamp_driver (M6) is p-tap on vss" in printed.out
-    for first, second in (("M8", "M7"), ("M5", "M7")):
+    for first, second in (("M8", "M7"), ("M5", "M7"), ("M10", "M7")):
         assert f"cell opamp: listed miss: gate centroids of {first} and {second}" in printed.out
 
 

@@ -73,7 +73,7 @@ def test_mim_at_its_side_passes_step_2(tmp_path, monkeypatch):
 # Step 5 second-stage budget
 
 def _second_stage(tmp_path, monkeypatch):
-    """Second-stage current that step 5 picks from the tables, and the bias and tail currents."""
+    """Second-stage current that step 5 picks from the tables, and the bias, tail and replica currents."""
     lines = _stop_at(monkeypatch, 6)
     with pytest.raises(Reached):
         opamp.size(DESIGN, LIMITS, work=tmp_path / "op")
@@ -81,7 +81,7 @@ def _second_stage(tmp_path, monkeypatch):
     assert match, dict(lines)[5]
     inputs = tomllib.loads(DESIGN.read_text())["opamp"]
     reference = inputs["bias_current"]
-    return int(match.group(1)) * reference, reference * (1 + inputs["tail_ratio"])
+    return int(match.group(1)) * reference, reference * (1 + inputs["tail_ratio"] + inputs["replica_ratio"])
 
 
 @pytest.mark.parametrize("side", ["past", "inside"])

@@ -9,7 +9,7 @@ import pytest
 
 from kimta import gmid, opamp, pdk, spice
 
-from conftest import CASES, ROOT, subcircuit_body
+from conftest import CASES, ROOT, subcircuit_body, wired
 
 DESIGN = ROOT / "designs" / "opamp.toml"
 LIMITS = ROOT / "signoff" / "opamp.limits.toml"
@@ -123,11 +123,10 @@ def test_predicted_phase_margin_matches_the_loop_bench(sized, corner, tmp_path):
     deck = (ROOT / "benches" / "opamp" / "loop.sp").read_text().replace("{vdd}", str(sizing["limits"]["vdd"]))
     title, rest = deck.split("\n", 1)
 
-    # The prediction counts the output wiring of the layout, so the bench on
-    # the schematic carries it as a capacitor on out.
-    wiring = f"cwiring out 0 {sizing['inputs']['output_wiring']:g}"
-    text = "\n".join([title] + spice.corner_lines(corner) + [(out / "cells" / "opamp.spice").read_text(), wiring,
-                                                               rest])
+    # The prediction counts the wiring of the last extraction, so the bench on
+    # the schematic carries it as capacitors on n1, out1 and out.
+    netlist = wired((out / "cells" / "opamp.spice").read_text(), sizing["inputs"]["wiring"])
+    text = "\n".join([title] + spice.corner_lines(corner) + [netlist, rest])
     bench = spice.run(text, tmp_path / corner)["pm_deg"]
     predicted = sizing["predicted"][corner]["phase_margin_deg"]
     print(f"{corner}: predicted phase margin {predicted:.1f} deg, loop bench {bench:.1f} deg, "
@@ -276,9 +275,25 @@ def test_unknown_unit_fails():
         opamp.size(DESIGN, CASES / "limits_unknown_unit.toml")
 
 
-def test_nulling_over_longest_bin_stops_step_9(tmp_path):
-    with pytest.raises(opamp.SizingError, match=r"step 9: .*over the kit's longest bin of 20.2 um"):
-        opamp.size(_override(tmp_path, "wide_nulling"), LIMITS)
+@pytest.mark.parametrize("ratio, count", [(0.5, 1), (64.49, 64)])
+def test_nulling_fingers_at_their_bounds(ratio, count):
+    assert opamp.nulling_fingers(ratio * 300e3, 300e3) == count
+
+
+@pytest.mark.parametrize("ratio", [0.49, 64.51, float("nan")])
+def test_nulling_fingers_past_their_bounds_stop_step_9(ratio):
+    with pytest.raises(opamp.SizingError, match=r"step 9: .*outside 1 to 64"):
+        opamp.nulling_fingers(ratio * 300e3, 300e3)
+
+
+def test_strong_replica_stops_step_1(tmp_path):
+    with pytest.raises(opamp.SizingError, match=r"step 1: .*compensation bias 1.5 uA already spend the budget"):
+        opamp.size(_override(tmp_path, "strong_replica"), LIMITS, work=tmp_path / "op")
+
+
+def test_replica_unlike_m6_stops_step_9(tmp_path):
+    with pytest.raises(opamp.SizingError, match=r"step 9: M11 must be drawn as M6's finger"):
+        opamp.size(_override(tmp_path, "unlike_replica"), LIMITS, work=tmp_path / "op")
 
 
 def test_pair_off_the_table_stops_step_3(tmp_path):
@@ -289,7 +304,7 @@ def test_pair_off_the_table_stops_step_3(tmp_path):
 def test_nfet_20_um_refused_at_ss(sized, tmp_path):
     sizing, out = sized
     changed = {**sizing, "devices": {name: dict(device) for name, device in sizing["devices"].items()}}
-    changed["devices"]["M9"].update(l=20.0)
+    changed["devices"]["M9"].update(w=0.42, l=20.0)
     design = opamp.sized_design(changed, DESIGN)
     path = opamp.write_netlist(design, tmp_path / "opamp.spice", "test")
     with pytest.raises(opamp.SizingError, match=r"step 9: operating point at ss_hot failed"):

@@ -5,7 +5,7 @@ import pytest
 from kimta import spice
 from kimta.views import veriloga
 
-from conftest import ROOT
+from conftest import ROOT, wired
 
 LOOP = ROOT / "benches" / "opamp" / "loop.sp"
 CORNER = "tt"
@@ -19,11 +19,7 @@ PHASE_TOLERANCE_DEG = 3.0
 def _loop_deck(sizing, lines):
     deck = LOOP.read_text().replace("{vdd}", f"{sizing['limits']['vdd']:g}")
     title, rest = deck.split("\n", 1)
-
-    # The model's p2 counts the output wiring of the layout, so the bench on
-    # the schematic carries it as a capacitor on out.
-    wiring = f"cwiring out 0 {sizing['inputs']['output_wiring']:g}"
-    return "\n".join([title] + lines + [wiring, rest])
+    return "\n".join([title] + lines + [rest])
 
 
 def _model_lines(osdi):
@@ -58,7 +54,9 @@ def model_loop(sized, tmp_path_factory):
 @pytest.fixture(scope="module")
 def transistor_loop(sized, tmp_path_factory):
     sizing, out = sized
-    netlist = (out / "cells" / "opamp.spice").read_text()
+    # The model's poles count the wiring of the last extraction, so the
+    # transistors carry it as capacitors on n1, out1 and out
+    netlist = wired((out / "cells" / "opamp.spice").read_text(), sizing["inputs"]["wiring"])
     lines = spice.corner_lines(CORNER) + [netlist]
     print(f"transistor loop at {CORNER}: running", flush=True)
     values = spice.run(_loop_deck(sizing, lines), tmp_path_factory.mktemp("transistor") / "loop", timeout=300)

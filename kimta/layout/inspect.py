@@ -20,6 +20,7 @@ class InspectError(ValueError):
 LISTED_MISSES = {
     ("opamp", "M8", "M7"): "the block stacks both opamp_m7 placements below opamp_mirror",
     ("opamp", "M5", "M7"): "the block stacks both opamp_m7 placements below opamp_mirror",
+    ("opamp", "M10", "M7"): "the block stacks both opamp_m7 placements below opamp_mirror",
 }
 
 

@@ -85,6 +85,65 @@ def spec_rows(limits_path, values):
     return table
 
 
+# The op-amp's input common-mode range and output swing come from their own
+# run, make ranges, at these corners (the Makefile's --corner list)
+RANGES = {"opamp": "build/signoff/opamp_ranges/spec/values.csv"}
+RANGE_CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
+RANGE_ROWS = ("icmr_low", "icmr_high", "swing_low", "swing_high")
+
+
+def range_rows(path, corners=RANGE_CORNERS):
+    """{corner: (icmr_low, icmr_high, swing_low, swing_high)} in V from the values.csv of make ranges."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} not found; run make ranges first")
+    values = read_values(path)
+    found = {}
+    for row in RANGE_ROWS:
+        for where, value, unit, netlist in values.get(row, []):
+            if where not in corners:
+                raise DatasheetError(f"{path}: row {row} at {where!r}, which is none of the corners "
+                                     f"{', '.join(corners)}")
+            if unit != "V":
+                raise DatasheetError(f"{path}: row {row} at {where} is in {unit!r}, not V")
+            if netlist != "layout":
+                raise DatasheetError(f"{path}: row {row} at {where} was not measured on the netlist extracted from "
+                                     "the layout")
+            if (row, where) in found:
+                raise DatasheetError(f"{path}: row {row} has two values at {where}")
+            found[row, where] = value
+    table = {}
+    for corner in corners:
+        missing = [row for row in RANGE_ROWS if (row, corner) not in found]
+        if missing:
+            raise DatasheetError(f"{path}: no {', '.join(missing)} at corner {corner}")
+        icmr_low, icmr_high, swing_low, swing_high = (found[row, corner] for row in RANGE_ROWS)
+        if icmr_low > icmr_high or swing_low > swing_high:
+            raise DatasheetError(f"{path}: a range at {corner} ends below its start: input {icmr_low:g} to "
+                                 f"{icmr_high:g} V, output {swing_low:g} to {swing_high:g} V")
+        table[corner] = (icmr_low, icmr_high, swing_low, swing_high)
+    return table
+
+
+def _ranges(path, table):
+    """Lines of the op-amp's Ranges section."""
+    gain = next((row for row in table if row["name"] == "dc_gain"), None)
+    if gain is None or gain["bound"] != "min":
+        raise DatasheetError("the ranges need the dc_gain row's min, which the limits do not give")
+    rows = range_rows(path)
+    lines = ["", "## Ranges", "",
+             f"Each range is where the follower's loop gain at 1 Hz is at or above {_number(gain['limit'])} "
+             f"{gain['unit']}, the limit of the DC gain row: the input common mode with the output held at 0.9 V, "
+             "and the output with the inputs at 0.5 V. Figures come from `signoff sim signoff/opamp_ranges.toml "
+             "ranges` (`make ranges`) on the netlist extracted from the layout. An edge at 0 V or 1.8 V is the "
+             "rail, which the sweep reaches with the gain still above the limit.", "",
+             "| corner | input low (V) | input high (V) | output low (V) | output high (V) |",
+             "|---|---|---|---|---|"]
+    lines += ["| " + " | ".join([corner, *(f"{value:.3f}" for value in edges)]) + " |"
+              for corner, edges in rows.items()]
+    return lines
+
+
 def _number(value):
     return f"{value:,.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
@@ -112,15 +171,21 @@ def _size(name, device):
 def _opamp(sizing):
     inputs = sizing["inputs"]
     bias = f"{inputs['bias_current'] * 1e9:g} nA"
+    replica = " whose gate sits on a replica of M6 and M9" if "M12" in sizing["devices"] else ""
     about = ("A micropower two-stage Miller op-amp for SKY130 at 1.8 V, with a PMOS input pair in weak inversion, "
-             f"an NMOS mirror load, a Miller capacitor with a nulling device, and a {bias} bias current taken from "
-             "the `ibias` pin.")
+             f"an NMOS mirror load, a Miller capacitor with a nulling device{replica}, and a {bias} bias current "
+             "taken from the `ibias` pin.")
     pins = [f"| `inp`, `inn` | non-inverting and inverting inputs, common mode {inputs['input_common_mode']:g} V |",
             f"| `out` | output, for loads up to {inputs['load'] * 1e12:g} pF |",
             f"| `ibias` | bias input; sink {bias} from it |",
             "| `vdd`, `vss` | 1.8 V supply and ground |"]
     devices = ["| device | fingers | W/L per finger (um) |", "|---|---|---|"]
-    for name, device in sorted(sizing["devices"].items()):
+    # M10 after M9, not after M1
+    def order(item):
+        letters = item[0].rstrip("0123456789")
+        return letters, int(item[0][len(letters):] or 0)
+
+    for name, device in sorted(sizing["devices"].items(), key=order):
         fingers, series, w, l = _size(name, device)
         count = f"{series} in series" if series > 1 else str(fingers)
         devices.append(f"| {name} | {count} | {w:g}/{l:g} |")
@@ -161,9 +226,12 @@ def _comparator(sizing):
 BLOCKS = {"opamp": _opamp, "comparator": _comparator}
 
 
-def write(values_path, limits_path, sizing_path, out, root=".", date=None, commit=None, block="opamp"):
+def write(values_path, limits_path, sizing_path, out, root=".", date=None, commit=None, block="opamp", ranges=None):
+    """Write a block's sheet. ranges is the values.csv of make ranges, by default RANGES[block]."""
     if block not in BLOCKS:
         raise DatasheetError(f"no datasheet for block {block!r}; there are {', '.join(BLOCKS)}")
+    if ranges is not None and block not in RANGES:
+        raise DatasheetError(f"the {block} sheet has no ranges table")
     values = read_values(values_path)
     table = spec_rows(limits_path, values)
 
@@ -205,6 +273,9 @@ def write(values_path, limits_path, sizing_path, out, root=".", date=None, commi
                   "applies to them.", "", "| figure | value | corner |", "|---|---|---|"]
         lines += [f"| {name} | {_number(value)} {unit} | {where} |" for name in extra
                   for where, value, unit, _ in values[name]]
+
+    if block in RANGES:
+        lines += _ranges(ranges or RANGES[block], table)
 
     lines += ["", "## Devices", "", *devices]
     out = Path(out)

@@ -1,9 +1,12 @@
 # Changes to designs/opamp.toml, one table per sizer case
 
-# A single wide nulling device needs a length over the kit's longest bin
-[wide_nulling.device.M9]
-w = 1.0
-series = 1
+# A replica at 15 times the reference leaves the second stage no budget
+[strong_replica.opamp]
+replica_ratio = 15
+
+# A replica of M6 on a finger of its own size
+[unlike_replica.device.M11]
+l = 2.0
 
 # A pair that is off the pfet table in current density
 [sparse_pair.opamp]
