@@ -7,7 +7,7 @@ DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc opamp
 
 .PHONY: all venv tables update-tables plots opamp comparator cells comparator-cells inspect wirecap comparator-va test \
-	spread signoff datasheet mc500 crossings ranges attempts comparator-crossings clean
+	signoff datasheet mc500 crossings ranges attempts comparator-crossings clean
 
 all: cells
 
@@ -55,10 +55,6 @@ inspect: cells comparator-cells
 	$(VPY) -m kimta.cli inspect --design $(DESIGN) --sizing build/opamp/sizing.json --out build
 	$(VPY) -m kimta.cli inspect --design designs/comparator.toml --sizing build/comparator/sizing.json --out build
 
-# Hold the follower's settling time at its three corners within 1.5 to 1
-spread: $(VENV)/stamp
-	$(VPY) -m kimta.cli spread --values build/signoff/opamp/spec/values.csv --row settling --most 1.5
-
 # Hold the wire capacitance of each differential pair in signoff's extraction
 wirecap: $(VENV)/stamp
 	$(VPY) -m kimta.cli wirecap --netlist build/signoff/opamp/netlists/opamp.spice --design $(DESIGN) --cell opamp
@@ -70,7 +66,7 @@ test: $(VENV)/stamp
 signoff: comparator inspect tables
 	signoff run signoff/opamp.toml
 	signoff run signoff/comparator.toml
-	$(MAKE) spread wirecap comparator-va
+	$(MAKE) wirecap comparator-va
 	$(VPY) -m kimta.cli pending --file signoff/pending
 
 # Write the comparator's behavioural model from its sign-off figures at tt

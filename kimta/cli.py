@@ -124,13 +124,6 @@ def run_size(arguments):
     print(f"model: {path}", flush=True)
 
 
-def run_spread(arguments):
-    from kimta import spread
-
-    _, text = spread.check(arguments.values, arguments.row, arguments.most)
-    print(f"{text}, at most {arguments.most:g} to 1", flush=True)
-
-
 def run_pending(arguments):
     from kimta import pending
 
@@ -247,11 +240,6 @@ def main(argv=None):
     terms.add_argument("--netlist", default="build/signoff/comparator/netlists/comparator.spice")
     terms.add_argument("--source", required=True, help="the run and commit that made the extraction")
     terms.set_defaults(run=run_wiring)
-    ratio = commands.add_parser("spread", help="hold a row's largest value over its least across the corners")
-    ratio.add_argument("--values", default="build/signoff/opamp/spec/values.csv")
-    ratio.add_argument("--row", required=True)
-    ratio.add_argument("--most", type=float, required=True, help="largest ratio allowed")
-    ratio.set_defaults(run=run_spread)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -5,6 +5,8 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from kimta import characterise, design as design_file, gmid, netlist, pdk, spice
 from kimta.layout import tech
 from kimta.sizer import (LIMIT_CORNERS, SizingError, chosen_by, log, read_inputs, read_limits, run_decks, si, step,
@@ -28,7 +30,7 @@ COMPENSATIONS = {
     "cascode": ("MC1", "MC2"),
     "buffer": ("MB", "MS", "MD", "MP", "MQ"),
 }
-COMPENSATION_INPUTS = {"miller": ["replica_ratio"], "cascode": ["cascode_headroom"], "buffer": ["buffer_ratio"]}
+COMPENSATION_INPUTS = {"miller": ["replica_ratio", "rz_output"], "cascode": ["cascode_headroom"], "buffer": ["buffer_ratio"]}
 WIRED_NODES = ("n1", "out1", "out")
 
 # Nodes that a cascode gate may sit on, as a level in the follower
@@ -115,7 +117,7 @@ def scaled(point, fingers):
 class OperatingPoint:
     """Node voltages and device points of the follower at one corner, from the tables."""
 
-    def __init__(self, sizing, corner):
+    def __init__(self, sizing, corner, output=None):
         self.corner = corner
         self.tables = {model: gmid.load(model, corner) for model in characterise.DEVICES}
         devices = sizing["devices"]
@@ -173,16 +175,18 @@ class OperatingPoint:
                 vsg1 = p1["vgs"]
 
         # second stage in the follower, output at the common mode
-        p7 = pfet.at(m7.w, m7.l, vdd - vcm, 0.0, vsg8)
+        # second stage, the output at the common mode unless another level is asked
+        output = vcm if output is None else output
+        p7 = pfet.at(m7.w, m7.l, vdd - output, 0.0, vsg8)
         isecond = p7["id"] * m7.fingers
-        p6 = finger_point(nfet, m6, isecond / m6.fingers, vcm, 0.0)
+        p6 = finger_point(nfet, m6, isecond / m6.fingers, output, 0.0)
         out1 = p6["vgs"]
         drain2 = out1
         if cascode:
             drain2, pc2 = cascode_source(itail / 2 / cascode.fingers, out1, tail)
         p2 = finger_point(pfet, m1, itail / 2 / m1.fingers, tail - drain2, vdd - tail)
         p4 = nfet.at(m3.w, m3.l, out1, 0.0, vgs3)
-        self.nodes = {"ibias": vdd - vsg8, "tail": tail, "n1": vgs3, "out1": out1, "out": vcm}
+        self.nodes = {"ibias": vdd - vsg8, "tail": tail, "n1": vgs3, "out1": out1, "out": output}
         extra = 0.0
 
         if compensation == "miller":
@@ -235,6 +239,32 @@ class OperatingPoint:
             "M7": scaled(p7, m7.fingers), "M8": scaled(p8, m8.fingers),
         }
         self.supply = iref + itail + isecond + extra
+
+
+def miller_poles(gm6, g1, g2, c1, c2, cc, rz):
+    """The three poles (Hz, rising) of the two stages with Cc and Rz in series, from their nodal equations.
+
+    Once wiring triples the first stage's capacitance, the usual estimates
+    gm6 Cc/(C1 C2 + Cc (C1 + C2)) and 1/(Rz C1) put the phase margin about
+    3 deg under the loop bench, so the roots are taken exactly.
+    """
+    # s in units of 2 pi 1 MHz, so that the coefficients stay near one another
+    scale = 2 * math.pi * 1e6
+    s = np.poly1d([scale, 0.0])
+    y = 1 / rz
+    series = y + cc * s
+    first = (g1 + c1 * s) * series + y * cc * s
+    second = (g2 + c2 * s) * series + y * cc * s
+    denominator = first * second + y * cc * s * (gm6 * y + cc * (gm6 - y) * s)
+
+    # the root of the series branch cancels against the input's
+    roots = sorted((root * scale for root in np.roots(denominator.coeffs)), key=abs)
+    branch = min(range(len(roots)), key=lambda index: abs(roots[index] + y / cc))
+    poles = [root for index, root in enumerate(roots) if index != branch]
+    if any(abs(root.imag) > 1e-6 * abs(root) or not root.real < 0 for root in poles):
+        raise SizingError(9, f"the loop's poles {', '.join(f'{root / (2 * math.pi):.4g}' for root in poles)} Hz "
+                             "are not all real and in the left half-plane, which the pole model cannot take")
+    return [-root.real / (2 * math.pi) for root in poles]
 
 
 def predicted_figures(sizing, op):
@@ -292,9 +322,8 @@ def predicted_figures(sizing, op):
         return figures | {"ugb_hz": None, "phase_margin_deg": None}
 
     rz = 1 / points["M9"]["gds"]
-    p2 = gm6 * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
     zero = 1 / (2 * math.pi * cc * (rz - 1 / gm6)) if rz > 1 / gm6 else -1 / (2 * math.pi * cc * (1 / gm6 - rz))
-    p3 = 1 / (2 * math.pi * rz * c1)
+    dominant, p2, p3 = miller_poles(gm6, output, gm6 / gain2, c1, c2, cc, rz)
 
     # The drain current of each device lags its gate by its drain charge over
     # gm, 0.4 Cgs/gm, which costs several degrees for these long devices in
@@ -499,13 +528,18 @@ def nulling_device(sizing, loaded, cl, cc_cold):
         devices[name]["step"] = "9"
     devices["M9"]["fingers"] = 1
 
-    cold = OperatingPoint(sizing, "ff_cold")
+    # M9 sits below threshold, and out1 falls as the output rises (M6's drain
+    # lowers its threshold), so Rz falls too; the zero is placed on p2 at the
+    # raised output level that the design names
+    level = sizing["inputs"]["rz_output"]
+    cold = OperatingPoint(sizing, "ff_cold", output=level)
     gm6 = cold.points["M6"]["gm"]
     rz_target = (1 + cl / cc_cold) / gm6
     finger = 1 / cold.points["M9"]["gds"]
-    log(9, f"Rz = (1 + CL/Cc)/gm6 = {si(rz_target, 'Ohm')} at ff_cold (gm6 {si(gm6, 'S')}); M9's gate on the "
-           f"replica at {cold.nodes['vz']:.3f} V, {devices['M10']['fingers']} fingers of M10 feeding "
-           f"{si(cold.points['M10']['id'], 'A')}, gives {si(finger, 'Ohm')} a finger of {m9.w:g}/{m9.l:g} um")
+    log(9, f"Rz = (1 + CL/Cc)/gm6 = {si(rz_target, 'Ohm')} at ff_cold with out at {level:g} V (gm6 {si(gm6, 'S')}, "
+           f"out1 {cold.nodes['out1']:.3f} V); M9's gate on the replica at {cold.nodes['vz']:.3f} V, "
+           f"{devices['M10']['fingers']} fingers of M10 feeding {si(cold.points['M10']['id'], 'A')}, gives "
+           f"{si(finger, 'Ohm')} a finger of {m9.w:g}/{m9.l:g} um")
     devices["M9"]["fingers"] = nulling_fingers(finger, rz_target)
     log(9, f"M9 has {devices['M9']['fingers']} fingers")
 

@@ -83,7 +83,7 @@ def test_psrr_reads_each_supply_gain(tmp_path):
     assert values["psrr_vss_1k_db"] == pytest.approx(40.0, abs=0.2)
 
 
-@pytest.mark.parametrize("bench", ["op", "loop", "noise", "offset", "cmrr", "psrr"])
+@pytest.mark.parametrize("bench", ["op", "loop", "noise", "offset", "cmrr", "psrr", "settle", "loop_swing", "ranges"])
 def test_every_bench_has_a_title_and_no_models(bench):
     text = (BENCHES / f"{bench}.sp").read_text()
     assert text.startswith(f"* {bench}:")
@@ -146,3 +146,37 @@ def test_settle_needs_the_output_to_move_half_the_step(tmp_path, gain, settles):
         return
     with pytest.raises(RuntimeError):
         _settle(model, tmp_path)
+
+
+# Second stage whose transconductance rises or falls with the output level,
+# so that the phase margin is least at the top or at the bottom of the swing
+# (more gm2 lifts the crossing towards the second pole)
+RISING = "b2 0 out i = 20u * (0.4 + v(out)) * v(n1)"
+FALLING = "b2 0 out i = 20u * (2.2 - v(out)) * v(n1)"
+
+
+def _swing_model(second):
+    return (CASES / "ideal_opamp.spice").read_text().replace("g2 0 out n1 0 20u", second)
+
+
+def _with_model(bench, model, tmp_path, name, change=None):
+    deck = (BENCHES / f"{bench}.sp").read_text().replace("{vdd}", "1.8")
+    if change:
+        deck = change(deck)
+    title, rest = deck.split("\n", 1)
+    return spice.run(f"{title}\n{model}\n{rest}", tmp_path / name, timeout=120)
+
+
+@pytest.mark.parametrize("second, least", [(RISING, "pm_16_deg"), (FALLING, "pm_02_deg")])
+def test_loop_swing_reads_each_level_as_loop_high_does(tmp_path, second, least):
+    model = _swing_model(second)
+    values = _with_model("loop_swing", model, tmp_path, "swing")
+    for level, name in ((0.2, "pm_02_deg"), (0.9, "pm_09_deg"), (1.6, "pm_16_deg")):
+        shift = f"vshift top inn dc {level - 0.5:g}"
+        single = _with_model("loop_high", model, tmp_path, name,
+                             lambda deck: deck.replace("vshift top inn dc 0.7", shift))
+        print(f"out at {level} V: loop_swing {values[name]:.3f} deg, loop_high {single['pm_deg']:.3f} deg")
+        assert values[name] == pytest.approx(single["pm_deg"], abs=0.05)
+    margins = [values[name] for name in ("pm_02_deg", "pm_09_deg", "pm_16_deg")]
+    assert max(margins) - min(margins) > 1.0
+    assert values["pm_least_deg"] == values[least] == min(margins)
