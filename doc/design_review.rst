@@ -205,12 +205,12 @@ Each case was shown by runs on the built op-amp or on a first-cut comparator. Th
      - (9) The ``cmrr`` bench ran the nominal netlist only (100 dB). Over 40 mismatch samples at ``tt`` it gave 81.7 to 133 dB.
      - Medium, stretch row
      - The row ``cmrr_mismatch`` holds every one of 40 samples to 80 dB. The bench needed no change, because signoff runs it under mismatch for that row.
-     - signoff's ``spec`` on ``cmrr_mismatch``. The extracted op-amp gives 79.34 dB at sample 34 (40 values from 79.34 to 111.1 dB), held by ``unmet:cmrr_mismatch``.
+     - signoff's ``spec`` on ``cmrr_mismatch``. The extracted first revision gave 79.34 dB at sample 34 at commit 48144d1, and the extracted second revision @CMRRMM.
    * - 21
      - (10) With M9's gate at ``vdd``, Rz is 589 kOhm at ss 85 C against 309 kOhm at ff -40 C. The zero falls near 266 kHz and a 10 mV step settles to 0.1% in 5.76 us at ss 85 C against 3.70 us at ``tt``.
      - Medium
-     - A replica bias for M9's gate and a small-step settling bench.
-     - Not built yet. Issue 11 (op-amp second revision) builds both.
+     - M9's gate sits on a replica (M10 to M12), so that Rz gm6 holds within 3.5% over five corners, and the ``settle`` bench has the project's row ``settling`` (at most 5.50 us at each corner).
+     - signoff's ``spec`` on ``settling``: @SETTLE us after extraction at commit @COMMIT, against 3.63, 5.78 and 2.01 us with the gate at ``vdd``; ``tests/test_benches.py`` checks the bench on a first-order follower.
    * - 22
      - (11) The op-amp slews at 0.15 to 0.21 V/us and leaves 11 to 31% of a 1 pF into 1 pF transfer at half a 256 kHz period.
      - Medium
@@ -300,7 +300,7 @@ One reviewer read only the requirements, the changed plan and the two limits fil
      - (25) A cascode or current buffer could break the op-amp at the crossings or spend the 1.7 dB margin of ``cmrr_mismatch``.
      - Low
      - Every row at the three corners and the crossings, and no row lost that the first revision met.
-     - Not built yet. Issue 11.
+     - ``make attempts``: each attempt and the first revision on their schematics at seven corners, with 40 mismatch samples at ``tt`` (``doc/sizing.md``, "Rejection of vss").
 
 Findings while sizing the comparator
 ------------------------------------
@@ -669,3 +669,81 @@ A study took the first drawn comparator's energy apart net by net. One reviewer 
      - Low
      - None in the plan. The summing node's coupling to each net is printed after extraction and the gain rows are judged after extraction.
      - Not built yet. Issue 19 adds both.
+
+Review of the op-amp's second revision
+--------------------------------------
+
+One reviewer read only the requirements, the plan, the limits file and a description of the change, and showed each fault with its own ngspice runs of the built netlist (commit 7c706f5, M9 with 8 fingers), with the sizer's wiring terms as capacitors to ``vss``. The numbers in brackets are the review's own.
+
+.. list-table:: Op-amp second revision
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 99
+     - (1) M9 sits below threshold, so Rz follows ``out1``, and ``out1`` falls by 19 mV as the output rises from 0.1 to 1.7 V (M6's drain lowers its threshold). Rz gm6 at ``ff_cold`` went from 8.69 to 4.43, and the phase margin from 61.1 deg at 0.5 V to 54.8 deg at 1.5 V and 53.9 deg at 1.7 V. With M9's gate at ``vdd`` it stayed near 62.5 deg.
+     - High
+     - Step 9 places the zero on p2 at ``ff_cold`` with the output at 1.2 V (``rz_output``), which gives M9 6 fingers. The project's row ``phase_margin_swing`` holds the least phase margin with the output at 0.2, 0.9 and 1.6 V to 55 deg at every corner.
+     - signoff's ``spec`` on ``phase_margin_swing``: @SWING deg after extraction at commit @COMMIT. ``tests/test_benches.py`` holds ``loop_swing`` to ``loop_high`` at each level, with the least at either end.
+   * - 100
+     - (2) Each replica device is a single 1 um2 finger, and M9 below threshold turns their threshold mismatch into Rz with ln(Rz gm6) of sigma 0.20. Over 40 samples at ``ff_cold`` the phase margin had a sigma of 4.1 deg and a least of 54.2 deg, against 0.48 deg with the gate at ``vdd``.
+     - Medium
+     - The zero placed at 1.2 V raises the phase margin at 0.5 V by about 6 deg, and the project's row ``phase_margin_mismatch`` holds every one of 40 samples at ``ff_cold`` to 55 deg. Larger replica fingers were not tried, because each halving of the replica's density multiplies M9's fingers. Mismatch at the top of the swing is judged by no row.
+     - signoff's ``spec`` on ``phase_margin_mismatch``: @PMMM deg at commit @COMMIT. Open for the top of the swing.
+   * - 101
+     - (3) The settling row does not find the doublet, and the spread check rewards ringing. A gate-at-``vdd`` design with Rz 5% lower settled in 5.38 us and passed the 5.50 us row, the spread check failed the signed-off schematic (1.99 to 1, 1.71 us at ``tt`` entering the band on its first lobe) and passed a design of 16 M9 fingers with 49.7 deg of phase margin.
+     - Medium
+     - ``kimta spread`` is removed. ``settling`` stays as the settling that the specification's 200 kHz implies, and the zero's position is judged through ``phase_margin_swing`` and ``phase_margin_mismatch``. No figure judges the zero's position itself.
+     - signoff's ``spec`` on ``settling``. Open for a direct figure of the zero.
+   * - 102
+     - (4) The range bench judges the DC gain alone. At ss -40 C it puts the top of the input range at 0.96 V, where the unity-gain frequency has fallen to 4.5 kHz, and the 200 kHz row already fails from 0.74 V. The output swing's 1.7 V had 53.9 deg at ``ff_cold`` (before fault 99 was mended).
+     - Medium
+     - Open. The bench keeps the definition of the issue that asked for it, and the datasheet states it. A range where gain, bandwidth and phase margin all hold needs an AC sweep at every point.
+     - ``make ranges``.
+   * - 103
+     - (5) The rejection bound assumes that the return node's shares are the same at the test frequency as at the crossover. A high-pass Miller path (Cc to a node that couples to ``out`` through about 9 pF and returns to ``vss`` through an ideal 536 kOhm) met 77.6 dB of ``psrr_vss`` at ``ss_hot`` at 1.60 uA, with 56.9 deg of phase margin and a 0.1% settling time of 20 to 27 us.
+     - Medium
+     - The bound in ``doc/sizing.md`` states its assumption. The path was not sized or built as an attempt: it needs a resistor of some 500 kOhm without an ideal element and a 9 pF capacitor, and its settling time is four times the ``settling`` row.
+     - Open. ``doc/sizing.md``, "Rejection of vss".
+   * - 104
+     - At ss -40 C and 1.62 V the tail keeps 54 mV of source-drain voltage with the inputs at 0.5 V, and the unity-gain frequency falls to 219 kHz at 0.55 V.
+     - Low
+     - Open. The specification's corners are at 1.8 V, and the crossings run ff 85 C at 1.62 V, not ss -40 C.
+     - Not run again.
+
+Findings while building the second revision
+-------------------------------------------
+
+.. list-table:: Second revision
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 105
+     - Steps 3, 5 and 7 took the pair's and the load's current as the reference current, which is right only for a tail of twice the reference. A tail of four times the reference printed gm1 1.78 uS and sized M7 for half the bandwidth.
+     - Medium
+     - Each step takes half the tail current.
+     - ``tests/test_limits.py``: ``test_pair_and_load_take_half_the_tail``.
+   * - 106
+     - With the wiring terms in the first stage's capacitance, the pole estimates gm6 Cc/(C1 C2 + Cc (C1 + C2)) and 1/(Rz C1) put the predicted phase margin 2.3 to 3.0 deg under the loop bench, at the edge of the test's 3 deg.
+     - Medium
+     - The three poles of the stages with Cc and Rz in series come from the roots of their nodal equations. The prediction is then within 0.3 deg of the loop bench with the wiring on the schematic.
+     - ``tests/test_opamp.py``: ``test_predicted_phase_margin_matches_the_loop_bench``.
+   * - 107
+     - The locked comparator limits gained the binding row ``quantiser_function``, so signoff's ``spec`` now judges the comparator, and the ``tool:`` row and ``kimta measured`` that stood in for it had nothing left to do.
+     - Low
+     - Both are removed.
+     - The comparator's sign-off run: SIGNOFF PASS.
+   * - 108
+     - M10 mirrors the reference like M5 and M7, and the centroid check grouped it with them.
+     - Low
+     - M10 joins M8 and M5 in one common-centroid row (B B A A C C B B B B C C A A B B). Its distance to M7 joins the listed misses of M7.
+     - ``make inspect``; ``tests/test_layout.py``.

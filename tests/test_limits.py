@@ -294,3 +294,16 @@ def test_density_at_the_lowest_vds(vds, fails):
             table.by_density(1e-8, 1.0, 1.0, vds, 0.3)
     else:
         assert table.by_density(1e-8, 1.0, 1.0, vds, 0.3)["vgs"] == pytest.approx(_vgs(1e-8), abs=1e-9)
+
+
+# Pair and load currents follow the tail
+
+def test_pair_and_load_take_half_the_tail(tmp_path, monkeypatch):
+    # Twice the tail doubles gm1 and the GBW that p2 must clear, which spends the second stage's budget
+    logged = _stop_at(monkeypatch, 8)
+    with pytest.raises(opamp.SizingError, match=r"step 5: second stage needs"):
+        opamp.size(_design(tmp_path, {"tail_ratio": 4}), LIMITS, work=tmp_path / "op")
+    steps = dict(logged)
+    print(steps[3], steps[5], sep="\n")
+    assert re.search(r"gm1 3\.5\d* uS at tt", steps[3])
+    assert re.search(r"p2 = 2\.2 GBW = 1\.3\d* MHz", steps[5])
