@@ -205,12 +205,12 @@ Each case was shown by runs on the built op-amp or on a first-cut comparator. Th
      - (9) The ``cmrr`` bench ran the nominal netlist only (100 dB). Over 40 mismatch samples at ``tt`` it gave 81.7 to 133 dB.
      - Medium, stretch row
      - The row ``cmrr_mismatch`` holds every one of 40 samples to 80 dB. The bench needed no change, because signoff runs it under mismatch for that row.
-     - signoff's ``spec`` on ``cmrr_mismatch``. The extracted first revision gave 79.34 dB at sample 34 at commit 48144d1, and the extracted second revision @CMRRMM.
+     - signoff's ``spec`` on ``cmrr_mismatch``. The extracted first revision gave 79.34 dB at sample 34 at commit 48144d1, and the extracted second revision 80.52 dB at sample 7 at commit cfaa7a7.
    * - 21
      - (10) With M9's gate at ``vdd``, Rz is 589 kOhm at ss 85 C against 309 kOhm at ff -40 C. The zero falls near 266 kHz and a 10 mV step settles to 0.1% in 5.76 us at ss 85 C against 3.70 us at ``tt``.
      - Medium
      - M9's gate sits on a replica (M10 to M12), so that Rz gm6 holds within 3.5% over five corners, and the ``settle`` bench has the project's row ``settling`` (at most 5.50 us at each corner).
-     - signoff's ``spec`` on ``settling``: @SETTLE us after extraction at commit @COMMIT, against 3.63, 5.78 and 2.01 us with the gate at ``vdd``; ``tests/test_benches.py`` checks the bench on a first-order follower.
+     - signoff's ``spec`` on ``settling``: 3.48, 4.67 and 2.03 us after extraction at commit cfaa7a7, against 3.63, 5.78 and 2.01 us with the gate at ``vdd``; ``tests/test_benches.py`` checks the bench on a first-order follower.
    * - 22
      - (11) The op-amp slews at 0.15 to 0.21 V/us and leaves 11 to 31% of a 1 pF into 1 pF transfer at half a 256 kHz period.
      - Medium
@@ -688,12 +688,12 @@ One reviewer read only the requirements, the plan, the limits file and a descrip
      - (1) M9 sits below threshold, so Rz follows ``out1``, and ``out1`` falls by 19 mV as the output rises from 0.1 to 1.7 V (M6's drain lowers its threshold). Rz gm6 at ``ff_cold`` went from 8.69 to 4.43, and the phase margin from 61.1 deg at 0.5 V to 54.8 deg at 1.5 V and 53.9 deg at 1.7 V. With M9's gate at ``vdd`` it stayed near 62.5 deg.
      - High
      - Step 9 places the zero on p2 at ``ff_cold`` with the output at 1.2 V (``rz_output``), which gives M9 6 fingers. The project's row ``phase_margin_swing`` holds the least phase margin with the output at 0.2, 0.9 and 1.6 V to 55 deg at every corner.
-     - signoff's ``spec`` on ``phase_margin_swing``: @SWING deg after extraction at commit @COMMIT. ``tests/test_benches.py`` holds ``loop_swing`` to ``loop_high`` at each level, with the least at either end.
+     - signoff's ``spec`` on ``phase_margin_swing``: 60.7 deg at ``ff_cold`` after extraction at commit cfaa7a7. ``tests/test_benches.py`` holds ``loop_swing`` to ``loop_high`` at each level, with the least at either end.
    * - 100
      - (2) Each replica device is a single 1 um2 finger, and M9 below threshold turns their threshold mismatch into Rz with ln(Rz gm6) of sigma 0.20. Over 40 samples at ``ff_cold`` the phase margin had a sigma of 4.1 deg and a least of 54.2 deg, against 0.48 deg with the gate at ``vdd``.
      - Medium
      - The zero placed at 1.2 V raises the phase margin at 0.5 V by about 6 deg, and the project's row ``phase_margin_mismatch`` holds every one of 40 samples at ``ff_cold`` to 55 deg. Larger replica fingers were not tried, because each halving of the replica's density multiplies M9's fingers. Mismatch at the top of the swing is judged by no row.
-     - signoff's ``spec`` on ``phase_margin_mismatch``: @PMMM deg at commit @COMMIT. Open for the top of the swing.
+     - signoff's ``spec`` on ``phase_margin_mismatch``: 58.6 deg (sample 34) after extraction at commit cfaa7a7. Open for the top of the swing.
    * - 101
      - (3) The settling row does not find the doublet, and the spread check rewards ringing. A gate-at-``vdd`` design with Rz 5% lower settled in 5.38 us and passed the 5.50 us row, the spread check failed the signed-off schematic (1.99 to 1, 1.71 us at ``tt`` entering the band on its first lobe) and passed a design of 16 M9 fingers with 49.7 deg of phase margin.
      - Medium

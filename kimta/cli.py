@@ -139,7 +139,8 @@ def run_datasheet(arguments):
     paths = datasheet.default_paths(arguments.block)
     path = datasheet.write(arguments.values or paths["values"], arguments.limits or paths["limits"],
                            arguments.sizing or paths["sizing"], arguments.out or paths["out"],
-                           commit=arguments.commit, block=arguments.block)
+                           commit=arguments.commit, block=arguments.block,
+                           project=arguments.project or paths["project"])
     print(f"datasheet: {path}", flush=True)
 
 
@@ -225,6 +226,8 @@ def main(argv=None):
     sheet.add_argument("--sizing", default=None, help="default build/BLOCK/sizing.json")
     sheet.add_argument("--out", default=None, help="default doc/datasheets/BLOCK.md")
     sheet.add_argument("--commit", default=None, help="commit of the sign-off run; default HEAD")
+    sheet.add_argument("--project", default=None, help="configuration with the project's own rows; default "
+                       "signoff/BLOCK.toml")
     sheet.set_defaults(run=run_datasheet)
     pairs = commands.add_parser("wirecap", help="hold the wire capacitances of each differential pair together")
     pairs.add_argument("--netlist", required=True, help="flat netlist extracted by signoff")

@@ -375,10 +375,11 @@ def test_comparator_sizing_missing_or_garbled_fails(tmp_path):
 def test_cli_paths_follow_the_block(tmp_path, capsys):
     assert datasheet.default_paths("opamp") == {
         "values": "build/signoff/opamp/spec/values.csv", "limits": "signoff/opamp.limits.toml",
-        "sizing": "build/opamp/sizing.json", "out": "doc/datasheets/opamp.md"}
+        "sizing": "build/opamp/sizing.json", "out": "doc/datasheets/opamp.md", "project": "signoff/opamp.toml"}
     assert datasheet.default_paths("comparator") == {
         "values": "build/signoff/comparator/spec/values.csv", "limits": "signoff/comparator.limits.toml",
-        "sizing": "build/comparator/sizing.json", "out": "doc/datasheets/comparator.md"}
+        "sizing": "build/comparator/sizing.json", "out": "doc/datasheets/comparator.md",
+        "project": "signoff/comparator.toml"}
     out = tmp_path / "comparator.md"
     assert cli.main(["datasheet", "--block", "comparator", "--values", str(CASES / "comparator_values.csv"),
                      "--limits", str(COMPARATOR_LIMITS), "--sizing", str(CASES / "comparator_sizing.json"),
@@ -401,3 +402,20 @@ def test_opamp_devices_in_number_order_and_the_replica_named():
     print(names)
     assert "a nulling device whose gate sits on a replica of M6 and M9" in about
     assert names[-5:] == ["M9", "M10", "M11", "M12", "Cc"] and names[0] == "M1"
+
+
+def test_project_rows_join_the_table(tmp_path):
+    project = tmp_path / "opamp.toml"
+    project.write_text('[[spec]]\nname = "settling"\nfigure = "settle.settle_us"\nmax = 5.5\nunit = "us"\n'
+                       'about = "settling time"\n')
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "opamp_values.csv").read_text() + "settling,tt,3.0,us,layout\nsettling,ss_hot,4.7,us,layout\n")
+    text = datasheet.write(values, ROOT / "signoff" / "opamp.limits.toml", CASES / "opamp_sizing.json",
+                           tmp_path / "opamp.md", commit="0000000", ranges=RANGES, project=project).read_text()
+    row = next(row for row in _table(text, "Performance") if row[0] == "settling time")
+    print(row)
+    assert row[2:] == ["4.7 us", "ss_hot", "met, the project's own row"]
+    assert "Figures without a row" not in text
+    with pytest.raises(datasheet.DatasheetError, match="not found"):
+        datasheet.write(values, ROOT / "signoff" / "opamp.limits.toml", CASES / "opamp_sizing.json",
+                        tmp_path / "other.md", commit="0000000", ranges=RANGES, project=tmp_path / "absent.toml")

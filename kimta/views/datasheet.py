@@ -20,7 +20,8 @@ def default_paths(block):
     if block not in BLOCKS:
         raise DatasheetError(f"no datasheet for block {block!r}; there are {', '.join(BLOCKS)}")
     return {"values": f"build/signoff/{block}/spec/values.csv", "limits": f"signoff/{block}.limits.toml",
-            "sizing": f"build/{block}/sizing.json", "out": f"doc/datasheets/{block}.md"}
+            "sizing": f"build/{block}/sizing.json", "out": f"doc/datasheets/{block}.md",
+            "project": f"signoff/{block}.toml"}
 
 
 def read_values(path):
@@ -226,14 +227,23 @@ def _comparator(sizing):
 BLOCKS = {"opamp": _opamp, "comparator": _comparator}
 
 
-def write(values_path, limits_path, sizing_path, out, root=".", date=None, commit=None, block="opamp", ranges=None):
-    """Write a block's sheet. ranges is the values.csv of make ranges, by default RANGES[block]."""
+def write(values_path, limits_path, sizing_path, out, root=".", date=None, commit=None, block="opamp", ranges=None,
+          project=None):
+    """Write a block's sheet.
+
+    ranges is the values.csv of make ranges, by default RANGES[block], and
+    project the sign-off configuration whose own rows the sheet adds.
+    """
     if block not in BLOCKS:
         raise DatasheetError(f"no datasheet for block {block!r}; there are {', '.join(BLOCKS)}")
     if ranges is not None and block not in RANGES:
         raise DatasheetError(f"the {block} sheet has no ranges table")
     values = read_values(values_path)
     table = spec_rows(limits_path, values)
+    if project is not None:
+        if not Path(project).is_file():
+            raise DatasheetError(f"{project} not found")
+        table += [row | {"own": True} for row in spec_rows(project, values)]
 
     # refuse figures off the extracted netlist, which the sheet names
     unextracted = sorted({name for name, items in values.items() for item in items if item[3] != "layout"})
@@ -262,6 +272,8 @@ def write(values_path, limits_path, sizing_path, out, root=".", date=None, commi
         state = "met" if row["met"] else "missed"
         if row["stretch"]:
             state += ", stretch row"
+        if row.get("own"):
+            state += ", the project's own row"
         lines.append(f"| {row['about'] or row['name']} | {sign} {_number(row['limit'])} {row['unit']} | "
                      f"{_number(row['value'])} {row['unit']} | {row['where']} | {state} |")
 

@@ -16,9 +16,11 @@ The three central cells of the op-amp are drawn from `designs/opamp.toml` with t
 | `opamp_load` | M3/M4 NMOS mirror load, 2 fingers of 1/16 um each | A B B A row, p-tap ring |
 | `opamp_cc` | Cc, `sky130_fd_pr__cap_mim_m3_1` | 21 x 21 um |
 
-The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abstract in `lef/opamp.lef`. The testbenches in `benches/opamp/` measure every row of the specification on the extracted netlist. `make opamp` also writes a behavioural Verilog-A model (`build/opamp/opamp_va.va`), which OpenVAF compiles in its test.
+The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abstract in `lef/opamp.lef`. The testbenches in `benches/opamp/` measure every row of the specification on the extracted netlist, and three rows of the project's own in `signoff/opamp.toml`: the settling of a 10 mV step, the phase margin with the output at 0.2, 0.9 and 1.6 V, and the phase margin over 40 mismatch samples at `ff_cold`. `make opamp` also writes a behavioural Verilog-A model (`build/opamp/opamp_va.va`), which OpenVAF compiles in its test.
 
-`make comparator` sizes the dynamic latched comparator in seven steps from `designs/comparator.toml`, running the project's own comparator benches (`benches/comparator/`) through ngspice with the wire capacitances of a stored extraction, and writes `build/comparator/sizing.json` and the netlist `build/cells/comparator.spice` (committed as `cells/comparator.spice`). `make comparator-cells` draws it as the block `comparator` with the op-amp's placer and router, with a LEF abstract in `lef/comparator.lef`, and signoff measures every row on its extracted netlist. `doc/comparator.md` gives the design, the steps, the layout and its figures at three corners, and `doc/datasheets/comparator.md` its datasheet. `kimta comparator-va` writes a behavioural Verilog-A model (`build/comparator/comparator.va`) from the sign-off figures at `tt`, which OpenVAF compiles in its test. Every row of the comparator's specification is a stretch row, and signoff's `spec` check then reports that no binding row is measured. That stands as a `tool:` row in `signoff/pending`, and `kimta measured` checks after each run that every row has a figure.
+This is the op-amp's second revision. Its nulling device M9 is biased from a replica (M10 to M12), so that Rz follows 1/gm6 over the corners, and the sizer carries the wire capacitance of `n1`, `out1` and `out` from the last extraction. The sizer takes the compensation as a design input, and three attempts against the rejection of `vss` (`designs/opamp_cascode.toml`, `designs/opamp_buffer.toml`, `designs/opamp_cascode_fast.toml`) were sized and judged at schematic level. None was carried, and `doc/sizing.md` gives the bound that they ran into and their figures.
+
+`make comparator` sizes the dynamic latched comparator in seven steps from `designs/comparator.toml`, running the project's own comparator benches (`benches/comparator/`) through ngspice with the wire capacitances of a stored extraction, and writes `build/comparator/sizing.json` and the netlist `build/cells/comparator.spice` (committed as `cells/comparator.spice`). `make comparator-cells` draws it as the block `comparator` with the op-amp's placer and router, with a LEF abstract in `lef/comparator.lef`, and signoff measures every row on its extracted netlist. `doc/comparator.md` gives the design, the steps, the layout and its figures at three corners, and `doc/datasheets/comparator.md` its datasheet. `kimta comparator-va` writes a behavioural Verilog-A model (`build/comparator/comparator.va`) from the sign-off figures at `tt`, which OpenVAF compiles in its test. The comparator's rows are stretch rows but for the binding row `quantiser_function`, which holds every trial decision right, so signoff judges the block and signs it off.
 
 The router draws the two nets of each differential pair alike, and `kimta wirecap` holds their extracted wire capacitances within 10% of each other (`make wirecap`, run by CI after sign-off). `kimta wiring` prints the comparator's `[wiring]` terms from an extracted netlist.
 
@@ -47,7 +49,7 @@ To build the cells from source into `build/` and sign them off, run:
 make signoff
 ```
 
-This sizes the comparator, rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells of both blocks, checks the guard ring of every cell and of every member of both blocks, judged by implant, well and net, and the gate centroids of every matched group (`make inspect`), runs `signoff run signoff/opamp.toml` and `signoff run signoff/comparator.toml`, checks that every comparator row was measured, holds the wire capacitance of each differential pair in both extractions, writes the comparator's Verilog-A model, and then prints the open rows of `signoff/pending`. Most of its time goes to sizing the comparator and to the two signoff runs.
+This sizes the comparator, rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells of both blocks, checks the guard ring of every cell and of every member of both blocks, judged by implant, well and net, and the gate centroids of every matched group (`make inspect`), runs `signoff run signoff/opamp.toml` and `signoff run signoff/comparator.toml`, holds the wire capacitance of each differential pair in both extractions, writes the comparator's Verilog-A model, and then prints the open rows of `signoff/pending`. Most of its time goes to sizing the comparator and to the two signoff runs.
 
 To run the tests, run:
 
@@ -57,7 +59,7 @@ make test
 
 This runs pytest on `tests/`.
 
-CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the two signoff runs side by side, and fails when either signoff run, the comparator's measured check, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator once, before the tests, and the tests read that sizing through `KIMTA_COMPARATOR_BUILD`. Each stage prints its time. The run on a clean clone of commit 178f18f with all 8 cores and an empty HOME took 25 min 51 s. It stopped at the measured check, which read the extracted netlist's figures under the schematic's names, and that check was mended at the next commit.
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the two signoff runs side by side, and fails when either signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator once, before the tests, and the tests read that sizing through `KIMTA_COMPARATOR_BUILD`. Each stage prints its time. The run on a clean clone of commit 178f18f with all 8 cores and an empty HOME took 25 min 51 s. It stopped at the measured check, which read the extracted netlist's figures under the schematic's names, and that check was mended at the next commit.
 
 | stage | time on 8 cores (178f18f) | time on 2 cores (f1a43b6) |
 |---|---|---|
@@ -69,16 +71,16 @@ CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps w
 
 The 2-core run of commit f1a43b6 passed in 38 min 12 s, with the comparator signed off on its schematic. Since then the comparator runs its 40 mismatch samples on the extracted netlist with wire resistance, which took 13 min 39 s on 8 cores in its own sign-off run, and CI has not been timed on 2 cores again.
 
-Five more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` and `doc/datasheets/comparator.md` from the last sign-off runs, `make settle` runs the follower's settling bench at the three corners, `make mc500` runs 500 mismatch samples of the op-amp's offset bench, `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V, and `make comparator-crossings` runs `cmp_kick` and `cmp_decide` on the comparator's extracted netlist at its corners and the crossings.
+Six more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` and `doc/datasheets/comparator.md` from the last sign-off runs and from `make ranges`, which measures the op-amp's input common-mode range and output swing at five corners, `make attempts` sizes and judges the compensation attempts, `make mc500` runs 500 mismatch samples of the op-amp's offset bench, `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V, and `make comparator-crossings` runs `cmp_kick` and `cmp_decide` on the comparator's extracted netlist at its corners and the crossings.
 
 ## Tree
 
 | folder | contents |
 |---|---|
-| `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, the shared sizer helpers, the op-amp and comparator sizers, design file, netlist writer, the check that every comparator row was measured, the pair wire-capacitance check, and command line |
+| `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, the shared sizer helpers, the op-amp and comparator sizers, design file, netlist writer, the range measurement of the op-amp's DC sweeps, the pair wire-capacitance check, and command line |
 | `kimta/layout/` | layer and rule values, device primitives, placer, row router, cell generators, block assembly and the guard-ring and centroid check |
 | `kimta/views/` | LEF, Verilog-A and datasheet writers of both blocks |
-| `benches/opamp/` | ngspice testbenches that signoff runs: `op`, `loop`, `noise`, `offset`, `cmrr`, `psrr` |
+| `benches/opamp/` | ngspice testbenches that signoff runs: `op`, `loop`, `noise`, `offset`, `cmrr`, `psrr`, `settle`, `loop_swing`, and outside CI `loop_high` and `ranges` |
 | `benches/comparator/` | the comparator's testbenches `cmp_offset`, `cmp_decide` and `cmp_kick`, and the threshold search they share |
 | `designs/` | design inputs per block, with the first-cut sizes and the cell patterns |
 | `data/gmid/` | committed gm/ID tables and fits, which signoff's `[[rebuilt]]` check holds to the ones just built in `build/gmid/` |
@@ -98,7 +100,7 @@ A test case that still fails is kept as a listed miss. It is marked with `listed
 
 | miss | figure | where |
 |---|---|---|
-| M7's gate centroid against M8 and M5 in the block | 31.146 um against one grid step | `tests/test_layout.py`, `kimta/layout/inspect.py` |
+| M7's gate centroid against M8, M5 and M10 in the block | 22.830 um against one grid step | `tests/test_layout.py`, `kimta/layout/inspect.py` |
 | the comparator's threshold gain of M1 with the stored wiring | 1.002 against 1 within one search step (0.0005) | `tests/test_comparator.py` |
 | `block.check_pairs` holds a pair's total length and set of layers, not the length on each layer | at commit 0bb88a3, `d1` had 31.6 um of met1 against 44.6 um for `d2` | `tests/test_routing.py` |
 | `block.check_trunk_order` takes the inputs from the first pair and the drains from the second | a design that lists its pairs in another order is not checked | `tests/test_routing.py` |

@@ -204,4 +204,4 @@ These come from one `make comparator-crossings` run at commit 3f057e0, which too
 
 ## Open items
 
-signoff's `spec` check ends in "no binding row is measured by a bench" for this block, because every row is a stretch row. That stands as a `tool:` row on `signoff/pending`, and CI runs `kimta measured` after signoff, which fails unless every row of `signoff/comparator.limits.toml` has a number in signoff's report. The energy and kickback rows are missed and listed there with their best figures.
+The specification's binding row `quantiser_function` holds every trial decision of `cmp_decide` right, so signoff's `spec` check judges this block, and the CI run at commit 7c706f5 ended in SIGNOFF PASS. The other rows are stretch rows, which signoff prints and does not gate on. The energy and kickback rows are missed and listed on `signoff/pending` with their best figures.

@@ -19,10 +19,11 @@ A row cell places the fingers of one or two devices of equal size on shared diff
 |---|---|---|
 | `opamp_pair` | M1 (A), M2 (B) | D A A B B B B A A D, sources on the tail; `inn`, tail, `n1` above and `inp`, tail, `out1` below |
 | `opamp_load` | M3 (A), M4 (B) | D A B B A D, the dummies on M3's drain n1 with their gates at `vss`; `vss` then `out1` below |
-| `opamp_mirror` | M8 (A), M5 (B) | B B A A B B B B A A B B, generated common-centroid |
+| `opamp_mirror` | M8 (A), M5 (B), M10 (C) | B B A A C C B B B B C C A A B B, generated common-centroid |
 | `opamp_m7` | M7 | 24 fingers, placed twice |
 | `opamp_driver` | M6 | 3 fingers |
-| `opamp_null` | M9 | two fingers in series on one diffusion, the middle strip being the series node |
+| `opamp_null` | M9 | 6 fingers, the gate on `vz` |
+| `opamp_replica` | M11, M12 | separate devices, M12 on `vz` above M11 on `vr` |
 | `opamp_cc` | Cc | `capm` on met3 with via3 to a met4 top plate, the bottom plate led out on a met3 tab |
 | `comparator_pair` | M1 (A), M2 (B) | D A A B B B B A A D; `inp`, tail, `d1` above and `inn`, tail, `d2` below |
 | `comparator_neutraliser` | MC1 (A), MC2 (B) | A B B A, 0.42/0.15 um units, gates up and strips down |

@@ -4,7 +4,7 @@
 
 A dynamic latched comparator for SKY130 at 1.8 V, the 1-bit quantiser of the first-order modulator, clocked at 256 kHz. It is a StrongARM latch with a PMOS input pair at an input common mode of 0.5 V, and a NAND SR latch holds each decision. A high `clk` resets the latch, and the decision is made on its falling edge.
 
-Figures come from `signoff run signoff/comparator.toml` at commit 3f057e0 on 2026-12-24, on the netlist extracted from the layout, as the worst value over the specification's corners. Every row is a stretch row, which signoff prints and does not gate on.
+Figures come from `signoff run signoff/comparator.toml` at commit 7c706f5 on 2026-12-24, on the netlist extracted from the layout, as the worst value over the specification's corners.
 
 ## Pins
 
@@ -19,6 +19,7 @@ Figures come from `signoff run signoff/comparator.toml` at commit 3f057e0 on 202
 
 | figure | limit | value | corner | |
 |---|---|---|---|---|
+| binding: every trial decision right at 0.5, 1, 2 and 5 mV each side of the threshold, after a stored 0 and after a stored 1 | at most 0 decisions | 0 decisions | tt | met |
 | input offset found by a threshold search, standard deviation over mismatch samples | at most 5 mV | 3.655 mV | tt, sigma of 40 samples | met, stretch row |
 | clock edge to a full-swing decision at 1 mV overdrive, the slower polarity | at most 1,000 ns | 30.72 ns | ff_cold | met, stretch row |
 | energy drawn from vdd and from the clock input for one decision | at most 200 fJ | 731.8 fJ | ss_hot | missed, stretch row |
