@@ -59,17 +59,17 @@ make test
 
 This runs pytest on `tests/`.
 
-CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the two signoff runs side by side, and fails when either signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator once, before the tests, and the tests read that sizing through `KIMTA_COMPARATOR_BUILD`. Each stage prints its time. The run on a clean clone of commit 178f18f with all 8 cores and an empty HOME took 25 min 51 s. It stopped at the measured check, which read the extracted netlist's figures under the schematic's names, and that check was mended at the next commit.
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the two signoff runs side by side, and fails when either signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator once, before the tests, and the tests read that sizing through `KIMTA_COMPARATOR_BUILD`. Each stage prints its time. The run on a clean clone of commit f49cf58 with all 8 cores and an empty HOME passed in 29 min 38 s, with 569 tests passed and 6 listed misses, and both blocks signed off.
 
-| stage | time on 8 cores (178f18f) | time on 2 cores (f1a43b6) |
+| stage | time on 8 cores (f49cf58) | time on 2 cores (f1a43b6) |
 |---|---|---|
-| `make comparator`, with the virtual environment | 4 min 38 s | 13 min 15 s |
-| `make test` | 6 min 51 s | 11 min 53 s |
-| `make tables` | 1 min 39 s | 3 min 8 s |
-| `make inspect` | 28 s | 39 s |
-| both signoff runs side by side | 12 min 13 s | 9 min 17 s |
+| `make comparator`, with the virtual environment | 5 min 51 s | 13 min 15 s |
+| `make test` | 9 min 21 s | 11 min 53 s |
+| `make tables` | 1 min 28 s | 3 min 8 s |
+| `make inspect` | 40 s | 39 s |
+| both signoff runs side by side | 12 min 16 s | 9 min 17 s |
 
-The 2-core run of commit f1a43b6 passed in 38 min 12 s, with the comparator signed off on its schematic. Since then the comparator runs its 40 mismatch samples on the extracted netlist with wire resistance, which took 13 min 39 s on 8 cores in its own sign-off run, and CI has not been timed on 2 cores again.
+The 2-core run of commit f1a43b6 passed in 38 min 12 s, with the comparator signed off on its schematic and the first revision of the op-amp. CI has not been timed on 2 cores since the comparator moved to its extracted netlist and the op-amp gained its settling and phase-margin rows.
 
 Six more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` and `doc/datasheets/comparator.md` from the last sign-off runs and from `make ranges`, which measures the op-amp's input common-mode range and output swing at five corners, `make attempts` sizes and judges the compensation attempts, `make mc500` runs 500 mismatch samples of the op-amp's offset bench, `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V, and `make comparator-crossings` runs `cmp_kick` and `cmp_decide` on the comparator's extracted netlist at its corners and the crossings.
 

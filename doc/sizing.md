@@ -46,7 +46,7 @@ The figures come from the `make opamp` run of 2026-12-24 on the committed tables
 | M11, M12 | 1 each | 1/1 | 99.4 nA | 2.17 and 2.20 uS | |
 | Cc | one | 21.1 x 21.1 | | 903 fF | 3 pF |
 
-The report's sizes are only compared, never used as targets, because its process and load (10 pF written as 10 uF) differ. The report biases its nulling device from the supply and has no replica.
+The report's sizes are only compared, never used as targets, because its process and load (10 pF written as 10 uF) differ.
 
 ## Predictions
 
