@@ -30,7 +30,8 @@ COMPENSATIONS = {
     "cascode": ("MC1", "MC2"),
     "buffer": ("MB", "MS", "MD", "MP", "MQ"),
 }
-COMPENSATION_INPUTS = {"miller": ["replica_ratio", "rz_output"], "cascode": ["cascode_headroom"], "buffer": ["buffer_ratio"]}
+COMPENSATION_INPUTS = {"miller": ["replica_ratio", "rz_output"], "cascode": ["cascode_headroom"],
+                       "buffer": ["buffer_ratio"]}
 WIRED_NODES = ("n1", "out1", "out")
 
 # Nodes that a cascode gate may sit on, as a level in the follower
@@ -174,7 +175,6 @@ class OperatingPoint:
                 p1 = finger_point(pfet, m1, itail / 2 / m1.fingers, tail - drain1, vdd - tail)
                 vsg1 = p1["vgs"]
 
-        # second stage in the follower, output at the common mode
         # second stage, the output at the common mode unless another level is asked
         output = vcm if output is None else output
         p7 = pfet.at(m7.w, m7.l, vdd - output, 0.0, vsg8)
@@ -308,7 +308,6 @@ def predicted_figures(sizing, op):
     gain1 = gm1 / output
     gain2 = gm6 / (points["M6"]["gds"] + points["M7"]["gds"])
     gain = gain1 * gain2
-    dominant = gbw / gain
 
     # Shot noise 2qI of the pair and the load in weak inversion; no flicker
     id1 = points["M1"]["id"]
