@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc opamp
 
-.PHONY: all venv tables update-tables plots opamp comparator cells comparator-cells inspect wirecap comparator-va test \
+.PHONY: all venv tables update-tables plots opamp comparator preamp preamp-crossings cells comparator-cells inspect wirecap comparator-va test \
 	signoff datasheet mc500 crossings ranges attempts comparator-crossings clean
 
 all: cells
@@ -40,6 +40,10 @@ opamp: $(VENV)/stamp
 comparator: $(VENV)/stamp
 	$(VPY) -m kimta.cli size comparator --design designs/comparator.toml --limits signoff/comparator.limits.toml --out build
 
+# Size the preamplifier and its own op-amp, and run every bench at three corners
+preamp: $(VENV)/stamp
+	$(VPY) -m kimta.cli size preamp --design designs/preamp.toml --limits signoff/preamp.limits.toml --out build
+
 cells: opamp
 	$(VPY) -m kimta.cli cells --design $(DESIGN) --sizing build/opamp/sizing.json --out build $(CELLS)
 
@@ -63,9 +67,10 @@ wirecap: $(VENV)/stamp
 test: $(VENV)/stamp
 	$(VPY) -m pytest -v
 
-signoff: comparator inspect tables
+signoff: comparator preamp inspect tables
 	signoff run signoff/opamp.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/preamp.toml
 	$(MAKE) wirecap comparator-va
 	$(VPY) -m kimta.cli pending --file signoff/pending
 
@@ -106,6 +111,12 @@ attempts: $(VENV)/stamp
 	  signoff sim signoff/opamp_attempt.toml offset cmrr --samples 40 --corner tt \
 	    -D attempt=$$attempt --out build/signoff/attempts/$${attempt}_mismatch || status=1; \
 	done; exit $$status
+
+# Outside CI: the preamplifier's operating point and AC at its corners and the crossings
+preamp-crossings: preamp
+	signoff sim signoff/preamp_crossings.toml pre_op pre_ac --schematic \
+	  --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low_supply,ss_hot_passives_low,ff_cold_passives_high \
+	  --out build/signoff/preamp_crossings
 
 # Outside CI: the comparator's shortest bench, and cmp_decide for the rows it
 # alone measures, at its corners and the crossings on the extracted netlist

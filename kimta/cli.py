@@ -107,8 +107,14 @@ def run_size(arguments):
 
         comparator.run(arguments.design, arguments.limits, arguments.out)
         return
+    if arguments.block == "preamp":
+        from kimta import preamp
+
+        preamp.run(arguments.design, arguments.limits, arguments.out)
+        return
     if arguments.block != "opamp":
-        raise design_file.DesignError(f"kimta sizes the opamp and the comparator, not '{arguments.block}'")
+        raise design_file.DesignError(f"kimta sizes the opamp, the comparator and the preamp, not "
+                                      f"'{arguments.block}'")
 
     from kimta import opamp
 

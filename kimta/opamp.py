@@ -9,6 +9,7 @@ import numpy as np
 
 from kimta import characterise, design as design_file, gmid, netlist, pdk, spice
 from kimta.layout import tech
+from kimta.layout.devices import STRIP
 from kimta.sizer import (LIMIT_CORNERS, SizingError, chosen_by, log, read_inputs, read_limits, run_decks, si, step,
                          write_sizing)
 
@@ -36,6 +37,9 @@ WIRED_NODES = ("n1", "out1", "out")
 
 # Nodes that a cascode gate may sit on, as a level in the follower
 CASCODE_GATES = ("inp", "inn", "vss")
+
+# Kit model of the n-well against the substrate
+WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
 
 # Most fingers that step 9 may give M9 or a cascode
 MOST_FINGERS = 64
@@ -84,6 +88,10 @@ def load_inputs(path):
         raise SizingError(0, f"{path}: devices {extra} have no place in {compensation} compensation")
     if "Cc" not in loaded.capacitors:
         raise SizingError(0, f"{path}: capacitor Cc is missing")
+    junctions = data["opamp"].get("junctions", False)
+    if not isinstance(junctions, bool):
+        raise SizingError(0, f"{path}: [opamp] junctions must be true or false, not {junctions!r}")
+    inputs["junctions"] = junctions
     if compensation == "cascode":
         gates = {loaded.devices[name].gate for name in ("MC1", "MC2")}
         if len(gates) != 1 or not gates <= set(CASCODE_GATES):
@@ -382,8 +390,9 @@ def compensation_current(inputs):
 # Steps
 
 def size(design_path, limits_path, tables=None, work="build/opamp/op"):
+    """Size the op-amp; limits_path is a limits file, or the rows as a table when another block sets them."""
     loaded, inputs = load_inputs(design_path)
-    limits = load_limits(limits_path)
+    limits = dict(limits_path) if isinstance(limits_path, dict) else load_limits(limits_path)
     vdd = limits["vdd"]
     devices = {}
     for name, mos in loaded.devices.items():
@@ -713,14 +722,64 @@ def sized_design(sizing, design_path):
     for cell in loaded.cells.values():
         if cell.devices:
             design_file.check_cell(cell, loaded.devices)
+    loaded.junctions = bool(sizing["inputs"].get("junctions", False))
     return loaded
 
 
-def opamp_lines(sized):
-    lines = [f".subckt opamp {' '.join(PORTS)}"]
+def top_cell(sized):
+    """The drawn block: the one cell whose members are the other cells."""
+    tops = [cell for cell in sized.cells.values() if cell.members]
+    if len(tops) != 1:
+        raise SizingError(0, f"{sized.path}: {len(tops)} cells list members, where one block is drawn")
+    return tops[0]
+
+
+def row_of(sized, device):
+    """The drawn row that holds a device."""
+    for cell in sized.cells.values():
+        if device in cell.devices:
+            return cell
+    raise SizingError(0, f"{sized.path}: no cell draws {device}")
+
+
+def junctions(sized):
+    """(drain, source) diffusion shares of every finger, where the design asks for junctions.
+
+    A row that ends in dummies shares every strip, and every other row is
+    drawn in twos that share their drain.
+    """
+    shares = {}
     for name, mos in sized.devices.items():
         if mos.series == 1:
-            lines += netlist.mos_lines(name, mos, mos.drain, mos.gate, mos.source, mos.bulk)
+            shares[name] = netlist.row_shares(mos.fingers, bool(row_of(sized, name).dummy_diffusion))
+    return shares
+
+
+def well_area(sized):
+    """Area (um2) and perimeter (um) of the n-well under the PMOS fingers, an estimate until the layout.
+
+    Each finger counts its gate and one contacted strip, grown by the well's
+    enclosure of diffusion on every side.
+    """
+    enclosure = tech.rule("difftap.8")
+    area = perimeter = 0.0
+    for mos in sized.devices.values():
+        if mos.polarity != "p":
+            continue
+        count = mos.series if mos.series > 1 else mos.fingers
+        width, length = mos.w + 2 * enclosure, mos.l + STRIP + 2 * enclosure
+        area += count * width * length
+        perimeter += count * 2 * (width + length)
+    return area, perimeter
+
+
+def opamp_lines(sized):
+    cell = top_cell(sized)
+    lines = [f".subckt {cell.name} {' '.join(PORTS)}"]
+    shares = junctions(sized) if sized.junctions else {}
+    for name, mos in sized.devices.items():
+        if mos.series == 1:
+            lines += netlist.mos_lines(name, mos, mos.drain, mos.gate, mos.source, mos.bulk, shares.get(name))
             continue
 
         # a device in series from its source to its drain, one instance a link
@@ -730,20 +789,31 @@ def opamp_lines(sized):
                          f"{pdk.device_name(mos.model)} w={mos.w:g} l={mos.l:g}")
 
     # dummies of the pair and of the mirror
-    lines += netlist.dummy_lines(sized, sized.cells["opamp_pair"], "XDP")
-    lines += netlist.dummy_lines(sized, sized.cells["opamp_load"], "XDL")
+    dummies = (("XDP", row_of(sized, "M1")), ("XDL", row_of(sized, "M3")))
+    for prefix, row in dummies:
+        lines += netlist.dummy_lines(sized, row, prefix)
+        if sized.junctions:
+            first = sized.devices[row.devices[0]]
+            lines[-len(row.dummy_diffusion):] = [line + " " + netlist.junction_text(first.w, 0.5, 0.5)
+                                                 for line in lines[-len(row.dummy_diffusion):]]
     lines.append(netlist.capacitor_line(sized.capacitors["Cc"]))
+
+    # n-well of the PMOS devices against the substrate
+    if sized.junctions:
+        area, perimeter = well_area(sized)
+        lines.append(f"XDW vss vdd {WELL_DIODE} area={area:.6g} perim={perimeter:.6g}")
     lines.append(".ends")
     return lines
 
 
 def write_netlist(sized, path, source):
-    return netlist.write(path, "opamp: two-stage Miller op-amp", f"kimta.opamp from {source}", opamp_lines(sized))
+    return netlist.write(path, f"{top_cell(sized).name}: two-stage Miller op-amp", f"kimta.opamp from {source}",
+                         opamp_lines(sized))
 
 
-def follower_deck(netlist_text, corner, vdd, vcm, bias, load, probes):
+def follower_deck(netlist_text, corner, vdd, vcm, bias, load, probes, cell="opamp"):
     lines = [f"* opamp follower operating point, {corner}"] + spice.corner_lines(corner)
-    lines += [netlist_text, "xdut inp out out ibias vdd 0 opamp", f"vdd vdd 0 {vdd}", f"vin inp 0 {vcm}",
+    lines += [netlist_text, f"xdut inp out out ibias vdd 0 {cell}", f"vdd vdd 0 {vdd}", f"vin inp 0 {vcm}",
               f"ibias ibias 0 {bias}", f"cload out 0 {load}", ".control", "op"]
     lines += [f"print {probe}" for probe in probes]
     lines += ["quit", ".endc", ".end"]
@@ -788,7 +858,8 @@ def corner_check(sizing, sized, netlist_path, work, corners=tuple(characterise.C
 
     jobs = {corner: (follower_deck(text, corner, sizing["limits"]["vdd"], inputs["input_common_mode"],
                                    inputs["bias_current"], inputs["load"],
-                                   vectors + ["i(vdd)", "v(xdut.out1)", "v(xdut.tail)", "v(xdut.n1)"]),
+                                   vectors + ["i(vdd)", "v(xdut.out1)", "v(xdut.tail)", "v(xdut.n1)"],
+                                   top_cell(sized).name),
                      Path(work) / corner) for corner in corners}
     results = {}
     for corner, values in run_decks(sizing, jobs, "operating point").items():
@@ -809,16 +880,17 @@ def corner_check(sizing, sized, netlist_path, work, corners=tuple(characterise.C
 
 
 def run(design_path="designs/opamp.toml", limits_path="signoff/opamp.limits.toml", out="build", tables=None):
-    sizing = size(design_path, limits_path, tables, work=Path(out) / "opamp" / "op")
+    name = top_cell(design_file.load(design_path, require_sizes=False)).name
+    sizing = size(design_path, limits_path, tables, work=Path(out) / name / "op")
     sized = sized_design(sizing, design_path)
-    netlist_path = write_netlist(sized, Path(out) / "cells" / "opamp.spice", Path(design_path).name)
+    netlist_path = write_netlist(sized, Path(out) / "cells" / f"{name}.spice", Path(design_path).name)
     print(f"netlist: {netlist_path}", flush=True)
-    simulated = corner_check(sizing, sized, netlist_path, Path(out) / "opamp" / "op")
+    simulated = corner_check(sizing, sized, netlist_path, Path(out) / name / "op")
     for corner, result in simulated.items():
         print(f"corner check {corner}: supply {si(result['supply_a'], 'A')}, out1 {result['out1']:.3f} V, "
               f"tail {result['tail']:.3f} V", flush=True)
     check_dummies(simulated)
     sizing["simulated"] = simulated
-    path = write_sizing(sizing, Path(out) / "opamp" / "sizing.json")
+    path = write_sizing(sizing, Path(out) / name / "sizing.json")
     print(f"sizing: {path}", flush=True)
     return sizing

@@ -82,3 +82,26 @@ def comparator_sized(tmp_path_factory):
     out = tmp_path_factory.mktemp("comparator")
     sizing = comparator.run(ROOT / "designs" / "comparator.toml", ROOT / "signoff" / "comparator.limits.toml", out)
     return sizing, out
+
+
+@pytest.fixture(scope="session")
+def preamp_sized(tmp_path_factory):
+    """The preamplifier sized once per session, with its netlists and bench check.
+
+    CI sizes it with make preamp before the tests and names that build folder
+    in KIMTA_PREAMP_BUILD, so that its bench runs are not made twice.
+    """
+    from kimta import preamp
+
+    built = os.environ.get("KIMTA_PREAMP_BUILD")
+    if built:
+        out = Path(built)
+        paths = [out / "preamp" / "sizing.json", out / "cells" / "preamp.spice", out / "cells" / "preamp_opamp.spice"]
+        for path in paths:
+            if not path.is_file():
+                pytest.fail(f"KIMTA_PREAMP_BUILD names {out}, which holds no {path.relative_to(out)}")
+        print(f"preamplifier sized by make preamp in {out}", flush=True)
+        return json.loads(paths[0].read_text()), out
+    out = tmp_path_factory.mktemp("preamp")
+    sizing = preamp.run(ROOT / "designs" / "preamp.toml", ROOT / "signoff" / "preamp.limits.toml", out)
+    return sizing, out
