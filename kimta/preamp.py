@@ -20,6 +20,9 @@ INPUTS = ("opamp", "bias_current", "common_mode", "load", "unit_capacitance", "f
           "vcm_resistance", "vpark_resistance", "low_cutoff_margin", "leakage_ratio", "leakage_margin",
           "high_cutoff_margin", "switch_pole_ratio", "replica_current", "summing_wiring")
 ELEMENT = ("MP1", "MP2")
+# Each half of the element has its own replica at its outer end, so that the
+# element saturates alike in both directions
+REPLICAS = {"MR": "MF", "MR2": "MF2"}
 REPLICA, FEED = "MR", "MF"
 FEEDBACK = "CF"
 
@@ -78,8 +81,9 @@ def load_inputs(path):
                              f"{sorted(array.pin for array in arrays)}")
 
     # every device that the block needs
-    needed = {name: "pseudo-resistor" for name in ELEMENT} | {REPLICA: "pseudo-resistor's replica",
-                                                              FEED: "replica's feed"}
+    needed = {name: "pseudo-resistor" for name in ELEMENT}
+    for replica, feed in REPLICAS.items():
+        needed |= {replica: "pseudo-resistor's replica", feed: "replica's feed"}
     for array in arrays:
         needed |= {array.select: f"{array.name} select switch", array.park: f"{array.name} park switch",
                    array.inverter[0]: f"{array.pin} inverter", array.inverter[1]: f"{array.pin} inverter"}
@@ -89,7 +93,7 @@ def load_inputs(path):
     extra = sorted(set(loaded.devices) - set(needed))
     if extra:
         raise SizingError(0, f"{path}: devices {extra} have no place in the preamplifier")
-    for name in ELEMENT + (REPLICA,):
+    for name in ELEMENT + tuple(REPLICAS):
         mos = loaded.devices[name]
         if (mos.model, mos.w, mos.l) != (loaded.devices["MP1"].model, loaded.devices["MP1"].w,
                                          loaded.devices["MP1"].l):
@@ -101,6 +105,24 @@ def load_inputs(path):
         raise SizingError(0, f"{path}: the op-amp's design file {opamp_path} is not found")
     inputs["units"] = units
     return loaded, inputs, arrays
+
+
+def check_sources(inputs, benches=BENCHES):
+    """The benches stand alone for signoff, so hold their source resistors to the design inputs."""
+    path = Path(benches) / "source.inc"
+    if not path.is_file():
+        raise SizingError(0, f"{path}: the benches' sources are not found")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower() in ("rcm", "rpark"):
+            found[words[0].lower()] = comparator.spice_number(words[3])
+    for name, key in (("rcm", "vcm_resistance"), ("rpark", "vpark_resistance")):
+        if name not in found:
+            raise SizingError(0, f"{path}: no resistor {name}")
+        if not math.isclose(found[name], inputs[key], rel_tol=1e-6):
+            raise SizingError(0, f"{path}: {name} is {found[name]:g} Ohm, the design file asks for "
+                                 f"{key} = {inputs[key]:g} Ohm")
 
 
 def load_rows(path):
@@ -157,9 +179,10 @@ def shares(sized, arrays):
         found[array.park] = [(0.5, 1.0)]
         for name in array.inverter:
             found[name] = [(1.0, 1.0)]
-    found[REPLICA] = netlist.paired_shares(sized.devices[REPLICA].fingers)
-    count = sized.devices[FEED].series
-    found[FEED] = [(1.0 if index == count - 1 else 0.5, 1.0 if index == 0 else 0.5) for index in range(count)]
+    for replica, feed in REPLICAS.items():
+        found[replica] = netlist.paired_shares(sized.devices[replica].fingers)
+        count = sized.devices[feed].series
+        found[feed] = [(1.0 if index == count - 1 else 0.5, 1.0 if index == 0 else 0.5) for index in range(count)]
     return found
 
 
@@ -175,7 +198,7 @@ def preamp_lines(sized, arrays, opamp_cell):
 
     # devices, one instance a finger; the feed's fingers in series from vdd
     for name, mos in sized.devices.items():
-        if name == FEED:
+        if mos.series > 1:
             nodes = [mos.source] + [f"{mos.drain}_{index}" for index in range(1, mos.series)] + [mos.drain]
             for index in range(mos.series):
                 lines.append(f"X{name}_{index + 1} {nodes[index + 1]} {mos.gate} {nodes[index]} {mos.bulk} "
@@ -233,17 +256,19 @@ def element_deck(corner, vdd, common, bias, reference, sized, replica_fingers):
     """The pseudo-resistor's resistance near zero and its current ceiling, fed as in the block."""
     lines = [f"* pseudo-resistor, {corner}"] + spice.corner_lines(corner) + [".option gmin=1e-16"]
     m8, feed, element = reference, sized.devices[FEED], sized.devices["MP1"]
+    outer = sized.devices["MP2"].gate
     pfet, nfet = pdk.device_name(m8.model), pdk.device_name(element.model)
     lines += [f"vdd vdd 0 {vdd}", f"ib ibias 0 {bias}", f"vcm vcm 0 {common}", f"vsum sum 0 {common}",
               f"vout out 0 {common + 1e-3}"]
     lines += [f"xm8_{index} ibias ibias vdd vdd {pfet} w={m8.w:g} l={m8.l:g}" for index in range(1, m8.fingers + 1)]
-    nodes = ["vdd"] + [f"f{index}" for index in range(1, feed.series)] + ["vg"]
-    lines += [f"xf_{index + 1} {nodes[index + 1]} ibias {nodes[index]} vdd {pfet} w={feed.w:g} l={feed.l:g}"
-              for index in range(feed.series)]
-    lines += [f"xr_{index} vg vg vcm 0 {nfet} w={element.w:g} l={element.l:g}"
-              for index in range(1, replica_fingers + 1)]
+    for gate, source in (("vg", "vcm"), (outer, "out")):
+        nodes = ["vdd"] + [f"{gate}_{index}" for index in range(1, feed.series)] + [gate]
+        lines += [f"xf_{gate}_{index + 1} {nodes[index + 1]} ibias {nodes[index]} vdd {pfet} w={feed.w:g} "
+                  f"l={feed.l:g}" for index in range(feed.series)]
+        lines += [f"xr_{gate}_{index} {gate} {gate} {source} 0 {nfet} w={element.w:g} l={element.l:g}"
+                  for index in range(1, replica_fingers + 1)]
     lines += [f"xp1 sum vg mid 0 {nfet} w={element.w:g} l={element.l:g}",
-              f"xp2 mid vg out 0 {nfet} w={element.w:g} l={element.l:g}"]
+              f"xp2 mid {outer} out 0 {nfet} w={element.w:g} l={element.l:g}"]
     lines += [".control", "op", "let resistance = 1e-3 / i(vsum)", "let feed = i(vcm)", "let vg = v(vg)",
               "print resistance", "print feed", "print vg", f"alter vout dc = {common + 0.3}", "op",
               "let ceiling = i(vsum)", "print ceiling", ".endc", ".end"]
@@ -262,6 +287,7 @@ def capacitance(sizing, name, corner):
 
 def size(design_path, limits_path, out="build"):
     loaded, inputs, arrays = load_inputs(design_path)
+    check_sources(inputs)
     rows, vdd = load_rows(limits_path)
     limits = {name: row for name, row in rows.items()}
     devices = {}
@@ -308,7 +334,8 @@ def size(design_path, limits_path, out="build"):
 
     # leakage of the summing node with the largest array selected, and of mid
     sized = sized_design(sizing, design_path)
-    sized.devices[REPLICA].fingers = 2
+    for name in REPLICAS:
+        sized.devices[name].fingers = 2
     junctions = shares(sized, arrays)
     counted = 0.0
     for name, mos in sized.devices.items():
@@ -326,15 +353,19 @@ def size(design_path, limits_path, out="build"):
     # 3 pseudo-resistor, replica and feed
     reference = opamp_loaded.devices["M8"]
     feed = loaded.devices[FEED]
-    if (feed.model, feed.w, feed.l) != (reference.model, reference.w, reference.l):
-        raise SizingError(3, f"{FEED} must be drawn as the op-amp's reference finger M8 ({reference.w:g}/"
-                             f"{reference.l:g} um)")
+    for name in REPLICAS.values():
+        mos = loaded.devices[name]
+        if (mos.model, mos.w, mos.l) != (reference.model, reference.w, reference.l):
+            raise SizingError(3, f"{name} must be drawn as the op-amp's reference finger M8 ({reference.w:g}/"
+                                 f"{reference.l:g} um)")
     series = max(1, round(inputs["bias_current"] / reference.fingers / inputs["replica_current"]))
-    devices[FEED].update(series=series, fingers=1, step="3")
+    for name in REPLICAS.values():
+        devices[name].update(series=series, fingers=1, step="3")
     ceiling_target = inputs["leakage_ratio"] * inputs["leakage_margin"] * max(leakage.values())
 
     def element_runs(fingers):
-        sized.devices[FEED].series = series
+        for name in REPLICAS.values():
+            sized.devices[name].series = series
         jobs = {corner: (element_deck(corner, vdd, common, inputs["bias_current"], reference, sized, fingers),
                          work / "element" / corner) for corner in characterise.CORNERS}
         return run_decks(sizing, jobs, "pseudo-resistor run", otherwise="3")
@@ -344,15 +375,16 @@ def size(design_path, limits_path, out="build"):
     runs = element_runs(first)
     fingers = max(1, math.floor(first * min(runs[corner]["ceiling"] for corner in HOT) / ceiling_target))
     runs = element_runs(fingers)
-    devices[REPLICA].update(fingers=fingers, step="3")
+    for name in REPLICAS:
+        devices[name].update(fingers=fingers, step="3")
     f_low = {corner: 1 / (2 * math.pi * runs[corner]["resistance"] * capacitance(sizing, FEEDBACK, corner))
              for corner in runs}
     for corner, run in runs.items():
         log(3, f"{corner}: feed {si(run['feed'], 'A')}, vg {run['vg']:.3f} V, pseudo-resistor "
                f"{si(run['resistance'], 'Ohm')}, ceiling {si(run['ceiling'], 'A')}, lower cut-off "
                f"{f_low[corner]:.1f} Hz")
-    log(3, f"{FEED} {series} fingers of {feed.w:g}/{feed.l:g} um in series from ibias, {REPLICA} {fingers} "
-           f"fingers; ceiling target {inputs['leakage_ratio']:g} x {inputs['leakage_margin']:g} x "
+    log(3, f"MF and MF2 {series} fingers each of {feed.w:g}/{feed.l:g} um in series from ibias, MR and MR2 "
+           f"{fingers} fingers each; ceiling target {inputs['leakage_ratio']:g} x {inputs['leakage_margin']:g} x "
            f"{si(max(leakage.values()), 'A')} = {si(ceiling_target, 'A')}")
     sizing["predicted"]["f_low_hz"] = f_low
     sizing["predicted"]["element"] = runs
@@ -386,7 +418,7 @@ def size(design_path, limits_path, out="build"):
         if not left > 0:
             raise SizingError(4, f"{row}: the vcm source's {source_noise * 1e9:.0f} nV/rtHz alone fills the row")
         noise_target = min(noise_target, math.sqrt(left) / gain * 1e9)
-    feed_current = max(run["feed"] for run in runs.values())
+    feed_current = len(REPLICAS) * max(run["feed"] for run in runs.values())
     opamp_limits = {"supply_current": limits["supply_current"]["max"] * 1e-6 - feed_current,
                     "unity_gain_bandwidth": gbw, "phase_margin": 55.0, "dc_gain": 60.0,
                     "offset_sigma": 10.0, "input_noise": noise_target, "vdd": vdd}

@@ -143,3 +143,16 @@ def test_every_binding_row_met_at_three_corners(preamp_sized):
     print(f"binding rows checked: {', '.join(binding)}; missed: {missed or 'none'}", flush=True)
     assert not missed
     assert set(binding) <= set(sizing["checked"]["rows"])
+
+
+def test_bench_sources_match_the_design(tmp_path):
+    _, inputs, _ = preamp.load_inputs(DESIGN)
+    preamp.check_sources(inputs)
+    changed = tmp_path / "source.inc"
+    changed.write_text((ROOT / "benches" / "preamp" / "source.inc").read_text().replace("rcm ref vcm 100k",
+                                                                                       "rcm ref vcm 1meg"))
+    with pytest.raises(SizingError, match="rcm is 1e\\+06 Ohm"):
+        preamp.check_sources(inputs, tmp_path)
+    changed.write_text("* no resistors\n")
+    with pytest.raises(SizingError, match="no resistor rcm"):
+        preamp.check_sources(inputs, tmp_path)

@@ -9,6 +9,7 @@ op
 let high = v(vdd)
 set high = "$&high"
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 foreach setting 3 10 30
   alter v3 dc = 0

@@ -6,7 +6,9 @@ vin in stop sin(0.5 50m 1k 0 0 0)
 vstop stop 0 sin(0 -50m 1k 20m 0 0)
 
 .control
+* Fifteen digits keep the time points apart where the steps shrink to 0.1 us
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 tran 10u 1.5 0 100u
 let out = v(out)

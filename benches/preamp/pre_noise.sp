@@ -7,6 +7,7 @@ op
 let high = v(vdd)
 set high = "$&high"
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 foreach setting 30 3
   alter v3 dc = 0

@@ -7,6 +7,7 @@ vin in 0 dc 0.5 sin(0.5 5m {frequency})
 * A fixed step of 1/200 period gives the post script whole periods; the
 * records are long enough for the mean to settle at the slowest corner
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 tran 5u 80m 0 5u
 linearize v(out)
