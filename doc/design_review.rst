@@ -588,7 +588,7 @@ One reviewer read only the requirements, the plan, ``doc/comparator.md``, the de
 Review of the preamplifier plan
 -------------------------------
 
-A feasibility study ran a first cut of the preamplifier around the signed-off op-amp at schematic level. One reviewer then read only the requirements, the plan and the limits files, and showed each fault with its own ngspice runs. No part of the preamplifier is built yet, so every test or run below is one that the preamplifier's issues must add.
+A feasibility study ran a first cut of the preamplifier around the signed-off op-amp at schematic level. One reviewer then read only the requirements, the plan and the limits files, and showed each fault with its own ngspice runs. Issue 12 built the sizer, the netlists and the benches, so each row below names the test or run that now holds its fix on the schematic. The layout and the extracted rows follow in issue 19.
 
 .. list-table:: Preamplifier plan
    :header-rows: 1
@@ -603,37 +603,37 @@ A feasibility study ran a first cut of the preamplifier around the signed-off op
      - (26) Two diode-connected pfet_01v8 of 10/2 um measured about 12 TOhm at tt, because the channel passes 2.4 pA at a VSG of 0.5 V. The lower cut-off ran from 0.0009 to 2.9 Hz over five corners and the output DC to 1.17 V at -40 C.
      - High
      - A replica-biased NMOS pseudo-resistor (18.7 to 46.5 Hz, 0.500 to 0.513 V in the study).
-     - Not built yet. Issue 12 adds ``low_cutoff``, ``low_cutoff_floor`` and ``output_level`` at three corners and ``low_cutoff_mismatch``.
+     - ``low_cutoff``, ``low_cutoff_floor`` and ``output_level`` at three corners in ``signoff run signoff/preamp.toml`` on the schematic of commit ca57881 (17.3 to 31.0 Hz, 0.500 to 0.514 V), and ``low_cutoff_mismatch`` over 40 samples (21.2 to 25.4 Hz at tt). ``tests/test_preamp.py`` compares the sizer's predicted cut-off with ``pre_ac`` at tt.
    * - 89
      - (27) With the unselected capacitors parked on the input side the summing node carries all 43 pF, and the noise at the 3 pF setting was 4,725 nV/rtHz against 465.
      - High
      - The gain switches sit at the summing node.
-     - Not built yet. Issue 12 adds ``noise_3p``.
+     - ``noise_3p`` at three corners on the schematic of commit ca57881 (at most 489.4 nV/rtHz at ``ss_hot``).
    * - 90
      - (28) With ``vcm`` as the parking node, fed through 1 MOhm, the upper cut-off at 3 pF fell from 68 to 4.9 kHz and ``gain_3p`` to 9.33 dB.
      - High
      - A low-impedance parking node of its own, and benches that feed ``vcm`` through the largest source impedance the datasheet allows, with its noise.
-     - Not built yet. Issue 12 adds ``pre_ac`` and ``pre_noise`` with that impedance.
+     - ``benches/preamp/source.inc`` feeds ``vcm`` through 100 kOhm, the most that the datasheet allows after row 110, and the parking node ``vpark`` through 10 kOhm in every bench, so ``pre_ac`` and ``pre_noise`` include both. ``make preamp`` stops when the benches' resistors differ from the design file's.
    * - 91
      - (29) Under 10 mV peak to peak at 1 kHz the output's mean rose from 0.500 to 0.599 V, and single-period THD fell from 10.7% to 0.51% over twenty periods at tt.
      - Medium
      - ``pre_thd`` waits until the period-to-period change of the mean is below a stated bound, fails if it never is, and prints the mean.
-     - Not built yet. Issue 12 adds the bench and a test of its settle rule on a record that never settles.
+     - ``pre_thd`` with a bound of 0.2 mV a period and four whole periods (``python -m kimta.premeasure thd``), and ``tests/test_premeasure.py``, where a record whose mean drifts 1 mV a period fails.
    * - 92
      - (30) After a 20 ms burst of 50 mV at 1 kHz at 30 pF the output sat on the rail until about 30 ms and came back within 10 mV after 221 to 296 ms.
      - Medium
      - The binding row ``recovery`` at 1 s and the bench ``pre_burst``.
-     - Not built yet. Issue 12 adds ``pre_burst``.
+     - ``recovery`` with ``pre_burst`` at three corners on the schematic of commit ca57881 (23 to 41 ms with the balanced element of row 109), and the recovery measurement's test on an exponential of known time constant.
    * - 93
      - (31) The plan placed the signed-off op-amp unchanged and also asked for more bandwidth. The upper cut-off at 30 pF and ss 85 C was 7.94 kHz against 8 kHz, before extraction.
      - Medium
      - The preamplifier has its own op-amp, sized by the same sizer for its load and bandwidth, inside the 2 uA.
-     - Not built yet. Issue 12 sizes it, and issue 19 judges ``high_cutoff`` after extraction.
+     - ``make preamp`` sizes ``preamp_opamp`` (1.30 uA) from the preamplifier's rows, and ``high_cutoff`` holds 9.59 kHz at ``ss_hot`` on the schematic of commit ca57881. Issue 19 judges it after extraction.
    * - 94
      - (32) The pseudo-resistor's current saturates at about UT 2 pi f_low Cf, about 5 pA at ss 85 C, and about 1.5 pA of summing-node junction leakage pulls the same way (10.8 mV at the output).
      - Low
      - The sizer holds the ceiling at 85 C to three times the summed leakage.
-     - Not built yet. Issue 12 adds the sizer's check and ``output_level`` at ``ss_hot``.
+     - Step 3 of ``make preamp`` stops when the ceiling at ``ss_hot`` or ``ff_hot`` is under three times the leakage of the six strips on ``sum`` and ``mid`` (2.05 pA; ceiling 7.46 pA at commit ca57881), and ``output_level`` at ``ss_hot`` (0.514 V).
 
 Review of the comparator's energy plan and the preamplifier's layout plan
 -------------------------------------------------------------------------
@@ -747,3 +747,53 @@ Findings while building the second revision
      - Low
      - M10 joins M8 and M5 in one common-centroid row (B B A A C C B B B B C C A A B B). Its distance to M7 joins the listed misses of M7.
      - ``make inspect``; ``tests/test_layout.py``.
+
+Review of the preamplifier's first cut
+--------------------------------------
+
+Issue 12 built the preamplifier's sizer, netlists and benches with a pseudo-resistor whose two devices shared one replica at ``vcm``. One reviewer then read only the limits file, the plan (``doc/preamp.md``), the two netlists and the benches, and showed each fault with its own ngspice runs and its own measurement scripts at tt, ss 85 C (passives high) and ff -40 C (passives low). Rows 109 to 115 are its findings. The first row changed the architecture, and rows 116 onward are the findings of a second reviewer, with the same reading, on the balanced element.
+
+.. list-table:: Preamplifier, first cut
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 109
+     - ``distortion_100`` read 5.60, 3.48 and 6.55% against 1%. With its gates on one replica at ``vcm``, the element saturated at I0 when ``out`` rose above ``sum`` and conducted exponentially the other way, so it rectified the signal, and the output's mean rose to 0.60 V under 10 mV peak to peak. Plain rescaling cannot meet the row beside the leakage and recovery rows.
+     - High, stretch row
+     - A balanced element, each device's gate on a replica at its own outer end (MR at ``vcm``, MR2 at ``out``). On the schematic of commit ca57881 the row reads 0.84, 1.20 and 0.99%, the 1 kHz distortion 0.20%, the recovery 24 to 41 ms and the output's mean under signal stays near rest. The row still misses at ``ss_hot`` and stands in ``signoff/pending`` with the recorded attempts of ``doc/preamp.md``.
+     - ``pre_thd`` in ``signoff run signoff/preamp.toml`` and step 5 of ``make preamp``.
+   * - 110
+     - ``vn_band_uv`` divides the output noise from 100 Hz to 8 kHz by the gain at 1 kHz, which gave 28.50 uVrms at ``ss_hot``. The integral of the input-referred density over the same band gave 30.50 uVrms, over the row, because the gain at 8 kHz is already 2.2 dB down. 146 nV/rtHz of the 383.8 at 1 kHz came from the 1 MOhm on ``vcm``.
+     - Medium
+     - The bench keeps the plan's definition of the figure. The datasheet now allows at most 100 kOhm on ``vcm``. On the schematic of commit ca57881 ``noise_band`` reads 26.2 uVrms at ``ss_hot``, and the input-referred density summed over the points of the sweep from 112 Hz to 7.94 kHz gives 27.8 uVrms.
+     - ``noise_band`` at three corners. No row holds the input-referred integral.
+   * - 111
+     - Switching 30 pF to 3 pF and back at tt stepped ``out`` by 44.1 mV and took 7.8 ms to settle within 10 mV, because the replica's 1.45 nA dropped 1.45 mV across the 1 MOhm on ``vcm``, which ``vpark`` did not share.
+     - Low
+     - ``vcm`` is allowed at most 100 kOhm, which scales the step to about 4 mV. Not run again. Any op-amp offset adds to the step in the same way, times the array's units.
+     - Open. No bench switches the gain.
+   * - 112
+     - Two pins high (``s10`` and ``s30``) at ``ss_hot`` gave 32.02 dB and an upper cut-off of 7.50 kHz, under the 8 kHz row.
+     - Low
+     - The decode stays one array per pin. ``doc/preamp.md`` states that the rows hold only the single settings and that the upper cut-off falls with more input units.
+     - ``tests/test_preamp.py`` runs ``s3`` and ``s10`` high at tt (22.33 dB against 22.28). No row holds the bandwidth with two pins high.
+   * - 113
+     - No bench measures stability, and ``pre_ac`` walks out from 1 kHz, so a peaked response would pass. The reviewer's step responses showed 0 to 4.3% overshoot at every setting and 2% settling of about 110 us at ``ff_cold`` (3 and 10 pF), a slow doublet of the nulling resistor.
+     - Low
+     - None yet.
+     - Open. The second review (rows 116 onward) ran the balanced element's stability.
+   * - 114
+     - ``pre_thd`` takes the first period whose mean moved by at most 0.2 mV, whatever the frequency, and takes no later drift into account. At ``ss_hot`` and 1 kHz it read 0.392% where the record's last four periods read 0.375%.
+     - Low
+     - None yet. With the balanced element the 1 kHz mean settles within 0.2 mV a period at every corner.
+     - Open. ``tests/test_premeasure.py`` holds the rule as the plan states it.
+   * - 115
+     - The plan said that the feed carried about 1 nA (the chain delivers 1.36 to 1.45 nA), called the output "around 0.5 V" although its mean rose to 0.60 V under signal, gave no amplitude behind the 100 nA of ``vpark``, and predicted 29.9 Hz at ``ss_hot`` from R = 2 U_T N / I_feed, where the leakage holds the element 8.85 mV off zero and the bench read 25.0 Hz.
+     - Low
+     - ``doc/preamp.md`` gives the delivered current, the amplitude (50 mV peak at 8 kHz) and the output level under signal with the balanced element. The sizer predicts the cut-off from a run of the element, not from the formula.
+     - ``tests/test_preamp.py``: ``test_lower_cutoff_prediction_matches_the_bench`` (20.2 Hz predicted, 23.6 Hz in ``pre_ac`` at tt).

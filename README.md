@@ -1,6 +1,6 @@
 # kimta
 
-kimta sizes analog blocks for the SKY130 1.8 V devices with the gm/ID method. It characterises `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` with ngspice and sizes a block from the resulting gm/ID tables. It then writes the block's SPICE netlist, draws its layout with `klayout.db` and hands both to `signoff`. The tool is proved on the micropower blocks of a hearing-aid front end, a two-stage Miller op-amp and a dynamic latched comparator, following *Design and Simulation of Low Power Low Noise Analog Front End for Digital Hearing Aid*.
+kimta sizes analog blocks for the SKY130 1.8 V devices with the gm/ID method. It characterises `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` with ngspice and sizes a block from the resulting gm/ID tables. It then writes the block's SPICE netlist, draws its layout with `klayout.db` and hands both to `signoff`. The tool is proved on the micropower blocks of a hearing-aid front end, a two-stage Miller op-amp, a dynamic latched comparator and a capacitive-feedback preamplifier, following *Design and Simulation of Low Power Low Noise Analog Front End for Digital Hearing Aid*.
 
 ## Current state
 
@@ -21,6 +21,8 @@ The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abs
 This is the op-amp's second revision. Its nulling device M9 is biased from a replica (M10 to M12), so that Rz follows 1/gm6 over the corners, and the sizer carries the wire capacitance of `n1`, `out1` and `out` from the last extraction. The sizer takes the compensation as a design input, and three attempts against the rejection of `vss` (`designs/opamp_cascode.toml`, `designs/opamp_buffer.toml`, `designs/opamp_cascode_fast.toml`) were sized and judged at schematic level. None was carried, and `doc/sizing.md` gives the bound that they ran into and their figures.
 
 `make comparator` sizes the dynamic latched comparator in seven steps from `designs/comparator.toml`, running the project's own comparator benches (`benches/comparator/`) through ngspice with the wire capacitances of a stored extraction, and writes `build/comparator/sizing.json` and the netlist `build/cells/comparator.spice` (committed as `cells/comparator.spice`). `make comparator-cells` draws it as the block `comparator` with the op-amp's placer and router, with a LEF abstract in `lef/comparator.lef`, and signoff measures every row on its extracted netlist. `doc/comparator.md` gives the design, the steps, the layout and its figures at three corners, and `doc/datasheets/comparator.md` its datasheet. `kimta comparator-va` writes a behavioural Verilog-A model (`build/comparator/comparator.va`) from the sign-off figures at `tt`, which OpenVAF compiles in its test. The comparator's rows are stretch rows but for the binding row `quantiser_function`, which holds every trial decision right, so signoff judges the block and signs it off.
+
+`make preamp` sizes the capacitive-feedback microphone preamplifier in five steps from `designs/preamp.toml` and its own op-amp from `designs/preamp_opamp.toml`, which the op-amp's sizer sizes from the preamplifier's rows. It writes `build/preamp/sizing.json` and the netlists `build/cells/preamp.spice` and `build/cells/preamp_opamp.spice` (committed in `cells/`), and runs every bench in `benches/preamp/` at three corners. `kimta premeasure` is the benches' post script, which measures the cut-offs, the band noise, the distortion once the output's mean has settled, and the recovery from the files that the decks write. The preamplifier is not drawn yet, so signoff holds its rows to the schematic and lists them in `signoff/pending`. `doc/preamp.md` gives the design, the steps, the figures at three corners and the crossings.
 
 The router draws the two nets of each differential pair alike, and `kimta wirecap` holds their extracted wire capacitances within 10% of each other (`make wirecap`, run by CI after sign-off). `kimta wiring` prints the comparator's `[wiring]` terms from an extracted netlist.
 
@@ -49,7 +51,7 @@ To build the cells from source into `build/` and sign them off, run:
 make signoff
 ```
 
-This sizes the comparator, rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells of both blocks, checks the guard ring of every cell and of every member of both blocks, judged by implant, well and net, and the gate centroids of every matched group (`make inspect`), runs `signoff run signoff/opamp.toml` and `signoff run signoff/comparator.toml`, holds the wire capacitance of each differential pair in both extractions, writes the comparator's Verilog-A model, and then prints the open rows of `signoff/pending`. Most of its time goes to sizing the comparator and to the two signoff runs.
+This sizes the comparator and the preamplifier, rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells of the op-amp and the comparator, checks the guard ring of every cell and of every member of both blocks, judged by implant, well and net, and the gate centroids of every matched group (`make inspect`), runs `signoff run` on `signoff/opamp.toml`, `signoff/comparator.toml` and `signoff/preamp.toml`, holds the wire capacitance of each differential pair in both extractions, writes the comparator's Verilog-A model, and then prints the open rows of `signoff/pending`. Most of its time goes to sizing the comparator and to the signoff runs.
 
 To run the tests, run:
 
@@ -59,7 +61,7 @@ make test
 
 This runs pytest on `tests/`.
 
-CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the two signoff runs side by side, and fails when either signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator once, before the tests, and the tests read that sizing through `KIMTA_COMPARATOR_BUILD`. Each stage prints its time. The run on a clean clone of commit f49cf58 with all 8 cores and an empty HOME passed in 29 min 38 s, with 569 tests passed and 6 listed misses, and both blocks signed off.
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the three signoff runs side by side, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. Each stage prints its time. The run on a clean clone of commit f49cf58 with all 8 cores and an empty HOME passed in 29 min 38 s, with 569 tests passed and 6 listed misses, and both blocks signed off.
 
 | stage | time on 8 cores (f49cf58) | time on 2 cores (f1a43b6) |
 |---|---|---|
@@ -71,17 +73,18 @@ CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps w
 
 The 2-core run of commit f1a43b6 passed in 38 min 12 s, with the comparator signed off on its schematic and the first revision of the op-amp. CI has not been timed on 2 cores since the comparator moved to its extracted netlist and the op-amp gained its settling and phase-margin rows.
 
-Six more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.md` and `doc/datasheets/comparator.md` from the last sign-off runs and from `make ranges`, which measures the op-amp's input common-mode range and output swing at five corners, `make attempts` sizes and judges the compensation attempts, `make mc500` runs 500 mismatch samples of the op-amp's offset bench, `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V, and `make comparator-crossings` runs `cmp_kick` and `cmp_decide` on the comparator's extracted netlist at its corners and the crossings.
+Seven more targets run outside CI. `make preamp-crossings` runs the preamplifier's `pre_op` and `pre_ac` on its schematic at its corners and the crossings. `make datasheet` writes `doc/datasheets/opamp.md` and `doc/datasheets/comparator.md` from the last sign-off runs and from `make ranges`, which measures the op-amp's input common-mode range and output swing at five corners, `make attempts` sizes and judges the compensation attempts, `make mc500` runs 500 mismatch samples of the op-amp's offset bench, `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V, and `make comparator-crossings` runs `cmp_kick` and `cmp_decide` on the comparator's extracted netlist at its corners and the crossings.
 
 ## Tree
 
 | folder | contents |
 |---|---|
-| `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, the shared sizer helpers, the op-amp and comparator sizers, design file, netlist writer, the range measurement of the op-amp's DC sweeps, the pair wire-capacitance check, and command line |
+| `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, the shared sizer helpers, the op-amp, comparator and preamplifier sizers, design file, netlist writer, the range measurement of the op-amp's DC sweeps, the preamplifier benches' measurements, the pair wire-capacitance check, and command line |
 | `kimta/layout/` | layer and rule values, device primitives, placer, row router, cell generators, block assembly and the guard-ring and centroid check |
 | `kimta/views/` | LEF, Verilog-A and datasheet writers of both blocks |
 | `benches/opamp/` | ngspice testbenches that signoff runs: `op`, `loop`, `noise`, `offset`, `cmrr`, `psrr`, `settle`, `loop_swing`, and outside CI `loop_high` and `ranges` |
 | `benches/comparator/` | the comparator's testbenches `cmp_offset`, `cmp_decide` and `cmp_kick`, and the threshold search they share |
+| `benches/preamp/` | the preamplifier's testbenches `pre_op`, `pre_ac`, `pre_noise`, `pre_thd` and `pre_burst`, and the sources they share |
 | `designs/` | design inputs per block, with the first-cut sizes and the cell patterns |
 | `data/gmid/` | committed gm/ID tables and fits, which signoff's `[[rebuilt]]` check holds to the ones just built in `build/gmid/` |
 | `lef/` | committed LEF abstracts of both blocks, held to the ones just built |
@@ -90,11 +93,11 @@ Six more targets run outside CI. `make datasheet` writes `doc/datasheets/opamp.m
 | `tests/` | pytest, with `tests/cases` (inputs the project writes), `tests/fixtures` (files taken from elsewhere) and `tests/faults` (planted faults) |
 | `doc/` | method notes, with the findings of the design review in `doc/design_review.rst` |
 
-Generated netlists in `cells/` and abstracts in `lef/` must not be edited. Change `designs/opamp.toml` or `designs/comparator.toml`, or the generator, run `make cells`, `make comparator` or `make comparator-cells`, and copy the files from `build/cells/` and `build/lef/`.
+Generated netlists in `cells/` and abstracts in `lef/` must not be edited. Change `designs/opamp.toml`, `designs/comparator.toml`, `designs/preamp.toml` or `designs/preamp_opamp.toml`, or the generator, run `make cells`, `make comparator`, `make comparator-cells` or `make preamp`, and copy the files from `build/cells/` and `build/lef/`.
 
 ## Open items
 
-`signoff/pending` holds one row for each open item. Rows under `opamp` and `comparator` are read by signoff, and a reason that starts with `tool:` marks an item that signoff cannot judge for this design. Rows under `unmet` are built rows that miss their limit, with the best figure. Rows under `unbuilt` are the project's own list of what the specification asks for and does not exist yet. A row must be removed once nothing fails under it. No release is cut while the file holds a row.
+`signoff/pending` holds one row for each open item. Rows under `opamp`, `comparator` and `preamp` are read by signoff, and a reason that starts with `tool:` marks an item that signoff cannot judge for this design. Rows under `unmet` are built rows that miss their limit, with the best figure. Rows under `unbuilt` are the project's own list of what the specification asks for and does not exist yet. A row must be removed once nothing fails under it. No release is cut while the file holds a row.
 
 A test case that still fails is kept as a listed miss. It is marked with `listed_miss` in `tests/conftest.py`, which pytest reports as xfail in its summary, and it fails the run once it passes, so that the list only shrinks. `kimta inspect` keeps its own list of matched pairs that the drawn layout misses, prints their distances on every run and fails once one meets the check. These misses are listed now.
 
