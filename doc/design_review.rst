@@ -797,3 +797,43 @@ Issue 12 built the preamplifier's sizer, netlists and benches with a pseudo-resi
      - Low
      - ``doc/preamp.md`` gives the delivered current, the amplitude (50 mV peak at 8 kHz) and the output level under signal with the balanced element. The sizer predicts the cut-off from a run of the element, not from the formula.
      - ``tests/test_preamp.py``: ``test_lower_cutoff_prediction_matches_the_bench`` (20.2 Hz predicted, 23.6 Hz in ``pre_ac`` at tt).
+
+.. list-table:: Preamplifier, balanced element
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 116
+     - The balanced element still rectifies at 1 kHz. With 5 mV peak at 30 pF the output's mean rose 23, 53 and 21 mV over rest in the 80 ms of ``pre_thd``, and with 20 mV peak it rose 335 mV (tt) and 415 mV (ss 85 C) over 300 ms. MP2 saturates at I0 only if ``vg2`` follows ``out`` times n (about 1.21), and the 1.45 nA feed slews the gates of 188 fingers at no more than 0.93 V/ms. A capacitor from ``out`` to ``vg2`` (5 or 10 pF) did not help.
+     - Medium
+     - None yet. The review proposes shorter MP2 and MR2 fingers at the same W/L, or a buffer on ``vg2``.
+     - Open. No row holds the mean under signal, and no bench drives more than 5 mV peak at 1 kHz.
+   * - 117
+     - ``distortion_100`` reads 0.84, 1.20 and 0.995%. At 100 Hz the element's current is close to a square wave of height I0 (H3 near 1% at every corner), and at 85 C the leakage takes about a third of I0 one way, which gives 1.13% of H2 at ss 85 C.
+     - Medium, stretch row
+     - None yet. Halving the lower cut-off would roughly halve H3, but I0 must keep three times the leakage. Fewer or smaller n+ strips on ``sum`` and ``mid`` would allow both.
+     - ``distortion_100`` in ``signoff run signoff/preamp.toml``, listed in ``signoff/pending``.
+   * - 118
+     - A skew of 15 mV between MP1 and MP2 (opposite signs) moved the lower cut-off from 22.9 to 20.9 Hz but raised the distortion at 100 Hz from 0.84 to 1.97% and shifted the output's mean by 60 mV. Twelve mismatch samples put the skew near 6 mV rms, so 3 sigma would give about 1.3% of H2. ``low_cutoff_mismatch`` samples only the cut-off.
+     - Medium
+     - None yet. MP1 and MP2 of several fingers each, with the replicas scaled to keep I0, would halve the skew.
+     - Open. ``pre_thd`` does not run on the mismatch samples.
+   * - 119
+     - ``pre_thd`` prints ``out_mean_1k_v`` and ``out_mean_100_v``, but no row limits them, so a rectifying element passes every row. The settle bound of 0.2 mV a period is ten times looser at 1 kHz than at 100 Hz in volts a second, and at ss 85 C the 1 kHz mean still moved 0.2 mV a period when the window started (period 61 of 80).
+     - Medium
+     - None yet. The benches print the figures as the plan defines them.
+     - Open, with row 114.
+   * - 120
+     - With ``in`` held at 0.5 V while ``vdd``, ``ibias`` and ``vcm`` ramp over 10 ms, ``out`` ran to 1.8 V, stayed there until about 50 ms, and came within 10 mV of rest at 302 ms at tt. Nothing latched. With ``in`` ramping with the supply it settled in 53 to 63 ms.
+     - Low
+     - None needed for the rows. A reset switch across the feedback unit at power-up would remove the slope of I0/Cf.
+     - Open. No bench powers the block up.
+   * - 121
+     - No bench runs the loop or the state with no select pin high. The review's loop probe between ``sum`` and the op-amp gave one crossing at every state and corner, with 89.5 deg or more of phase margin (316 to 457 kHz with no pin high, 9.55 to 15.9 kHz at 30 pF), and the response peaks by at most 0.032 dB.
+     - Low
+     - None needed. The balanced element adds no low-frequency crossing.
+     - The review's loop runs. Open as a bench, with row 113.

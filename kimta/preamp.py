@@ -426,6 +426,7 @@ def size(design_path, limits_path, out="build"):
            f"1/{summing_high / feedback_high:.2f}; its noise within {noise_target:.0f} nV/rtHz beside the vcm "
            f"source's {source_noise * 1e9:.0f} nV/rtHz; its supply within {si(opamp_limits['supply_current'], 'A')}")
     sizing["opamp_limits"] = opamp_limits
+    log(4, f"the op-amp sizer's own steps follow, on {inputs['opamp']}")
     opamp_sizing = opamp.run(inputs["opamp"], opamp_limits, out)
     opamp_cell = opamp.top_cell(opamp_loaded).name
     sizing["opamp"] = {"cell": opamp_cell, "design": str(inputs["opamp"])}

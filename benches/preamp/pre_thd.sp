@@ -9,7 +9,7 @@ vin in 0 dc 0.5 sin(0.5 5m {frequency})
 set wr_singlescale
 set numdgt=15
 set wr_vecnames
-tran 5u 80m 0 5u
+tran 5u 150m 0 5u
 linearize v(out)
 let out = v(out)
 wrdata thd_1k.txt out

@@ -81,7 +81,7 @@ Each feed carries 1.39 to 1.45 nA over five corners. The element measures 6.6 to
 
 ## Figures
 
-The table gives every row at the three corners of the limits file, from `signoff run signoff/preamp.toml` at commit ca57881. No layout exists yet, so every figure is the schematic's, and signoff lists the binding rows as open until the extracted netlist holds them. Step 5 of `make preamp` at the same commit gives the same figures to the printed digits.
+The table gives every row at the three corners of the limits file, from `signoff run signoff/preamp.toml` at commit ca57881. No layout exists yet, so every figure is the schematic's, and signoff lists the binding rows as open until the extracted netlist holds them. Step 5 of `make preamp` runs the same benches with its own call of the measurements and agrees within 0.1%, except for the noise at `ss_hot` (357.6 against 357.3 nV/rtHz) and the recovery at `ff_cold` (23.5 against 23.2 ms).
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -101,20 +101,20 @@ The table gives every row at the three corners of the limits file, from `signoff
 | distortion_100 (stretch) | at most 1% | 0.84% | 1.20%, missed | 0.99% |
 | low_cutoff_mismatch (stretch) | at most 100 Hz | 21.2 to 25.4 Hz over 40 samples | | |
 
-The output sits 14 mV above rest at 85 C, because the leakage of `sum` holds the element off zero. Under 10 mV peak to peak at the 30 pF setting the output's mean rises to 0.520, 0.566 and 0.517 V at 1 kHz, and stays at 0.502, 0.552 and 0.502 V at 100 Hz. It settles within 0.2 mV a period after 40, 62 and 34 ms at 1 kHz, in a record of 80 ms. The noise rows include the thermal noise of the 100 kOhm `vcm` source, about 45 nV/rtHz at 85 C before the noise gain of each setting.
+The output sits 14 mV above rest at 85 C, because the leakage of `sum` holds the element off zero. Under 10 mV peak to peak at the 30 pF setting the output's mean rises to 0.520, 0.566 and 0.517 V at 1 kHz, and stays at 0.502, 0.552 and 0.502 V at 100 Hz. It settles within 0.2 mV a period after 40, 62 and 34 ms at 1 kHz. The run at commit ca57881 recorded 80 ms at 1 kHz, which left only 14 ms beyond the settling at `ss_hot`, so the record is now 150 ms. The noise rows include the thermal noise of the 100 kOhm `vcm` source, about 45 nV/rtHz at 85 C before the noise gain of each setting.
 
 ## Crossings
 
-`make preamp-crossings` ran `pre_op` and `pre_ac` once on the schematic of commit 5143601 at the corners and the crossings, with 40 mismatch samples of `pre_ac` at each for `low_cutoff_mismatch`. Every row that these benches measure holds at every case.
+`make preamp-crossings` ran `pre_op` and `pre_ac` once on the schematic of commit ca57881 at the corners and the crossings, with 40 mismatch samples of `pre_ac` at each for `low_cutoff_mismatch`. Every row that these benches measure holds at every case.
 
 | case | supply | out DC | gain 30 pF | lower cut-off, least to greatest | upper cut-off | lower cut-off over 40 samples |
 |---|---|---|---|---|---|---|
-| ss -40 C | 1.299 uA | 0.5015 V | 29.591 dB | 48.11 to 48.22 Hz | 14.39 kHz | 41.2 to 55.0 Hz |
-| ff 85 C, 1.62 V | 1.305 uA | 0.5101 V | 29.563 dB | 28.64 to 28.82 Hz | 11.00 kHz | 25.0 to 32.4 Hz |
-| ss 85 C, passives low | 1.305 uA | 0.5102 V | 29.580 dB | 32.16 to 32.30 Hz | 12.44 kHz | 28.3 to 36.2 Hz |
-| ff -40 C, passives high | 1.300 uA | 0.5015 V | 29.577 dB | 43.70 to 43.85 Hz | 12.90 kHz | 37.2 to 50.2 Hz |
+| ss -40 C | 1.300 uA | 0.5002 V | 29.555 dB | 26.64 to 26.75 Hz | 13.98 kHz | 23.4 to 29.4 Hz |
+| ff 85 C, 1.62 V | 1.306 uA | 0.5141 V | 29.543 dB | 19.75 to 19.90 Hz | 10.80 kHz | 18.1 to 22.3 Hz |
+| ss 85 C, passives low | 1.306 uA | 0.5143 V | 29.560 dB | 22.09 to 22.22 Hz | 12.20 kHz | 20.2 to 24.8 Hz |
+| ff -40 C, passives high | 1.301 uA | 0.5002 V | 29.545 dB | 24.19 to 24.32 Hz | 12.55 kHz | 21.3 to 26.8 Hz |
 
-Over the three corners of the limits file the 40 samples spread the lower cut-off from 22.1 Hz (`ss_hot`) to 64.0 Hz (`ff_cold`), so `low_cutoff_mismatch` would also hold at the extremes, where signoff runs it only at `tt`.
+Over the three corners of the limits file the 40 samples spread the lower cut-off from 15.8 Hz (`ss_hot`) to 34.2 Hz (`ff_cold`), so `low_cutoff_mismatch` would also hold at the extremes, where signoff runs it only at `tt`.
 
 ## Distortion at 100 Hz
 
