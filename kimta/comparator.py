@@ -108,7 +108,7 @@ def check_conditions(inputs, benches=BENCHES):
 
 
 def spice_options(config=CONFIG):
-    """The options that signoff gives every comparator run."""
+    """The options that signoff gives every run of a block's configuration."""
     config = Path(config)
     if not config.is_file():
         raise SizingError(0, f"sign-off configuration not found: {config}")
@@ -212,9 +212,9 @@ def inlined(bench, benches=BENCHES):
                   flags=re.MULTILINE | re.IGNORECASE)
 
 
-def bench_deck(bench, subcircuit, corner, vdd, options):
+def bench_deck(bench, subcircuit, corner, vdd, options, benches=BENCHES):
     """A bench deck as signoff runs it: models, options, supply, the cell and the body."""
-    title, body = inlined(bench).split("\n", 1)
+    title, body = inlined(bench, benches).split("\n", 1)
     lines = [title] + spice.corner_lines(corner) + [f".option {options}", f".param vdd={vdd:g}"]
     return "\n".join(lines + subcircuit + [body])
 

@@ -792,7 +792,7 @@ def opamp_lines(sized):
     dummies = (("XDP", row_of(sized, "M1")), ("XDL", row_of(sized, "M3")))
     for prefix, row in dummies:
         lines += netlist.dummy_lines(sized, row, prefix)
-        if sized.junctions:
+        if sized.junctions and row.dummy_diffusion:
             first = sized.devices[row.devices[0]]
             lines[-len(row.dummy_diffusion):] = [line + " " + netlist.junction_text(first.w, 0.5, 0.5)
                                                  for line in lines[-len(row.dummy_diffusion):]]

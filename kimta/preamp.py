@@ -1,11 +1,13 @@
 # Capacitive-feedback preamplifier sizer
 
 import math
+import os
+import subprocess
 import tomllib
 from pathlib import Path
 
 from kimta import characterise, comparator, design as design_file, netlist, opamp, pdk, premeasure, spice
-from kimta.sizer import LIMIT_CORNERS, SizingError, log, read_inputs, run_decks, si, write_sizing
+from kimta.sizer import LIMIT_CORNERS, SizingError, log, read_inputs, read_limits_file, run_decks, si, write_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "preamp"
@@ -25,12 +27,6 @@ ELEMENT = ("MP1", "MP2")
 REPLICAS = {"MR": "MF", "MR2": "MF2"}
 REPLICA, FEED = "MR", "MF"
 FEEDBACK = "CF"
-
-# Bench post scripts, as signoff/preamp.toml runs them
-THD_BOUND_MV = 0.2
-THD_PERIODS = 4
-BURST_END_MS = 20.0
-RECOVERY_MV = 10.0
 
 
 class Array:
@@ -128,12 +124,7 @@ def check_sources(inputs, benches=BENCHES):
 def load_rows(path):
     """Every [[spec]] row of the limits file, and the supply of its first corner."""
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(0, f"limits file not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(0, f"{path}: not valid TOML ({error})") from None
+    data = read_limits_file(path)
     rows = {}
     for row in data.get("spec", []):
         bench, _, figure = str(row.get("figure", "")).partition(".")
@@ -288,8 +279,7 @@ def capacitance(sizing, name, corner):
 def size(design_path, limits_path, out="build"):
     loaded, inputs, arrays = load_inputs(design_path)
     check_sources(inputs)
-    rows, vdd = load_rows(limits_path)
-    limits = {name: row for name, row in rows.items()}
+    limits, vdd = load_rows(limits_path)
     devices = {}
     for name, mos in loaded.devices.items():
         devices[name] = {"model": mos.model, "w": mos.w, "l": mos.l, "fingers": mos.fingers or 1,
@@ -402,9 +392,6 @@ def size(design_path, limits_path, out="build"):
                              f"{limits['low_cutoff_floor']['min']:g} Hz times {margin:g}")
 
     # 4 op-amp rows from the preamplifier's
-    summing = {}
-    for corner in characterise.CORNERS:
-        summing[corner] = (capacitance(sizing, FEEDBACK, corner) + inputs["summing_wiring"])
     feedback_high = capacitance(sizing, FEEDBACK, "ss_hot")
     summing_high = feedback_high + capacitance(sizing, largest.name, "ss_hot") + inputs["summing_wiring"]
     gbw = f_high_target * summing_high / feedback_high
@@ -466,36 +453,40 @@ def corner_check(sizing, text, work):
 
 
 def spice_options(config=CONFIG):
-    config = Path(config)
-    if not config.is_file():
-        raise SizingError(0, f"sign-off configuration not found: {config}")
-    options = tomllib.loads(config.read_text()).get("spice", {}).get("options", "")
+    options = comparator.spice_options(config)
     if "gmin" not in options:
         raise SizingError(0, f"{config}: [spice] options do not lower gmin")
     return options
 
 
 def bench_deck(bench, cells, corner, vdd, options):
-    """A bench deck as signoff runs it: models, options, supply, the cells and the body."""
-    title, body = comparator.inlined(bench, BENCHES).split("\n", 1)
-    lines = [title] + spice.corner_lines(corner) + [f".option {options}", f".param vdd={vdd:g}"]
-    return "\n".join(lines + [cells, body])
+    """A bench deck as signoff runs it, with both netlists."""
+    return comparator.bench_deck(bench, [cells], corner, vdd, options, BENCHES)
 
 
-def bench_figures(bench, folder):
-    """The figures that the bench's post script prints, from the files the deck wrote."""
-    folder = Path(folder)
-    if bench == "pre_ac":
-        return premeasure.measure_ac([(name, folder / f"ac_{name}.txt") for name in ("3p", "10p", "30p")], 1e3)
-    if bench == "pre_noise":
-        return premeasure.measure_noise(folder / "noise_30p.txt", "30p", 1e3, (100.0, 8e3)) | \
-            premeasure.measure_noise(folder / "noise_3p.txt", "3p", 1e3, None)
-    if bench == "pre_thd":
-        return premeasure.measure_thd(folder / "thd_1k.txt", 1e3, "1k", THD_BOUND_MV, THD_PERIODS) | \
-            premeasure.measure_thd(folder / "thd_100.txt", 100.0, "100", THD_BOUND_MV, THD_PERIODS)
-    if bench == "pre_burst":
-        return premeasure.measure_recovery(folder / "burst.txt", BURST_END_MS, RECOVERY_MV)
-    return {}
+def bench_posts(config=CONFIG):
+    """The post script of each bench in the sign-off configuration."""
+    benches = tomllib.loads(Path(config).read_text()).get("bench", [])
+    return {bench["name"]: bench["post"] for bench in benches if "post" in bench}
+
+
+def bench_figures(bench, folder, config=CONFIG):
+    """The figures that the bench's post script prints, run as signoff runs it."""
+    post = bench_posts(config).get(bench)
+    if post is None:
+        return {}
+    environment = dict(os.environ, SIGNOFF_DIR=str(Path(folder).resolve()))
+    result = subprocess.run(post, shell=True, cwd=ROOT, env=environment, capture_output=True, text=True)
+    (Path(folder) / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        detail = (result.stderr.strip().splitlines() or [f"exit status {result.returncode}"])[-1]
+        raise premeasure.MeasureError(f"post script failed: {detail}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = spice.PRINTED.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
 
 
 BENCH_NAMES = ("pre_op", "pre_ac", "pre_noise", "pre_thd", "pre_burst")

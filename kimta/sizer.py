@@ -44,6 +44,17 @@ def si(value, unit):
 
 # Specification rows
 
+def read_limits_file(path):
+    """The whole of a limits file, failing on a missing or garbled one."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(0, f"limits file not found: {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(0, f"{path}: not valid TOML ({error})") from None
+
+
 def read_limits(path, wanted, units, corners=LIMIT_CORNERS):
     """Bounds of the wanted rows in SI units, and the corners, from a limits file.
 
@@ -51,12 +62,7 @@ def read_limits(path, wanted, units, corners=LIMIT_CORNERS):
     units maps each unit the sizer knows to its SI factor.
     """
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(0, f"limits file not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(0, f"{path}: not valid TOML ({error})") from None
+    data = read_limits_file(path)
     rows = {row.get("name"): row for row in data.get("spec", [])}
     limits = {}
     for name, bound in wanted.items():
