@@ -7,7 +7,7 @@ from pathlib import Path
 
 from kimta import design as design_file
 from kimta import netlist, pdk
-from kimta.layout import opamp as opamp_layout
+from kimta.layout import cells as cell_layout
 
 
 def sized(design_path, sizing_path):
@@ -37,7 +37,7 @@ def build_cells(arguments):
             spice = netlist.write_cell(design, design.cells[name], out / "cells" / f"{name}.spice")
         gds = out / "gds" / f"{name}.gds"
         gds.parent.mkdir(parents=True, exist_ok=True)
-        opamp_layout.write_cell(design, name, gds)
+        cell_layout.write_cell(design, name, gds)
         print(f"cell {name}: {spice} {gds}", flush=True)
         if design.cells[name].members:
             from kimta.views import lef

@@ -38,7 +38,7 @@ ROLES = {"MT": "tail", "M1": "input pair", "M2": "input pair", "M3": "PMOS cross
          "M5": "NMOS cross pair", "M6": "NMOS cross pair", "MC1": "neutraliser", "MC2": "neutraliser"}
 INPUTS = ("clock_frequency", "input_common_mode", "source_capacitance", "offset_target", "pair_offset", "injection",
           "latch_fingers", "neutraliser_units", "tail_options", "energy_margin", "wiring_allowance")
-WIRING_NODES = ("d1", "d2", "x1", "x2", "tail", "clk", "b1", "b2", "outp", "outn")
+WIRING_NODES = ("d1", "d2", "x1", "x2", "tail", "clk", "b1", "b2", "outp", "outn", "sp", "sn")
 WIRING_INPUTS = ("inp", "inn")
 WIRING_DRAINS = ("d1", "d2")
 WIRING = WIRING_NODES + tuple(f"{net}_{drain}" for net in WIRING_INPUTS for drain in WIRING_DRAINS)
@@ -121,17 +121,10 @@ def spice_options(config=CONFIG):
 # Netlist
 
 def shares(sized):
-    """(drain, source) diffusion shares of every finger as it will be drawn.
+    """(drain, source) diffusion shares of every finger as the mirrored floorplan draws it."""
+    from kimta.layout import compact
 
-    The input pair's row ends in dummies, so every strip of it is shared. A
-    row of islands gives each finger both its strips, and every other device
-    is drawn in twos that share their drain.
-    """
-    pair = sized.cells["comparator_pair"]
-    islands = {name for cell in sized.cells.values() if cell.islands for name in cell.devices}
-    return {name: [(1.0, 1.0)] * mos.fingers if name in islands
-            else netlist.row_shares(mos.fingers, name in pair.devices and bool(pair.dummy_gate))
-            for name, mos in sized.devices.items()}
+    return compact.finger_shares(sized, sized.cells["comparator"])
 
 
 def comparator_lines(sized, extra=()):
@@ -144,13 +137,6 @@ def comparator_lines(sized, extra=()):
             continue
         lines += netlist.mos_lines(name, mos, mos.drain, mos.gate, mos.source, mos.bulk, junctions[name])
 
-    # pair dummies on the tail, gate off at vdd, each sharing its inner strip and owning its outer one
-    pair = sized.cells["comparator_pair"]
-    first = sized.devices[pair.devices[0]]
-    model = pdk.device_name(first.model)
-    for index, net in enumerate(pair.dummy_diffusion, start=1):
-        lines.append(f"XDP{index} {net} {pair.dummy_gate} {net} {first.bulk} {model} w={first.w:g} l={first.l:g} "
-                     + netlist.junction_text(first.w, 0.5, 1.0))
     lines += list(extra)
     lines.append(".ends")
     return lines
@@ -283,7 +269,7 @@ def size(design_path, limits_path, work="build/comparator/runs", config=CONFIG):
     # 2 cross pairs from their threshold gains
     units_low = inputs["neutraliser_units"][0]
     for name in NEUTRALISERS:
-        devices[name].update(fingers=units_low, step="5")
+        devices[name].update(fingers=units_low, step="6")
     chosen = None
     for count in inputs["latch_fingers"]:
         for name in CROSS:
@@ -318,15 +304,14 @@ def size(design_path, limits_path, work="build/comparator/runs", config=CONFIG):
            f"{loaded.devices['MBP1'].w:g}/{loaded.devices['MBP1'].l:g} um p; NAND latch "
            f"{loaded.devices['MLN1'].w:g}/{loaded.devices['MLN1'].l:g} um")
 
-    # 5 neutralisers from kickback runs
-    neutraliser_step(sizing, loaded, design_path, work / "kick")
-
-    # 6 energy, then 5 again where step 6 changed the tail
-    tail = (devices["MT"]["w"], devices["MT"]["l"])
+    # 6 tail at the lowest unit count
     energy_step(sizing, loaded, design_path, work / "energy")
-    if (devices["MT"]["w"], devices["MT"]["l"]) != tail:
-        log(5, f"again, because step 6 changed the tail to {devices['MT']['w']:g}/{devices['MT']['l']:g} um")
-        neutraliser_step(sizing, loaded, design_path, work / "kick_again")
+
+    # 5 kickback of every unit count with that tail
+    kicks = neutraliser_kicks(sizing, loaded, design_path, work / "kick")
+
+    # 6 unit count within the same energy budget
+    neutraliser_step(sizing, loaded, design_path, kicks, work / "energy_units")
 
     # 7 check every row
     check(sizing, loaded, design_path, work / "check")
@@ -346,45 +331,100 @@ def threshold_gains(sizing, loaded, design_path, work):
     return {name: abs(values[name]["vos_mv"] - base) * 1e-3 / volts for name in names}
 
 
-def neutraliser_units(sizing, loaded, design_path, work):
-    """The even unit count with the least worst kick over the corners and overdrives.
-
-    The kick at 1 and 5 mV is logged beside it. More units cut that kick, but
-    each unit's channel charges with its pair drain and costs energy.
-    """
+def unit_counts(sizing):
     low, high = sizing["inputs"]["neutraliser_units"]
-    counts = list(range(low + low % 2, high + 1, 2))
+    return list(range(low + low % 2, high + 1, 2))
+
+
+def set_units(sizing, units):
+    for name in NEUTRALISERS:
+        sizing["devices"][name]["fingers"] = units
+
+
+def neutraliser_kicks(sizing, loaded, design_path, work):
+    """Worst kick and kick at 1 and 5 mV of every even unit count, each the greatest over the corners."""
+    counts = unit_counts(sizing)
     cases = {}
     for units in counts:
-        for name in NEUTRALISERS:
-            sizing["devices"][name]["fingers"] = units
+        set_units(sizing, units)
         lines = candidate(sizing, loaded, design_path)
         for corner in LIMIT_CORNERS:
             cases[f"{units}_{corner}"] = ("cmp_kick", corner, lines)
     values = bench_runs(sizing, cases, work, "kickback run", "5")
+    tail = sizing["devices"]["MT"]
     kicks = {}
     for units in counts:
         kicks[units] = {figure: max(values[f"{units}_{corner}"][figure] for corner in LIMIT_CORNERS)
                         for figure in ("kick_mv", "kick_small_mv")}
-        log(5, f"{units} units a side: worst kick {kicks[units]['kick_mv']:.3f} mV, at 1 and 5 mV "
-               f"{kicks[units]['kick_small_mv']:.3f} mV")
-    best = min(counts, key=lambda units: (kicks[units]["kick_mv"], units))
+        log(5, f"{units} units a side with the {tail['w']:g}/{tail['l']:g} um tail: worst kick "
+               f"{kicks[units]['kick_mv']:.3f} mV, at 1 and 5 mV {kicks[units]['kick_small_mv']:.3f} mV")
+    sizing["steps"]["5"] = {"kicks_mv": {str(units): value for units, value in kicks.items()}}
+    return kicks
+
+
+def choose_units(figures, budget):
+    """The unit count with the least kick at 1 and 5 mV among those whose energy holds the budget.
+
+    figures maps each count to (kick at 1 and 5 mV, worst kick, energy). Where
+    no count holds the budget, the lowest count is returned.
+    """
+    def number(value):
+        return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+    if not figures:
+        raise SizingError(6, "no unit counts to choose from")
+    if not number(budget):
+        raise SizingError(6, f"energy budget {budget!r} is not a number")
+    for units, entry in figures.items():
+        if not isinstance(units, int) or isinstance(units, bool) or units < 0:
+            raise SizingError(6, f"{units!r} is not a unit count")
+        if not isinstance(entry, (tuple, list)) or len(entry) != 3 or not all(number(value) for value in entry):
+            raise SizingError(6, f"{units} units: {entry!r} is not (kick at 1 and 5 mV, worst kick, energy)")
+    held = [units for units, (_, _, energy) in figures.items() if energy <= budget]
+    if not held:
+        return min(figures)
+    return min(held, key=lambda units: (figures[units][0], units))
+
+
+def neutraliser_step(sizing, loaded, design_path, kicks, work):
+    """Buy units for the kick at 1 and 5 mV only while the energy estimate holds the budget of step 6.
+
+    The 200 mV overdrive sets the worst kick at every count, so a unit can only
+    cut the kick at small overdrive, and each one adds energy.
+    """
+    step = sizing["steps"]["6"]
+    budget, allowance = step["budget_fj"], step["allowance_cost_fj"]
+    counts = list(kicks)
+    cases = {}
+    for units in counts:
+        set_units(sizing, units)
+        cases[str(units)] = ("cmp_decide", "ss_hot", candidate(sizing, loaded, design_path))
+    values = bench_runs(sizing, cases, work, "energy run", "6")
+
+    # Weigh every count
+    schematic = {units: values[str(units)]["energy_fj"] for units in counts}
+    figures = {units: (kicks[units]["kick_small_mv"], kicks[units]["kick_mv"], schematic[units] + allowance)
+               for units in counts}
+    for units, (small, kick, energy) in figures.items():
+        log(6, f"{units} units a side: {small:.3f} mV at 1 and 5 mV, worst kick {kick:.3f} mV, {energy:.1f} fJ "
+               f"({schematic[units]:.1f} fJ at ss_hot plus {allowance:.1f} fJ of allowance) against {budget:.1f} fJ")
+
+    # Choose and report
+    units = choose_units(figures, budget)
+    set_units(sizing, units)
+    small, kick, energy = figures[units]
     mc = loaded.devices["MC1"]
-    log(5, f"{best} units of {mc.w:g}/{mc.l:g} um a side give the least worst kick, {kicks[best]['kick_mv']:.3f} mV, "
-           f"and {kicks[best]['kick_small_mv']:.3f} mV at 1 and 5 mV")
-    if best == counts[-1] and len(counts) > 1:
-        log(5, f"the least lies at the top of the range searched, {best} units; larger counts were not run")
-    if kicks[best]["kick_mv"] > sizing["limits"]["kickback"]:
-        log(5, f"miss: kickback {kicks[best]['kick_mv']:.3f} mV is over {sizing['limits']['kickback']:g} mV "
-               f"at every count searched")
-    return best, kicks
-
-
-def neutraliser_step(sizing, loaded, design_path, work):
-    units, kicks = neutraliser_units(sizing, loaded, design_path, work)
-    for name in NEUTRALISERS:
-        sizing["devices"][name]["fingers"] = units
-    sizing["steps"]["5"] = {"units": units, "kicks_mv": {str(key): value for key, value in kicks.items()}}
+    log(6, f"{units} units of {mc.w:g}/{mc.l:g} um a side: {small:.3f} mV at 1 and 5 mV, {energy:.1f} fJ")
+    if energy > budget:
+        log(6, f"miss: no unit count holds {budget:.1f} fJ, so the lowest, {units}, is kept")
+    elif units == counts[-1] and len(counts) > 1:
+        log(6, f"the choice lies at the top of the range searched, {units} units; larger counts were not run")
+    if kick > sizing["limits"]["kickback"]:
+        log(6, f"miss: worst kick {kick:.3f} mV is over {sizing['limits']['kickback']:g} mV")
+    sizing["steps"]["5"]["units"] = units
+    step["units"] = units
+    step["units_fj"] = {str(count): {"schematic_fj": schematic[count], "estimate_fj": figures[count][2]}
+                        for count in counts}
 
 
 # The allowance goes on both halves of a differential node at once, because
@@ -408,17 +448,18 @@ def energy_estimate(sizing, loaded, design_path, work):
 
 
 def energy_step(sizing, loaded, design_path, work):
-    """Hold the estimate at ss_hot to the row with its margin, trying the tail options in order."""
+    """Hold the estimate at ss_hot to the row with its margin at the lowest unit count, trying the tails in order."""
     inputs, limits = sizing["inputs"], sizing["limits"]
     budget = limits["energy"] * inputs["energy_margin"]
     allowance = inputs["wiring_allowance"]
+    units = sizing["devices"]["MC1"]["fingers"]
     tried = []
     for w, l in inputs["tail_options"]:
         sizing["devices"]["MT"].update(w=w, l=l, step="6")
         base, costs = energy_estimate(sizing, loaded, design_path, Path(work) / f"tail_{w:g}_{l:g}")
         total = base + sum(costs.values())
         tried.append({"w": w, "l": l, "schematic_fj": base, "allowance_fj": costs, "estimate_fj": total})
-        log(6, f"tail {w:g}/{l:g} um: {base:.1f} fJ at ss_hot with the stored wiring, plus "
+        log(6, f"tail {w:g}/{l:g} um, {units} units a side: {base:.1f} fJ at ss_hot with the stored wiring, plus "
                + ", ".join(f"{node} {cost:.1f}" for node, cost in costs.items())
                + f" fJ for {si(allowance, 'F')} of wiring on each node: {total:.1f} fJ against {budget:.1f} fJ "
                  f"({inputs['energy_margin']:g} of {limits['energy']:g} fJ)")
@@ -430,7 +471,10 @@ def energy_step(sizing, loaded, design_path, work):
         log(6, f"miss: no tail option holds the budget; {best['w']:g}/{best['l']:g} um kept at "
                f"{best['estimate_fj']:.1f} fJ")
     sizing["devices"]["MT"].update(w=best["w"], l=best["l"])
-    sizing["steps"]["6"] = {"budget_fj": budget, "tried": tried, "chosen": [best["w"], best["l"]]}
+    cost = sum(best["allowance_fj"].values())
+    log(6, f"tail {best['w']:g}/{best['l']:g} um; its allowance of {cost:.1f} fJ goes on every unit count")
+    sizing["steps"]["6"] = {"budget_fj": budget, "tried": tried, "chosen": [best["w"], best["l"]],
+                            "tail_units": units, "allowance_cost_fj": cost}
 
 
 def worst(values):

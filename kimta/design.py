@@ -58,6 +58,12 @@ class Cell:
     balance: dict = field(default_factory=dict)   # extra dummy wire of a block's net, um
     islands: bool = False                         # every finger of the row an island of its own
     heads: bool = False                           # every gate contacted above the row, every strip below
+    floorplan: str = ""                           # "mirror": two halves about a vertical axis, no members
+    quad: list = field(default_factory=list)      # the two devices of the cross-quad on the axis
+    quad_rows: list = field(default_factory=list) # finger order of the quad's two rows, A and B
+    rows: list = field(default_factory=list)      # rows below the quad, each the left half from the axis out
+    centre: list = field(default_factory=list)    # devices drawn once, on the axis
+    twins: dict = field(default_factory=dict)     # each left-half device and its mirror image
 
     def row_pattern(self, devices):
         """The finger order of one instance, generated where the design says auto."""
@@ -253,6 +259,60 @@ def _balance(value, where):
     return {net: float(length) for net, length in value.items()}
 
 
+def _names(value, where, key):
+    if not isinstance(value, list) or not all(isinstance(name, str) and name for name in value):
+        raise DesignError(f"{where}: '{key}' must list device names")
+    return list(value)
+
+
+def _mirror(cell, table, devices, where):
+    """Read and check the floorplan of two mirrored halves."""
+    if cell.floorplan != "mirror":
+        raise DesignError(f"{where}: floorplan '{cell.floorplan}' is not one that kimta draws (mirror)")
+    if cell.members or cell.devices:
+        raise DesignError(f"{where}: a mirror floorplan names its devices in quad, rows and centre, not members")
+    cell.quad = _names(table.get("quad", []), where, "quad")
+    if len(cell.quad) != 2:
+        raise DesignError(f"{where}: 'quad' must name the two devices of the input pair")
+    rows = table.get("quad_rows", ["ABBA", "BAAB"])
+    if not isinstance(rows, list) or len(rows) != 2 or not all(
+            isinstance(row, str) and row and set(row) <= {"A", "B"} for row in rows):
+        raise DesignError(f"{where}: 'quad_rows' must be two finger orders of A and B")
+    cell.quad_rows = list(rows)
+    value = table.get("rows", [])
+    if not isinstance(value, list) or not value:
+        raise DesignError(f"{where}: 'rows' must list the rows below the quad")
+    if not all(isinstance(row, list) and all(isinstance(name, str) for name in row) for row in value):
+        raise DesignError(f"{where}: 'rows' must list device names, with an empty name for an empty place")
+    cell.rows = [list(row) for row in value]
+    cell.centre = _names(table.get("centre", []), where, "centre")
+    twins = table.get("twins", {})
+    if not isinstance(twins, dict) or not all(isinstance(name, str) and name for name in twins.values()):
+        raise DesignError(f"{where}: 'twins' must map each left-half device to its mirror image")
+    cell.twins = dict(twins)
+    listed = cell.quad + [name for row in cell.rows for name in row if name]
+    for name in listed + list(cell.twins.values()):
+        if name not in devices:
+            raise DesignError(f"{where}: device {name} is not defined")
+    for row in cell.rows:
+        for name in row:
+            if name and name not in cell.centre and name not in cell.twins:
+                raise DesignError(f"{where}: device {name} is neither on the axis (centre) nor has a twin")
+    drawn = listed + list(cell.twins.values())
+    doubled = sorted({name for name in drawn if drawn.count(name) > 1})
+    if doubled:
+        raise DesignError(f"{where}: devices {doubled} are placed more than once")
+    for left, right in cell.twins.items():
+        if left not in listed:
+            raise DesignError(f"{where}: twin {left} sits in no row")
+        one, other = devices[left], devices[right]
+        if (one.model, one.w, one.l, one.bulk) != (other.model, other.w, other.l, other.bulk):
+            raise DesignError(f"{where}: twins {left} and {right} differ in model, size or bulk")
+    missing = sorted(set(devices) - set(drawn))
+    if missing:
+        raise DesignError(f"{where}: devices {missing} are placed nowhere")
+
+
 def _cell(name, table, devices, capacitors):
     where = f"cell {name}"
     ports = table.get("ports")
@@ -264,7 +324,9 @@ def _cell(name, table, devices, capacitors):
                 _pairs(table.get("pairs", []), where), list(table.get("trunks", [])),
                 _buses(table.get("buses", {}), where), list(table.get("shielded", [])),
                 _balance(table.get("balance", {}), where), _flag(table, "islands", where),
-                _flag(table, "heads", where))
+                _flag(table, "heads", where), str(table.get("floorplan", "")))
+    if cell.floorplan:
+        _mirror(cell, table, devices, where)
     for device in cell.devices:
         if device not in devices:
             raise DesignError(f"{where}: device {device} is not defined")
@@ -291,10 +353,13 @@ def load(path, require_sizes=True):
         raise DesignError(f"{path}: {error}") from None
     devices = {name: _mos(name, table, require_sizes) for name, table in data.get("device", {}).items()}
     capacitors = {name: _capacitor(name, table, require_sizes) for name, table in data.get("capacitor", {}).items()}
-    cells = {name: _cell(name, table, devices, capacitors) for name, table in data.get("cell", {}).items()}
+    try:
+        cells = {name: _cell(name, table, devices, capacitors) for name, table in data.get("cell", {}).items()}
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}") from None
     for cell in cells.values():
         for member in cell.members:
-            if member not in cells or cells[member].members:
+            if member not in cells or cells[member].members or cells[member].floorplan:
                 raise DesignError(f"{path}: cell {cell.name} names member {member}, which is not a drawn cell")
     if not cells:
         raise DesignError(f"{path}: no [cell] tables")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kimta.layout import opamp
+from kimta.layout import cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -55,7 +55,7 @@ def built(opamp_design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     paths = {}
     for name in ("opamp_pair", "opamp_load", "opamp_cc", "opamp"):
-        paths[name] = opamp.write_cell(opamp_design, name, folder / f"{name}.gds")
+        paths[name] = cells.write_cell(opamp_design, name, folder / f"{name}.gds")
     return paths
 
 

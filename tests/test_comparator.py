@@ -120,14 +120,15 @@ def test_both_halves_carry_equal_diffusion(comparator_sized):
 def test_diffusion_area_by_hand(comparator_sized):
     sizing, out = comparator_sized
 
-    # d1: the pair's drains share their strips, each cross-pair two owns its
-    # outer sources, each neutraliser two shares its drain and owns its sources
+    # d1: three strips of the quad (both ends of ABBA, the middle of BAAB),
+    # M3's two outer sources, every strip of the neutraliser's island and
+    # MR1's drain
     devices = sizing["devices"]
     strip = 0.37
-    pair = devices["M1"]["fingers"] * devices["M1"]["w"] * strip * 0.5
+    pair = 3 * devices["M1"]["w"] * strip
     cross = devices["M3"]["fingers"] * devices["M3"]["w"] * strip * 1.0
     units = devices["MC2"]["fingers"]
-    neutraliser = units * devices["MC2"]["w"] * strip * 1.5
+    neutraliser = (units + 1) * devices["MC2"]["w"] * strip if units else 0.0
     reset = devices["MR1"]["w"] * strip
     hand = pair + cross + neutraliser + reset
     print(f"d1 diffusion by hand {hand:.4f} um2, netlist {_diffusion(_netlist(out))['d1']:.4f} um2")
@@ -183,6 +184,43 @@ def test_a_row_just_past_its_limit_is_a_miss(row):
     just_past = limit * 1.001 if limit else 1.0
     assert comparator.judge({"tt": limit, "ss_hot": limit * 0.5}, limit) == ("tt", limit, True)
     assert comparator.judge({"tt": limit * 0.5, "ss_hot": just_past}, limit) == ("ss_hot", just_past, False)
+
+
+# Neutraliser units within the energy budget
+
+BUDGET = 180.0
+
+
+def test_a_count_just_past_the_budget_is_refused():
+    figures = {0: (0.90, 7.8, 150.0), 2: (0.60, 7.8, BUDGET), 4: (0.40, 7.8, BUDGET * 1.001)}
+    chosen = comparator.choose_units(figures, BUDGET)
+    print(f"4 units at {BUDGET * 1.001:.2f} fJ against {BUDGET:g} fJ refused, {chosen} units chosen")
+    assert chosen == 2
+
+
+@pytest.mark.parametrize("order", [(2, 6), (6, 2)])
+def test_the_lesser_small_kick_within_the_budget_wins(order):
+    figures = {2: (0.70, 7.8, 160.0), 6: (0.30, 7.9, 175.0)}
+    chosen = comparator.choose_units({units: figures[units] for units in order}, BUDGET)
+    print(f"counts in the order {order}: {chosen} units chosen")
+    assert chosen == 6
+
+
+def test_no_count_within_the_budget_gives_the_lowest():
+    figures = {4: (0.40, 7.8, 210.0), 0: (0.90, 7.8, 190.0), 8: (0.20, 7.8, 240.0)}
+    assert comparator.choose_units(figures, BUDGET) == 0
+
+
+@pytest.mark.parametrize("figures", [
+    {},
+    {None: (0.90, 7.8, 150.0)},
+    {0: (0.90, 7.8)},
+    {0: (0.90, 7.8, 150.0), 2: (0.60, 7.8, math.nan)},
+], ids=["empty", "no count", "no energy", "nan energy"])
+def test_garbled_unit_figures_fail(figures):
+    with pytest.raises(SizingError, match="step 6") as error:
+        comparator.choose_units(figures, BUDGET)
+    print(error.value)
 
 
 # Failing inputs

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from kimta import cli, design
-from kimta.layout import devices, inspect, opamp, tech
+from kimta.layout import cells, devices, inspect, tech
 
 from conftest import CASES, ROOT, listed_miss
 
@@ -34,7 +34,7 @@ def rows(opamp_design, built, tmp_path_factory):
     paths = {name: built[name] for name in ROWS if name in built}
     for name in ROWS:
         if name not in paths:
-            paths[name] = opamp.write_cell(opamp_design, name, folder / f"{name}.gds")
+            paths[name] = cells.write_cell(opamp_design, name, folder / f"{name}.gds")
     return paths
 
 
@@ -77,7 +77,7 @@ def test_ring_and_centroids(opamp_design, rows, cell_name):
 @pytest.mark.parametrize("case", ["abab_load", "abab_pair"])
 def test_abab_row_fails_centroids(case, tmp_path):
     loaded = design.load(CASES / f"{case}.toml")
-    path = opamp.write_cell(loaded, case, tmp_path / f"{case}.gds")
+    path = cells.write_cell(loaded, case, tmp_path / f"{case}.gds")
     inspect.check_guard_ring(path, case)
     with pytest.raises(inspect.InspectError, match="gate centroids"):
         inspect.check_row_cell(loaded, case, path)
@@ -87,7 +87,7 @@ def test_abab_row_fails_centroids(case, tmp_path):
 def test_abab_centroid_distance(case, tmp_path):
     loaded = design.load(CASES / f"{case}.toml")
     cell = loaded.cells[case]
-    path = opamp.write_cell(loaded, case, tmp_path / f"{case}.gds")
+    path = cells.write_cell(loaded, case, tmp_path / f"{case}.gds")
 
     # finger pitch of the row, checked against the first two drawn gates
     pitch = devices.STRIP + loaded.devices[cell.devices[0]].l

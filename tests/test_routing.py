@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from kimta import comparator, design
-from kimta.layout import block, devices, opamp, place, route, tech
+from kimta.layout import block, cells, devices, place, route, tech
 
 from conftest import ROOT, listed_miss
 
@@ -14,7 +14,7 @@ COMPARATOR = ROOT / "designs" / "comparator.toml"
 def _draw(loaded, name):
     layout = db.Layout()
     layout.dbu = tech.DBU
-    return layout, opamp.draw(layout, loaded, name)
+    return layout, cells.draw(layout, loaded, name)
 
 
 @pytest.fixture(scope="module")
@@ -163,7 +163,7 @@ def test_separate_devices_mirror_in_the_second_half():
 def test_comparator_rings_and_centroids(comparator_design, tmp_path):
     from kimta.layout import inspect
 
-    path = opamp.write_cell(comparator_design, "comparator", tmp_path / "comparator.gds")
+    path = cells.write_cell(comparator_design, "comparator", tmp_path / "comparator.gds")
     rings, pair, offset = inspect.check_row_cell(comparator_design, "comparator", path)
     for ring in rings:
         print(f"ring of {ring.label}: {ring.polarity}-tap on {ring.net}")

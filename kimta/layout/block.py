@@ -4,7 +4,7 @@ from collections import Counter
 
 import klayout.db as db
 
-from kimta.layout import devices, route, tech
+from kimta.layout import devices, opamp, route, tech
 from kimta.layout.tech import rule, snap
 
 GAP = 1.4             # between member rings, above nwell.2a
@@ -117,13 +117,21 @@ def check_pairs(wires, pairs, tolerance=LENGTH_TOLERANCE):
     return rows
 
 
-def block_cell(layout, design, cell):
-    from kimta.layout import opamp
+def member_cell(layout, design, name):
+    """A member of a block, which is a row or a capacitor and never a block itself."""
+    cell = design.cells[name]
+    if cell.devices:
+        return opamp.row_cell(layout, design, cell)
+    if cell.capacitor:
+        return opamp.cap_cell(layout, design, cell)
+    raise BlockError(f"member {name} has neither devices nor a capacitor")
 
+
+def block_cell(layout, design, cell):
     canvas = devices.Canvas(layout, cell.name)
 
     # draw each member once
-    drawn = {member: opamp.draw(layout, design, member) for member in cell.members}
+    drawn = {member: member_cell(layout, design, member) for member in cell.members}
     width = max(item.cell.dbbox().width() for item in drawn.values())
 
     # stack the members downward, right edges on the channel

@@ -50,7 +50,8 @@ def cut_positions(start, stop, size, space, enclosure):
     if count < 1:
         return []
     used = count * size + (count - 1) * space
-    first = start + enclosure + (span - used) / 2 + size / 2
+    # Snap the first centre alone, so that rounding never takes a grid step off one spacing
+    first = snap(start + enclosure + (span - used) / 2 + size / 2)
     return [snap(first + index * (size + space)) for index in range(count)]
 
 
@@ -256,11 +257,12 @@ RING_LI = 0.33        # li on the ring, li.5 across a licon
 RING_METAL = 0.29     # met1 on the ring, m1.5 across an mcon
 
 
-def tap_ring(canvas, x0, y0, x1, y1, polarity):
+def tap_ring(canvas, x0, y0, x1, y1, polarity, open_top=False):
     """Closed ring of tap whose inner edge is the box (x0, y0, x1, y1).
 
-    polarity "n" draws n+ tap in n-well, "p" draws p+ tap. Returns the outer
-    box of the tap.
+    polarity "n" draws n+ tap in n-well, "p" draws p+ tap. With open_top the
+    top side is bare tap, so that li and met1 may cross it.
+    Returns the outer box of the tap.
     """
     t = RING_TAP
     ox0, oy0, ox1, oy1 = x0 - t, y0 - t, x1 + t, y1 + t
@@ -285,6 +287,9 @@ def tap_ring(canvas, x0, y0, x1, y1, polarity):
         half = width / 2
         band = db.Region(db.DBox(snap(cx0 - half), snap(cy0 - half), snap(cx1 + half), snap(cy1 + half)).to_itype(tech.DBU)) - \
             db.Region(db.DBox(snap(cx0 + half), snap(cy0 + half), snap(cx1 - half), snap(cy1 - half)).to_itype(tech.DBU))
+        if open_top:
+            band -= db.Region(db.DBox(snap(cx0 + half + rule("m1.2")), snap(cy1 - half - 0.01),
+                                      snap(cx1 - half - rule("m1.2")), snap(cy1 + half + 0.01)).to_itype(tech.DBU))
         for polygon in band.each():
             canvas.polygon(metal, polygon)
 
@@ -294,6 +299,8 @@ def tap_ring(canvas, x0, y0, x1, y1, polarity):
         half = size / 2
         for x in cut_positions(cx0 - half, cx1 + half, size, space, 0.0):
             for y in (cy0, cy1):
+                if open_top and y == cy1 and cx0 + RING_METAL < x < cx1 - RING_METAL:
+                    continue
                 canvas.box(layer, x - half, y - half, x + half, y + half)
         for y in cut_positions(cy0 + half + space, cy1 - half - space, size, space, 0.0):
             for x in (cx0, cx1):

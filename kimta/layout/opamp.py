@@ -123,28 +123,3 @@ def cap_cell(layout, design, cell):
     canvas.pin("met4", cap.top, centre.x - 0.5, centre.y - 0.5, centre.x + 0.5, centre.y + 0.5)
     access = {cap.bottom: [("met3", tab.right - 0.3, tab.center().y)], cap.top: [("met4", top.right, centre.y)]}
     return Drawn(canvas.cell, access)
-
-
-def draw(layout, design, name):
-    cell = design.cells[name]
-    if cell.members:
-        from kimta.layout import block
-        return block.block_cell(layout, design, cell)
-    if cell.devices:
-        return row_cell(layout, design, cell)
-    if cell.capacitor:
-        return cap_cell(layout, design, cell)
-    raise ValueError(f"cell {name} has neither devices, a capacitor nor members")
-
-
-def build_cell(design, name):
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    draw(layout, design, name)
-    return layout
-
-
-def write_cell(design, name, path):
-    layout = build_cell(design, name)
-    layout.write(str(path))
-    return path
