@@ -31,7 +31,8 @@ def build_cells(arguments):
         if name not in design.cells:
             raise design_file.DesignError(f"{design.path}: no cell {name}")
         # A block's schematic is the sizer's netlist, written apart from its layout
-        if design.cells[name].members:
+        block = design.cells[name].members or design.cells[name].floorplan
+        if block:
             spice = out / "cells" / f"{name}.spice"
         else:
             spice = netlist.write_cell(design, design.cells[name], out / "cells" / f"{name}.spice")
@@ -39,7 +40,7 @@ def build_cells(arguments):
         gds.parent.mkdir(parents=True, exist_ok=True)
         cell_layout.write_cell(design, name, gds)
         print(f"cell {name}: {spice} {gds}", flush=True)
-        if design.cells[name].members:
+        if block:
             from kimta.views import lef
 
             written = lef.write(gds, name, design.cells[name].ports, out / "lef" / f"{name}.lef")
