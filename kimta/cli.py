@@ -52,11 +52,24 @@ def inspect_cells(arguments):
 
     design = sized(arguments.design, arguments.sizing)
     names = arguments.cells or [name for name, cell in design.cells.items()
-                                if len(cell.devices) == 2 and cell.pattern not in ("auto", "each") or cell.members]
+                                if len(cell.devices) == 2 and cell.pattern not in ("auto", "each") or cell.members
+                                or cell.floorplan]
     for name in names:
         if name not in design.cells:
             raise design_file.DesignError(f"{design.path}: no cell {name}")
         path = Path(arguments.out) / "gds" / f"{name}.gds"
+
+        # a mirrored block: its rings, the quad's centroids and every device against its mirror image
+        if design.cells[name].floorplan:
+            rings, quad, (pair, offset) = inspect.check_mirror_cell(design, name, path)
+            for ring in rings:
+                print(f"cell {name}: ring of {ring.label} is {ring.polarity}-tap on {ring.net}, "
+                      f"{ring.box.width():.2f} x {ring.box.height():.2f} um", flush=True)
+            first, second = design.cells[name].quad
+            print(f"cell {name}: gate centroids of the quad {first} and {second} {quad * 1000:.0f} nm apart", flush=True)
+            print(f"cell {name}: every device within {tech.GRID * 1000:.0f} nm of its mirror image about the quad's "
+                  f"axis, widest {pair[0]} and {pair[1]} at {offset * 1000:.0f} nm", flush=True)
+            continue
         pairs = inspect.matched_pairs(design, name)
         listed = [pair for pair in pairs if (name, *pair) in inspect.LISTED_MISSES]
         checked = [pair for pair in pairs if pair not in listed]

@@ -325,34 +325,38 @@ def polarity_of(design, names):
 
 # Channels
 
-def assign_tracks(channel, spans, above, below):
+def assign_tracks(channel, spans, above, below, twins=None):
     """Put the nets of a channel on tracks, left edge first, honouring drops that cross.
 
     above and below list the drops of the row above (strips, going down) and
     of the row below (gates, going up). A drop from above that stands within
-    a drop's clearance of one from below must end on a higher track.
+    a drop's clearance of one from below must end on a higher track. The twin
+    of a net on one track goes first on the next, so that the two nets of a
+    pair lie side by side.
     """
+    twins = twins or {}
     over = {net: set() for net in spans}
     for upper in above:
         for lower in below:
             if upper.net != lower.net and abs(upper.x - lower.x) < DROP_CLEARANCE - 1e-9:
                 if upper.net in spans and lower.net in spans:
                     over[lower.net].add(upper.net)
-    placed, remaining, track = set(), set(spans), 0
+    placed, remaining, track, previous = set(), set(spans), 0, []
     while remaining:
         ready = sorted((net for net in remaining if over[net] <= placed), key=lambda net: (spans[net][0], net))
         if not ready:
             raise FloorplanError(f"drops of {sorted(remaining)} cross each other both ways; no track order exists")
-        end = None
+        due = [net for net in ready if twins.get(net) in previous]
         chosen = []
-        for net in ready:
-            if end is None or spans[net][0] >= end + TRACK_GAP:
+        for net in due + [net for net in ready if net not in due]:
+            low, high = spans[net]
+            if all(low >= spans[other][1] + TRACK_GAP or high + TRACK_GAP <= spans[other][0] for other in chosen):
                 chosen.append(net)
-                end = spans[net][1]
         for net in chosen:
             channel.track[net] = track
         placed |= set(chosen)
         remaining -= set(chosen)
+        previous = chosen
         track += 1
     channel.count = track
 
@@ -473,13 +477,17 @@ def mirror_cell(layout, design, cell):
             if len(drops) == 1 and net not in risers and net not in cell.ports:
                 raise FloorplanError(f"cell {cell.name}: net {net} has one terminal and nowhere to go")
 
+    twin = {}
+    for first, second in cell.pairs:
+        twin[first], twin[second] = second, first
+
     # vdd takes a line of its own, because its track runs to both sides of the guard ring
     for channel in channels:
         if "vdd" in channel.spans:
             channel.spans["vdd"] = [-1e6, 1e6]
         above = [drop for drops in channel.drops.values() for drop in drops if drop.kind in ("strip", "down")]
         below = [drop for drops in channel.drops.values() for drop in drops if drop.kind not in ("strip", "down")]
-        assign_tracks(channel, channel.spans, above, below)
+        assign_tracks(channel, channel.spans, above, below, twin)
 
     # stack the quad, the channels and the PMOS row from the top down
     y = _stack(channels[0], 0.0)
@@ -614,6 +622,11 @@ def mirror_cell(layout, design, cell):
             wires["vdd"].append(("met2", snap(sides[1] - sides[0])))
             for x in sides:
                 block.box("via", x - via / 2, ty - via / 2, x + via / 2, ty + via / 2)
+
+    # names of the internal nets on their first tracks, for the layout checks
+    for net in sorted({net for channel in channels for net in channel.spans} - set(cell.ports)):
+        channel = next(item for item in channels if net in item.spans)
+        block.label("met2", net, channel.spans[net][0] + TRACK_WIDTH / 2, channel.y(net))
 
     # pins on the first track of each port
     for port in cell.ports:

@@ -36,6 +36,11 @@ class Canvas:
         self.cell.shapes(self.layout.layer(*label)).insert(text)
         self.cell.shapes(self.layout.layer(*pin)).insert(text)
 
+    def label(self, metal, name, x, y):
+        """A net name on the metal's label purpose, with no pin shape, so that it names an internal net."""
+        _, label = tech.PINS[metal]
+        self.cell.shapes(self.layout.layer(*label)).insert(db.DText(name, db.DTrans(snap(x), snap(y))))
+
     def bbox(self, *names):
         region = db.Region()
         for name in names:

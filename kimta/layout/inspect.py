@@ -451,3 +451,63 @@ def check_row_cell(design, cell_name, path, pairs=None):
         offsets.append(((first, second), offset))
     pair, offset = worst_pair(offsets)
     return rings, pair, offset
+
+
+# Mirrored floorplans
+
+def polarity_ring(inspection, label, implant, polarity, net):
+    """Exactly one closed tap ring around every gate on the implant, and around no other gate."""
+    layer = inspection.nsdm if implant == "nsdm" else inspection.psdm
+    own = inspection.devices & layer
+    if own.is_empty():
+        raise InspectError(f"{label}: no gate on {implant} to enclose")
+    others = inspection.devices - own
+    around = [ring for ring in _closed_rings(inspection.tap)
+              if (own - _inside(ring)).is_empty() and (others & _inside(ring)).is_empty()]
+    if len(around) != 1:
+        raise InspectError(f"{label}: {len(around)} closed tap rings around its {implant} gates alone, "
+                           "expected exactly one")
+    return _judge(inspection, label, around[0], polarity, net)
+
+
+def device_centroid(design, found, name):
+    mos = design.devices[name]
+    x, y, _ = centroid(found, mos.gate, (mos.drain, mos.source))
+    return x, y
+
+
+def mirror_offset(left, right, axis):
+    """How far the mirror image of one centroid about x = axis lies from the other."""
+    return ((left[0] + right[0] - 2 * axis) ** 2 + (left[1] - right[1]) ** 2) ** 0.5
+
+
+def check_mirror_cell(design, cell_name, path):
+    """Rings, the quad's common centroid, and every twin at the mirror position of its device.
+
+    The axis is the quad's centroid. A device on the axis is judged by its own
+    mirror image. Returns the rings, the quad's centroid distance and the
+    worst (device, offset) of the rest.
+    """
+    cell = design.cells[cell_name]
+    inspection = Inspection(path, cell_name)
+    rings = [outer_ring(inspection, f"{cell_name} (block ring)", "n", "vdd"),
+             polarity_ring(inspection, f"{cell_name} (NMOS ring)", "nsdm", "p", "vss")]
+    found = inspection.gates()
+    first, second = cell.quad
+    try:
+        a, b = device_centroid(design, found, first), device_centroid(design, found, second)
+        quad = check_offset(((a[0] - b[0]) ** 2 + (a[1] - b[1]) ** 2) ** 0.5)
+    except InspectError as error:
+        raise InspectError(f"{cell_name}: quad {first} and {second}: {error}") from None
+    axis = (a[0] + b[0]) / 2
+    offsets = []
+    drawn = [name for row in cell.rows for name in row if name and design.devices[name].fingers]
+    for name in drawn:
+        twin = cell.twins.get(name, name)
+        try:
+            offset = mirror_offset(device_centroid(design, found, name), device_centroid(design, found, twin), axis)
+            check_offset(offset)
+        except InspectError as error:
+            raise InspectError(f"{cell_name}: {name} and its mirror image {twin}: {error}") from None
+        offsets.append(((name, twin), offset))
+    return rings, quad, worst_pair(offsets)
