@@ -837,3 +837,18 @@ Issue 12 built the preamplifier's sizer, netlists and benches with a pseudo-resi
      - Low
      - None needed. The balanced element adds no low-frequency crossing.
      - The review's loop runs. Open as a bench, with row 113.
+   * - 122
+     - (33) With the trimmed netlist (no neutraliser units, 0.15 um resets, 0.42 um buffer PMOS), equal wire on all twelve switching nets gave 168.4 fJ at ss 85 C with none, 218.9 fJ at 2 fF and 291.1 fJ at 5 fF, 24.5 fJ for every fF a net. A layout held to a flat 5 fF a net would miss the 200 fJ row by 91 fJ.
+     - Medium
+     - The wiring is judged by its energy. ``kimta wiring`` prints the extracted wire of each of the twelve nets, and the sizer's stored terms carry it into every run.
+     - ``energy`` in ``signoff run signoff/comparator.toml`` on the extracted netlist at the three corners, and the per-net table of ``kimta wiring`` in ``doc/comparator.md``. The mirrored floorplan carries 1.0 to 9.9 fF a net and gives 294.0 fJ at ss 85 C, so the row stays in ``signoff/pending``.
+   * - 123
+     - (34) Setting ``ad`` and ``pd`` of all eight pair fingers to zero saved 4.3 fJ at ss 85 C, so the pair's drain diffusion is no lever for the energy row.
+     - Medium
+     - Dropped from the plan. A first stage whose integration stops by itself is the route with margin, under its own review (issue 18).
+     - The attempts recorded for ``energy`` in ``doc/comparator.md``.
+   * - 124
+     - (35) A one-row A A B B B B A A pair mirrors onto itself, so a check that looks for each device's twin at its mirror position fails on a correct pair, and cross-pair halves in opposite halves have centroids micrometres apart, which fails the centroid check. The one-row pair also puts one drain's fingers about 11 um apart and the other's about 4 um.
+     - Medium
+     - The pair is a two-row cross-quad (A B B A over B A A B) on the axis, judged by its centroids. Every other device is drawn on its own and judged by its mirror image about the quad's axis only, and a device on the axis by its own.
+     - ``make inspect`` (``kimta.layout.inspect.check_mirror_cell``), and ``tests/test_mirror.py`` with a per-half device shifted by 0.5 um (``test_shifted_device_fails``), a quad with two fingers swapped (``test_quad_with_two_fingers_swapped_fails``) and the NMOS ring taken out, which must fail.

@@ -48,9 +48,10 @@ def test_pair_offset_by_hand(comparator_sized):
     assert predicted == pytest.approx(hand, rel=1e-9)
 
 
-@listed_miss("with the stored wiring of commit 3915ee3 in the runs, step 2 reads 1.002 for M1, four search steps "
-             "off 1; that wiring is unequal between the halves (inp to d1 1.02 fF against inn to d2 0.83 fF, d1 "
-             "21.1 fF against d2 22.1 fF), and which term moves the gain was not isolated")
+@listed_miss("with the stored wiring in the runs, step 2 reads M1's gain 0.2% off 1 (1.002 with the terms of "
+             "commit 3915ee3, 0.998 with those of commit 1008d20); that wiring is unequal between the halves "
+             "(inp to d1 0.52 fF against inn to d2 0.49 fF, d1 5.52 fF against d2 5.77 fF in the terms of 1008d20), "
+             "and which term moves the gain was not isolated")
 def test_injected_pair_offset_moves_the_threshold_one_for_one(comparator_sized):
     # Step 2 runs without neutralisers, where an offset on M1's gate is exactly
     # an input offset. The neutralisers' gates sit on the inputs too, so the

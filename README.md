@@ -20,7 +20,7 @@ The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abs
 
 This is the op-amp's second revision. Its nulling device M9 is biased from a replica (M10 to M12), so that Rz follows 1/gm6 over the corners, and the sizer carries the wire capacitance of `n1`, `out1` and `out` from the last extraction. The sizer takes the compensation as a design input, and three attempts against the rejection of `vss` (`designs/opamp_cascode.toml`, `designs/opamp_buffer.toml`, `designs/opamp_cascode_fast.toml`) were sized and judged at schematic level. None was carried, and `doc/sizing.md` gives the bound that they ran into and their figures.
 
-`make comparator` sizes the dynamic latched comparator in seven steps from `designs/comparator.toml`, running the project's own comparator benches (`benches/comparator/`) through ngspice with the wire capacitances of a stored extraction, and writes `build/comparator/sizing.json` and the netlist `build/cells/comparator.spice` (committed as `cells/comparator.spice`). `make comparator-cells` draws it as the block `comparator` with the op-amp's placer and router, with a LEF abstract in `lef/comparator.lef`, and signoff measures every row on its extracted netlist. `doc/comparator.md` gives the design, the steps, the layout and its figures at three corners, and `doc/datasheets/comparator.md` its datasheet. `kimta comparator-va` writes a behavioural Verilog-A model (`build/comparator/comparator.va`) from the sign-off figures at `tt`, which OpenVAF compiles in its test. The comparator's rows are stretch rows but for the binding row `quantiser_function`, which holds every trial decision right, so signoff judges the block and signs it off.
+`make comparator` sizes the dynamic latched comparator in seven steps from `designs/comparator.toml`, running the project's own comparator benches (`benches/comparator/`) through ngspice with the wire capacitances of a stored extraction, and writes `build/comparator/sizing.json` and the netlist `build/cells/comparator.spice` (committed as `cells/comparator.spice`). `make comparator-cells` draws it as two halves mirrored about a vertical axis, with the input pair as a cross-quad on the axis and tracks only between the device rows (`kimta/layout/compact.py`), with a LEF abstract in `lef/comparator.lef`, and signoff measures every row on its extracted netlist. `doc/comparator.md` gives the design, the steps, the layout and its figures at three corners, and `doc/datasheets/comparator.md` its datasheet. `kimta comparator-va` writes a behavioural Verilog-A model (`build/comparator/comparator.va`) from the sign-off figures at `tt`, which OpenVAF compiles in its test. The comparator's rows are stretch rows but for the binding row `quantiser_function`, which holds every trial decision right, so signoff judges the block and signs it off.
 
 `make preamp` sizes the capacitive-feedback microphone preamplifier in five steps from `designs/preamp.toml` and its own op-amp from `designs/preamp_opamp.toml`, which the op-amp's sizer sizes from the preamplifier's rows. It writes `build/preamp/sizing.json` and the netlists `build/cells/preamp.spice` and `build/cells/preamp_opamp.spice` (committed in `cells/`), and runs every bench in `benches/preamp/` at three corners. `kimta premeasure` is the benches' post script, which measures the cut-offs, the band noise, the distortion once the output's mean has settled, and the recovery from the files that the decks write. The preamplifier is not drawn yet, so signoff holds its rows to the schematic and lists them in `signoff/pending`. `doc/preamp.md` gives the design, the steps, the figures at three corners and the crossings.
 
@@ -51,7 +51,7 @@ To build the cells from source into `build/` and sign them off, run:
 make signoff
 ```
 
-This sizes the comparator and the preamplifier, rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells of the op-amp and the comparator, checks the guard ring of every cell and of every member of both blocks, judged by implant, well and net, and the gate centroids of every matched group (`make inspect`), runs `signoff run` on `signoff/opamp.toml`, `signoff/comparator.toml` and `signoff/preamp.toml`, holds the wire capacitance of each differential pair in both extractions, writes the comparator's Verilog-A model, and then prints the open rows of `signoff/pending`. Most of its time goes to sizing the comparator and to the signoff runs.
+This sizes the comparator and the preamplifier, rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells of the op-amp and the comparator, checks the guard ring of every cell and of every member of the op-amp, judged by implant, well and net, and the gate centroids of every matched group, and in the comparator its two rings, the quad's centroids and every other device against its mirror image (`make inspect`), runs `signoff run` on `signoff/opamp.toml`, `signoff/comparator.toml` and `signoff/preamp.toml`, holds the wire capacitance of each differential pair in both extractions, writes the comparator's Verilog-A model, and then prints the open rows of `signoff/pending`. Most of its time goes to sizing the comparator and to the signoff runs.
 
 To run the tests, run:
 
@@ -104,6 +104,6 @@ A test case that still fails is kept as a listed miss. It is marked with `listed
 | miss | figure | where |
 |---|---|---|
 | M7's gate centroid against M8, M5 and M10 in the block | 22.830 um against one grid step | `tests/test_layout.py`, `kimta/layout/inspect.py` |
-| the comparator's threshold gain of M1 with the stored wiring | 1.002 against 1 within one search step (0.0005) | `tests/test_comparator.py` |
+| the comparator's threshold gain of M1 with the stored wiring | 0.998 against 1 within one search step (0.0005) | `tests/test_comparator.py` |
 | `block.check_pairs` holds a pair's total length and set of layers, not the length on each layer | at commit 0bb88a3, `d1` had 31.6 um of met1 against 44.6 um for `d2` | `tests/test_routing.py` |
 | `block.check_trunk_order` takes the inputs from the first pair and the drains from the second | a design that lists its pairs in another order is not checked | `tests/test_routing.py` |

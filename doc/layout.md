@@ -1,6 +1,6 @@
 # Layout
 
-`make cells` draws every cell of `designs/opamp.toml` with `klayout.db`, from the finger counts and sizes in `build/opamp/sizing.json`, and `make comparator-cells` draws the comparator from `build/comparator/sizing.json` in the same way. The layout code never reads the netlist, so signoff's LVS compares two descriptions made apart. The rule values come from `kimta/layout/tech.py`, each named after the kit's rule.
+`make cells` draws every cell of `designs/opamp.toml` with `klayout.db`, from the finger counts and sizes in `build/opamp/sizing.json`, and `make comparator-cells` draws the comparator from `build/comparator/sizing.json` with its own floorplan. The layout code never reads the netlist, so signoff's LVS compares two descriptions made apart. The rule values come from `kimta/layout/tech.py`, each named after the kit's rule.
 
 ## Row cells
 
@@ -25,16 +25,13 @@ A row cell places the fingers of one or two devices of equal size on shared diff
 | `opamp_null` | M9 | 6 fingers, the gate on `vz` |
 | `opamp_replica` | M11, M12 | separate devices, M12 on `vz` above M11 on `vr` |
 | `opamp_cc` | Cc | `capm` on met3 with via3 to a met4 top plate, the bottom plate led out on a met3 tab |
-| `comparator_pair` | M1 (A), M2 (B) | D A A B B B B A A D; `inp`, tail, `d1` above and `inn`, tail, `d2` below |
-| `comparator_neutraliser` | MC1 (A), MC2 (B) | A B B A, 0.42/0.15 um units, gates up and strips down |
-| `comparator_cross_p` | M3 (A), M4 (B) | A B B A; `x2`, `d1` above and `x1`, `d2` below |
-| `comparator_cross_n` | M5 (A), M6 (B) | A B B A |
-| `comparator_logic_n` | MLN1, MLN2, MBN2, MR4, MR2, MR1, MR3, MBN1, MLN4, MLN3 | separate devices, buses in mirror order with `b1` and `b2` between the regeneration nodes and the latch outputs |
-| `comparator_logic_p` | MLP1, MLP2, MBP2, MT, MBP1, MLP4, MLP3 | separate devices, the tail device in the middle |
 
 The tail bus runs on both sides of each input pair, between the input bus and the drain bus. Each input then lies beside neither drain in the row, and the tail's coupling to the two inputs is alike.
 
 ## The block
+
+This section describes the channel router of the static op-amp. The comparator is drawn by its own floorplan of two mirrored halves with tracks only between its rows (`kimta/layout/compact.py`), which `doc/comparator.md` describes under "Layout".
+
 
 `kimta/layout/block.py` stacks the member cells from the top in the order of the design file, their right edges on a channel, and routes their nets there. Every net that joins two members, or is a port, gets a vertical met4 trunk. Each member offers landing points for each net (the right end of its met2 bus, a gate pad, or the bottom side of its ring), and a met3 stub runs from each to the trunk. The stubs of one member sit at different heights, so no two nets share a track. A closed ring of n-tap in n-well, tied to `vdd`, runs around the whole block, and each port is labelled on its trunk.
 
@@ -43,9 +40,8 @@ The design lists the trunks from left to right (`trunks`). A supply may appear m
 | block | trunks, left to right |
 |---|---|
 | `opamp` | `nz`, `out`, `vss`, `n1`, `out1`, `vdd`, `inn`, `inp`, `vdd`, `tail`, `ibias` |
-| `comparator` | `vss`, `d1`, `d2`, `vdd`, `x1`, `x2`, `vss`, `b1`, `outn`, `clk`, `outp`, `b2`, `vdd`, `inp`, `inn`, `vdd`, `tail` |
 
-The trunk of `nz` comes first in the op-amp, so that the top plate of Cc reaches it in met4 without crossing another trunk, and `vss` separates `out` from the first stage. In the comparator each net of a pair stands between its twin and a supply, and the nets with the most stubs stand nearest the members.
+The trunk of `nz` comes first in the op-amp, so that the top plate of Cc reaches it in met4 without crossing another trunk, and `vss` separates `out` from the first stage.
 
 ### Differential pairs
 
@@ -64,7 +60,7 @@ The design names its differential pairs (`pairs`), the first net of each pair in
 |---|---|---|---|
 | `opamp` | `inn` / `inp` | 19.96 / 19.70 fF | 1.3% |
 | `opamp` | `n1` / `out1` | 51.30 / 49.37 fF | 3.9% |
-| `comparator` | five pairs, see `doc/comparator.md` | within 3.9% | |
+| `comparator` | five pairs, see `doc/comparator.md` (extraction of commit 8439915) | within 5.0% | |
 
 The review of the first op-amp layout had found `n1` at 51.6 fF and `out1` at 75.9 fF, 47% apart, with 10.07 fF from the tail to `out1` against 0.86 fF to `n1`. With the new routing but without the balance wire, a `signoff extract` run before commit 3915ee3 read the pair at 49.53 and 42.52 fF (16.5%).
 

@@ -4,7 +4,7 @@
 
 A dynamic latched comparator for SKY130 at 1.8 V, the 1-bit quantiser of the first-order modulator, clocked at 256 kHz. It is a StrongARM latch with a PMOS input pair at an input common mode of 0.5 V, and a NAND SR latch holds each decision. A high `clk` resets the latch, and the decision is made on its falling edge.
 
-Figures come from `signoff run signoff/comparator.toml` at commit 7c706f5 on 2026-12-24, on the netlist extracted from the layout, as the worst value over the specification's corners.
+Figures come from `signoff run signoff/comparator.toml` at commit 8439915 on 2026-12-24, on the netlist extracted from the layout, as the worst value over the specification's corners.
 
 ## Pins
 
@@ -20,11 +20,11 @@ Figures come from `signoff run signoff/comparator.toml` at commit 7c706f5 on 202
 | figure | limit | value | corner | |
 |---|---|---|---|---|
 | binding: every trial decision right at 0.5, 1, 2 and 5 mV each side of the threshold, after a stored 0 and after a stored 1 | at most 0 decisions | 0 decisions | tt | met |
-| input offset found by a threshold search, standard deviation over mismatch samples | at most 5 mV | 3.655 mV | tt, sigma of 40 samples | met, stretch row |
-| clock edge to a full-swing decision at 1 mV overdrive, the slower polarity | at most 1,000 ns | 30.72 ns | ff_cold | met, stretch row |
-| energy drawn from vdd and from the clock input for one decision | at most 200 fJ | 731.8 fJ | ss_hot | missed, stretch row |
-| peak differential disturbance on the inputs when each is held by a 1 pF source | at most 1 mV | 7.903 mV | tt | missed, stretch row |
-| magnitude of the threshold after a stored 1 less the threshold after a stored 0 | at most 0.5 mV | 0.08301 mV | ff_cold | met, stretch row |
+| input offset found by a threshold search, standard deviation over mismatch samples | at most 5 mV | 3.582 mV | tt, sigma of 40 samples | met, stretch row |
+| clock edge to a full-swing decision at 1 mV overdrive, the slower polarity | at most 1,000 ns | 13.67 ns | ff_cold | met, stretch row |
+| energy drawn from vdd and from the clock input for one decision | at most 200 fJ | 301.6 fJ | ss_hot | missed, stretch row |
+| peak differential disturbance on the inputs when each is held by a 1 pF source | at most 1 mV | 8.403 mV | ff_cold | missed, stretch row |
+| magnitude of the threshold after a stored 1 less the threshold after a stored 0 | at most 0.5 mV | 0.03418 mV | tt | met, stretch row |
 | wrong outputs at 0.5, 1, 2 and 5 mV each side of the threshold, after a stored 0 and after a stored 1 | at most 0 decisions | 0 decisions | tt | met, stretch row |
 
 ## Devices
@@ -40,16 +40,16 @@ The neutraliser units are the fingers of MC1 and MC2.
 | M4 | 2 | 0.5/0.5 |
 | M5 | 2 | 0.5/0.5 |
 | M6 | 2 | 0.5/0.5 |
-| MC1 | 8 | 0.42/0.15 |
-| MC2 | 8 | 0.42/0.15 |
-| MR1 | 1 | 0.42/0.3 |
-| MR2 | 1 | 0.42/0.3 |
+| MC1 | 0 | 0.42/0.15 |
+| MC2 | 0 | 0.42/0.15 |
+| MR1 | 1 | 0.42/0.15 |
+| MR2 | 1 | 0.42/0.15 |
 | MR3 | 1 | 0.42/0.15 |
 | MR4 | 1 | 0.42/0.15 |
 | MBN1 | 1 | 0.42/0.15 |
-| MBP1 | 1 | 0.84/0.35 |
+| MBP1 | 1 | 0.42/0.35 |
 | MBN2 | 1 | 0.42/0.15 |
-| MBP2 | 1 | 0.84/0.35 |
+| MBP2 | 1 | 0.42/0.35 |
 | MLP1 | 1 | 0.42/0.35 |
 | MLP2 | 1 | 0.42/0.35 |
 | MLN1 | 1 | 0.42/0.35 |
