@@ -23,7 +23,6 @@ RING_TOP_GAP = 0.3    # from the NMOS heads to the p-tap ring
 RING_MARGIN = 1.0     # from the content to the guard ring
 WELL_GAP = 0.25       # from the p-tap ring to the edge of the PMOS well
 VIA_REACH = rule("via.1a") / 2 + rule("via.5a")
-SUPPLIES = ("vdd", "vss")
 
 
 class FloorplanError(ValueError):
@@ -35,7 +34,10 @@ class Terminal:
     net: str
     x: float
     y: float          # where the drop starts
-    kind: str         # "strip" drops down, "gate" rises
+    # "strip" and "down" drop from a strap or a pad below a row, "rise" and
+    # "gate" climb from a strap or a pad above it, "head" and "link" are the
+    # li heads that a gate strap joins
+    kind: str
 
 
 @dataclass
@@ -314,13 +316,6 @@ def draw_columns(layout, design, cell):
     if not prows or not nrows:
         raise FloorplanError(f"cell {cell.name}: the columns draw no PMOS or no NMOS device")
     return prows, nrows, stems
-
-
-def polarity_of(design, names):
-    kinds = {design.devices[name].polarity for name in names}
-    if len(kinds) != 1:
-        raise FloorplanError(f"devices {sorted(names)} mix n and p in one row")
-    return kinds.pop()
 
 
 # Channels
