@@ -61,15 +61,15 @@ make test
 
 This runs pytest on `tests/`.
 
-CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the three signoff runs side by side, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. Each stage prints its time. The run on a clean clone of commit bc3e69e with 8 cores and an empty HOME passed in 42 min 48 s, with 682 tests passed and 6 listed misses, the op-amp and the comparator signed off, and the preamplifier open on its schematic. Other simulations shared the 8 cores during its first stage, so that stage's time is high. Without the preamplifier, the run of commit f49cf58 passed in 29 min 38 s.
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the three signoff runs side by side, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. Each stage prints its time. The run on a clean clone of commit 9965f00 with 8 cores and an empty HOME passed in 27 min 56 s, with 706 tests passed and 6 listed misses, the op-amp and the comparator (the mirrored StrongARM) signed off, and the preamplifier open on its schematic. The run of commit c0dbcd2, the same design, pinned to 4 cores (`taskset -c 0-3`) passed in 53 min 19 s, while other simulations ran on the other 4 cores. The comparator's extracted benches take most of the signoff stage, 1692 s of it on 4 cores.
 
-| stage | time on 8 cores (bc3e69e) | time on 8 cores (f49cf58) | time on 2 cores (f1a43b6) |
-|---|---|---|---|
-| `make comparator` (and `make preamp` beside it from bc3e69e), with the virtual environment | 15 min 55 s, shared | 5 min 51 s | 13 min 15 s |
-| `make test` | 9 min 15 s | 9 min 21 s | 11 min 53 s |
-| `make tables` | 1 min 19 s | 1 min 28 s | 3 min 8 s |
-| `make inspect` | 41 s | 40 s | 39 s |
-| the signoff runs side by side (three from bc3e69e) | 15 min 36 s | 12 min 16 s | 9 min 17 s |
+| stage | 8 cores (9965f00) | 4 cores (c0dbcd2) | 8 cores (bc3e69e) | 2 cores (f1a43b6) |
+|---|---|---|---|---|
+| `make comparator` and `make preamp` side by side, with the virtual environment | 5 min 15 s | 11 min 38 s | 15 min 55 s, shared | 13 min 15 s (comparator only) |
+| `make test` | 6 min 59 s | 10 min 27 s | 9 min 15 s | 11 min 53 s |
+| `make tables` | 1 min 21 s | 2 min 7 s | 1 min 19 s | 3 min 8 s |
+| `make inspect` | 39 s | 52 s | 41 s | 39 s |
+| the signoff runs side by side | 13 min 40 s | 28 min 13 s | 15 min 36 s | 9 min 17 s (two blocks) |
 
 The 2-core run of commit f1a43b6 passed in 38 min 12 s, with the comparator signed off on its schematic and the first revision of the op-amp. CI has not been timed on 2 cores since the comparator moved to its extracted netlist and the op-amp gained its settling and phase-margin rows.
 
