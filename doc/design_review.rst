@@ -852,3 +852,74 @@ Issue 12 built the preamplifier's sizer, netlists and benches with a pseudo-resi
      - Medium
      - The pair is a two-row cross-quad (A B B A over B A A B) on the axis, judged by its centroids. Every other device is drawn on its own and judged by its mirror image about the quad's axis only, and a device on the axis by its own.
      - ``make inspect`` (``kimta.layout.inspect.check_mirror_cell``), and ``tests/test_mirror.py`` with a per-half device shifted by 0.5 um (``test_shifted_device_fails``), a quad with two fingers swapped (``test_quad_with_two_fingers_swapped_fails``) and the NMOS ring taken out, which must fail.
+
+Review of the comparator's second cut
+-------------------------------------
+
+One reviewer read only the requirements, the changed plan (issue 18, "Second cut" in ``doc/comparator.md``), the limits file and the comparator benches, and showed each fault with its own ngspice runs of the plan's study netlist (four tail units a side in all, the NOR latch, 1 fF on each switching net).
+Its runs are listed in the review's own record and were not repeated here.
+
+.. list-table:: Comparator second cut
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 125
+     - The first stage's headroom is 1.8 V less the input common mode less the pair's threshold, and every bench runs at 0.5 V. At ff -40 C ``cmp_decide`` gave 82.1 ns and 149.9 fJ at 0.5 V, 603.3 ns and 210.6 fJ at 0.7 V, no decision at 1 mV within the half period at 0.8 V (2.7 mV of hysteresis with no mismatch), and no threshold within 40 mV at 0.9 V. At ss 85 C, 0.9 V gave 373.0 ns and 262.5 fJ. With the pair's bulk on ``tail``, 0.7 V already lost the threshold.
+     - High
+     - The design file gives a common-mode window of 0.4 to 0.6 V, which the modulator must hold, and a window that leaves out the bench's 0.5 V stops the sizer. Step 7 runs ``cmp_decide`` at both ends at ``ss_hot`` and ``ff_cold`` and prints each figure. The bulk-on-tail variant stays a recorded kick attempt only. A window above about 0.6 V would need a first stage with more headroom, which this revision does not give.
+     - Step 7 of ``make comparator`` (1104 ns at 0.6 V and ``ff_cold`` in the last run, past the 1 us row, so the modulator should keep nearer 0.5 V), and ``tests/test_comparator.py`` (``test_a_wrong_stage_input_fails_and_names_the_file[window off the common mode]``). The modulator's own benches will hold the window. Open.
+   * - 126
+     - The energy is worst at ff 85 C, which is no sign-off corner: 221.1 fJ against 159.1, 165.0 and 149.9 fJ at tt, ss 85 C and ff -40 C. With the clock high, 3.14 nA of the 3.24 nA drawn at ff 85 C flow through the clock inverter's 0.42/0.15 um PMOS, and 9.52 nA flow with the clock low after a decision.
+     - Medium, stretch row
+     - Not taken into the sizing, because the row is judged at the three sign-off corners. Step 7 prints the energy at ``ff_hot`` beside them. Longer PMOS devices for those that sit off against ``vdd`` were not tried.
+     - Step 7 of ``make comparator`` prints the figure. Open.
+   * - 127
+     - The clock inverter inside the block draws a crowbar current that grows with the clock's edge time. At ss 85 C the energy was 165.0 fJ with 1 ns edges, 177.2 fJ with 5 ns and 208.8 fJ with 20 ns. The skew from ``clk`` to ``clkb`` (0.27 to 1.13 ns) and the charge that MRT passes while MT is on (under 0.5 fC) did no harm.
+     - Medium, stretch row
+     - ``doc/comparator.md`` states 1 ns edges on ``clk``, as every bench drives it, as a requirement on the modulator's clock driver, and the energy is counted at that edge.
+     - The modulator's benches, once built. Open.
+   * - 128
+     - The stage does not stop at 0.4 V of droop as the plan said. At tt with 1 mV, ``ct`` fell from 1.80 V to 1.448 V in 20 ns and to 1.249 V by the end of the half period, and both drains reached the tail. The drain difference peaked at 49 mV at 38 ns while the latch fired, so a gain read at another instant, or a hand figure with the factor 1/2 of the differential dropped, can differ by about 2.
+     - Low
+     - The plan describes a stage that integrates until the drains reach the tail. The gain's hand figure takes M1's gm/ID weighted by its charge from the falling edge to the latch's firing (``p1`` through half the supply), times the drain's voltage at that instant, which is its integrated charge over its capacitance. It is compared with M1's threshold gain over M7's on the final netlist at ``tt``.
+     - ``tests/test_comparator.py``: ``test_first_stage_gain_by_its_charge``, whose band of 0.7 to 1.4 fails a figure off by 2 either way.
+   * - 129
+     - Step 2 measured M7's gain with the design file's tail count, and step 6 changes the count. A 10 mV offset on M7's gate moved the threshold by 0.730, 0.793 and 0.891 mV with 4, 3 and 2 units in all. A 10 mV offset on M5, M3, MR1, MR3 or MR5 moved it by 0.046 mV or less.
+     - Low, stretch row
+     - Step 2 runs at the lowest count and again with the count that step 6 keeps. Step 7 predicts the offset from the threshold gains of the final netlist.
+     - Steps 2, 6 and 7 of ``make comparator``, and ``cmp_offset`` over 40 samples in signoff.
+   * - 130
+     - The tail floats through reset and leaks into the grounded drains, so its level at the falling edge depends on the corner (1.178 V at tt, 1.087 V at ss 85 C, 1.064 V at ff 85 C), and the surge when MT joins ``ct`` grows as it falls. The worst kick was 2.56 mV at tt and 2.83 mV at ff 85 C, which signoff does not run, and the kick with the reference side stiff was 4.12 and 4.78 mV.
+     - Low, stretch row
+     - Step 6 adds ``cmp_kick`` at ``ff_hot`` to the worst kick by which it chooses the count. Every ``cmp_kick`` run prints the stiff-side kick (``kick_stiff_mv``) beside the row.
+     - Step 6 of ``make comparator``.
+   * - 131
+     - From reading the plan, with no run: the planned tests covered only a tail count of 0 and an unknown stage, the plan did not say what the sizer does when no count or option qualifies, and no tie rule was given.
+     - Low
+     - A count with a wrong decision is never chosen, and wrong decisions at every count stop the sizer, because ``quantiser_function`` is binding. Where no count holds both budgets, the least kick among the counts that hold the decision budget is kept, since the decision row can still be met after extraction, and where none holds that either, the least energy, with the miss printed, because those rows are stretch rows. The M7 option with the least predicted offset is kept where none meets the aim. Equal kicks go to the fewer units. A count that makes no decision within the half period is refused.
+     - ``tests/test_comparator.py``: a negative, fractional and missing tail count, a reversed range, an empty and a zero-length option list (``test_a_wrong_stage_input_fails_and_names_the_file``), equal kicks in both orders (``test_equal_kicks_give_the_fewer_units``), wrong decisions at every count (``test_every_count_with_a_wrong_decision_stops_the_sizer``), a starting count outside the range (``test_a_starting_count_outside_the_range_fails``) and the budget cases in both orders.
+
+Findings while drawing the second cut
+-------------------------------------
+
+These cases came up in the first sign-off run of the drawn second cut and in the extractions that followed, each shown by ``signoff run`` or by the project's benches on a ``signoff extract`` netlist.
+
+.. list-table:: Comparator second cut, layout
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 132
+     - In the first sign-off run of the drawn second cut, ``cmp_decide`` at tt stopped the spec check: decision 4, at 1 mV below the thresholds of -4.23 and -4.33 mV that the search had found after its 100 mV presets, took ``x2`` low after a 1 mV decision of the other sign, where the same input had taken ``x1`` low after a 100 mV one. The extraction coupled ``d2`` to ``tail`` by 1.51 fF and ``d1`` by 0.56 fF, and ``d2`` to ``clkb`` by 1.63 fF and ``d1`` by 0.73 fF, because MT and MIN had their drain on one side of the axis, the tail and ``clkb`` rose off the axis, and ``clkb`` crossed the quad's channel beside one drain's track. Each pair was within 10% in total, which ``make wirecap`` judges, so the coupling to switching nets went unseen.
+     - High
+     - MT has two fingers with its drain on the axis. Each half has its own clock inverter. A net that is its own mirror image rises on the axis or at mirror positions, and where its drops lie outside the pairs' it runs in two halves. Twins that do not overlap share a track, and the tail's track leads each channel (``lead`` in the design file), so that it runs beside the long track of ``d1`` in one channel and of ``d2`` in the other. The extraction of the signed-off layout gives ``d1`` and ``d2`` 1.74 and 1.65 fF to ``tail``, 0.64 and 0.65 fF to ``clkb`` and 0.64 fF each to ``clk``, and its sign-off run makes every decision right.
+     - ``cmp_decide`` at the three corners in ``signoff run signoff/comparator.toml``. ``tests/test_mirror.py`` holds the track and riser rules (``test_twins_that_do_not_overlap_share_a_track``, ``test_halves_of_a_mirrored_net_share_a_track``, ``test_a_lead_net_takes_the_first_track``, ``test_a_mirrored_net_rises_on_both_sides``, ``test_drawn_pairs_and_the_tail_rise_as_mirror_images``). No project check measures coupling to switching nets by pair, which stays a listed miss.

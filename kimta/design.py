@@ -64,6 +64,7 @@ class Cell:
     rows: list = field(default_factory=list)      # rows below the quad, each the left half from the axis out
     centre: list = field(default_factory=list)    # devices drawn once, on the axis
     twins: dict = field(default_factory=dict)     # each left-half device and its mirror image
+    lead: list = field(default_factory=list)      # nets that take the first track of every channel they can
 
     def row_pattern(self, devices):
         """The finger order of one instance, generated where the design says auto."""
@@ -290,6 +291,9 @@ def _mirror(cell, table, devices, where):
     if not isinstance(twins, dict) or not all(isinstance(name, str) and name for name in twins.values()):
         raise DesignError(f"{where}: 'twins' must map each left-half device to its mirror image")
     cell.twins = dict(twins)
+    cell.lead = table.get("lead", [])
+    if not isinstance(cell.lead, list) or not all(isinstance(net, str) and net for net in cell.lead):
+        raise DesignError(f"{where}: 'lead' must list net names")
     listed = cell.quad + [name for row in cell.rows for name in row if name]
     for name in listed + list(cell.twins.values()):
         if name not in devices:

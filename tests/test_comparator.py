@@ -11,7 +11,7 @@ import pytest
 from kimta import comparator, netlist, pdk, spice
 from kimta.sizer import SizingError
 
-from conftest import ROOT, listed_miss, subcircuit_body
+from conftest import ROOT, subcircuit_body
 
 DESIGN = ROOT / "designs" / "comparator.toml"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
@@ -48,14 +48,8 @@ def test_pair_offset_by_hand(comparator_sized):
     assert predicted == pytest.approx(hand, rel=1e-9)
 
 
-@listed_miss("with the stored wiring in the runs, step 2 reads M1's gain 0.2% off 1 (1.002 with the terms of "
-             "commit 3915ee3, 0.998 with those of commit 1008d20); that wiring is unequal between the halves "
-             "(inp to d1 0.52 fF against inn to d2 0.49 fF, d1 5.52 fF against d2 5.77 fF in the terms of 1008d20), "
-             "and which term moves the gain was not isolated")
 def test_injected_pair_offset_moves_the_threshold_one_for_one(comparator_sized):
-    # Step 2 runs without neutralisers, where an offset on M1's gate is exactly
-    # an input offset. The neutralisers' gates sit on the inputs too, so the
-    # final check reads a little less than 1 for M1.
+    # An offset on M1's gate is exactly an input offset, since no other gate sits on an input
     sizing, _ = comparator_sized
     gain = sizing["steps"]["2"]["gains"]["M1"]
     step = 2 * 0.04 / 2 ** 14 / sizing["inputs"]["injection"]
@@ -113,7 +107,7 @@ def _diffusion(text):
 def test_both_halves_carry_equal_diffusion(comparator_sized):
     _, out = comparator_sized
     areas = _diffusion(_netlist(out))
-    for first, second in (("d1", "d2"), ("x1", "x2"), ("b1", "b2"), ("outp", "outn"), ("sp", "sn")):
+    for first, second in (("d1", "d2"), ("p1", "p2"), ("x1", "x2"), ("b1", "b2"), ("outp", "outn"), ("sp", "sn")):
         print(f"{first} {areas[first]:.4f} um2, {second} {areas[second]:.4f} um2")
         assert areas[first] == pytest.approx(areas[second], rel=1e-9)
 
@@ -121,17 +115,12 @@ def test_both_halves_carry_equal_diffusion(comparator_sized):
 def test_diffusion_area_by_hand(comparator_sized):
     sizing, out = comparator_sized
 
-    # d1: three strips of the quad (both ends of ABBA, the middle of BAAB),
-    # M3's two outer sources, every strip of the neutraliser's island and
-    # MR1's drain
+    # d1: three strips of the quad (both ends of ABBA, the middle of BAAB) and MR1's drain
     devices = sizing["devices"]
     strip = 0.37
     pair = 3 * devices["M1"]["w"] * strip
-    cross = devices["M3"]["fingers"] * devices["M3"]["w"] * strip * 1.0
-    units = devices["MC2"]["fingers"]
-    neutraliser = (units + 1) * devices["MC2"]["w"] * strip if units else 0.0
     reset = devices["MR1"]["w"] * strip
-    hand = pair + cross + neutraliser + reset
+    hand = pair + reset
     print(f"d1 diffusion by hand {hand:.4f} um2, netlist {_diffusion(_netlist(out))['d1']:.4f} um2")
     assert _diffusion(_netlist(out))["d1"] == pytest.approx(hand, rel=1e-6)
 
@@ -187,40 +176,75 @@ def test_a_row_just_past_its_limit_is_a_miss(row):
     assert comparator.judge({"tt": limit * 0.5, "ss_hot": just_past}, limit) == ("ss_hot", just_past, False)
 
 
-# Neutraliser units within the energy budget
+# Tail-capacitor units within the budgets
 
-BUDGET = 180.0
+ENERGY, DECISION = 180.0, 500.0
 
 
-def test_a_count_just_past_the_budget_is_refused():
-    figures = {0: (0.90, 7.8, 150.0), 2: (0.60, 7.8, BUDGET), 4: (0.40, 7.8, BUDGET * 1.001)}
-    chosen = comparator.choose_units(figures, BUDGET)
-    print(f"4 units at {BUDGET * 1.001:.2f} fJ against {BUDGET:g} fJ refused, {chosen} units chosen")
+def test_a_count_just_past_the_energy_budget_is_refused():
+    figures = {1: (2.9, 150.0, 400.0, 0), 2: (2.6, ENERGY, 100.0, 0), 3: (2.4, ENERGY * 1.001, 60.0, 0)}
+    chosen = comparator.choose_units(figures, ENERGY, DECISION)
+    print(f"3 units at {ENERGY * 1.001:.2f} fJ against {ENERGY:g} fJ refused, {chosen} units chosen")
     assert chosen == 2
 
 
-@pytest.mark.parametrize("order", [(2, 6), (6, 2)])
-def test_the_lesser_small_kick_within_the_budget_wins(order):
-    figures = {2: (0.70, 7.8, 160.0), 6: (0.30, 7.9, 175.0)}
-    chosen = comparator.choose_units({units: figures[units] for units in order}, BUDGET)
+def test_a_count_just_past_the_decision_budget_is_refused():
+    figures = {1: (2.0, 150.0, DECISION * 1.001, 0), 2: (2.5, 160.0, DECISION, 0)}
+    chosen = comparator.choose_units(figures, ENERGY, DECISION)
+    print(f"1 unit at {DECISION * 1.001:.1f} ns against {DECISION:g} ns refused, {chosen} units chosen")
+    assert chosen == 2
+
+
+def test_a_count_with_a_wrong_decision_is_refused():
+    figures = {1: (2.0, 150.0, 300.0, 1), 2: (2.5, 160.0, 100.0, 0)}
+    assert comparator.choose_units(figures, ENERGY, DECISION) == 2
+
+
+@pytest.mark.parametrize("order", [(2, 4), (4, 2)])
+def test_the_lesser_kick_within_the_budgets_wins(order):
+    figures = {2: (2.7, 160.0, 80.0, 0), 4: (2.2, 175.0, 40.0, 0)}
+    chosen = comparator.choose_units({units: figures[units] for units in order}, ENERGY, DECISION)
     print(f"counts in the order {order}: {chosen} units chosen")
-    assert chosen == 6
+    assert chosen == 4
 
 
-def test_no_count_within_the_budget_gives_the_lowest():
-    figures = {4: (0.40, 7.8, 210.0), 0: (0.90, 7.8, 190.0), 8: (0.20, 7.8, 240.0)}
-    assert comparator.choose_units(figures, BUDGET) == 0
+@pytest.mark.parametrize("order", [(2, 3), (3, 2)])
+def test_equal_kicks_give_the_fewer_units(order):
+    figures = {2: (2.5, 160.0, 80.0, 0), 3: (2.5, 165.0, 60.0, 0)}
+    assert comparator.choose_units({units: figures[units] for units in order}, ENERGY, DECISION) == 2
+
+
+def test_every_count_with_a_wrong_decision_stops_the_sizer():
+    figures = {1: (2.0, 150.0, 300.0, 1), 2: (2.5, 160.0, 100.0, 2)}
+    with pytest.raises(SizingError, match="step 6: every tail count makes wrong decisions") as error:
+        comparator.choose_units(figures, ENERGY, DECISION)
+    print(error.value)
+
+
+@pytest.mark.parametrize("order", [(2, 3, 4), (4, 3, 2)])
+def test_over_the_energy_budget_the_least_kick_in_time_wins(order):
+    figures = {2: (2.8, 384.6, DECISION * 1.001, 0), 3: (3.8, 388.7, 177.0, 0), 4: (4.6, 395.7, 85.5, 0)}
+    chosen = comparator.choose_units({units: figures[units] for units in order}, ENERGY, DECISION)
+    print(f"counts in the order {order}, none within {ENERGY:g} fJ: {chosen} units chosen")
+    assert chosen == 3
+
+
+@pytest.mark.parametrize("order", [(1, 3), (3, 1)])
+def test_no_count_within_the_decision_budget_gives_the_least_energy(order):
+    figures = {1: (2.0, 230.0, 900.0, 0), 3: (2.6, 210.0, 600.0, 0)}
+    assert comparator.choose_units({units: figures[units] for units in order}, ENERGY, DECISION) == 3
 
 
 @pytest.mark.parametrize("figures", [
     {},
-    {None: (0.90, 7.8, 150.0)},
-    {0: (0.90, 7.8)},
-    {0: (0.90, 7.8, 150.0), 2: (0.60, 7.8, math.nan)},
-], ids=["empty", "no count", "no energy", "nan energy"])
+    {None: (2.0, 150.0, 80.0, 0)},
+    {0: (2.0, 150.0, 80.0, 0)},
+    {1: (2.0, 150.0, 80.0)},
+    {1: (2.0, 150.0, 80.0, 0), 2: (2.0, math.nan, 80.0, 0)},
+], ids=["empty", "no count", "zero units", "no wrong decisions", "nan energy"])
 def test_garbled_unit_figures_fail(figures):
     with pytest.raises(SizingError, match="step 6") as error:
-        comparator.choose_units(figures, BUDGET)
+        comparator.choose_units(figures, ENERGY, DECISION)
     print(error.value)
 
 
@@ -237,7 +261,7 @@ def _edited(tmp_path, source, old, new, name):
 def test_design_without_the_input_pair_fails(tmp_path):
     text = DESIGN.read_text()
     start = text.index("[device.M1]")
-    end = text.index("# Cross pairs")
+    end = text.index("# Reset of the pair drains")
     path = tmp_path / "no_pair.toml"
     path.write_text(text[:start] + text[end:].replace('devices = ["M1", "M2"]\n', 'devices = []\n'))
     with pytest.raises(Exception, match=re.escape(str(path))) as error:
@@ -254,6 +278,26 @@ def test_limits_without_a_row_fail(tmp_path):
     path.write_text(text[:start] + text[end:])
     with pytest.raises(SizingError, match=re.escape(f"{path}: row kickback")) as error:
         comparator.size(DESIGN, path, tmp_path / "runs")
+    print(error.value)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tail_capacitor_units = [2, 5]", "tail_capacitor_units = [0, 5]", "a tail capacitor needs a unit a side"),
+    ("tail_capacitor_units = [2, 5]", "tail_capacitor_units = [5, 2]", "tail_capacitor_units must be"),
+    ('stage = "tail_capacitor"', 'stage = "strongarm"', "stage 'strongarm' is not one the sizer knows"),
+    ("tail_capacitor_units = [2, 5]", "tail_capacitor_units = [-1, 5]", "a tail capacitor needs a unit a side"),
+    ("tail_capacitor_units = [2, 5]", "tail_capacitor_units = [1.5, 5]", "tail_capacitor_units must be"),
+    ("tail_capacitor_units = [2, 5]", "tail_units = [2, 5]", "has no 'tail_capacitor_units'"),
+    ("second_stage_options = [[1.0, 0.5],", "second_stage_options = [[1.0, 0.0],", "second_stage_options must"),
+    ("second_stage_options = [[1.0, 0.5], [1.0, 1.0], [2.0, 1.0]]", "second_stage_options = []",
+     "second_stage_options must"),
+    ("common_mode_window = [0.4, 0.6]", "common_mode_window = [0.55, 0.6]", "common_mode_window must"),
+], ids=["zero tail units", "reversed range", "unknown stage", "negative tail units", "fractional tail units",
+        "missing tail units", "zero length", "no options", "window off the common mode"])
+def test_a_wrong_stage_input_fails_and_names_the_file(tmp_path, old, new, message):
+    path = _edited(tmp_path, DESIGN, old, new, "wrong_stage.toml")
+    with pytest.raises(SizingError, match=re.escape(f"{path}: ") + ".*" + re.escape(message)) as error:
+        comparator.load_inputs(path)
     print(error.value)
 
 
@@ -307,10 +351,10 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
 
 def test_failed_run_names_the_step_that_chose_the_device(comparator_sized, tmp_path):
     sizing, out = comparator_sized
-    text = re.sub(r"^(XM5_\d+ .* w=)\S+ l=\S+", r"\g<1>0.42 l=20", _netlist(out), flags=re.MULTILINE)
+    text = re.sub(r"^(XM7_\d+ .* w=)\S+ l=\S+", r"\g<1>0.42 l=20", _netlist(out), flags=re.MULTILINE)
     with pytest.raises(SizingError, match=r"step 2: kickback run at ss_hot failed"):
         comparator.bench_runs(sizing, {"ss_hot": ("cmp_kick", "ss_hot", text.splitlines())}, tmp_path, "kickback run",
-                              "5")
+                              "6")
 
 
 # Convergence on the nominal netlist
@@ -345,15 +389,13 @@ def test_decisions_at_quarter_millivolt_have_the_right_sign(comparator_sized, tm
     assert values["wrong_decisions"] == 0
 
 
-def test_wiring_allowance_on_the_pair_drains_by_hand(comparator_sized):
-    # d1 and d2 both charge to vdd and are reset in every cycle, so each fF on
-    # them costs C vdd squared per decision
+def test_wiring_allowance_on_the_clocks_by_hand(comparator_sized):
+    # clkb swings rail to rail in every cycle, and the bench counts vdd times
+    # the charge that clk delivers, so each fF on them costs C vdd squared
     sizing, _ = comparator_sized
-    step = sizing["steps"]["6"]
-    chosen = next(item for item in step["tried"] if [item["w"], item["l"]] == step["chosen"])
     hand = 2 * sizing["inputs"]["wiring_allowance"] * 1.8 ** 2 * 1e15
-    measured = chosen["allowance_fj"]["d1 and d2"]
-    print(f"allowance on d1 and d2: {measured:.2f} fJ from two cmp_decide runs, 2 C vdd^2 = {hand:.2f} fJ")
+    measured = sizing["steps"]["5"]["allowance_fj"]["clk and clkb"]
+    print(f"allowance on clk and clkb: {measured:.2f} fJ from two cmp_decide runs, 2 C vdd^2 = {hand:.2f} fJ")
     assert measured == pytest.approx(hand, rel=0.1)
 
 
@@ -371,7 +413,7 @@ def test_vth_sigma_of_a_short_nfet_carries_the_kit_factor():
 
 
 def test_allowance_capacitors_keep_their_own_names():
-    # With stored wiring in the design, step 6 once named its allowance on d1
+    # With stored wiring in the design, the energy step once named its allowance on d1
     # exactly as the stored wire on d1, and ngspice refused the deck.
     stored = comparator.wiring_lines({"d1": 2.1e-14, "inp_d2": 1.2e-16})
     extra = comparator.wiring_lines({"d1": 2e-15}, "allowance")
@@ -379,3 +421,45 @@ def test_allowance_capacitors_keep_their_own_names():
     print(f"capacitors {names}")
     assert len(names) == len(set(names))
     assert stored[1].split()[1:3] == ["inp", "d2"]
+
+
+# First stage's gain
+
+def test_first_stage_gain_by_its_charge(comparator_sized, tmp_path):
+    # Each drain integrates gm over the time that the latch takes to fire,
+    # so the gain is the charge-weighted gm/ID of M1 times the drain's swing
+    # (its integrated charge over its capacitance)
+    sizing, _ = comparator_sized
+    lines = comparator.candidate(sizing, None, DESIGN)
+    device = "@m.xdut.xm1_1.msky130_fd_pr__pfet_01v8"
+    vdd = comparator.load_limits(LIMITS)["vdd"]
+    deck = "\n".join(["first stage gain at the latch's firing"] + spice.corner_lines("tt")
+                     + [f".option {comparator.spice_options()}"] + lines + [
+        f"vdd vdd 0 {vdd:g}", "vss vss 0 0", "vinp inp 0 0.5", "vinn inn 0 0.5",
+        f"vclk clk 0 pulse({vdd:g} 0 100n 1n 1n 1u 2u)",
+        "xdut inp inn clk outp outn vdd vss comparator",
+        f".save v(xdut.d1) v(xdut.p1) {device}[gm] {device}[id]",
+        ".control", "tran 0.05n 400n",
+        f"let gm = {device}[gm]", f"let id = abs({device}[id])",
+        f"meas tran tfire when v(xdut.p1)={vdd / 2:g} fall=1",
+        "meas tran vd find v(xdut.d1) at=tfire",
+        "meas tran qgm integ gm from=100n to=tfire",
+        "meas tran qid integ id from=100n to=tfire",
+        "let gain = qgm / qid * vd", "echo \"gain = $&gain\"", "echo \"vd = $&vd\"", "quit", ".endc", ".end"])
+    values = spice.run(deck, tmp_path / "gain")
+    gains = sizing["checked"]["gains"]
+    measured = gains["M1"] / gains["M7"]
+    print(f"drain at {values['vd']:.3f} V when p1 falls through half the supply; gm/ID times that swing gives "
+          f"{values['gain']:.2f}, the threshold gains of M1 and M7 give {measured:.2f}")
+    assert 0.7 < values["gain"] / measured < 1.4
+
+
+def test_a_starting_count_outside_the_range_fails(tmp_path):
+    text = DESIGN.read_text()
+    start = text.index("[device.MCT1]")
+    end = text.index("[device.MCT2]")
+    path = tmp_path / "start.toml"
+    path.write_text(text[:start] + text[start:end].replace("fingers = 2", "fingers = 7") + text[end:])
+    with pytest.raises(SizingError, match=re.escape(f"step 2: {path}: MCT1 starts the sizer with 7 units")) as error:
+        comparator.size(path, LIMITS, tmp_path / "runs")
+    print(error.value)

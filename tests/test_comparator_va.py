@@ -15,7 +15,7 @@ CORNER = "tt"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
 NETLIST = ROOT / "cells" / "comparator.spice"
 
-# Figures of cells/comparator.spice as committed at 8439915, from signoff sim
+# Figures of cells/comparator.spice of the second cut (issue 18), from signoff sim
 # signoff/comparator.toml cmp_decide --corner tt --schematic and cmp_offset
 # --corner tt --samples 40 --schematic (the nominal run's hysteresis). The
 # model's delay comes from this file and never from the transistor run it is
@@ -204,7 +204,7 @@ def test_generated_file_names_its_generator(figures, tmp_path):
 
 def test_parameters_from_the_figures(figures):
     assert figures["threshold"] == 0.0
-    assert figures["delay"] == pytest.approx(6.171e-9, rel=1e-12)
+    assert figures["delay"] == pytest.approx(21.532e-9, rel=1e-12)
     assert figures["hysteresis"] == pytest.approx(4.8828125e-6, rel=1e-12)
 
 
@@ -229,15 +229,15 @@ def test_missing_file_fails(tmp_path):
         comparator_va.parameters(path, CORNER)
 
 
-@pytest.mark.parametrize("word, message", [("nan", "is not finite"), ("6.171ns", "unreadable value")])
+@pytest.mark.parametrize("word, message", [("nan", "is not finite"), ("21.532ns", "unreadable value")])
 def test_garbled_figure_fails(tmp_path, word, message):
-    path = _edited(tmp_path, lambda lines: [line.replace(",6.171,", f",{word},") for line in lines])
+    path = _edited(tmp_path, lambda lines: [line.replace(",21.532,", f",{word},") for line in lines])
     with pytest.raises(comparator_va.ComparatorModelError, match=rf"{re.escape(str(path))}:2: .*{message}"):
         comparator_va.parameters(path, CORNER)
 
 
 def test_figure_in_an_unknown_unit_fails(tmp_path):
-    path = _edited(tmp_path, lambda lines: [line.replace(",6.171,ns,", ",6.171,cycles,") for line in lines])
+    path = _edited(tmp_path, lambda lines: [line.replace(",21.532,ns,", ",21.532,cycles,") for line in lines])
     with pytest.raises(comparator_va.ComparatorModelError, match=rf"{re.escape(str(path))}: decision_time at "
                                                                  rf"{CORNER} is in 'cycles'"):
         comparator_va.parameters(path, CORNER)

@@ -233,7 +233,7 @@ def test_comparator_sheet(tmp_path):
     print(text)
     assert text.startswith("# Dynamic latched comparator\n")
     about = text.split("\n\n")[2]
-    for words in ("StrongARM latch", "PMOS input pair", "0.5 V", "NAND SR latch", "256 kHz", "high `clk` resets",
+    for words in ("tail capacitor", "PMOS input pair", "0.5 V", "NOR SR latch", "256 kHz", "high `clk` resets",
                   "falling edge"):
         assert words in about
     assert ("`signoff run signoff/comparator.toml` at commit 0000000 on 2026-12-23, on the netlist extracted "
@@ -258,7 +258,7 @@ def test_comparator_sheet(tmp_path):
     assert list(devices) == list(comparator.DEVICES)
     for name, (fingers, size) in devices.items():
         assert (fingers, size) == (str(sizing[name]["fingers"]), f"{sizing[name]['w']:g}/{sizing[name]['l']:g}")
-    assert devices["MC1"] == devices["MC2"] == ["2", "0.42/0.15"]
+    assert devices["MCT1"] == devices["MCT2"] == ["2", "1/1"]
 
 
 @pytest.mark.parametrize("name", COMPARATOR_ROWS)
@@ -354,16 +354,16 @@ def test_comparator_sizing_missing_or_garbled_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="written by 'kimta.opamp', not kimta.comparator"):
         _comparator_sheet(tmp_path, sizing=CASES / "opamp_sizing.json")
     sizing = json.loads((CASES / "comparator_sizing.json").read_text())
-    del sizing["devices"]["MC2"]["fingers"]
+    del sizing["devices"]["MCT2"]["fingers"]
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(sizing))
-    with pytest.raises(datasheet.DatasheetError, match="device MC2 has no whole finger count"):
+    with pytest.raises(datasheet.DatasheetError, match="device MCT2 has no whole finger count"):
         _comparator_sheet(tmp_path, sizing=path)
-    del sizing["devices"]["MC2"]
+    del sizing["devices"]["MCT2"]
     path.write_text(json.dumps(sizing))
-    with pytest.raises(datasheet.DatasheetError, match=r"the sizing has no devices \['MC2'\]"):
+    with pytest.raises(datasheet.DatasheetError, match=r"the sizing has no devices \['MCT2'\]"):
         _comparator_sheet(tmp_path, sizing=path)
-    sizing["devices"]["MC2"] = sizing["devices"]["MX1"] = sizing["devices"]["MC1"]
+    sizing["devices"]["MCT2"] = sizing["devices"]["MX1"] = sizing["devices"]["MCT1"]
     path.write_text(json.dumps(sizing))
     with pytest.raises(datasheet.DatasheetError, match=r"the sizing has devices \['MX1'\] that the comparator"):
         _comparator_sheet(tmp_path, sizing=path)

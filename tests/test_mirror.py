@@ -63,7 +63,7 @@ def test_drawn_block_passes(mirrored):
     assert quad <= tech.GRID and offset <= tech.GRID
 
 
-@pytest.mark.parametrize("device", ["MBP1", "MLN3"])
+@pytest.mark.parametrize("device", ["MBP1", "M7"])
 def test_shifted_device_fails(mirrored, tmp_path, device):
     loaded, path = mirrored
     twin = loaded.cells["comparator"].twins[device]
@@ -135,11 +135,101 @@ def _loaded(tmp_path, old, new):
     ('floorplan = "mirror"', 'floorplan = "spiral"', "floorplan 'spiral'"),
     ('quad = ["M1", "M2"]', 'quad = ["M1"]', "two devices of the input pair"),
     ('quad_rows = ["ABBA", "BAAB"]', 'quad_rows = ["ABBA", "BACB"]', "two finger orders of A and B"),
-    ('MLN4 = "MLN2"\n', '', "MLN4 is neither on the axis"),
-    ('"MBN1", ""]]', '"MBN1", "MBN1"]]', "placed more than once"),
+    ('MLN2 = "MLN4"\n', '', "MLN2 is neither on the axis"),
+    ('"MLN1", "MLN2"]]', '"MLN1", "MLN1"]]', "placed more than once"),
+    ('lead = ["tail"]', 'lead = "tail"', "'lead' must list net names"),
 ])
 def test_bad_floorplan_fails_naming_the_file(tmp_path, old, new, message):
     path = _loaded(tmp_path, old, new)
     with pytest.raises(design.DesignError, match=message) as error:
         design.load(path, require_sizes=False)
     assert str(path) in str(error.value)
+
+
+# Columns of two gates
+
+def test_two_gates_in_one_column_are_each_reached(mirrored):
+    loaded, _ = mirrored
+    rows = loaded.cells["comparator"].rows
+    split = [(top, bottom) for top, bottom in zip(*rows) if top and bottom
+             and loaded.devices[top].gate != loaded.devices[bottom].gate]
+    print(f"columns of two gates: {split}")
+    assert split
+    for top, bottom in split:
+        options, where = compact.column_access(loaded, top, bottom)
+        assert where == "split"
+        assert options[top] == {"top": "pad", "bottom": "none"} and options[bottom]["top"] == "pad"
+
+
+def test_a_column_whose_nmos_gate_has_no_pad_fails(mirrored):
+    loaded, _ = mirrored
+    case = copy.deepcopy(loaded)
+    # three short fingers put a rising strip on both sides of the middle gate
+    case.devices["M5"].w, case.devices["M5"].l, case.devices["M5"].fingers = 0.42, 0.15, 3
+    with pytest.raises(compact.FloorplanError, match="M5 shares a column with MR3 but not its gate"):
+        compact.column_access(case, "MR3", "M5")
+
+
+# Tracks and risers that keep both halves alike
+
+def _spans(**spans):
+    channel = compact.Channel()
+    channel.spans = {net: list(span) for net, span in spans.items()}
+    return channel
+
+
+@pytest.mark.parametrize("first, second", [("p1", "p2"), ("p2", "p1")])
+def test_twins_that_do_not_overlap_share_a_track(first, second):
+    channel = _spans(p1=(-8.0, -2.0), p2=(2.0, 8.0), x1=(-9.0, 7.0), x2=(-7.0, 9.0))
+    twins = {first: second, second: first, "x1": "x2", "x2": "x1"}
+    compact.assign_tracks(channel, channel.spans, [], [], twins)
+    print(f"tracks {channel.track}")
+    assert channel.track["p1"] == channel.track["p2"]
+    assert abs(channel.track["x1"] - channel.track["x2"]) == 1
+
+
+def test_halves_of_a_mirrored_net_share_a_track():
+    channel = _spans(**{"clkb#left": (-7.0, -4.0), "clkb#right": (4.0, 7.0), "d2": (-3.6, 3.6), "a": (-6.5, 6.5)})
+    compact.assign_tracks(channel, channel.spans, [], [], {})
+    print(f"tracks {channel.track}")
+    assert channel.track["clkb#left"] == channel.track["clkb#right"]
+
+
+def test_a_lead_net_takes_the_first_track():
+    channel = _spans(d1=(-3.6, 3.6), d2=(-0.3, 2.0), tail=(-2.6, 2.6))
+    compact.assign_tracks(channel, channel.spans, [], [], {"d1": "d2", "d2": "d1"}, ["tail"])
+    print(f"tracks {channel.track}")
+    assert channel.track["tail"] == 0 and channel.track["d1"] == 1
+
+
+@pytest.mark.parametrize("preferred", [0.8, -0.8])
+def test_a_mirrored_net_rises_on_both_sides(preferred):
+    channels = [compact.Channel(spans={"n": [-3.0, 3.0], "d1": [-2.0, 0.0], "d2": [0.0, 2.0]}),
+                compact.Channel(spans={"n": [-3.0, 3.0], "d1": [-2.0, -1.0], "d2": [1.0, 2.0]})]
+    risers, _ = compact.riser_positions(channels, [["d1", "d2"]], {"n": preferred, "d1": -1.0, "d2": 1.0}, {"n"},
+                                        {"n": 2.5})
+    print(f"risers {risers}")
+    assert len(risers["n"]) == 2 and risers["n"][0] == -risers["n"][1] != 0
+    assert risers["d1"] == [-risers["d2"][0]]
+
+
+def test_drawn_pairs_and_the_tail_rise_as_mirror_images(mirrored, monkeypatch):
+    loaded, _ = mirrored
+    found = {}
+    original = compact.riser_positions
+
+    def keep(*args, **options):
+        result = original(*args, **options)
+        found.update(result[0])
+        return result
+
+    monkeypatch.setattr(compact, "riser_positions", keep)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    compact.mirror_cell(layout, loaded, loaded.cells["comparator"])
+    print(f"risers {found}")
+    for net in ("tail", "clkb"):
+        assert sorted(found[net]) == sorted(-x for x in found[net])
+    for first, second in loaded.cells["comparator"].pairs:
+        if first in found:
+            assert found[first] == [-x for x in found[second]]

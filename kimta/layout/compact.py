@@ -234,11 +234,25 @@ def column_access(design, top, bottom):
 
     A gate is reached in the gap below the PMOS row where it can be: from a
     pad on the NMOS head, else from a pad below the PMOS row, and otherwise
-    from the channel above the PMOS row (or an li stem up to it).
+    from the channel above the PMOS row (or an li stem up to it). Two devices
+    of one column with different gates are each reached on their own from
+    the gap, the PMOS gate from above only where its pad finds no room below.
     """
     pmos = design.devices[top] if top and design.devices[top].fingers else None
     nmos = design.devices[bottom] if bottom and design.devices[bottom].fingers else None
     options = {}
+
+    # two gates in one column: the NMOS gate from the gap, the PMOS gate from above
+    if pmos and nmos and pmos.gate != nmos.gate:
+        if not _trial(design, nmos.name, top="pad", rising=_rising(nmos)):
+            raise FloorplanError(f"{nmos.name} shares a column with {pmos.name} but not its gate, and its own gate "
+                                 f"has no room for a pad")
+        options[nmos.name] = {"top": "pad", "rising": _rising(nmos)}
+        if _trial(design, pmos.name, top="li", bottom="pad"):
+            options[pmos.name] = {"top": "li", "bottom": "pad"}
+        else:
+            options[pmos.name] = {"top": "pad", "bottom": "none"}
+        return options, "split"
     if nmos and _trial(design, nmos.name, top="pad", rising=_rising(nmos)):
         options[nmos.name] = {"top": "pad", "rising": _rising(nmos)}
         if pmos:
@@ -281,8 +295,6 @@ def draw_columns(layout, design, cell):
                                                    mos.polarity, **options[name])[:2]
         if not drawn:
             continue
-        if "p" in drawn and "n" in drawn and drawn["p"][0].gate != drawn["n"][0].gate:
-            raise FloorplanError(f"cell {cell.name}: {top} and {bottom} share a column but not a gate")
         width = max(item[1].dbbox().width() for item in drawn.values())
         centred = index == 0 and (top in cell.centre or bottom in cell.centre)
         if centred:
@@ -306,7 +318,7 @@ def draw_columns(layout, design, cell):
                 target.append(_prepare(drawn_cell, terminals, snap(-left - box.width()), True, _roles(twin), twin.name))
 
         # gates of one column must meet
-        if "p" in drawn and "n" in drawn:
+        if "p" in drawn and "n" in drawn and where != "split":
             if _offsets(prows[-1].terminals, "link") != _offsets(nrows[-1].terminals, "head"):
                 raise FloorplanError(f"cell {cell.name}: the gates of {top} and {bottom} do not line up")
         elif where == "stem":
@@ -320,14 +332,16 @@ def draw_columns(layout, design, cell):
 
 # Channels
 
-def assign_tracks(channel, spans, above, below, twins=None):
+def assign_tracks(channel, spans, above, below, twins=None, lead=()):
     """Put the nets of a channel on tracks, left edge first, honouring drops that cross.
 
     above and below list the drops of the row above (strips, going down) and
     of the row below (gates, going up). A drop from above that stands within
     a drop's clearance of one from below must end on a higher track. The twin
     of a net on one track goes first on the next, so that the two nets of a
-    pair lie side by side.
+    pair lie side by side. Twins that do not overlap share a track, as do the
+    two halves of a mirrored net, so that each is the other's mirror image.
+    Nets in lead take the first track where they can, next to the row above.
     """
     twins = twins or {}
     over = {net: set() for net in spans}
@@ -342,11 +356,25 @@ def assign_tracks(channel, spans, above, below, twins=None):
         if not ready:
             raise FloorplanError(f"drops of {sorted(remaining)} cross each other both ways; no track order exists")
         due = [net for net in ready if twins.get(net) in previous]
+        if track == 0:
+            due = [net for net in ready if net in lead] + due
         chosen = []
-        for net in due + [net for net in ready if net not in due]:
+
+        # the two halves of a mirrored net share a track, or wait together
+        def fits(net):
             low, high = spans[net]
-            if all(low >= spans[other][1] + TRACK_GAP or high + TRACK_GAP <= spans[other][0] for other in chosen):
-                chosen.append(net)
+            return all(low >= spans[other][1] + TRACK_GAP or high + TRACK_GAP <= spans[other][0] for other in chosen)
+
+        for net in due + [net for net in ready if net not in due]:
+            if net in chosen:
+                continue
+            halves = [other for other in spans if HALF in net and base_net(other) == base_net(net)]
+            twin = twins.get(net)
+            apart = twin in spans and (spans[net][0] >= spans[twin][1] + TRACK_GAP or
+                                       spans[net][1] + TRACK_GAP <= spans[twin][0])
+            group = halves or ([net, twin] if apart else [net])
+            if all(other in ready for other in group) and all(fits(other) for other in group):
+                chosen.extend(group)
         for net in chosen:
             channel.track[net] = track
         placed |= set(chosen)
@@ -356,8 +384,13 @@ def assign_tracks(channel, spans, above, below, twins=None):
     channel.count = track
 
 
-def riser_positions(channels, pairs, preferred):
-    """An x for the met3 riser of every net that has tracks in more than one channel."""
+def riser_positions(channels, pairs, preferred, mirrored=(), starts=None):
+    """The x of each met3 riser of every net that has tracks in more than one channel.
+
+    The two nets of a pair rise at mirror positions. A net in mirrored, whose
+    drops are their own mirror image, rises on the axis or at both mirror
+    positions, so that it couples alike to both nets of every pair.
+    """
     reach = {}
     for index, channel in enumerate(channels):
         for net in channel.spans:
@@ -367,36 +400,87 @@ def riser_positions(channels, pairs, preferred):
     twin = {}
     for first, second in pairs:
         twin[first], twin[second] = second, first
-    order = sorted(needed, key=lambda net: (net not in twin, net in twin and twin[net] < net, net))
+    order = sorted(needed, key=lambda net: (net not in twin, net not in mirrored, net in twin and twin[net] < net, net))
     chosen = {}
 
     def free(net, x):
         low, high = reach[net]
-        return all(abs(x - other) >= RISER_PITCH - 1e-9 for item, other in chosen.items()
+        return all(abs(x - other) >= RISER_PITCH - 1e-9 for item, xs in chosen.items() for other in xs
                    if not (reach[item][1] < low or reach[item][0] > high))
 
     for net in order:
         if net in chosen:
             continue
-        start = preferred[net]
+        paired = net in twin and twin[net] in needed
+        split = net in (starts or {})
+        start = starts[net] if split else 0.0 if net in mirrored else preferred[net]
         for step in range(4000):
             candidates = [snap(start + step * tech.GRID), snap(start - step * tech.GRID)]
-            if net in twin and twin[net] in needed:
+            if paired or split:
                 candidates = [x for x in candidates if x != 0]
             found = None
             for x in candidates:
-                if free(net, x) and (net not in twin or twin[net] not in needed or
-                                     (free(twin[net], -x) and abs(2 * x) >= RISER_PITCH)):
-                    found = x
-                    break
+                if not free(net, x):
+                    continue
+                if paired and not (free(twin[net], -x) and abs(2 * x) >= RISER_PITCH):
+                    continue
+                if net in mirrored and x != 0 and not (free(net, -x) and abs(2 * x) >= RISER_PITCH):
+                    continue
+                found = x
+                break
             if found is not None:
-                chosen[net] = found
-                if net in twin and twin[net] in needed:
-                    chosen[twin[net]] = -found
+                chosen[net] = [found, -found] if net in mirrored and found != 0 else [found]
+                if paired:
+                    chosen[twin[net]] = [-found]
                 break
         else:
             raise FloorplanError(f"no room for the riser of {net}")
     return chosen, reach
+
+
+HALF = "#"
+
+
+def base_net(name):
+    """The net that a track carries, where a mirrored net runs in two halves."""
+    return name.split(HALF)[0]
+
+
+def split_starts(channels, mirrored, pairs):
+    """Where the risers of a mirrored net start their search, for each net that some channel can split.
+
+    A channel splits a net whose drops there all lie outside those of every
+    pair, and its risers then start at the innermost of those drops, so that
+    neither half runs beside the pairs' tracks.
+    """
+    starts = {}
+    paired = {net for pair in pairs for net in pair}
+    present = {net: [index for index, channel in enumerate(channels) if net in channel.drops] for net in mirrored}
+    for net in sorted(mirrored):
+        if len(present[net]) < 2:
+            continue
+        inner = []
+        for index in present[net]:
+            channel = channels[index]
+            reach = max([abs(drop.x) for other in paired for drop in channel.drops.get(other, [])], default=0.0)
+            innermost = min(abs(drop.x) for drop in channel.drops[net])
+            if innermost > reach + TRACK_GAP:
+                inner.append(innermost)
+        if inner:
+            starts[net] = snap(min(inner))
+    return starts
+
+
+def self_mirrored(channels, pairs):
+    """Nets outside the pairs whose drops in every channel are their own mirror image about the axis."""
+    paired = {net for pair in pairs for net in pair}
+    nets = {net for channel in channels for net in channel.drops} - paired
+    result = set()
+    for net in nets:
+        if all(sorted(round(drop.x, 3) for drop in channel.drops.get(net, [])) ==
+               sorted(round(-drop.x, 3) for drop in channel.drops.get(net, [])) for channel in channels):
+            result.add(net)
+    return result
 
 
 # Block
@@ -453,11 +537,30 @@ def mirror_cell(layout, design, cell):
         for net, drops in channel.drops.items():
             preferred.setdefault(net, []).extend(drop.x for drop in drops)
     preferred = {net: snap(sum(xs) / len(xs)) for net, xs in preferred.items()}
-    risers, _ = riser_positions(channels, cell.pairs, preferred)
-    for net, x in risers.items():
+    mirrored = self_mirrored(channels, cell.pairs)
+    starts = split_starts(channels, mirrored - set(cell.ports), cell.pairs)
+    risers, _ = riser_positions(channels, cell.pairs, preferred, mirrored, starts)
+    for net, xs in risers.items():
         for channel in channels:
             if net in channel.spans:
-                channel.spans[net] = [min(channel.spans[net][0], x), max(channel.spans[net][1], x)]
+                channel.spans[net] = [min([channel.spans[net][0]] + xs), max([channel.spans[net][1]] + xs)]
+
+    # a mirrored net with no drop on the axis runs in two halves, each to its own riser
+    paired = {net for pair in cell.pairs for net in pair}
+    for net in starts:
+        for channel in channels:
+            drops = channel.drops.get(net, [])
+            reach = max([abs(drop.x) for other in paired for drop in channel.drops.get(other, [])], default=0.0)
+            if not drops or min(abs(drop.x) for drop in drops) <= reach + TRACK_GAP:
+                continue
+            del channel.drops[net], channel.spans[net]
+            for side, sign in (("left", -1), ("right", 1)):
+                half = [drop for drop in drops if drop.x * sign > 0]
+                for drop in half:
+                    drop.net = f"{net}{HALF}{side}"
+                xs = [drop.x for drop in half] + [x for x in risers[net] if x * sign > 0]
+                channel.drops[f"{net}{HALF}{side}"] = half
+                channel.spans[f"{net}{HALF}{side}"] = [min(xs), max(xs)]
     for channel in channels:
         for net in channel.spans:
             low, high = channel.spans[net]
@@ -469,7 +572,7 @@ def mirror_cell(layout, design, cell):
     # a lone terminal that is no port has nothing to join
     for channel in channels:
         for net, drops in channel.drops.items():
-            if len(drops) == 1 and net not in risers and net not in cell.ports:
+            if len(drops) == 1 and base_net(net) not in risers and net not in cell.ports:
                 raise FloorplanError(f"cell {cell.name}: net {net} has one terminal and nowhere to go")
 
     twin = {}
@@ -482,7 +585,7 @@ def mirror_cell(layout, design, cell):
             channel.spans["vdd"] = [-1e6, 1e6]
         above = [drop for drops in channel.drops.values() for drop in drops if drop.kind in ("strip", "down")]
         below = [drop for drops in channel.drops.values() for drop in drops if drop.kind not in ("strip", "down")]
-        assign_tracks(channel, channel.spans, above, below, twin)
+        assign_tracks(channel, channel.spans, above, below, twin, cell.lead)
 
     # stack the quad, the channels and the PMOS row from the top down
     y = _stack(channels[0], 0.0)
@@ -543,23 +646,33 @@ def mirror_cell(layout, design, cell):
     via, via2 = rule("via.1a"), rule("via2.1a")
     wires = {}
     for channel in channels:
-        for net, (x0, x1) in channel.spans.items():
-            ty = channel.y(net)
+        for track, (x0, x1) in channel.spans.items():
+            ty = channel.y(track)
+            net = base_net(track)
             wires.setdefault(net, [])
             if net != "vdd":
                 block.box("met2", x0, ty - TRACK_WIDTH / 2, x1, ty + TRACK_WIDTH / 2)
                 wires[net].append(("met2", snap(x1 - x0)))
             landed = []
-            for drop in sorted(channel.drops.get(net, []), key=lambda item: item.x):
+            for drop in sorted(channel.drops.get(track, []), key=lambda item: item.x):
+                pad = drop.kind in ("gate", "down")
+                reach = devices.PAD_Y / 2 if pad else 0.0
+                width = devices.PAD_X if pad else DROP
                 if drop.kind in ("strip", "down"):
                     block.box("met1", drop.x - DROP_LINE / 2, ty, drop.x + DROP_LINE / 2, drop.y + 0.01)
                     block.box("met1", drop.x - DROP / 2, ty - VIA_REACH, drop.x + DROP / 2, ty + VIA_REACH)
                     wires[net].append(("met1", snap(drop.y - ty)))
+                    gap = drop.y - reach - (ty + VIA_REACH)
                 else:
                     start = drop.y - 0.01 if drop.kind == "rise" else drop.y
                     block.box("met1", drop.x - DROP_LINE / 2, start, drop.x + DROP_LINE / 2, ty)
                     block.box("met1", drop.x - DROP / 2, ty - VIA_REACH, drop.x + DROP / 2, ty + VIA_REACH)
                     wires[net].append(("met1", snap(ty - drop.y)))
+                    gap = ty - VIA_REACH - (drop.y + reach)
+
+                # fill a notch between a landing and its own strap or pad
+                if 0 < gap < rule("m1.2"):
+                    block.box("met1", drop.x - width / 2, min(drop.y, ty), drop.x + width / 2, max(drop.y, ty))
 
                 # two drops of one net closer than a via pitch share the via of the first
                 near = [x for x in landed if drop.x - x < via + rule("via.2")]
@@ -570,14 +683,17 @@ def mirror_cell(layout, design, cell):
                 landed.append(drop.x)
 
     # risers on met3
-    for net, x in risers.items():
-        ys = [channel.y(net) for channel in channels if net in channel.spans]
-        low, high = min(ys), max(ys)
+    for net, xs in risers.items():
         reach = via2 / 2 + rule("m3.4") + 0.035
-        block.box("met3", x - RISER_WIDTH / 2, low - reach, x + RISER_WIDTH / 2, high + reach)
-        wires[net].append(("met3", snap(high - low)))
-        for ty in ys:
-            block.box("via2", x - via2 / 2, ty - via2 / 2, x + via2 / 2, ty + via2 / 2)
+        for x in xs:
+            side = f"{net}{HALF}{'right' if x > 0 else 'left'}"
+            ys = [channel.y(net if net in channel.spans else side) for channel in channels
+                  if net in channel.spans or side in channel.spans]
+            low, high = min(ys), max(ys)
+            block.box("met3", x - RISER_WIDTH / 2, low - reach, x + RISER_WIDTH / 2, high + reach)
+            wires[net].append(("met3", snap(high - low)))
+            for ty in ys:
+                block.box("via2", x - via2 / 2, ty - via2 / 2, x + via2 / 2, ty + via2 / 2)
 
     # p-tap ring around the NMOS row, bare on its top side where the straps cross
     content = db.DBox(min(item.box.left for item in nrow), min(item.box.bottom for item in nrow),
@@ -619,9 +735,11 @@ def mirror_cell(layout, design, cell):
                 block.box("via", x - via / 2, ty - via / 2, x + via / 2, ty + via / 2)
 
     # names of the internal nets on their first tracks, for the layout checks
-    for net in sorted({net for channel in channels for net in channel.spans} - set(cell.ports)):
-        channel = next(item for item in channels if net in item.spans)
-        block.label("met2", net, channel.spans[net][0] + TRACK_WIDTH / 2, channel.y(net))
+    for track in sorted({track for channel in channels for track in channel.spans
+                         if base_net(track) not in cell.ports and (HALF not in track or base_net(track) not in
+                                                                   {item for other in channels for item in other.spans})}):
+        channel = next(item for item in channels if track in item.spans)
+        block.label("met2", base_net(track), channel.spans[track][0] + TRACK_WIDTH / 2, channel.y(track))
 
     # pins on the first track of each port
     for port in cell.ports:

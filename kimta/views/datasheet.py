@@ -199,9 +199,9 @@ def _comparator(sizing):
     inputs = sizing["inputs"]
     clock = f"{inputs['clock_frequency'] / 1e3:g} kHz"
     about = ("A dynamic latched comparator for SKY130 at 1.8 V, the 1-bit quantiser of the first-order modulator, "
-             f"clocked at {clock}. It is a StrongARM latch with a PMOS input pair at an input common mode of "
-             f"{inputs['input_common_mode']:g} V, and a NAND SR latch holds each decision. A high `clk` resets the "
-             "latch, and the decision is made on its falling edge.")
+             f"clocked at {clock}. Its PMOS input pair, at an input common mode of {inputs['input_common_mode']:g} V, "
+             "draws a limited charge from a tail capacitor and drives a separate latch stage, and a NOR SR latch "
+             "holds each decision. A high `clk` resets both stages, and the decision is made on its falling edge.")
     pins = [f"| `inp`, `inn` | non-inverting and inverting inputs, common mode {inputs['input_common_mode']:g} V |",
             f"| `clk` | clock at {clock}, which resets the latch while high and starts a decision on its falling edge |",
             "| `outp`, `outn` | latched decision, with `outp` high when `inp` is above `inn` by more than the threshold |",
@@ -214,7 +214,7 @@ def _comparator(sizing):
     extra = [name for name in sizing["devices"] if name not in COMPARATOR_DEVICES]
     if extra:
         raise DatasheetError(f"the sizing has devices {extra} that the comparator does not have")
-    devices = ["The neutraliser units are the fingers of MC1 and MC2.", "",
+    devices = ["The tail capacitor's units are the fingers of MCT1 and MCT2.", "",
                "| device | fingers | W/L per finger (um) |", "|---|---|---|"]
     for name in COMPARATOR_DEVICES:
         fingers, series, w, l = _size(name, sizing["devices"][name])

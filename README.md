@@ -20,7 +20,7 @@ The whole op-amp is drawn as the block `opamp` (`doc/layout.md`), with a LEF abs
 
 This is the op-amp's second revision. Its nulling device M9 is biased from a replica (M10 to M12), so that Rz follows 1/gm6 over the corners, and the sizer carries the wire capacitance of `n1`, `out1` and `out` from the last extraction. The sizer takes the compensation as a design input, and three attempts against the rejection of `vss` (`designs/opamp_cascode.toml`, `designs/opamp_buffer.toml`, `designs/opamp_cascode_fast.toml`) were sized and judged at schematic level. None was carried, and `doc/sizing.md` gives the bound that they ran into and their figures.
 
-`make comparator` sizes the dynamic latched comparator in seven steps from `designs/comparator.toml`, running the project's own comparator benches (`benches/comparator/`) through ngspice with the wire capacitances of a stored extraction, and writes `build/comparator/sizing.json` and the netlist `build/cells/comparator.spice` (committed as `cells/comparator.spice`). `make comparator-cells` draws it as two halves mirrored about a vertical axis, with the input pair as a cross-quad on the axis and tracks only between the device rows (`kimta/layout/compact.py`), with a LEF abstract in `lef/comparator.lef`, and signoff measures every row on its extracted netlist. `doc/comparator.md` gives the design, the steps, the layout and its figures at three corners, and `doc/datasheets/comparator.md` its datasheet. `kimta comparator-va` writes a behavioural Verilog-A model (`build/comparator/comparator.va`) from the sign-off figures at `tt`, which OpenVAF compiles in its test. The comparator's rows are stretch rows but for the binding row `quantiser_function`, which holds every trial decision right, so signoff judges the block and signs it off.
+`make comparator` sizes the dynamic latched comparator in seven steps from `designs/comparator.toml`, running the project's own comparator benches (`benches/comparator/`) through ngspice with the wire capacitances of a stored extraction, and writes `build/comparator/sizing.json` and the netlist `build/cells/comparator.spice` (committed as `cells/comparator.spice`). Its first stage is a PMOS pair fed by a tail capacitor, which integrates a limited charge, and a separate latch stage and a NOR latch decide and hold. `make comparator-cells` draws it as two halves mirrored about a vertical axis, with the input pair as a cross-quad on the axis and tracks only between the device rows (`kimta/layout/compact.py`), with a LEF abstract in `lef/comparator.lef`, and signoff measures every row on its extracted netlist. `doc/comparator.md` gives the design, the steps, the layout and its figures at three corners beside those of the StrongARM that it replaced, and `doc/datasheets/comparator.md` its datasheet. `kimta comparator-va` writes a behavioural Verilog-A model (`build/comparator/comparator.va`) from the sign-off figures at `tt`, which OpenVAF compiles in its test. The comparator's rows are stretch rows but for the binding row `quantiser_function`, which holds every trial decision right, so signoff judges the block and signs it off. `studies/comparator_stage/study.py` runs the first-stage study and the recorded attempts of the second cut outside CI.
 
 `make preamp` sizes the capacitive-feedback microphone preamplifier in five steps from `designs/preamp.toml` and its own op-amp from `designs/preamp_opamp.toml`, which the op-amp's sizer sizes from the preamplifier's rows. It writes `build/preamp/sizing.json` and the netlists `build/cells/preamp.spice` and `build/cells/preamp_opamp.spice` (committed in `cells/`), and runs every bench in `benches/preamp/` at three corners. `kimta premeasure` is the benches' post script, which measures the cut-offs, the band noise, the distortion once the output's mean has settled, and the recovery from the files that the decks write. The preamplifier is not drawn yet, so signoff holds its rows to the schematic and lists them in `signoff/pending`. `doc/preamp.md` gives the design, the steps, the figures at three corners and the crossings.
 
@@ -92,6 +92,7 @@ Seven more targets run outside CI. `make preamp-crossings` runs the preamplifier
 | `signoff/` | sign-off configuration, locked limits files and `pending` |
 | `tests/` | pytest, with `tests/cases` (inputs the project writes), `tests/fixtures` (files taken from elsewhere) and `tests/faults` (planted faults) |
 | `doc/` | method notes, with the findings of the design review in `doc/design_review.rst` |
+| `studies/comparator_stage/` | the comparator's first-stage study and recorded attempts: the runner, its variants and the figures of its last run |
 
 Generated netlists in `cells/` and abstracts in `lef/` must not be edited. Change `designs/opamp.toml`, `designs/comparator.toml`, `designs/preamp.toml` or `designs/preamp_opamp.toml`, or the generator, run `make cells`, `make comparator`, `make comparator-cells` or `make preamp`, and copy the files from `build/cells/` and `build/lef/`.
 
@@ -104,6 +105,6 @@ A test case that still fails is kept as a listed miss. It is marked with `listed
 | miss | figure | where |
 |---|---|---|
 | M7's gate centroid against M8, M5 and M10 in the block | 22.830 um against one grid step | `tests/test_layout.py`, `kimta/layout/inspect.py` |
-| the comparator's threshold gain of M1 with the stored wiring | 0.998 against 1 within one search step (0.0005) | `tests/test_comparator.py` |
+| `make wirecap` holds each pair's total wire capacitance, not each net's coupling to every switching net | the first draw of the second cut held `d1` and `d2` within 8.1% in total with 1.51 and 0.56 fF to `tail` | `kimta/wirecap.py`, `doc/design_review.rst` row 132 |
 | `block.check_pairs` holds a pair's total length and set of layers, not the length on each layer | at commit 0bb88a3, `d1` had 31.6 um of met1 against 44.6 um for `d2` | `tests/test_routing.py` |
 | `block.check_trunk_order` takes the inputs from the first pair and the drains from the second | a design that lists its pairs in another order is not checked | `tests/test_routing.py` |

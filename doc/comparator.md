@@ -1,111 +1,128 @@
 # Comparator
 
-The comparator is the 1-bit quantiser of the first-order modulator, clocked at 256 kHz. It is a StrongARM latch with a PMOS input pair, because its inputs sit at the front end's 0.5 V common mode. A high clock resets the latch: four NMOS devices pull both pair drains (`d1`, `d2`) and both regeneration nodes (`x1`, `x2`) to `vss`, and the PMOS tail is off. On the falling edge the tail turns on, the pair charges `d1` and `d2` at rates set by the inputs, the PMOS cross pair passes the faster drain on to its `x` node, and the NMOS cross pair regenerates. One inverter buffers each `x` node into a NAND SR latch, which holds the decision through the next reset phase. Both `x` nodes sit low during reset, so both latch inputs are high and the latch holds. The buffers keep the latch's state off the regeneration nodes, so the stored decision does not move the threshold.
+The comparator is the 1-bit quantiser of the first-order modulator, clocked at 256 kHz. Its first stage is a PMOS input pair, because the inputs sit at the front end's 0.5 V common mode, and the pair takes a limited charge from a tail capacitor. A separate latch stage decides from the pair's drains, and a NOR SR latch holds the decision.
+
+A high clock resets both stages. MRT1 and MRT2 charge the tail capacitor (`ct`, the gate capacitance of MCT1 and MCT2) to `vdd`, MT is off, MR1 and MR2 pull the pair's drains `d1` and `d2` to `vss`, and MR3 to MR6 preset the latch stage's nodes `x1`, `x2`, `p1` and `p2` to `vdd`. On the falling edge MT joins `ct` to the pair's tail, and the pair charges `d1` and `d2` at rates set by the inputs until the drains reach the falling tail. M7 and M8 turn on as the drains rise, pull `p1` and `p2` down, and the regenerating pair (M5 and M6 to `p1` and `p2`, M3 and M4 to `vdd`) takes one `x` node to `vss`. The pair's drains drive only the gates of M7 and M8, so the latch never pulls on them. One inverter on each `x` node gives `b1` and `b2`, which are low in reset, and the NOR latch (`outp` = NOR(`b1`, `outn`), `outn` = NOR(`b2`, `outp`)) holds the decision through the next reset. With `inp` above `inn`, `d2` rises faster, `x2` falls, `b2` rises and `outp` goes high. An inverter in each half (MIN1 and MIP1, MIN2 and MIP2) gives `clkb` for the recharge and the presets.
 
 | port | direction | function |
 |---|---|---|
-| `inp`, `inn` | input | inputs, common mode 0.5 V |
-| `clk` | input | clock; high resets, and a decision starts on the falling edge |
+| `inp`, `inn` | input | inputs, common mode 0.5 V, held by the modulator within 0.4 to 0.6 V |
+| `clk` | input | clock with edges of 1 ns or faster; high resets, and a decision starts on the falling edge |
 | `outp`, `outn` | output | latched decision, `outp` high when `inp` is above `inn` by more than the threshold |
 | `vdd`, `vss` | supply | 1.8 V and ground |
 
-No clock inverter sits inside the block, and it holds no ideal element. Every finger is its own instance of `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8`, and no instance carries `m=`.
+The block holds no ideal element. Every finger is its own instance of `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8`, and no instance carries `m=`. The clock inverter draws a crowbar current that grows with the edge time (165.0 fJ at ss 85 C with 1 ns edges, 208.8 fJ with 20 ns in the review's study of finding 127), so the modulator's clock driver must keep the edges that every bench uses.
+
+This is the second cut of the block (issue 18). The first, a StrongARM latch, was signed off at commit 8439915 and is kept below as a recorded attempt.
+
+## Why this stage
+
+A schematic study (`studies/comparator_stage/study.py`, each switching net carrying 1 fF, the project's benches at the three corners) compared latch stages behind the same first stage, before any sizing. A NAND latch straight on the `x` nodes gave 0.5 to 0.9 mV of hysteresis, because its state loads them. One inverter a side and a NOR latch gave 0.005 mV, as two inverters and a NAND did with more energy. Four tail units of 1/1 um in all decided in 36 to 82 ns, three in 46 to 181 ns, and the energy was 150 to 165 fJ at every count, against 166.5 fJ for the trimmed StrongARM with no wire at all. The worst kick fell from 7 to 8 mV to 2.2 to 2.6 mV and the kick at 1 and 5 mV from 2.6 mV to under 0.2 mV, while the offset stayed with the pair, because M7's threshold sigma (10.1 mV at 1/0.5 um) is divided by the first stage's gain of 11 to 14. The stage was chosen for its kick and its offset. Its energy on the schematic matched the StrongARM's, and after extraction it is higher (see "Energy").
+
+The plan of this stage was reviewed from the requirements alone before sizing (findings 125 to 131 of `doc/design_review.rst`), which gave the common-mode window, the ff 85 C runs of steps 6 and 7, the repeated step 2 and the gain test.
 
 ## Sized devices
 
-`make comparator` sizes the block from `designs/comparator.toml` and `signoff/comparator.limits.toml`, and writes `build/comparator/sizing.json` and `build/cells/comparator.spice`. The committed copy is `cells/comparator.spice`. The sizes below come from the `make comparator` run at commit 8854598.
+`make comparator` sizes the block from `designs/comparator.toml` and `signoff/comparator.limits.toml`, and writes `build/comparator/sizing.json` and `build/cells/comparator.spice`. The committed copy is `cells/comparator.spice`. The sizes below come from the last `make comparator` run of issue 18, on the stored wiring of the layout that it draws (see "Wiring").
 
 | device | role | fingers | W/L per finger (um) | set by |
 |---|---|---|---|---|
-| MT | PMOS tail, gate on `clk` | 1 | 0.42/0.5 | step 6 |
-| M1, M2 | PMOS input pair | 4 each | 1/1.3 | step 1 |
-| M3, M4 | PMOS cross pair, sources on `d1`, `d2` | 2 each | 0.5/0.5 | step 2 |
-| M5, M6 | NMOS cross pair | 2 each | 0.5/0.5 | step 2 |
-| MC1, MC2 | neutraliser units, gate on an input, source and drain on the opposite pair drain | 0 each | 0.42/0.15 | step 6 |
-| MR1 to MR4 | NMOS reset of `d1`, `d2`, `x1`, `x2` | 1 each | 0.42/0.15 | design |
+| M1, M2 | PMOS input pair, a cross-quad on the axis | 4 each | 1/1.3 | step 1 |
+| MCT1, MCT2 | tail capacitor, NMOS gate on `ct`, source, drain and bulk on `vss` | 2 each | 1/1 | step 6 |
+| MT | tail switch from `ct` to `tail`, gate on `clk` | 2 | 0.42/0.5 | design |
+| MRT1, MRT2 | recharge of `ct` to `vdd`, gate on `clkb` | 1 each | 0.42/0.15 | design |
+| MR1, MR2 | NMOS reset of `d1`, `d2` | 1 each | 0.42/0.15 | design |
+| M7, M8 | latch stage input, gates on `d1`, `d2` | 1 each | 1/0.5 | step 2 |
+| M5, M6 | NMOS regenerating pair, sources on `p1`, `p2` | 2 each | 0.5/0.5 | design |
+| M3, M4 | PMOS regenerating pair, sources on `vdd` | 2 each | 0.5/0.5 | design |
+| MR3 to MR6 | PMOS presets of `x1`, `x2`, `p1`, `p2`, gate on `clkb` | 1 each | 0.42/0.15 | design |
+| MIN1, MIP1, MIN2, MIP2 | clock inverters for `clkb`, one in each half | 1 each | 0.42/0.15 | design |
 | MBN1, MBP1, MBN2, MBP2 | buffer inverters on `x1` and `x2` | 1 each | 0.42/0.15 n, 0.42/0.35 p | design |
-| MLN1 to MLN4, MLP1 to MLP4 | NAND SR latch | 1 each | 0.42/0.35 | design |
+| MLN1 to MLN4, MLP1 to MLP4 | NOR SR latch | 1 each | 0.42/0.35 | design |
 
-The netlist is trimmed against the first drawn block (commit 3f057e0). The neutraliser units are bought only inside the energy budget (step 6), the resets of `d1` and `d2` are 0.15 um long instead of 0.3 um, and the buffer PMOS is 0.42 um wide instead of 0.84 um. On the schematic this took the energy at `ss_hot` from 212.9 to 166.5 fJ (see "Figures").
+The buffers' PMOS and every latch device are 0.35 um long, because at 0.15 um their leakage at ff 85 C cost about 140 fJ a decision in the first cut.
 
-The netlist gives each finger `ad`, `as`, `pd` and `ps` as the floorplan draws it, with a 0.37 um strip shared by two fingers or owned by one (`kimta.layout.compact.finger_shares`). Each quad row is one island (`d1` A `tail` B `d2` B `tail` A `d1`, and its mirror image in `d2` and `d1`), so each drain owns two end strips in one row and shares the middle strip of the other. Every other device is an island of its own with its sources outermost. An earlier netlist that gave `d1` 0.19 um2 more source diffusion than `d2` put the threshold 0.56 mV off, so both halves must carry the same diffusion and the same wiring.
+The netlist gives each finger `ad`, `as`, `pd` and `ps` as the floorplan draws it, with a 0.37 um strip shared by two fingers or owned by one (`kimta.layout.compact.finger_shares`). Each quad row is one island (`d1` A `tail` B `d2` B `tail` A `d1`, and its mirror image in `d2` and `d1`), so each drain owns two end strips in one row and shares the middle strip of the other. Every other device is an island of its own with its sources outermost. Both halves must carry the same diffusion and the same wiring, because an earlier netlist that gave `d1` 0.19 um2 more source diffusion than `d2` put the threshold 0.56 mV off.
 
 ## The seven steps
 
-Each step prints its inputs and outputs. A run that ngspice cannot finish stops the sizer at the step that chose the device it names, or at the step that ran it. Every comparator row is a stretch row, so a missed row is printed with its numbers and the netlist is still written. The sizer's runs use the project's own benches, with the options of `[spice]` in `signoff/comparator.toml`, so they measure exactly what signoff measures. Every run also carries the wire capacitances of the stored extraction in `[wiring]` of the design file (see "Wiring and the neutraliser trim" below).
+Each step prints its inputs and outputs. A run that ngspice cannot finish stops the sizer at the step that chose the device it names, or at the step that ran it. The comparator's rows are stretch rows but for `quantiser_function`, so a missed stretch row is printed with its numbers and the netlist is still written. The sizer's runs use the project's own benches, with the options of `[spice]` in `signoff/comparator.toml`, so they measure exactly what signoff measures. Every run also carries the wire capacitances of the stored extraction in `[wiring]` of the design file. `stage = "tail_capacitor"` names the first stage, and the sizer knows no other.
 
 1. Input pair. The pair's threshold sigma is A_VT sqrt(2)/sqrt(W L) with A_VT = 5.856 mV um from the kit's models. Four fingers of 1 um a side need L = 1.3 um for the pair's share of 3.7 mV (3.63 mV). The nfet model scales its mismatch by a factor that grows for small devices (1.5 at 1/0.5 um, 4.1 at 0.42/0.15 um), and the sizer applies it. The pfet model does not.
-2. Cross pairs. A 10 mV offset is put on the gate of one device of each matched pair in turn (M1, M3, M5, MR1, MR3, and MC1 once there are units), and the `cmp_offset` bench finds the threshold shift. Without neutralisers and without wiring, M1's gain read 1.000, which checks the method. With the stored wiring it reads 0.998, and with the wiring of commit 3915ee3 it read 1.002, which `tests/test_comparator.py` keeps as a listed miss. M3 reads 0.078 and M5 0.007, so two cross-pair fingers of 0.5/0.5 um give 0.92 and 0.09 mV. The total is 3.74 mV against the 4 mV aim. Where no finger count reaches the aim, the count with the least total is kept.
-3. Tail and reset devices come from the design file. All four resets are 0.42/0.15 um. Their threshold gains are 0.0005 (MR1) and 0.0010 (MR3), so with the nfet factor they add 0.04 and 0.08 mV.
-4. Buffers and SR latch come from the design file. The buffers' PMOS and every latch device are 0.35 um long. At 0.15 um their leakage at ff 85 C cost about 140 fJ a decision (334 fJ in all).
-5. Neutralisers. `cmp_kick` runs at the three corners for every even unit count from 0 to 8 a side, with the tail that step 6 chose at 0 units. The units cut the kick at 1 and 5 mV (3.34 mV at 0 units, 2.17 mV at 8) and barely move the worst kick, which the 200 mV overdrive sets (8.10 mV at 0, 7.91 mV at 8).
-6. Energy. `cmp_decide` runs at `ss_hot` with the stored wiring, and once more with an allowance of 0.5 fF on each group of nets in turn (`d1` and `d2`, `x1` and `x2`, the tail, `clk`, `b1` and `b2`, `outp` and `outn`), which covers what the next draw may add. The tail is chosen first, at 0 units, trying 1/1, 0.42/1 and 0.42/0.5 um until one holds 90% of the row. Then each unit count's energy is run, and the count with the least kick at 1 and 5 mV among those inside the budget is kept. Steps 5 and 6 share the budget, so a unit is bought only for the small-overdrive kick and only inside it. No tail and no count holds 180 fJ, so the 0.42/0.5 um tail (316.2 fJ with the allowance) and 0 units are kept, and the sizer prints both misses.
-7. Check. Every bench runs at the three corners on the final netlist with the stored wiring, and the offset sigma is predicted from the final threshold gains (3.73 mV). `cmp_decide` also runs at ff 85 C, a crossing where leakage sets the energy, and its figure is printed (315.3 fJ).
+2. Latch input. With the design file's tail count, a 10 mV offset is put on the gate of one device of each matched pair in turn (M1, M7, M5, M3, MR1, MR3 and MR5), and `cmp_offset` at `tt` finds the threshold shift. Each option of `second_stage_options` is tried for M7 and M8 until the predicted offset meets the 4 mV aim. M7's gain is then measured at `ss_hot` and `ff_cold` as well, and the first stage's gain (M1's threshold gain over M7's) is printed at each corner. The step runs again once step 6 has chosen another count.
+3. Clock inverter, tail switch, recharge, resets and presets come from the design file and are printed.
+4. Buffers and NOR latch come from the design file and are printed.
+5. Allowance. `cmp_decide` runs at `ss_hot` with the stored wiring, and once more with 0.5 fF more on each group of nets in turn (`d1` and `d2`, `p1` and `p2`, `x1` and `x2`, `tail` and `ct`, `clk` and `clkb`, `b1` and `b2`, `outp` and `outn`, `sp` and `sn`), which covers what the next draw may add.
+6. Tail capacitor. Every count from 2 to 5 units a side runs `cmp_decide` at the three corners and `cmp_kick` at the three corners and at ff 85 C, where the tail floats lowest through reset. A count with a wrong decision, or with no decision within the half period, is refused, and wrong decisions at every count stop the sizer, because `quantiser_function` is binding. Among the counts whose energy at `ss_hot` with the allowance holds 90% of the row and whose slowest decision holds half of its row, the one with the least worst kick is kept, the fewer units on a tie. Where none holds both budgets, the count with the least energy is kept and the miss is printed.
+7. Check. Every bench runs at the three corners on the final netlist with the stored wiring, and the offset sigma is predicted from the final threshold gains. `cmp_decide` also runs at ff 85 C, where leakage sets the energy, and at both ends of the common-mode window (0.4 and 0.6 V) at `ss_hot` and `ff_cold`. These figures are printed and have no row.
 
-| tail (um) | `ss_hot` with the stored wiring | with the allowance as well |
-|---|---|---|
-| 1/1 | 323.4 fJ | 334.2 fJ |
-| 0.42/1 | 309.1 fJ | 319.9 fJ |
-| 0.42/0.5 | 305.3 fJ | 316.2 fJ |
+These figures come from the last `make comparator` run of issue 18.
 
-| units a side | kick at 1 and 5 mV | worst kick | energy at `ss_hot` with the allowance |
-|---|---|---|---|
-| 0 | 3.34 mV | 8.10 mV | 316.2 fJ |
-| 2 | 2.99 mV | 8.02 mV | 324.4 fJ |
-| 4 | 2.68 mV | 7.97 mV | 331.2 fJ |
-| 6 | 2.41 mV | 7.94 mV | 338.0 fJ |
-| 8 | 2.17 mV | 7.91 mV | 344.9 fJ |
+| step | figure |
+|---|---|
+| 2 | threshold gains at `tt`: M1 1.000, M7 0.0874, M5 0.0034, M3 0.0020, MR1 0.0010, MR3 and MR5 0.0000; predicted offset 3.74 mV (pair 3.63, M7 0.88, MR1 0.08, M5 0.05 mV) |
+| 2 | first stage's gain: 11.44 at `tt`, 10.40 at `ss_hot`, 13.39 at `ff_cold` |
+| 5 | 349.2 fJ at `ss_hot` with the stored wiring; 0.5 fF more costs 1.7 fJ on `d1` and `d2`, 2.4 on `p1` and `p2`, 2.5 on `x1` and `x2`, 0.3 on `tail` and `ct`, 3.2 on `clk` and `clkb`, 1.5 on `b1` and `b2`, 1.6 on `outp` and `outn` and 1.2 on `sp` and `sn` (14.4 fJ in all) |
+| 7 | energy at ff 85 C 434.5 fJ; at 0.4 V common mode 38.0 ns and 348.0 fJ at `ss_hot`, 145.9 ns and 325.5 fJ at `ff_cold`; at 0.6 V 118.1 ns and 356.1 fJ at `ss_hot`, 1104 ns and 439.6 fJ at `ff_cold` |
 
-These come from the `make comparator` run at commit 8854598. Each two units a side cost about 7 fJ.
+| units a side | worst kick (ff 85 C) | slowest decision | energy at `tt` / `ss_hot` / `ff_cold` | `ss_hot` with the allowance |
+|---|---|---|---|---|
+| 2 | 3.12 mV | 379.9 ns | 342.6 / 349.2 / 349.2 fJ | 363.5 fJ |
+| 3 | 4.12 mV | 128.8 ns | 345.8 / 355.2 / 327.0 fJ | 369.5 fJ |
+| 4 | 4.91 mV | 63.6 ns | 352.4 / 362.5 / 334.0 fJ | 376.8 fJ |
+| 5 | 5.53 mV | 39.0 ns | 358.7 / 369.3 / 343.6 fJ | 383.7 fJ |
 
-The allowance of 0.5 fF costs 3.0 fJ on `d1` and `d2`, 2.4 fJ on `x1` and `x2`, 0.6 fJ on the tail, 1.6 fJ on `clk` and 1.6 fJ on `b1` and `b2` and on `outp` and `outn`. On the pair drains this is 2 C vdd squared, because both charge to `vdd` and are reset in every cycle.
+No count holds 180 fJ, and every count holds the decision budget of 500 ns, so the sizer keeps 2 units a side, the least kick, and prints both misses. At 0.6 V and `ff_cold` the decision takes 1104 ns, past the 1 us row, so the modulator should hold the comparator's inputs nearer 0.5 V than the window's top. More units give a faster decision and a larger kick, because the pair moves more charge. The first stage's gain matches its charge: `tests/test_comparator.py` weights M1's gm/ID by its current from the falling edge to the instant `p1` falls through half the supply, multiplies it by the voltage of `d1` then, and holds the result within 0.7 to 1.4 times M1's threshold gain over M7's on the final netlist at `tt`.
 
 ## Layout
 
 `make comparator-cells` draws the block from the sizing of `make comparator` with its own floorplan (`kimta/layout/compact.py`), because a dynamic block pays for every fF of wire on every decision. The block is two halves mirrored about a vertical axis. Each device of the left half is drawn once as a cell of its own, and its twin in the right half is that cell mirrored, so every pair net has a mirror image of its devices.
 
-| rows, top to bottom | devices | drawing |
+| column, from the axis | PMOS row | NMOS row |
 |---|---|---|
-| quad | M1, M2 | two rows on the axis, A B B A over B A A B, each one island |
-| PMOS row | MT on the axis, then M3, MLP4, MLP3, MBP1 outward | in the n-well that the guard ring closes |
-| NMOS row | MR3, MR1, M5, MLN4, MLN3, MBN1 outward | in a p-tap ring on `vss` |
+| axis | MT | |
+| 1 | MIP1 | MIN1 |
+| 2 | MR3 | MR1 |
+| 3 | MR5 | M7 |
+| 4 | MRT1 | MCT1 |
+| 5 | M3 | M5 |
+| 6 | MBP1 | MBN1 |
+| 7 | MLP1 | MLN1 |
+| 8 | MLP2 | MLN2 |
 
-The PMOS and NMOS rows are drawn as columns, listed from the axis outward in `[cell.comparator]` of the design file, and the devices of one column share their gate. An li strap joins the gate heads below each PMOS device to those above the NMOS device beneath, across the top side of the p-tap ring, which is bare tap so that li and met1 may cross it. The sources on `vss` drop straight onto the ring. Every other net is a met2 track in one of the channels between the rows, reached by met1 from each strip and gate pad and by a met3 riser where it has tracks in two channels. No net runs to a trunk, and only the `vdd` track spans the block, to reach the guard ring at both sides. A gate is reached from the channel below the PMOS row where its pad keeps clear of the strips that pass it, so the cross pair, buffer, resets and one latch device of each half are wired below the PMOS row and only `b1` and `b2` need the channel above it. Each net of a pair takes the track after its twin where the two overlap, so that both lie beside the same neighbours.
+The quad (M1 and M2, A B B A over B A A B, each row one island) sits above the PMOS row on the axis. The PMOS row lies in the n-well that the guard ring closes, and the NMOS row in a p-tap ring on `vss`. The columns are listed from the axis outward in `[cell.comparator]` of the design file. Where the two devices of a column share their gate, an li strap joins the gate heads below the PMOS device to those above the NMOS device, across the top side of the p-tap ring, which is bare tap so that li and met1 may cross it. Where they do not (MR3 over MR1, MR5 over M7, MRT1 over MCT1), the NMOS gate is reached from a pad in the channel below the PMOS row and the PMOS gate from the channel above it. The sources on `vss` drop straight onto the ring. Every other net is a met2 track in one of the channels between the rows, reached by met1 from each strip and gate pad and by a met3 riser where it has tracks in two channels. A landing that comes within 0.14 um of its own strap or pad is joined to it, so that met1 leaves no notch.
 
-The block is 28.66 x 18.94 um (542.8 um2 in the sign-off run at commit 8439915), against 3,021 um2 for the stacked rows of commit 3f057e0. `make inspect` finds the n-tap guard ring on `vdd` around every gate, one p-tap ring on `vss` around every NMOS gate and no PMOS gate, the centroids of M1 and M2 within 5 nm, and every other device within 5 nm of its twin's mirror image about the quad's axis (MT of its own). `tests/test_mirror.py` keeps a per-half device shifted by 0.5 um, a quad with two fingers swapped and the NMOS ring taken out as cases that must fail.
+In this stage the drains integrate the input, so any charge that a switching net couples into one drain and not the other is an offset, and a history-dependent one where that net's level depends on the last decision. The floorplan therefore keeps each drain's coupling to every switching net alike, not only its total.
 
-These are the wire capacitances of the extraction of the sign-off run at commit 8439915. The wire of each net comes from `kimta wiring`, which leaves out its share to the inputs, and the difference of each pair from `make wirecap`, which counts every capacitor on the net.
+- MT has two fingers, with its drain (`tail`) on the axis, and each half has its own clock inverter, so that `clkb` starts at mirror positions.
+- Each net of a pair takes the track after its twin where the two overlap, and the same track where they do not (`p1` and `p2`, `b1` and `b2`, `sp` and `sn`).
+- A net that is its own mirror image (`tail`, `clkb`) rises on the axis or at mirror positions (`clkb` on the axis, `tail` at 1.04 um each side). Where its drops in a channel lie more than a track gap outside those of every pair, it runs there in two halves, each to its own riser, so that it does not cross the pairs' tracks. The first layout with the clock inverter on the axis split `clkb` so.
+- The tail's track leads each channel (`lead` in the design file). Below the first quad row it runs beside the long track of `d1`, and below the second beside that of `d2`.
 
-| net | wire | net | wire | difference |
-|---|---|---|---|---|
-| `d1` | 5.79 fF | `d2` | 5.96 fF | 3.0% |
-| `x1` | 9.90 fF | `x2` | 9.43 fF | 5.0% |
-| `b1` | 2.74 fF | `b2` | 2.74 fF | 0.0% |
-| `outn` | 6.68 fF | `outp` | 6.60 fF | 1.2% |
-| `sn` | 1.04 fF | `sp` | 1.11 fF | |
-| `tail` | 4.37 fF | `clk` | 4.18 fF | |
-| `inp` | 4.83 fF | `inn` | 4.97 fF | 3.0% |
+The order of the columns was chosen by swapping pairs of columns and drawing each order, with the drawn length of the nets that swing rail to rail (`x1`, `p1`, `b1`, `outp`, `sp`, `clk`, `clkb`) and a quarter of that of `d1`, `ct` and `tail` as the measure. The first order tried (clock inverter, recharge and tail capacitor next to the axis, then the presets and M7) gave 205.8 um, the chosen one 188.9 um, and other pairings of the PMOS-only and NMOS-only devices 188.9 to 190.3 um. The cross pair next to the axis shortened `x1` and `x2` but lengthened `clk` and `clkb`, and gave more in all.
 
-In all the twelve switching nets carry 64 fF, against 26 to 31 fF on each in the stacked rows. Each input couples to its own drain more than to the other one (`inp` to `d1` 0.53 fF, to `d2` 0.11 fF, `inn` to `d2` 0.84 fF, to `d1` 0.39 fF), because each drain's track in the channel below the quad runs between the quad's inputs.
+The block is 41.03 x 21.37 um (876.8 um2), against 28.66 x 18.94 um for the mirrored StrongARM. `make inspect` finds the n-tap guard ring on `vdd` around every gate, one p-tap ring on `vss` around every NMOS gate and no PMOS gate, the centroids of M1 and M2 within 5 nm, and every other device within 5 nm of its twin's mirror image about the quad's axis (MT of its own). `tests/test_mirror.py` keeps a per-half device shifted by 0.5 um, a quad with two fingers swapped and the NMOS ring taken out as cases that must fail, a column of two gates whose NMOS gate has no room for a pad, which the floorplan must refuse, and the track and riser rules above.
 
-## Wiring and the neutraliser trim
+## Wiring
 
-The sizer's runs carry the wiring of a stored extraction. `kimta wiring` reads an extracted netlist and prints the `[wiring]` table: each node's wire capacitance to `vss`, with its share to the inputs left out, and each input's capacitance to each pair drain. The terms in `designs/comparator.toml` come from `signoff extract` of the mirrored block drawn at commit 1008d20, whose sizing still rested on the terms of the stacked rows. CI sizes and draws from these stored terms, and never from a new extraction.
+The sizer's runs carry the wiring of a stored extraction. `kimta wiring` reads an extracted netlist and prints the `[wiring]` table: each node's wire capacitance to `vss`, with its share to the inputs left out, and each input's capacitance to each pair drain. CI sizes and draws from the stored terms, and never from a new extraction.
 
-One iteration of size, draw and extract was run. The sizer ran on the stored terms (commit 8854598), which left every size as it was, and the block was drawn again with each pair's tracks side by side (commit 8439915) and extracted.
+The first draw of the second cut used the design file's sizes (3 tail units a side). The sizer ran on its terms and chose 2 units, and that layout was drawn and extracted. Its first sign-off run made a wrong decision at `tt` (finding 132 of `doc/design_review.rst`), so the floorplan was changed to keep each drain's coupling to the switching nets alike (with MT's two fingers and a clock inverter in each half in the design file), and the new layout at 2 units was extracted and its terms stored. The sizer ran again on them and left every size as it was, so the drawn block is the one whose terms are stored, and its sign-off extraction gives them again exactly.
 
-| term | stored (1008d20) | after the draw (8439915) |
-|---|---|---|
-| `d1`, `d2` | 5.52, 5.77 fF | 5.79, 5.96 fF |
-| `x1`, `x2` | 10.00, 9.13 fF | 9.90, 9.43 fF |
-| `tail`, `clk` | 4.29, 3.68 fF | 4.37, 4.18 fF |
-| `b1`, `b2` | 2.77, 2.64 fF | 2.74, 2.74 fF |
-| `outp`, `outn` | 6.58, 6.77 fF | 6.60, 6.68 fF |
-| `sp`, `sn` | 0.84, 1.46 fF | 1.11, 1.04 fF |
-| `inp`-`d1`, `inn`-`d2` | 0.52, 0.49 fF | 0.53, 0.84 fF |
-| `inp`-`d2`, `inn`-`d1` | 0.42, 0.86 fF | 0.11, 0.39 fF |
+| net | first draw (3 units) | stored, the signed-off layout (2 units) | net | first draw | stored |
+|---|---|---|---|---|---|
+| `d1` | 5.07 fF | 6.19 fF | `d2` | 5.72 fF | 6.05 fF |
+| `p1` | 4.48 fF | 3.56 fF | `p2` | 4.36 fF | 3.59 fF |
+| `x1` | 14.05 fF | 12.39 fF | `x2` | 13.08 fF | 12.53 fF |
+| `b1` | 3.42 fF | 3.24 fF | `b2` | 3.34 fF | 3.16 fF |
+| `outp` | 11.12 fF | 11.50 fF | `outn` | 10.97 fF | 12.20 fF |
+| `sp` | 0.77 fF | 0.59 fF | `sn` | 0.75 fF | 0.59 fF |
+| `tail` | 5.14 fF | 5.27 fF | `ct` | 9.29 fF | 9.79 fF |
+| `clk` | 4.21 fF | 7.66 fF | `clkb` | 7.74 fF | 7.87 fF |
+| `inp`-`d1` | 0.61 fF | 0.37 fF | `inn`-`d2` | 0.71 fF | 0.71 fF |
+| `inp`-`d2` | 0.17 fF | 0.06 fF | `inn`-`d1` | 0.43 fF | 0.30 fF |
 
-The draw moved no net by more than the 0.5 fF allowance of step 6, and it took the energy at `ss_hot` from 294.0 to 301.6 fJ (the sign-off runs on both layouts), mostly on `clk`. With no units the neutraliser terms do not set any count, and the kick at 200 mV rules the row at every count.
+The sixteen switching nets carry 106 fF in all, against 64 fF on the twelve of the mirrored StrongARM. `make wirecap`, which counts every capacitor on a net, holds each pair within 10%: `inp`/`inn` 4.2%, `d1`/`d2` 0.7%, `p1`/`p2` 0.7%, `x1`/`x2` 1.1%, `b1`/`b2` 2.5% and `outp`/`outn` 6.1%. Each drain now couples alike to the nets that move while it integrates: 0.64 fF to `clk` and to `clkb`, 1.74 and 1.65 fF to `tail`, 0.08 fF to `ct`, and 0.28 fF to its own `p` node. The inputs still couple unequally (`inp` 0.37 fF to `d1` and 0.06 fF to `d2`, `inn` 0.71 fF to `d2` and 0.30 fF to `d1`), because each input's track in the quad's channels runs beside another drain track. This moves the kick and not the threshold, since the inputs are held while the drains integrate.
 
 ## Testbenches
 
@@ -125,89 +142,84 @@ A bench that cannot measure stops without printing its figure: a threshold outsi
 
 ## Figures
 
-The extracted figures come from `signoff run signoff/comparator.toml`, on the netlist extracted from the layout with wire resistance and capacitance, before (stacked rows, commit 3f057e0) and after (mirrored halves and the trimmed netlist, commit 8439915). The schematic figures before come from `signoff sim signoff/comparator.toml cmp_decide cmp_kick --schematic` and `cmp_offset --samples 40` at commit 56e4d81, whose netlist is that of 3f057e0 and 8f444aa. The schematic figures after come from the same runs on the netlist of commit 8439915. The offset sigma is over 40 fixed-seed mismatch samples at `tt`, and every other figure is given at `tt` / `ss_hot` / `ff_cold`.
+The extracted figures come from `signoff run signoff/comparator.toml` on the netlist extracted from the layout with wire resistance and capacitance, and the schematic figures from `signoff sim signoff/comparator.toml cmp_decide cmp_kick --schematic` at the three corners and `cmp_offset` at `tt` (40 samples), both on the second cut of issue 18 as committed with this page. The StrongARM's figures come from its sign-off run at commit 8439915 and from the same `signoff sim` runs on its netlist. The offset sigma is over 40 fixed-seed mismatch samples at `tt`, and every other figure is given at `tt` / `ss_hot` / `ff_cold`.
 
-| row | limit | schematic before | schematic after | extracted before | extracted after | state |
+| row | limit | StrongARM, schematic | StrongARM, extracted | second cut, schematic | second cut, extracted | state |
 |---|---|---|---|---|---|---|
-| offset sigma | 5 mV | 3.80 mV | 4.89 mV | 3.65 mV | 3.58 mV | met |
-| decision time at 1 mV | 1000 ns | 8.44 / 8.64 / 8.99 ns | 6.17 / 6.41 / 6.49 ns | 27.88 / 28.12 / 30.72 ns | 12.53 / 12.74 / 13.67 ns | met |
-| energy per decision | 200 fJ | 194.1 / 212.9 / 171.6 fJ | 151.1 / 166.5 / 132.6 fJ | 703.5 / 731.8 / 668.0 fJ | 284.1 / 301.6 / 262.1 fJ | missed |
-| kickback | 1 mV | 7.26 / 7.19 / 7.14 mV | 7.15 / 6.71 / 7.32 mV | 7.90 / 7.77 / 7.67 mV | 8.33 / 7.90 / 8.40 mV | missed |
-| hysteresis | 0.5 mV | 0.0049 mV | 0.0049 mV | 0.078 / 0.044 / 0.083 mV | 0.034 / 0.034 / 0.029 mV | met |
+| offset sigma | 5 mV | 4.89 mV | 3.58 mV | 3.16 mV | 4.48 mV | met |
+| decision time at 1 mV | 1000 ns | 6.17 / 6.41 / 6.49 ns | 12.53 / 12.74 / 13.67 ns | 21.5 / 15.0 / 48.7 ns | 81.9 / 43.7 / 232.2 ns | met |
+| energy per decision | 200 fJ | 151.1 / 166.5 / 132.6 fJ | 284.1 / 301.6 / 262.1 fJ | 139.6 / 145.7 / 132.8 fJ | 351.2 / 350.7 / 358.1 fJ | missed |
+| kickback | 1 mV | 7.15 / 6.71 / 7.32 mV | 8.33 / 7.90 / 8.40 mV | 2.72 / 3.03 / 2.66 mV | 2.88 / 3.22 / 2.75 mV | missed |
+| hysteresis | 0.5 mV | 0.0049 mV | 0.034 / 0.034 / 0.029 mV | 0.0049 mV at `tt` | 0.044 / 0.010 / 0.034 mV | met |
 | wrong decisions | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | met |
-| kick at 1 and 5 mV (no row) | | 1.49 / 1.69 / 1.24 mV | 2.57 / 2.83 / 2.21 mV | 2.33 / 2.52 / 2.05 mV | 3.58 / 3.93 / 3.15 mV | |
-| common-mode kick (no row) | | 19.3 / 21.9 / 16.4 mV | 16.5 / 18.9 / 13.7 mV | 23.8 / 26.6 / 20.5 mV | 19.1 / 21.6 / 16.3 mV | |
-| kick with `inn` stiff (no row) | | 19.3 / 21.9 / 16.4 mV | 16.5 / 18.9 / 13.7 mV | 23.7 / 26.5 / 20.5 mV | 18.2 / 20.7 / 15.4 mV | |
+| kick at 1 and 5 mV (no row) | | 2.57 / 2.83 / 2.21 mV | 3.58 / 3.93 / 3.15 mV | 0.17 / 0.21 / 0.07 mV | 0.66 / 0.80 / 0.53 mV | |
+| common-mode kick (no row) | | 16.5 / 18.9 / 13.7 mV | 19.1 / 21.6 / 16.3 mV | 4.47 / 5.01 / 3.79 mV | 5.08 / 5.63 / 4.32 mV | |
+| kick with `inn` stiff (no row) | | 16.5 / 18.9 / 13.7 mV | 18.2 / 20.7 / 15.4 mV | 4.47 / 5.00 / 3.79 mV | 5.07 / 5.62 / 4.32 mV | |
 
-An earlier version of this page gave 167.3 and 183.9 fJ on the schematic at `tt` and `ss_hot`. Those belonged to the netlist of commit 93e794c (2 neutraliser units, smaller cross-pair drains), and the netlist that was drawn at commit 3f057e0 already missed the row on the schematic (212.9 fJ at `ss_hot`), so the layout was not the only cause of the miss.
+The binding row `quantiser_function` holds at every corner, and the sign-off run of the second cut ended in SIGNOFF PASS. It took 39 min 52 s on 6 cores, 2391 s of it in the spec check.
 
-The sizer predicts an offset sigma of 3.73 mV from its threshold gains, and the 40 extracted samples give 3.58 mV. At 95%, the true sigma lies between 0.82 and 1.28 times a 40-sample estimate, so the two agree. The thresholds of the 40 extracted samples average 0.25 mV. On the schematic the trimmed netlist reads 4.89 mV, because without wire on `d1` and `d2` the 0.15 um resets of the pair drains take a larger threshold gain, and the nfet model scales their mismatch by 4.1. The sizer's runs and the row carry the wiring, but a layout with much less wire would bring that term back, so the resets' length must be chosen again with the next floorplan. The decision takes twice as long as on the schematic, against four times in the stacked rows. Without the neutraliser units the kick at 1 and 5 mV rose from about 2.3 to 3.6 mV, which no row holds.
+The sizer predicts an offset sigma of 3.74 mV, the schematic's 40 samples give 3.16 mV and the extracted ones 4.48 mV. At 95%, the true sigma lies between 0.82 and 1.28 times a 40-sample estimate, so the extracted estimate puts it between 3.67 and 5.73 mV, and the prediction sits at the low edge of that band. The extracted thresholds average -1.74 mV, a systematic offset that the schematic (0 mV) does not have and that the sizer's runs with the stored wiring (-0.21 mV at `tt`) do not show either, because they put each net's wire to `vss` and leave out its coupling to the nets that move while the drains integrate. The second cut decides 5 to 17 times slower than the StrongARM, because the drains rise only as fast as the tail capacitor's charge allows, and 3.8 times slower after extraction than on the schematic, because the drains carry 6 fF of wire each.
 
 ## Energy
 
-The energy row is missed by half on the extracted netlist. The trimmed netlist alone draws 166.5 fJ at `ss_hot`, and the 64 fF of wire on the twelve switching nets adds 135 fJ, about 2.1 fJ a fF. The row leaves about 31 fJ for wire, or 1.3 fF a net, against the 4.9 fF a net that the mirrored block carries. The sizer's estimate holds: step 6 gives 305.3 fJ at `ss_hot` with the stored wiring of commit 1008d20, and the sign-off run at commit 8439915 gives 301.6 fJ.
+The energy row is missed on the extracted netlist by 75%, more than the StrongARM missed it. The second cut's netlist alone draws 139.6 fJ at `tt`, 11.5 fJ less than the trimmed StrongARM, and every drain charges only to the falling tail. But the second cut has sixteen switching nets against twelve, a clock inverter in each half, and a block 41 um wide against 29 um, and its wire (106 fF in all) costs about 2 fJ a fF. The rail-to-rail nets carry most of it: `x1` and `x2` 12.4 and 12.5 fF, `outp` and `outn` 11.5 and 12.2 fF, `clk` and `clkb` 7.7 and 7.9 fF, and step 5 prices 0.5 fF on each pair of them at 1.5 to 3.2 fJ. The row leaves about 60 fJ for wire, or 0.4 fF a net, which the channel router cannot give, because each net runs as a met2 track in a channel whose height is set by up to 16 tracks and its met1 drops cross that height.
 
-These layouts were drawn and extracted, and `cmp_decide` was run at `ss_hot`.
+These attempts were recorded. The second cut's attempts run the project's benches on the sized netlist with the stored wiring (`studies/comparator_stage/study.py`, its figures in `studies/comparator_stage/attempts.txt`), and their offset is predicted from the threshold gains of M1 and M7 as the sizer does.
 
-| layout | wire on the switching nets | energy at `ss_hot` | run |
-|---|---|---|---|
-| stacked member rows, each in its own ring, every net to a trunk channel, 8 units | 15 to 31 fF a net | 731.8 fJ | `signoff run` at commit 3f057e0 |
-| mirrored halves with the trimmed netlist, tracks between every row, each device's gates above it | 86 fF in all (0.5 to 12.3 fF a net) | not run | `signoff extract` on the working copy before commit 1008d20 |
-| mirrored halves, PMOS over NMOS columns with li gate straps, the resets between the cross pair and the buffer | 61 fF in all | 305.3 fJ | `signoff sim ... cmp_decide` on the working copy before commit 1008d20 |
-| the same with the resets on the axis and the buffer outermost | 64 fF in all | 294.0 fJ | `signoff run` on the working copy before commit 8439915 |
-| the same with each pair's tracks side by side | 64 fF in all | 301.6 fJ | `signoff run` at commit 8439915 |
+| attempt | offset (predicted) | decision time | energy | kick | hysteresis | wrong decisions |
+|---|---|---|---|---|---|---|
+| the StrongARM, mirrored halves, extracted (commit 8439915) | 3.58 mV (40 samples) | 12.5 / 12.7 / 13.7 ns | 284.1 / 301.6 / 262.1 fJ | 8.33 / 7.90 / 8.40 mV | 0.034 / 0.034 / 0.029 mV | 0 / 0 / 0 |
+| second cut as sized, stored wiring | 3.74 mV | 114.3 / 64.0 / 379.9 ns | 342.6 / 349.2 / 349.2 fJ | 2.79 / 2.93 / 2.73 mV | 0 / 0 / 0 mV | 0 / 0 / 0 |
+| without the presets of `p1` and `p2` (MR5, MR6) | 3.79 mV | 108.2 / 61.5 / 349.1 ns | 328.6 / 336.0 / 332.8 fJ | 2.79 / 2.94 / 2.72 mV | 0.22 / 0 / 0.38 mV | 0 / 0 / 0 |
+| buffer PMOS and latch devices 0.15 um long | 3.74 mV | 109.2 / 60.6 / 360.6 ns | 394.7 / 365.1 / 642.3 fJ | 2.79 / 2.93 / 2.73 mV | 0 / 0 / 0 mV | 0 / 0 / 0 |
+| 3 to 5 tail units a side (step 6) | | 128.8 to 39.0 ns at the slowest corner | 345.8 to 369.3 fJ at `ss_hot` | 4.12 to 5.53 mV at ff 85 C | | 0 |
 
-The side-by-side tracks cost 7.6 fJ, mostly on `clk`, but the layout before them held `x1` and `x2` only 9.6% apart, next to the 10% that `make wirecap` allows, and showed 0.117 mV of hysteresis, against 0.034 mV after. Moving the columns changed the energy by under 4%, because every net still runs in channels whose height is set by 3 to 8 tracks, and its met1 drops and met3 risers cross that height. The latch outputs cross the whole block, because each half's NAND gate takes the other half's output, and `x1` and `x2` cross the axis to the other half's cross pair. Meeting 1.3 fF a net needs the pair drains to stop charging to `vdd` on every decision, and the next revision changes the first stage to one whose integration stops by itself (issue 18). Until then the row stays on `signoff/pending` as `unmet:energy` with the best figure.
+Dropping the `p` presets saves 13 fJ and lets the stored state move the threshold by 0.38 mV at `ff_cold`, near the 0.5 mV row. Short latch devices leak through the half period. Neither reaches 200 fJ, and the first drawn floorplans of the second cut (column orders and pairings, in "Layout") moved the rail-to-rail wire by under 10%. Meeting the row needs a floorplan whose nets run as local straps between abutted devices rather than as channel tracks, which the present generator does not draw. The row stays on `signoff/pending` as `unmet:energy` with the StrongARM's 301.6 fJ as the best figure.
 
 ## Kickback
 
-The row holds the kick to 1 mV at every overdrive from 1 to 200 mV, and the 200 mV overdrive sets it. At 0.5 V the pair is in weak inversion during reset and in strong inversion at the end of a decision, and at 200 mV the two halves end the decision far apart. The kick grows as about 0.03 times the overdrive. To meet 1 mV at 200 mV, the gate capacitance that switches would have to stay under about 5 fF, against about 36 fF of gate oxide in a pair sized for 4 mV. Neutralisers match the pair for small inputs, and at 200 mV they barely move the kick (8.10 mV at 0 units, 7.91 mV at 8 in step 5). These attempts were recorded.
+The row holds the kick to 1 mV at every overdrive from 1 to 200 mV, and the 200 mV overdrive sets it. The second cut took the worst kick from 8.40 to 3.22 mV after extraction, the kick at 1 and 5 mV from 3.93 to 0.80 mV, and the common-mode kick from 21.6 to 5.6 mV, because the drains no longer swing rail to rail and the latch never pulls them. What remains has two parts. When MT joins the full tail capacitor to the tail, which floats through reset, the tail jumps by about 0.5 V and couples through the gate of the pair device that conducts. Later the winning drain reaches the tail and its device leaves saturation, so its gate-to-drain capacitance grows. A tail capacitor of 2 units a side is the least kick that step 6 finds, and more units give more kick (3.12 to 5.53 mV at ff 85 C).
 
-| attempt | kick at 1 / 200 mV, worst corner | other rows | outcome |
-|---|---|---|---|
-| neutraliser units of 0.42/0.15 um, 0 to 16 a side (sizer runs on an earlier sizing with a 1/1.2 um pair, before commit e373401) | 2.7 to 0.94 / 6.66 to 6.81 mV | 14 units cut the kick at 1 and 5 mV to 0.94 mV but raised the energy at `ss_hot` to 223.5 fJ | the row is missed at every count |
-| switches between the pair's drains and the latch, pair sources on `vdd` (study netlist) | 0.52 / 0.47 mV | offset 152 mV over 8 samples, because the pair never integrates | offset row lost |
-| double tail: an NMOS first stage with a clocked tail and precharged drains, and a small PMOS StrongARM behind it (study netlist) | 0.04 / 0.77 mV | offset 5.85 mV over 16 samples, decision 170 ns at ff -40 C, energy at most 194 fJ | offset row lost; a larger first stage raised the 200 mV kick over 1 mV |
+| attempt, on the sized netlist with the stored wiring | offset (predicted) | decision time | energy | kick | hysteresis | wrong decisions |
+|---|---|---|---|---|---|---|
+| 2 neutraliser units of 0.42/0.15 um a side | 3.74 mV | 144.4 / 78.5 / 500.7 ns | 351.4 / 353.2 / 367.9 fJ | 2.79 / 2.79 / 2.73 mV | 0 / 0 / 0 mV | 0 / 0 / 0 |
+| tail switch 2 um long | 3.74 mV | 250.8 / 129.3 / 982.1 ns | 376.1 / 368.5 / 422.7 fJ | 2.68 / 2.76 / 2.37 mV | 0 / 0 / 0 mV | 0 / 0 / 0 |
+| the pair's bulk on `tail` | 3.74 mV | 105.5 / 52.8 / 271.2 ns | 344.4 / 348.7 / 334.0 fJ | 2.59 / 2.94 / 2.10 mV | 0 / 0 / 0 mV | 0 / 0 / 0 |
 
-The two study netlists were simulated at the three corners with the same definitions as `cmp_kick` and `cmp_decide`, outside the project, and are not part of it. A first stage that isolates the latch from the pair is the structural way to the kick row, and it goes through its own design review (issue 18). Until then the row is listed on `signoff/pending` as `unmet:kickback` with its best figure.
+The neutraliser units cut only the kick at small overdrive. The long tail switch slows the surge and brings the decision at `ff_cold` to 982 ns, at the edge of its row. The bulk on the tail lowers the kick at `ff_cold` and doubles the common-mode kick (7.8 mV at `ss_hot`), and the review found that it loses the threshold at 0.7 V of common mode (finding 125). A first study netlist with the tail reset to `vss` in reset gave 1.84 / 2.11 / 1.35 mV but decided in 1375 ns at `tt` and lost the threshold at `ff_cold`. None meets 1 mV, and the row stays on `signoff/pending` as `unmet:kickback` with 3.22 mV.
 
-With `inn` held stiff, the common-mode kick on `inp` arrives before the latch settles. In the study a decision at 1 mV of one polarity came out wrong at every corner, for the first cut and for every StrongARM attempt. The modulator must therefore not hold its reference side stiff, or must judge its decisions with its own kick in place.
+With `inn` held stiff, the kick on `inp` is 5.6 mV at worst after extraction, against 20.7 mV for the StrongARM.
 
 ## For the modulator
 
-The comparator's rows hold both inputs alike. The modulator will drive them otherwise, and these cases, run on the schematic, must be judged by its own benches.
+The comparator's rows hold both inputs alike. The modulator will drive them otherwise, and must judge these cases by its own benches.
 
 | case | effect |
 |---|---|
-| `inp` held by 1 pF through 100 kOhm, `inn` on an ideal source | threshold -4.86, -5.26 and -4.28 mV at `tt`, ss 85 C and ff -40 C (-2.44 mV with 2 pF) |
-| `inn` held stiff, as a reference would be | a decision at 1 mV of one polarity came out wrong at every corner in the study |
-| integrator at 0.3 to 0.4 V from the threshold | kick 12.1 mV at 400 mV and 21.6 mV at 800 mV at `tt`, beyond the bench's 200 mV |
-| input common mode from 0.3 to 0.7 V | energy 197.7 fJ at 0.3 V and 159.1 fJ at 0.7 V at ss 85 C, against 172.4 fJ at 0.5 V |
+| input common mode | the sizer's step 7 gives 145.9 ns at 0.4 V and 1104 ns at 0.6 V at `ff_cold` with the stored wiring; above about 0.6 V the first stage runs out of headroom (finding 125) |
+| clock edges | the clock inverters draw more energy with slower edges (208.8 fJ at ss 85 C with 20 ns edges against 165.0 fJ with 1 ns in the review's study netlist) |
+| `inn` held stiff, as a reference would be | kick on `inp` 5.6 mV at `ss_hot` after extraction |
+| systematic threshold | -1.74 mV on average over the extracted samples, from the coupling of the drains to the switching nets |
 
-These figures come from the review of the sizing at commit e373401 and were not run again on the present one.
+The StrongARM's cases of the earlier review (a 1 pF source through 100 kOhm, an integrator 0.3 to 0.4 V from the threshold) were not run again on the second cut.
 
 ## Views
 
 `make comparator-cells` writes the LEF abstract `lef/comparator.lef` from the block's GDS, with `clk`, `inp` and `inn` as inputs and `outp` and `outn` as outputs, and signoff's `lef` check holds it to the layout. `make datasheet` writes `doc/datasheets/comparator.md` from the sign-off run's `spec/values.csv`.
 
-`kimta comparator-va` writes a behavioural Verilog-A model of the block (`build/comparator/comparator.va`) for the modulator's top-level simulation. It takes its hysteresis and decision delay from the sign-off figures at `tt` (0.034 mV and 12.5 ns in the run at commit 8439915). Its threshold is 0, because the offset row is a sigma over samples and the nominal block is symmetric. The model samples the inputs as the clock falls through half the supply, passes the decision on after the delay, and holds it through the reset phase, with outputs between `vss` and `vdd`. It draws no supply current, so it models no energy. `tests/test_comparator_va.py` compiles it with OpenVAF and runs `cmp_offset` and `cmp_decide` on it and on `cells/comparator.spice` at `tt`: the thresholds agree within 0.2 mV and the decision times within 10%, with the model's delay taken from a figure file and not from the transistor run.
+`kimta comparator-va` writes a behavioural Verilog-A model of the block (`build/comparator/comparator.va`) for the modulator's top-level simulation. It takes its hysteresis and decision delay from the sign-off figures at `tt` (0.044 mV and 81.9 ns in the sign-off run of the second cut). Its threshold is 0, because the offset row is a sigma over samples. The model samples the inputs as the clock falls through half the supply, passes the decision on after the delay, and holds it through the reset phase, with outputs between `vss` and `vdd`. It draws no supply current, so it models no energy. `tests/test_comparator_va.py` compiles it with OpenVAF and runs `cmp_offset` and `cmp_decide` on it and on `cells/comparator.spice` at `tt`: the thresholds agree within 0.2 mV and the decision times within 10%, with the model's delay taken from a figure file (the schematic's 21.5 ns) and not from the transistor run.
 
 ## Crossings
 
-`make comparator-crossings` runs `cmp_kick`, the shortest bench, and `cmp_decide`, which alone measures decision time, energy and wrong decisions, on the extracted netlist at the three corners and the crossings of the specification's ranges (`signoff/comparator_crossings.toml`). The comparator holds no passive device, so its extracted wiring is its only passive part, and signoff passes the extracted R and C through unchanged at every corner. The crossings with the passives skewed therefore repeat `ss_hot` and `ff_cold`.
+`make comparator-crossings` runs `cmp_kick` and `cmp_decide` on the extracted netlist at the three corners and the crossings of the specification's ranges (`signoff/comparator_crossings.toml`). It was last run at commit 3f057e0 on the stacked StrongARM, and it was not run on the second cut. The slowest crossing then was ss -40 C, and the second cut's decision at `ff_cold` (232 ns after extraction) and at 0.6 V of common mode (1104 ns in the sizer's run) suggest that ss -40 C and ff 85 C at 1.62 V must be run before the modulator relies on the 1 us row there.
 
-| corner | decision time | energy | kickback | wrong decisions |
-|---|---|---|---|---|
-| `tt` | 27.88 ns | 703.5 fJ | 7.90 mV | 0 |
-| `ss_hot` | 28.12 ns | 731.8 fJ | 7.77 mV | 0 |
-| `ff_cold` | 30.72 ns | 668.0 fJ | 7.67 mV | 0 |
-| ss -40 C (`ss_cold`) | 42.68 ns | 662.9 fJ | 7.47 mV | 0 |
-| ff 85 C at 1.62 V (`ff_hot_low_supply`) | 32.66 ns | 584.0 fJ | 7.14 mV | 0 |
-| ss 85 C, passives low (`ss_hot_passives_low`) | 28.12 ns | 731.8 fJ | 7.77 mV | 0 |
-| ff -40 C, passives high (`ff_cold_passives_high`) | 30.72 ns | 668.0 fJ | 7.67 mV | 0 |
 
-These come from one `make comparator-crossings` run at commit 3f057e0, on the stacked rows, which took 24 min 29 s beside other runs. They were not run again on the mirrored block of commit 8439915. No crossing stops the comparator or makes a wrong decision. The slowest decision, 42.7 ns at ss -40 C, is far inside its row. The crossings miss the energy and kickback rows as the three corners do, and by less, so they add no row to `signoff/pending`. On the schematic (`signoff sim ... --schematic` on a working copy of commit b36ce1f, before the layout), the crossings gave 145.6 fJ at ss -40 C and 136.0 fJ at ff 85 C with 1.62 V, and a kick of 6.5 to 7.2 mV.
+## The StrongARM, a recorded attempt
+
+The first cut was a StrongARM latch with a PMOS input pair (issues 9 to 17). A high clock pulled both pair drains and both regeneration nodes to `vss` through four NMOS resets. On the falling edge a PMOS tail on `clk` turned on, the PMOS cross pair (sources on `d1` and `d2`) passed the faster drain to its `x` node, and the NMOS cross pair regenerated. One inverter buffered each `x` node into a NAND SR latch. Its last sizing (commit 8854598) had the same pair (4 fingers of 1/1.3 um a side), a 0.42/0.5 um tail, cross pairs of 2 fingers of 0.5/0.5 um, 0.42/0.15 um resets and no neutraliser units. It was drawn as mirrored halves of 28.66 x 18.94 um with 64 fF of wire on its twelve switching nets, and signed off at commit 8439915.
+
+In the StrongARM both pair drains charged to `vdd` on every decision, and at the end of a 200 mV decision they sat 1.8 V apart while the pair was in triode, which set its kick of about 0.03 times the overdrive. Neutraliser units matched the pair for small inputs and barely moved the kick at 200 mV (8.10 mV at 0 units, 7.91 mV at 8 in the sizer's runs at commit 8854598). Two study netlists (switches between the drains and the latch, and a double tail) met the kick row only by losing the offset row (152 mV over 8 samples, and 5.85 mV over 16). Its figures stand beside the second cut's in "Figures".
 
 ## Open items
 
-The specification's binding row `quantiser_function` holds every trial decision of `cmp_decide` right, so signoff's `spec` check judges this block, and the sign-off run at commit 8439915 ended in SIGNOFF PASS. The other rows are stretch rows, which signoff prints and does not gate on. The energy and kickback rows are missed and listed on `signoff/pending` with their best figures.
+The specification's binding row `quantiser_function` holds every trial decision right, so signoff's `spec` check judges this block, and the sign-off run of the second cut ended in SIGNOFF PASS. The other rows are stretch rows, which signoff prints and does not gate on. The energy and kickback rows are missed and listed on `signoff/pending` with their best figures.
