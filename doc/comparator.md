@@ -142,19 +142,19 @@ A bench that cannot measure stops without printing its figure: a threshold outsi
 
 ## Figures
 
-The extracted figures come from `signoff run signoff/comparator.toml` on the netlist extracted from the layout with wire resistance and capacitance, and the schematic figures from `signoff sim signoff/comparator.toml cmp_decide cmp_kick --schematic` at the three corners and `cmp_offset` at `tt` (40 samples), both on the second cut of issue 18 as committed with this page. The StrongARM's figures come from its sign-off run at commit 8439915 and from the same `signoff sim` runs on its netlist. The offset sigma is over 40 fixed-seed mismatch samples at `tt`, and every other figure is given at `tt` / `ss_hot` / `ff_cold`.
+The extracted figures come from `signoff run signoff/comparator.toml` on the netlist extracted from the layout with wire resistance and capacitance, and the schematic figures from `signoff sim signoff/comparator.toml cmp_decide cmp_kick --schematic` at the three corners and `cmp_offset` at `tt` (40 samples), both on the second cut of issue 18 as committed with this page. The StrongARM's figures come from its sign-off run at commit 8439915 and from the same `signoff sim` runs on its netlist. The offset sigma is over 40 fixed-seed mismatch samples at `tt`, and every other figure is given at `tt` / `ss_hot` / `ff_cold`. The limits are those of `signoff/comparator.limits.toml`.
 
-| row | limit | StrongARM, schematic | StrongARM, extracted | second cut, schematic | second cut, extracted | state |
-|---|---|---|---|---|---|---|
-| offset sigma | 5 mV | 4.89 mV | 3.58 mV | 3.16 mV | 4.48 mV | met |
-| decision time at 1 mV | 1000 ns | 6.17 / 6.41 / 6.49 ns | 12.53 / 12.74 / 13.67 ns | 21.5 / 15.0 / 48.7 ns | 81.9 / 43.7 / 232.2 ns | met |
-| energy per decision | 200 fJ | 151.1 / 166.5 / 132.6 fJ | 284.1 / 301.6 / 262.1 fJ | 139.6 / 145.7 / 132.8 fJ | 351.2 / 350.7 / 358.1 fJ | missed |
-| kickback | 1 mV | 7.15 / 6.71 / 7.32 mV | 8.33 / 7.90 / 8.40 mV | 2.72 / 3.03 / 2.66 mV | 2.88 / 3.22 / 2.75 mV | missed |
-| hysteresis | 0.5 mV | 0.0049 mV | 0.034 / 0.034 / 0.029 mV | 0.0049 mV at `tt` | 0.044 / 0.010 / 0.034 mV | met |
-| wrong decisions | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | met |
-| kick at 1 and 5 mV (no row) | | 2.57 / 2.83 / 2.21 mV | 3.58 / 3.93 / 3.15 mV | 0.17 / 0.21 / 0.07 mV | 0.66 / 0.80 / 0.53 mV | |
-| common-mode kick (no row) | | 16.5 / 18.9 / 13.7 mV | 19.1 / 21.6 / 16.3 mV | 4.47 / 5.01 / 3.79 mV | 5.08 / 5.63 / 4.32 mV | |
-| kick with `inn` stiff (no row) | | 16.5 / 18.9 / 13.7 mV | 18.2 / 20.7 / 15.4 mV | 4.47 / 5.00 / 3.79 mV | 5.07 / 5.62 / 4.32 mV | |
+| row | StrongARM, schematic | StrongARM, extracted | second cut, schematic | second cut, extracted | state |
+|---|---|---|---|---|---|
+| offset sigma | 4.89 mV | 3.58 mV | 3.16 mV | 4.48 mV | met |
+| decision time at 1 mV | 6.17 / 6.41 / 6.49 ns | 12.53 / 12.74 / 13.67 ns | 21.5 / 15.0 / 48.7 ns | 81.9 / 43.7 / 232.2 ns | met |
+| energy per decision | 151.1 / 166.5 / 132.6 fJ | 284.1 / 301.6 / 262.1 fJ | 139.6 / 145.7 / 132.8 fJ | 351.2 / 350.7 / 358.1 fJ | missed |
+| kickback | 7.15 / 6.71 / 7.32 mV | 8.33 / 7.90 / 8.40 mV | 2.72 / 3.03 / 2.66 mV | 2.88 / 3.22 / 2.75 mV | missed |
+| hysteresis | 0.0049 mV | 0.034 / 0.034 / 0.029 mV | 0.0049 mV at `tt` | 0.044 / 0.010 / 0.034 mV | met |
+| wrong decisions | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | met |
+| kick at 1 and 5 mV (no row) | 2.57 / 2.83 / 2.21 mV | 3.58 / 3.93 / 3.15 mV | 0.17 / 0.21 / 0.07 mV | 0.66 / 0.80 / 0.53 mV | |
+| common-mode kick (no row) | 16.5 / 18.9 / 13.7 mV | 19.1 / 21.6 / 16.3 mV | 4.47 / 5.01 / 3.79 mV | 5.08 / 5.63 / 4.32 mV | |
+| kick with `inn` stiff (no row) | 16.5 / 18.9 / 13.7 mV | 18.2 / 20.7 / 15.4 mV | 4.47 / 5.00 / 3.79 mV | 5.07 / 5.62 / 4.32 mV | |
 
 The binding row `quantiser_function` holds at every corner, and the sign-off run of the second cut ended in SIGNOFF PASS. It took 39 min 52 s on 6 cores, 2391 s of it in the spec check.
 
