@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 DESIGN := designs/opamp.toml
 CELLS := opamp_pair opamp_load opamp_cc opamp
 
-.PHONY: all venv tables update-tables plots opamp comparator preamp preamp-crossings cells comparator-cells inspect wirecap comparator-va test \
+.PHONY: all venv tables update-tables plots opamp comparator preamp preamp-crossings cells comparator-cells preamp-cells inspect wirecap comparator-va test \
 	signoff datasheet mc500 crossings ranges attempts comparator-crossings clean
 
 all: cells
@@ -55,14 +55,28 @@ build/comparator/sizing.json:
 comparator-cells: $(VENV)/stamp build/comparator/sizing.json
 	$(VPY) -m kimta.cli cells --design designs/comparator.toml --sizing build/comparator/sizing.json --out build comparator
 
-inspect: cells comparator-cells
+# Draw the preamplifier and its op-amp from the sizings that make preamp wrote,
+# sizing first only when there is none
+build/preamp/sizing.json:
+	$(MAKE) preamp
+
+preamp-cells: $(VENV)/stamp build/preamp/sizing.json
+	$(VPY) -m kimta.cli cells --design designs/preamp_opamp.toml --sizing build/preamp_opamp/sizing.json \
+	  --out build preamp_opamp
+	$(VPY) -m kimta.cli cells --design designs/preamp.toml --sizing build/preamp/sizing.json --out build preamp
+
+inspect: cells comparator-cells preamp-cells
 	$(VPY) -m kimta.cli inspect --design $(DESIGN) --sizing build/opamp/sizing.json --out build
 	$(VPY) -m kimta.cli inspect --design designs/comparator.toml --sizing build/comparator/sizing.json --out build
+	$(VPY) -m kimta.cli inspect --design designs/preamp.toml --sizing build/preamp/sizing.json --out build preamp
 
-# Hold the wire capacitance of each differential pair in signoff's extraction
+# Hold the wire capacitance of each differential pair in signoff's extraction,
+# and print the preamplifier's high-impedance nodes against every other net
 wirecap: $(VENV)/stamp
 	$(VPY) -m kimta.cli wirecap --netlist build/signoff/opamp/netlists/opamp.spice --design $(DESIGN) --cell opamp
 	$(VPY) -m kimta.cli wirecap --netlist build/signoff/comparator/netlists/comparator.spice --design designs/comparator.toml --cell comparator
+	$(VPY) -m kimta.cli wirecap --netlist build/signoff/preamp/netlists/preamp.spice --design designs/preamp.toml \
+	  --cell preamp --net sum --net mid
 
 test: $(VENV)/stamp
 	$(VPY) -m pytest -v
@@ -78,10 +92,11 @@ signoff: comparator preamp inspect tables
 comparator-va: $(VENV)/stamp
 	$(VPY) -m kimta.cli comparator-va --values build/signoff/comparator/spec/values.csv --out build/comparator/comparator.va
 
-# Write both datasheets from the last sign-off runs
+# Write every datasheet from the last sign-off runs
 datasheet: $(VENV)/stamp
 	$(VPY) -m kimta.cli datasheet --block opamp
 	$(VPY) -m kimta.cli datasheet --block comparator
+	$(VPY) -m kimta.cli datasheet --block preamp
 
 # Outside CI: 500 mismatch samples of the offset bench on the extracted netlist
 mc500: cells

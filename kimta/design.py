@@ -58,7 +58,7 @@ class Cell:
     balance: dict = field(default_factory=dict)   # extra dummy wire of a block's net, um
     islands: bool = False                         # every finger of the row an island of its own
     heads: bool = False                           # every gate contacted above the row, every strip below
-    floorplan: str = ""                           # "mirror": two halves about a vertical axis, no members
+    floorplan: str = ""                           # "mirror": two halves about a vertical axis; "preamp"
     quad: list = field(default_factory=list)      # the two devices of the cross-quad on the axis
     quad_rows: list = field(default_factory=list) # finger order of the quad's two rows, A and B
     rows: list = field(default_factory=list)      # rows below the quad, each the left half from the axis out
@@ -269,7 +269,7 @@ def _names(value, where, key):
 def _mirror(cell, table, devices, where):
     """Read and check the floorplan of two mirrored halves."""
     if cell.floorplan != "mirror":
-        raise DesignError(f"{where}: floorplan '{cell.floorplan}' is not one that kimta draws (mirror)")
+        raise DesignError(f"{where}: floorplan '{cell.floorplan}' is not one that kimta draws (mirror, preamp)")
     if cell.members or cell.devices:
         raise DesignError(f"{where}: a mirror floorplan names its devices in quad, rows and centre, not members")
     cell.quad = _names(table.get("quad", []), where, "quad")
@@ -329,7 +329,7 @@ def _cell(name, table, devices, capacitors):
                 _buses(table.get("buses", {}), where), list(table.get("shielded", [])),
                 _balance(table.get("balance", {}), where), _flag(table, "islands", where),
                 _flag(table, "heads", where), str(table.get("floorplan", "")))
-    if cell.floorplan:
+    if cell.floorplan and cell.floorplan != "preamp":
         _mirror(cell, table, devices, where)
     for device in cell.devices:
         if device not in devices:

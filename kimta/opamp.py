@@ -38,9 +38,6 @@ WIRED_NODES = ("n1", "out1", "out")
 # Nodes that a cascode gate may sit on, as a level in the follower
 CASCODE_GATES = ("inp", "inn", "vss")
 
-# Kit model of the n-well against the substrate
-WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
-
 # Most fingers that step 9 may give M9 or a cascode
 MOST_FINGERS = 64
 
@@ -755,24 +752,6 @@ def junctions(sized):
     return shares
 
 
-def well_area(sized):
-    """Area (um2) and perimeter (um) of the n-well under the PMOS fingers, an estimate until the layout.
-
-    Each finger counts its gate and one contacted strip, grown by the well's
-    enclosure of diffusion on every side.
-    """
-    enclosure = tech.rule("difftap.8")
-    area = perimeter = 0.0
-    for mos in sized.devices.values():
-        if mos.polarity != "p":
-            continue
-        count = mos.series if mos.series > 1 else mos.fingers
-        width, length = mos.w + 2 * enclosure, mos.l + STRIP + 2 * enclosure
-        area += count * width * length
-        perimeter += count * 2 * (width + length)
-    return area, perimeter
-
-
 def opamp_lines(sized):
     cell = top_cell(sized)
     lines = [f".subckt {cell.name} {' '.join(PORTS)}"]
@@ -797,11 +776,6 @@ def opamp_lines(sized):
             lines[-len(row.dummy_diffusion):] = [line + " " + netlist.junction_text(first.w, 0.5, 0.5)
                                                  for line in lines[-len(row.dummy_diffusion):]]
     lines.append(netlist.capacitor_line(sized.capacitors["Cc"]))
-
-    # n-well of the PMOS devices against the substrate
-    if sized.junctions:
-        area, perimeter = well_area(sized)
-        lines.append(f"XDW vss vdd {WELL_DIODE} area={area:.6g} perim={perimeter:.6g}")
     lines.append(".ends")
     return lines
 

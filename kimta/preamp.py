@@ -160,14 +160,14 @@ def selected_units(levels, arrays):
 def shares(sized, arrays):
     """(drain, source) diffusion shares of every finger as it will be drawn.
 
-    Each array's two switches share the plate strip, the pseudo-resistor's two
-    devices share mid, the replica's fingers pair on shared drains, and the
+    Each switch and each inverter device is an island of its own, the
+    pseudo-resistor's two devices share mid, the replica's fingers pair on shared drains, and the
     feed's series fingers share each inner strip.
     """
     found = {"MP1": [(1.0, 0.5)], "MP2": [(0.5, 1.0)]}
     for array in arrays:
-        found[array.select] = [(0.5, 1.0)]
-        found[array.park] = [(0.5, 1.0)]
+        found[array.select] = [(1.0, 1.0)]
+        found[array.park] = [(1.0, 1.0)]
         for name in array.inverter:
             found[name] = [(1.0, 1.0)]
     for replica, feed in REPLICAS.items():
@@ -197,10 +197,6 @@ def preamp_lines(sized, arrays, opamp_cell):
                              + netlist.junction_text(mos.w, *junctions[name][index]))
             continue
         lines += netlist.mos_lines(name, mos, mos.drain, mos.gate, mos.source, mos.bulk, junctions[name])
-
-    # n-well of the PMOS devices against the substrate
-    area, perimeter = opamp.well_area(sized)
-    lines.append(f"XDW vss vdd {opamp.WELL_DIODE} area={area:.6g} perim={perimeter:.6g}")
     lines.append(".ends")
     return lines
 

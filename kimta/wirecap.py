@@ -154,6 +154,22 @@ def between(caps, first, second):
                if {net_of(one), net_of(two)} == {first, second})
 
 
+def couplings(caps, net):
+    """Capacitance in fF from net to every other net of a read netlist, largest first."""
+    if net not in caps:
+        raise WireCapError(f"{caps.path}: no net {net}")
+    found = {}
+    for one, two, farads in caps.capacitors:
+        first, second = net_of(one), net_of(two)
+        if net not in (first, second) or first == second:
+            continue
+        other = second if first == net else first
+        found[other] = found.get(other, 0.0) + farads * 1e15
+    if not found:
+        raise WireCapError(f"{caps.path}: net {net} has no capacitance to any other net; nothing was extracted")
+    return dict(sorted(found.items(), key=lambda item: (-item[1], item[0])))
+
+
 def wiring_terms(caps, nodes, inputs, drains):
     """The comparator's stored wiring: each node's wire capacitance less its share
     to the inputs, and each input's capacitance to each drain, in fF."""

@@ -12,8 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "preamp.toml"
 LIMITS = ROOT / "signoff" / "preamp.limits.toml"
 CASES = Path(__file__).resolve().parent / "cases"
-KIT_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1",
-               "sky130_fd_pr__model__parasitic__diode_pd2nw"}
+KIT_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"}
 
 
 def _changed(tmp_path, old, new, name="preamp.toml"):
@@ -111,8 +110,9 @@ def test_every_finger_carries_its_junctions():
         for line in fingers:
             for key in ("ad", "as", "pd", "ps"):
                 assert re.search(rf"\b{key}=[0-9.]+", line), f"{cell}: {line} has no {key}"
-        assert any("diode_pd2nw" in line for line in _instances(ROOT / "cells" / f"{cell}.spice", cell))
-        print(f"{cell}: {len(fingers)} fingers with junctions and an n-well diode", flush=True)
+        assert not any("diode_pd2nw" in line for line in _instances(ROOT / "cells" / f"{cell}.spice", cell))
+        print(f"{cell}: {len(fingers)} fingers with junctions, and no n-well diode, which no layout holds",
+              flush=True)
 
 
 def test_capacitors_are_repeated_units():

@@ -150,3 +150,45 @@ def test_the_command_fails_without_pairs_to_check(capsys, cell, message):
     print(out, error)
     assert status == 1
     assert message in error
+
+
+# Coupling of one net to each other net
+
+SUMMING = CASES / "wirecap_summing_node.spice"
+
+
+def test_summing_node_couplings_are_the_hand_sums():
+    found = wirecap.couplings(wirecap.read(SUMMING), "sum")
+    print(f"sum: {found}")
+    assert found == pytest.approx({"vss": 4.0, "vcm": 1.5, "0": 0.75, "out": 0.25})
+    assert list(found) == ["vss", "vcm", "0", "out"]
+
+
+def test_couplings_are_largest_first_whatever_the_line_order(tmp_path):
+    lines = SUMMING.read_text().splitlines()
+    body = lines[2:-1]
+    reordered = tmp_path / "reordered.spice"
+    reordered.write_text("\n".join(lines[:2] + body[::-1] + lines[-1:]) + "\n")
+    first = wirecap.couplings(wirecap.read(SUMMING), "sum")
+    second = wirecap.couplings(wirecap.read(reordered), "sum")
+    print(f"in order: {list(first)}; reversed: {list(second)}")
+    assert list(first) == list(second)
+    assert first == pytest.approx(second)
+
+
+def test_couplings_of_an_unknown_or_lone_net_fail(tmp_path):
+    with pytest.raises(wirecap.WireCapError, match="no net mid"):
+        wirecap.couplings(wirecap.read(SUMMING), "mid")
+    lone = tmp_path / "lone.spice"
+    lone.write_text(".subckt lone a b\nCa a__n0 a__n1 1f\nRb a__n0 b 10\n.ends lone\n")
+    with pytest.raises(wirecap.WireCapError, match="net a has no capacitance to any other net"):
+        wirecap.couplings(wirecap.read(lone), "a")
+
+
+def test_wirecap_command_prints_each_coupling(capsys):
+    cli.main(["wirecap", "--netlist", str(SUMMING), "--design", str(ROOT / "designs" / "preamp.toml"),
+              "--cell", "preamp", "--net", "sum"])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "net sum: 10.50 fF of wire in all" in printed
+    assert "net sum to vss: 4.000 fF" in printed

@@ -2,11 +2,13 @@
 
 import klayout.db as db
 
-from kimta.layout import block, compact, opamp, tech
+from kimta.layout import block, compact, opamp, preamp, tech
 
 
 def draw(layout, design, name):
     cell = design.cells[name]
+    if cell.floorplan == "preamp":
+        return preamp.preamp_cell(layout, design, cell)
     if cell.floorplan == "mirror":
         return compact.mirror_cell(layout, design, cell)
     if cell.members:

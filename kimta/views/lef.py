@@ -9,7 +9,9 @@ from kimta.layout import tech
 LEF_LAYERS = [("li", "li1"), ("met1", "met1"), ("met2", "met2"), ("met3", "met3"), ("met4", "met4")]
 DIRECTIONS = {"inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"), "ibias": ("INPUT", "ANALOG"),
               "clk": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"), "outp": ("OUTPUT", "SIGNAL"),
-              "outn": ("OUTPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
+              "outn": ("OUTPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"),
+              "in": ("INPUT", "SIGNAL"), "vcm": ("INPUT", "ANALOG"), "vpark": ("INPUT", "ANALOG"),
+              "s3": ("INPUT", "SIGNAL"), "s10": ("INPUT", "SIGNAL"), "s30": ("INPUT", "SIGNAL")}
 
 
 class LefError(ValueError):
