@@ -14,13 +14,24 @@ def sized(design_path, sizing_path):
     """The design with a sizer's sizes, or as written when there is no sizing."""
     if not sizing_path:
         return design_file.load(design_path)
-    from kimta import comparator, opamp
+    from kimta import comparator, opamp, preamp
 
     sizing = json.loads(Path(sizing_path).read_text())
-    sizers = {"kimta.opamp": opamp, "kimta.comparator": comparator}
+    sizers = {"kimta.opamp": opamp, "kimta.comparator": comparator, "kimta.preamp": preamp}
     if sizing.get("generator") not in sizers:
         raise design_file.DesignError(f"{sizing_path}: written by {sizing.get('generator')!r}, not a kimta sizer")
-    return sizers[sizing["generator"]].sized_design(sizing, design_path)
+    design = sizers[sizing["generator"]].sized_design(sizing, design_path)
+
+    # the preamplifier draws its own op-amp from that op-amp's sizing, beside its own
+    if sizing["generator"] == "kimta.preamp":
+        cell = sizing["opamp"]["cell"]
+        opamp_path = Path(sizing_path).parent.parent / cell / "sizing.json"
+        if not opamp_path.is_file():
+            raise design_file.DesignError(f"{sizing_path}: the op-amp's sizing {opamp_path} is not found")
+        design.opamp_design = opamp.sized_design(json.loads(opamp_path.read_text()), sizing["opamp"]["design"])
+        design.opamp_cell = cell
+        design.sizing = sizing
+    return design
 
 
 def build_cells(arguments):
@@ -32,7 +43,14 @@ def build_cells(arguments):
             raise design_file.DesignError(f"{design.path}: no cell {name}")
         # A block's schematic is the sizer's netlist, written apart from its layout
         block = design.cells[name].members or design.cells[name].floorplan
-        if block:
+        if design.cells[name].floorplan == "preamp":
+            # written again from the sizing, so that a change to the finished sizing reaches both views
+            from kimta import preamp
+
+            _, _, arrays = preamp.load_inputs(arguments.design)
+            spice = preamp.write_netlist(design, arrays, out / "cells" / f"{name}.spice",
+                                         Path(arguments.design).name, design.opamp_cell)
+        elif block:
             spice = out / "cells" / f"{name}.spice"
         else:
             spice = netlist.write_cell(design, design.cells[name], out / "cells" / f"{name}.spice")
@@ -58,6 +76,25 @@ def inspect_cells(arguments):
         if name not in design.cells:
             raise design_file.DesignError(f"{design.path}: no cell {name}")
         path = Path(arguments.out) / "gds" / f"{name}.gds"
+
+        # the preamplifier: unit grid, dummy ring, array centroids and counts, pseudo-resistor group, rings
+        if design.cells[name].floorplan == "preamp":
+            from kimta import preamp
+            from kimta.layout import preamp_inspect
+
+            _, inputs, _ = preamp.load_inputs(design.path)
+            arrays = {design.capacitors[array].top: (array, design.capacitors[array].bottom)
+                      for array in inputs["units"]}
+            nets = set(design.cells[name].ports)
+            for mos in design.devices.values():
+                nets |= {mos.drain, mos.gate, mos.source, mos.bulk}
+            found = preamp_inspect.check_preamp_cell(path, name, arrays, nets=nets)
+            for line in found.lines():
+                print(f"cell {name}: {line}", flush=True)
+            preamp_inspect.check_counts(name, found.counts, inputs["units"])
+            print(f"cell {name}: units of every array as the design asks "
+                  f"({', '.join(f'{array} {count}' for array, count in inputs['units'].items())})", flush=True)
+            continue
 
         # a mirrored block: its rings, the quad's centroids and every device against its mirror image
         if design.cells[name].floorplan:
@@ -172,6 +209,15 @@ def run_wirecap(arguments):
         raise design_file.DesignError(f"{design.path}: no cell {arguments.cell}")
     caps = wirecap.read(arguments.netlist)
 
+    # a high-impedance node: its capacitance to each other net
+    if arguments.net:
+        for net in arguments.net:
+            found = wirecap.couplings(caps, net)
+            print(f"net {net}: {caps[net]:.2f} fF of wire in all", flush=True)
+            for other, farads in found.items():
+                print(f"net {net} to {other}: {farads:.3f} fF", flush=True)
+        return
+
     # print every pair before failing on any
     failure = None
     try:
@@ -240,7 +286,7 @@ def main(argv=None):
     items.add_argument("--file", default="signoff/pending")
     items.set_defaults(run=run_pending)
     sheet = commands.add_parser("datasheet", help="write a block's datasheet from signoff's values")
-    sheet.add_argument("--block", choices=["opamp", "comparator"], default="opamp")
+    sheet.add_argument("--block", choices=["opamp", "comparator", "preamp"], default="opamp")
     sheet.add_argument("--values", default=None, help="default build/signoff/BLOCK/spec/values.csv")
     sheet.add_argument("--limits", default=None, help="default signoff/BLOCK.limits.toml")
     sheet.add_argument("--sizing", default=None, help="default build/BLOCK/sizing.json")
@@ -253,6 +299,7 @@ def main(argv=None):
     pairs.add_argument("--netlist", required=True, help="flat netlist extracted by signoff")
     pairs.add_argument("--design", required=True)
     pairs.add_argument("--cell", required=True)
+    pairs.add_argument("--net", action="append", help="print this net's capacitance to every other net instead")
     pairs.set_defaults(run=run_wirecap)
     model = commands.add_parser("comparator-va", help="write the comparator's Verilog-A model from signoff's values")
     model.add_argument("--values", default="build/signoff/comparator/spec/values.csv")

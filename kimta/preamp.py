@@ -359,7 +359,9 @@ def size(design_path, limits_path, out="build"):
     # I0 = UT/R falls as 1/N for N replica fingers, so one run sets N and a second confirms it
     first = 16
     runs = element_runs(first)
-    fingers = max(1, math.floor(first * min(runs[corner]["ceiling"] for corner in HOT) / ceiling_target))
+    # Round down to fours, so that each replica pairs its fingers on shared drains in rows mirrored
+    # about the element; fewer fingers only raise the ceiling
+    fingers = max(4, 4 * math.floor(first * min(runs[corner]["ceiling"] for corner in HOT) / ceiling_target / 4))
     runs = element_runs(fingers)
     for name in REPLICAS:
         devices[name].update(fingers=fingers, step="3")

@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from kimta import cli, comparator
+from kimta import cli, comparator, preamp
 from kimta.views import datasheet
 
 from conftest import CASES, ROOT
@@ -419,3 +419,233 @@ def test_project_rows_join_the_table(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="not found"):
         datasheet.write(values, ROOT / "signoff" / "opamp.limits.toml", CASES / "opamp_sizing.json",
                         tmp_path / "other.md", commit="0000000", ranges=RANGES, project=tmp_path / "absent.toml")
+
+
+PREAMP_LIMITS = ROOT / "signoff" / "preamp.limits.toml"
+PREAMP_SPEC = {row["name"]: row for row in tomllib.loads(PREAMP_LIMITS.read_text())["spec"]}
+PREAMP_ROWS = list(PREAMP_SPEC)
+PREAMP_SIZING = CASES / "preamp_sizing.json"
+
+
+def _preamp_lines():
+    return (CASES / "preamp_values.csv").read_text().splitlines(keepends=True)
+
+
+def _preamp_sheet(tmp_path, values=None, sizing=None):
+    return datasheet.write(values or CASES / "preamp_values.csv", PREAMP_LIMITS, sizing or PREAMP_SIZING,
+                           tmp_path / "preamp.md", date="2026-12-23", commit="0000000", block="preamp",
+                           project=ROOT / "signoff" / "preamp.toml").read_text()
+
+
+def _preamp_wheres(name):
+    """Two places for a row's values: mismatch samples run at tt alone."""
+    return ("tt sample 5", "tt sample 9") if "samples" in PREAMP_SPEC[name] else ("tt", "ss_hot")
+
+
+def _preamp_values(tmp_path, name, chosen):
+    """The case's values with one row's lines replaced by chosen (where, value) pairs."""
+    lines = [line for line in _preamp_lines() if not line.startswith(f"{name},")]
+    lines += [f'{name},"{where}",{value},{PREAMP_SPEC[name]["unit"]},layout\n' for where, value in chosen]
+    return _values(tmp_path, "".join(lines[1:]))
+
+
+def test_preamp_sheet_holds_every_row(tmp_path):
+    text = _preamp_sheet(tmp_path)
+    print(text)
+    assert text.startswith("# Capacitive-feedback preamplifier\n")
+    about = text.split("\n\n")[2]
+    for words in ("capacitive-feedback", "`s3`, `s10` or `s30`", "9.54, 20.00 or 29.54 dB", "MP1 and MP2",
+                  "MR with its sources at `vcm`", "MR2 with its sources at `out`", "MF and MF2",
+                  "own two-stage op-amp (`preamp_opamp`)", "100 nA"):
+        assert words in about, words
+    assert ("`signoff run signoff/preamp.toml` at commit 0000000 on 2026-12-23, on the netlist extracted "
+            "from the layout") in text
+    assert "least and greatest value" in text
+
+    # check the pins in the cell's port order, each with a direction
+    pins = _table(text, "Pins")
+    assert [name.strip("`") for row in pins for name in row[0].split(", ")] == preamp.PORTS
+    assert [row[1] for row in pins] == ["input"] * 4 + ["output", "input", "supply"]
+
+    # check one line for every row of the limits, in their order
+    performance = _table(text, "Performance")
+    print(f"{len(performance)} rows of {len(PREAMP_ROWS)} in the limits")
+    assert [row[0] for row in performance] == [PREAMP_SPEC[name]["about"] for name in PREAMP_ROWS]
+    rows = dict(zip(PREAMP_ROWS, performance))
+    assert rows["gain_30p"][1:] == ["29.24 to 29.84 dB", "29.508 to 29.537 dB", "ss_hot to ff_cold", "met"]
+    assert rows["output_level"][1:] == ["0.4 to 0.6 V", "0.5002 to 0.5161 V", "ff_cold to ss_hot", "met"]
+    assert rows["high_cutoff"][1:] == ["at least 8 kHz", "8.96 kHz", "ss_hot", "met"]
+    assert rows["distortion_100"][3:] == ["ss_hot", "missed, stretch row"]
+    assert rows["low_cutoff_mismatch"][2:] == ["25.9 Hz", "tt sample 2", "met, stretch row"]
+    assert rows["area"][2:] == ["48,216 um2", "the bounding box of preamp", "met, stretch row"]
+    assert "Figures without a row" not in text
+    assert text == (CASES / "preamp_datasheet.md").read_text()
+
+
+def test_preamp_arrays_and_devices_follow_the_sizing(tmp_path):
+    text = _preamp_sheet(tmp_path)
+    sizing = json.loads(PREAMP_SIZING.read_text())
+    devices = text.split("## Devices\n", 1)[1]
+    assert "square MIM units of 22.22 x 22.22 um, 1.001 pF nominal" in devices
+
+    # read the arrays and devices tables
+    tables = [[[cell.strip() for cell in line.strip("|").split(" | ")] for line in block.splitlines()[2:]]
+              for block in devices.split("\n\n") if block.startswith("|")]
+    arrays, listed = tables
+    print(arrays)
+    assert [(row[0], int(row[2])) for row in arrays] == [("CF", 1), ("C3", 3), ("C10", 10), ("C30", 30)]
+    assert [(row[0], row[2]) for row in arrays] == [(name, str(count)) for name, count in
+                                                    sorted(sizing["capacitors"]["units"].items(),
+                                                           key=lambda item: (item[0] != "CF", item[1]))]
+
+    table = {cells[0]: cells[1:] for cells in listed}
+    print(f"{len(table)} devices: {', '.join(table)}")
+    assert sorted(table) == sorted(sizing["devices"])
+    assert list(table)[:6] == ["MP1", "MP2", "MR", "MR2", "MF", "MF2"]
+    for name, (role, fingers, size) in table.items():
+        device = sizing["devices"][name]
+        count = f"{device['series']} in series" if device["series"] > 1 else str(device["fingers"])
+        assert (fingers, size) == (count, f"{device['w']:g}/{device['l']:g}"), name
+    assert table["MR"] == ["replica diode, `vg` to `vcm`", "188", "0.42/10"]
+    assert table["MF2"] == ["feed, `vdd` to `vg2`", "25 in series", "2/4"]
+    assert table["MS30"][0] == "select switch, `p30` to `sum`"
+    assert "`preamp_opamp`" in devices.rsplit("\n\n", 1)[1]
+
+
+@pytest.mark.parametrize("name", PREAMP_ROWS)
+def test_preamp_row_missing_from_values_fails(tmp_path, name):
+    lines = [line for line in _preamp_lines() if not line.startswith(f"{name},")]
+    path = tmp_path / "values.csv"
+    path.write_text("".join(lines))
+    print(f"values without {name}: {len(lines) - 1} lines")
+    with pytest.raises(datasheet.DatasheetError, match=f"row {name} has no value in signoff's values.csv"):
+        _preamp_sheet(tmp_path, values=path)
+    assert not (tmp_path / "preamp.md").exists()
+
+
+@pytest.mark.parametrize("other, generator", [("opamp_sizing.json", "kimta.opamp"),
+                                              ("comparator_sizing.json", "kimta.comparator")])
+def test_preamp_sheet_refuses_another_generator_s_sizing(tmp_path, other, generator):
+    print(f"preamp sheet from {other}")
+    with pytest.raises(datasheet.DatasheetError, match=f"written by '{generator}', not kimta.preamp"):
+        _preamp_sheet(tmp_path, sizing=CASES / other)
+    assert not (tmp_path / "preamp.md").exists()
+
+    # relabel the preamplifier's own sizing
+    sizing = json.loads(PREAMP_SIZING.read_text()) | {"generator": generator}
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    with pytest.raises(datasheet.DatasheetError, match=f"written by '{generator}', not kimta.preamp"):
+        _preamp_sheet(tmp_path, sizing=path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda sizing: sizing["devices"].pop("MR2"), r"the sizing has no devices \['MR2'\]"),
+    (lambda sizing: sizing["devices"].update(MX1=sizing["devices"]["MP1"]),
+     r"the sizing has devices \['MX1'\] that the preamplifier does not have"),
+    (lambda sizing: sizing["devices"]["MR"].pop("fingers"), "device MR has no whole finger count"),
+    (lambda sizing: sizing["capacitors"]["units"].pop("C10"), r"the sizing's arrays \['C3', 'C30', 'CF'\] are not"),
+    (lambda sizing: sizing["capacitors"]["units"].update(C30=2.5), "array C30 has no whole count of units"),
+    (lambda sizing: sizing["capacitors"].update(unit_side_um=0), "no positive unit side"),
+])
+def test_preamp_sizing_garbled_fails(tmp_path, change, message):
+    sizing = json.loads(PREAMP_SIZING.read_text())
+    change(sizing)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    print(f"garbled sizing: expecting {message!r}")
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        _preamp_sheet(tmp_path, sizing=path)
+    assert not (tmp_path / "preamp.md").exists()
+
+
+def _preamp_pair(name):
+    """Two unequal values inside the row's limits, the worse one last."""
+    row = PREAMP_SPEC[name]
+    if "min" in row and "max" in row:
+        low, high = row["min"], row["max"]
+        return low + 0.4 * (high - low), low + 0.6 * (high - low)
+    if "min" in row:
+        return row["min"] * 3, row["min"] * 2
+    return row["max"] * 0.5, row["max"] * 0.8
+
+
+@pytest.mark.parametrize("name", PREAMP_ROWS)
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_preamp_worst_or_range_in_both_orders(tmp_path, name, order):
+    first, second = _preamp_pair(name)
+    pairs = list(zip(_preamp_wheres(name), (first, second)))
+    chosen = [pairs[index] for index in order]
+    path = _preamp_values(tmp_path, name, chosen)
+    row = next(row for row in datasheet.spec_rows(PREAMP_LIMITS, datasheet.read_values(path)) if row["name"] == name)
+    print(f"{name}: {chosen} gives {row['value']} at {row['where']}")
+    if row["bound"] == "range":
+        assert row["value"] == (first, second)
+        assert row["where"] == (pairs[0][0], pairs[1][0])
+    else:
+        assert (row["value"], row["where"]) == (second, pairs[1][0])
+    assert row["met"]
+
+
+@pytest.mark.parametrize("name", [name for name, row in PREAMP_SPEC.items() if "min" in row and "max" in row])
+@pytest.mark.parametrize("side", ["min", "max"])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_preamp_range_row_past_either_limit_is_missed(tmp_path, name, side, order):
+    row = PREAMP_SPEC[name]
+    inside = (row["min"] + row["max"]) / 2
+    past = row["min"] - 0.01 if side == "min" else row["max"] + 0.01
+    pairs = [("tt", inside), ("ff_cold", past)]
+    chosen = [pairs[index] for index in order]
+    path = _preamp_values(tmp_path, name, chosen)
+    text = _preamp_sheet(tmp_path, values=path)
+    line = dict(zip(PREAMP_ROWS, _table(text, "Performance")))[name]
+    print(f"{name}: {chosen} gives {line[2]} at {line[3]}, {line[4]}")
+    expected = ("ff_cold to tt" if side == "min" else "tt to ff_cold")
+    assert (line[3], line[4]) == (expected, "missed")
+
+
+def test_preamp_range_row_of_one_value(tmp_path):
+    path = _preamp_values(tmp_path, "gain_10p", [("tt", 20.01)])
+    line = dict(zip(PREAMP_ROWS, _table(_preamp_sheet(tmp_path, values=path), "Performance")))["gain_10p"]
+    print(line)
+    assert line[1:] == ["19.7 to 20.3 dB", "20.01 dB", "tt", "met"]
+
+
+def test_preamp_schematic_figures_fail(tmp_path):
+    lines = [line.replace(",layout", ",schematic") if line.startswith("gain_30p,ss_hot,") else line
+             for line in _preamp_lines()]
+    path = tmp_path / "values.csv"
+    path.write_text("".join(lines))
+    print("gain_30p at ss_hot on the schematic")
+    with pytest.raises(datasheet.DatasheetError, match=r"rows \['gain_30p'\] were not measured on the netlist"):
+        _preamp_sheet(tmp_path, values=path)
+
+
+def test_preamp_sheet_has_no_ranges(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="the preamp sheet has no ranges table"):
+        datasheet.write(CASES / "preamp_values.csv", PREAMP_LIMITS, PREAMP_SIZING, tmp_path / "preamp.md",
+                        commit="0000000", block="preamp", ranges=RANGES)
+
+
+def test_preamp_cli_paths(tmp_path):
+    assert datasheet.default_paths("preamp") == {
+        "values": "build/signoff/preamp/spec/values.csv", "limits": "signoff/preamp.limits.toml",
+        "sizing": "build/preamp/sizing.json", "out": "doc/datasheets/preamp.md", "project": "signoff/preamp.toml"}
+    recipe = re.search(r"^datasheet: .*\n((?:\t.*\n)+)", (ROOT / "Makefile").read_text(), re.MULTILINE).group(1)
+    print(recipe)
+    assert "kimta.cli datasheet --block preamp" in recipe
+
+
+def test_preamp_sheet_from_the_cli(tmp_path):
+    out = tmp_path / "preamp.md"
+
+    # argparse leaves by SystemExit on a choice it does not offer
+    try:
+        status = cli.main(["datasheet", "--block", "preamp", "--values", str(CASES / "preamp_values.csv"),
+                           "--limits", str(PREAMP_LIMITS), "--sizing", str(PREAMP_SIZING), "--out", str(out),
+                           "--commit", "0000000", "--project", str(ROOT / "signoff" / "preamp.toml")])
+    except SystemExit as error:
+        status = error.code
+    print(f"kimta datasheet --block preamp: exit {status}")
+    assert status == 0
+    assert out.read_text().startswith("# Capacitive-feedback preamplifier\n")

@@ -183,6 +183,18 @@ class ArrayDrawing:
         unit = devices.Canvas(layout, "preamp_unit")
         self.bottom_plate, self.top_plate = devices.mim_cap(unit, side, side)
         self.unit = unit.cell
+
+        # A dummy draws the unit's capm and plates with a few via3 in its middle. The full via3 array of
+        # a shorted unit made Magic mesh every dummy into some 1,750 resistors of vss.
+        dummy = devices.Canvas(layout, "preamp_dummy_unit")
+        dummy.box("capm", 0, 0, side, side)
+        dummy.box("met3", self.bottom_plate.left, self.bottom_plate.bottom, self.bottom_plate.right,
+                  self.bottom_plate.top)
+        dummy.box("met4", self.top_plate.left, self.top_plate.bottom, self.top_plate.right, self.top_plate.top)
+        size, space = rule("via3.1"), rule("via3.2")
+        middle = side / 2
+        devices.cut_array(dummy, "via3", middle - 0.8, middle - 0.8, middle + 0.8, middle + 0.8, size, space, 0.0, 0.0)
+        self.dummy = dummy.cell
         self.wire_ends = {}      # net -> [(channel x, layer)]
 
     def x0(self, column):
@@ -202,9 +214,9 @@ class ArrayDrawing:
     def draw(self):
         canvas, grid, side = self.canvas, self.grid, self.side
         core = grid.columns - 2
-        for (column, row) in grid.places:
-            canvas.cell.insert(db.DCellInstArray(self.unit.cell_index(),
-                                                 db.DTrans(self.x0(column), self.y0(row))))
+        for (column, row), place in grid.places.items():
+            unit = self.unit if place.array else self.dummy
+            canvas.cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(self.x0(column), self.y0(row))))
 
         # top plates to their channel wires
         wires = {}
@@ -395,15 +407,20 @@ class GroupDrawing:
         return self.row_cells[key]
 
     def _tap_strip(self, left, right, y):
+        """A tap strip clear of the ring's tap, so that the ring stays one closed ring, tied to it on li."""
         canvas = self.canvas
         half = devices.RING_TAP / 2
-        canvas.box("tap", left - 0.01, y - half, right + 0.01, y + half)
+        clear = rule("difftap.3") + 0.05
+        canvas.box("tap", left + clear, y - half, right - clear, y + half)
         enclosure = rule("nsd.5a")
-        canvas.box("psdm", left, y - half - enclosure, right, y + half + enclosure)
+        canvas.box("psdm", left + clear - enclosure, y - half - enclosure, right - clear + enclosure,
+                   y + half + enclosure)
+        # contacts every few um: latch-up asks for the tap, and a dense row only adds vss resistors
         licon = rule("licon.1")
-        for x in devices.cut_positions(left + 0.5, right - 0.5, licon, 2 * rule("licon.2"), 0.0):
+        for x in devices.cut_positions(left + clear, right - clear, licon, 5.0, 0.2):
             canvas.box("licon", x - licon / 2, y - licon / 2, x + licon / 2, y + licon / 2)
-        canvas.box("li", left + 0.3, y - devices.RING_LI / 2, right - 0.3, y + devices.RING_LI / 2)
+        ring_li = devices.RING_TAP / 2
+        canvas.box("li", left - ring_li, y - devices.RING_LI / 2, right + ring_li, y + devices.RING_LI / 2)
 
     def draw(self, element_cell):
         canvas = self.canvas
@@ -571,6 +588,7 @@ def element_row(layout, design):
     out_y = snap(geometry.height + devices.BUS_GAP + devices.BUS_HEIGHT + 0.8)
     canvas.box("met1", out_x - devices.STRAP / 2, strap.top - 0.01, out_x + devices.STRAP / 2, out_y + 0.2)
     devices.via_stack(canvas, out_x, out_y, "met1", "met2")
+    canvas.label("met1", one.source, strips[one.source], geometry.height / 2)
     info = {"pads": geometry.pads, "out": out_x, "out_y": out_y, "sum": strips[one.drain],
             "sum_y": snap(geometry.height / 2)}
     return canvas.cell, geometry.diff_box.right, info

@@ -8,6 +8,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from kimta import preamp
 from kimta.comparator import DEVICES as COMPARATOR_DEVICES
 
 
@@ -66,18 +67,35 @@ def spec_rows(limits_path, values):
     limits = tomllib.loads(Path(limits_path).read_text())
     table = []
     for row in limits.get("spec", []):
-        bound = "min" if "min" in row else "max"
-        limit = row[bound]
+        if "min" not in row and "max" not in row:
+            raise DatasheetError(f"row {row['name']} in {limits_path} has neither min nor max")
         if row["name"] not in values:
             raise DatasheetError(f"row {row['name']} has no value in signoff's values.csv")
 
         # The sheet shows a statistic over samples only through the value's
-        # 'where', so refuse a 'where' that does not name the statistic
+        # 'where', so refuse a 'where' that does not name the statistic. A row
+        # held on every sample (statistic "worst", signoff's default) is written
+        # at each sample's corner and seed, and names no statistic.
         statistic = row.get("statistic")
+        if statistic == "worst":
+            statistic = None
         plain = [item[0] for item in values[row["name"]] if statistic and f"{statistic} of " not in item[0]]
         if plain:
             raise DatasheetError(f"row {row['name']} is a {statistic} over samples, but values.csv gives it "
                                  f"at {plain[0]!r}")
+
+        # give a row with both limits as its least and greatest value
+        if "min" in row and "max" in row:
+            least, greatest = worst(values[row["name"]], "min"), worst(values[row["name"]], "max")
+            met = least[1] >= row["min"] and greatest[1] <= row["max"]
+            table.append({"name": row["name"], "about": row.get("about", ""), "bound": "range",
+                          "limit": (row["min"], row["max"]), "value": (least[1], greatest[1]), "unit": least[2],
+                          "where": (least[0], greatest[0]), "netlist": least[3], "met": met,
+                          "stretch": row.get("stretch", False)})
+            continue
+
+        bound = "min" if "min" in row else "max"
+        limit = row[bound]
         where, value, unit, netlist = worst(values[row["name"]], bound)
         met = value >= limit if bound == "min" else value <= limit
         table.append({"name": row["name"], "about": row.get("about", ""), "bound": bound, "limit": limit,
@@ -145,8 +163,12 @@ def _ranges(path, table):
     return lines
 
 
-def _number(value):
-    return f"{value:,.0f}" if abs(value) >= 1000 else f"{value:.4g}"
+def _number(value, digits=4):
+    return f"{value:,.0f}" if abs(value) >= 1000 else f"{value:.{digits}g}"
+
+
+def _either(words):
+    return ", ".join(words[:-1]) + f" or {words[-1]}" if len(words) > 1 else words[0]
 
 
 def commit_of(root):
@@ -224,7 +246,94 @@ def _comparator(sizing):
     return "Dynamic latched comparator", about, pins, devices
 
 
-BLOCKS = {"opamp": _opamp, "comparator": _comparator}
+def _positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def _preamp(sizing):
+    inputs, capacitors = sizing["inputs"], sizing["capacitors"]
+    units, side, unit = capacitors.get("units", {}), capacitors.get("unit_side_um"), capacitors.get("unit", {})
+
+    # check the arrays, whose names give the select pins
+    arrays = [preamp.Array(name, count) for name, count in units.items() if name != preamp.FEEDBACK]
+    if preamp.FEEDBACK not in units or sorted(array.pin for array in arrays) != sorted(PREAMP_SELECTS):
+        raise DatasheetError(f"the sizing's arrays {sorted(units)} are not {preamp.FEEDBACK} with one array for "
+                             f"each of {', '.join(PREAMP_SELECTS)}")
+    for name, count in units.items():
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise DatasheetError(f"array {name} has no whole count of units in the sizing: {count!r}")
+    if not _positive(side) or not all(_positive(unit.get(key)) for key in ("nom", "low", "high")):
+        raise DatasheetError(f"the sizing gives no positive unit side and capacitance: {capacitors!r}")
+    arrays.sort(key=lambda array: array.units)
+    feedback = units[preamp.FEEDBACK]
+
+    vdd = sizing["limits"]["vdd"]
+    common = f"{inputs['common_mode']:g} V"
+    bias = f"{inputs['bias_current'] * 1e9:g} nA"
+    gains = _either([f"{20 * math.log10(array.units / feedback):.2f}" for array in arrays])
+    selects = [f"`{array.pin}`" for array in arrays]
+    opamp_cell = sizing["opamp"]["cell"]
+    about = (f"A capacitive-feedback microphone preamplifier for SKY130 at {vdd:g} V, built around its own "
+             f"two-stage op-amp (`{opamp_cell}`). The input array selected by {_either(selects)} couples `in` to "
+             "the op-amp's inverting input, and the gain is the ratio of its units to the "
+             f"{feedback} unit{'s' * (feedback > 1)} of the feedback array {preamp.FEEDBACK} ({gains} dB). "
+             "The DC path from the summing node to `out` is an NMOS pseudo-resistor of two devices in series "
+             "(MP1 and MP2). Each of their gates sits on a replica diode of its own, MR with "
+             "its sources at `vcm` and MR2 with its sources at `out`, and each replica is fed from the op-amp's "
+             "reference by a series chain of reference fingers (MF and MF2). The element therefore saturates "
+             f"alike in both directions and, with the feedback unit, sets the lower cut-off. A {bias} bias "
+             "current is taken from the `ibias` pin.")
+    pins = ["| pin | direction | function |", "|---|---|---|",
+            f"| `in` | input | microphone signal, DC level {common} |",
+            f"| `vcm` | input | {common} reference of the op-amp and the replica MR, from at most "
+            f"{inputs['vcm_resistance'] / 1e3:g} kOhm |",
+            f"| `vpark` | input | {common} that holds the plates of unselected arrays, from at most "
+            f"{inputs['vpark_resistance'] / 1e3:g} kOhm |",
+            f"| {', '.join(selects)} | input | gain select at CMOS levels, one high, for "
+            f"{_either([str(array.units) for array in arrays])} units of input |",
+            f"| `out` | output | amplified signal around {common}, for loads up to {inputs['load'] * 1e12:g} pF |",
+            f"| `ibias` | input | bias input, with {bias} sunk from it |",
+            f"| `vdd`, `vss` | supply | {vdd:g} V supply and ground |"]
+
+    # list the arrays, feedback first
+    nominal, low, high = (unit[key] * 1e12 for key in ("nom", "low", "high"))
+    devices = [f"Every array is made of square MIM units of {side:g} x {side:g} um, {nominal:.3f} pF nominal and "
+               f"{low:.3f} to {high:.3f} pF over the corners.", "",
+               "| array | role | units | nominal (pF) |", "|---|---|---|---|",
+               f"| {preamp.FEEDBACK} | feedback, `sum` to `out` | {feedback} | {feedback * nominal:.3f} |"]
+    devices += [f"| {array.name} | input, `in` to `sum` when `{array.pin}` is high | {array.units} | "
+                f"{array.units * nominal:.3f} |" for array in arrays]
+
+    # check the sizing against the preamplifier's device list
+    roles = {name: "pseudo-resistor" for name in preamp.ELEMENT}
+    roles |= {replica: "replica diode" for replica in preamp.REPLICAS}
+    roles |= {feed: "feed" for feed in preamp.REPLICAS.values()}
+    for array in arrays:
+        roles |= {array.select: "select switch", array.park: "park switch"}
+        roles |= {inverter: f"inverter of `{array.pin}`" for inverter in array.inverter}
+    missing = [name for name in roles if name not in sizing["devices"]]
+    if missing:
+        raise DatasheetError(f"the sizing has no devices {missing}")
+    extra = [name for name in sizing["devices"] if name not in roles]
+    if extra:
+        raise DatasheetError(f"the sizing has devices {extra} that the preamplifier does not have")
+
+    # list the devices with the nets they join
+    devices += ["", "| device | role | fingers | W/L per finger (um) |", "|---|---|---|---|"]
+    for name, role in roles.items():
+        device = sizing["devices"][name]
+        fingers, series, w, l = _size(name, device)
+        ends = (device["source"], device["drain"]) if role == "feed" else (device["drain"], device["source"])
+        nets = " to ".join(f"`{net}`" for net in ends)
+        count = f"{series} in series" if series > 1 else str(fingers)
+        devices.append(f"| {name} | {role}, {nets} | {count} | {w:g}/{l:g} |")
+    devices += ["", f"The op-amp is the cell `{opamp_cell}`, sized by the op-amp sizer from "
+                f"`{sizing['opamp']['design']}`, with its sizes in `build/{opamp_cell}/sizing.json`."]
+    return "Capacitive-feedback preamplifier", about, pins, devices
+
+
+PREAMP_SELECTS = tuple(port for port in preamp.PORTS if port.startswith("s"))
+BLOCKS = {"opamp": _opamp, "comparator": _comparator, "preamp": _preamp}
 
 
 def write(values_path, limits_path, sizing_path, out, root=".", date=None, commit=None, block="opamp", ranges=None,
@@ -262,20 +371,37 @@ def write(values_path, limits_path, sizing_path, out, root=".", date=None, commi
 
     source = (f"Figures come from `signoff run signoff/{block}.toml` at commit {commit} on {date}, on the netlist "
               "extracted from the layout, as the worst value over the specification's corners.")
+    if any(row["bound"] == "range" for row in table):
+        source += (" A row with both a lower and an upper limit gives its least and greatest value instead, with "
+                   "their corners in the same order.")
     if all(row["stretch"] for row in table):
         source += " Every row is a stretch row, which signoff prints and does not gate on."
+
+    # take the pin header from a block that brings its own
+    header = [] if pins[0].startswith("| pin |") else ["| pin | function |", "|---|---|"]
     lines = [f"# {title}", "", "<!-- Generated by kimta.views.datasheet (make datasheet); do not edit -->", "",
-             about, "", source, "", "## Pins", "", "| pin | function |", "|---|---|", *pins, "",
+             about, "", source, "", "## Pins", "", *header, *pins, "",
              "## Performance", "", "| figure | limit | value | corner | |", "|---|---|---|---|---|"]
     for row in table:
-        sign = "at least" if row["bound"] == "min" else "at most"
         state = "met" if row["met"] else "missed"
         if row["stretch"]:
             state += ", stretch row"
         if row.get("own"):
             state += ", the project's own row"
-        lines.append(f"| {row['about'] or row['name']} | {sign} {_number(row['limit'])} {row['unit']} | "
-                     f"{_number(row['value'])} {row['unit']} | {row['where']} | {state} |")
+        if row["bound"] == "range":
+            # Give the values a fifth digit, because a gain row's spread is far
+            # smaller than its level
+            least, greatest = (_number(value, 5) for value in row["value"])
+            limit = f"{_number(row['limit'][0])} to {_number(row['limit'][1])} {row['unit']}"
+            value = f"{least} to {greatest} {row['unit']}"
+            where = " to ".join(dict.fromkeys(row["where"]))
+            if least == greatest:
+                value, where = f"{least} {row['unit']}", row["where"][0]
+        else:
+            sign = "at least" if row["bound"] == "min" else "at most"
+            limit = f"{sign} {_number(row['limit'])} {row['unit']}"
+            value, where = f"{_number(row['value'])} {row['unit']}", row["where"]
+        lines.append(f"| {row['about'] or row['name']} | {limit} | {value} | {where} | {state} |")
 
     # list figures that have no row
     named = {row["name"] for row in table}
