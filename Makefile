@@ -127,9 +127,11 @@ attempts: $(VENV)/stamp
 	    -D attempt=$$attempt --out build/signoff/attempts/$${attempt}_mismatch || status=1; \
 	done; exit $$status
 
-# Outside CI: the preamplifier's operating point and AC at its corners and the crossings
-preamp-crossings: preamp
-	signoff sim signoff/preamp_crossings.toml pre_op pre_ac --schematic \
+# Outside CI: the preamplifier's operating point and AC at its corners and the
+# crossings on the extracted netlist (PREAMP_NETLIST=--schematic for the schematic)
+PREAMP_NETLIST ?=
+preamp-crossings: preamp-cells
+	signoff sim signoff/preamp_crossings.toml pre_op pre_ac $(PREAMP_NETLIST) \
 	  --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low_supply,ss_hot_passives_low,ff_cold_passives_high \
 	  --out build/signoff/preamp_crossings
 

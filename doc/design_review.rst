@@ -668,7 +668,7 @@ A study took the first drawn comparator's energy apart net by net. One reviewer 
      - (36) The feedback array at 2 units moves ``gain_30p`` by 6 dB, while 35 fF from ``out`` to the summing node moves it by about 0.34 dB.
      - Low
      - None in the plan. The summing node's coupling to each net is printed after extraction and the gain rows are judged after extraction.
-     - Not built yet. Issue 19 adds both.
+     - ``gain_30p`` at the three corners in ``signoff run signoff/preamp.toml`` on the extracted netlist, and ``make wirecap``, which prints the summing node's capacitance to each other net in CI (row 139).
 
 Review of the op-amp's second revision
 --------------------------------------
@@ -923,3 +923,53 @@ These cases came up in the first sign-off run of the drawn second cut and in the
      - High
      - MT has two fingers with its drain on the axis. Each half has its own clock inverter. A net that is its own mirror image rises on the axis or at mirror positions, and where its drops lie outside the pairs' it runs in two halves. Twins that do not overlap share a track, and the tail's track leads each channel (``lead`` in the design file), so that it runs beside the long track of ``d1`` in one channel and of ``d2`` in the other. The extraction of the signed-off layout gives ``d1`` and ``d2`` 1.74 and 1.65 fF to ``tail``, 0.64 and 0.65 fF to ``clkb`` and 0.64 fF each to ``clk``, and its sign-off run makes every decision right.
      - ``cmp_decide`` at the three corners in ``signoff run signoff/comparator.toml``. ``tests/test_mirror.py`` holds the track and riser rules (``test_twins_that_do_not_overlap_share_a_track``, ``test_halves_of_a_mirrored_net_share_a_track``, ``test_a_lead_net_takes_the_first_track``, ``test_a_mirrored_net_rises_on_both_sides``, ``test_drawn_pairs_and_the_tail_rise_as_mirror_images``). No project check measures coupling to switching nets by pair, which stays a listed miss.
+
+Findings while drawing the preamplifier
+---------------------------------------
+
+These cases came up while the preamplifier was drawn, checked and extracted (issue 19), each shown by ``signoff run``, ``signoff extract`` or ``make inspect`` on the built layout.
+
+.. list-table:: Preamplifier layout
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 133
+     - Both netlists carried the n-well diode (``sky130_fd_pr__model__parasitic__diode_pd2nw`` from ``vss`` to ``vdd``), which no layout holds and Magic does not extract, so LVS of ``preamp_opamp`` and ``preamp`` failed with one diode in the schematic and none in the layout.
+     - High
+     - The netlists carry no n-well diode. Every n-well sits on ``vdd``, so the diode only adds to the supply current, and the junctions of every finger stay in the netlist.
+     - ``lvs`` in ``signoff run signoff/preamp.toml``. ``tests/test_preamp.py`` (``test_every_finger_carries_its_junctions``) holds the junctions and the absence of the diode.
+   * - 134
+     - With both gates of an array's switches on one side, the select and park gates stood too close for heads of their own, and with heads on both sides the shared plate strip could not reach a bus past the pads.
+     - Low
+     - Each switch is an island of its own, and the netlist gives each its whole plate strip, so seven strips sit on ``sum`` and ``mid`` with the 30-unit array selected. Step 2 of ``make preamp`` counts them.
+     - ``lvs`` in ``signoff run signoff/preamp.toml`` and step 2 of ``make preamp``.
+   * - 135
+     - Magic's latch-up rule LU.2 found 326 places where the replica rows, 150 um long inside one p-tap ring, lay more than 15 um from a p-tap.
+     - High
+     - P-tap strips lie between the rows of the group, clear of the ring's tap and tied to it on li, so that the ring stays one closed ring that ``make inspect`` can judge.
+     - ``drc`` in ``signoff run signoff/preamp.toml``. ``make inspect`` finds the group's p-tap ring on ``vss``.
+   * - 136
+     - The ``vss`` shield's via stack stood 0.9 um from a dummy's capm, against the 1.34 um that capm.11 asks of unrelated met3, and the dummies' tabs beside narrow bridges left met3 notches (met3.2, met3.3d).
+     - Medium
+     - The shield is tied 2 um below the array, and a bridge spans its plate's full width.
+     - ``drc`` in ``signoff run signoff/preamp.toml``.
+   * - 137
+     - A dummy shorted through the unit's full via3 array made Magic's resistance extraction split ``vss`` into 57,824 of the netlist's 64,088 resistors (``signoff run`` of commit 0e5b911), which would slow every extracted bench.
+     - Medium
+     - A dummy keeps the unit's capm and plates with 16 via3 in its middle, and the tap strips take a contact every 5 um. ``signoff extract`` then gave 8,031 resistors, 1,767 of them on ``vss``.
+     - ``pex`` in ``signoff run signoff/preamp.toml`` prints the resistor count.
+   * - 138
+     - The replicas' finger count from step 3 (161 once the switches had separate plate strips) did not split into pairs of fingers mirrored about the element, so the group could not share one centroid.
+     - Medium
+     - Step 3 rounds the count down to a multiple of four, which only raises the current ceiling, and the group generator refuses any other count.
+     - ``make inspect`` (centroids of MR, MR2 and the element). ``tests/test_preamp_layout.py`` (``test_replica_counts_that_do_not_mirror_fail``).
+   * - 139
+     - Magic's extraction puts the met4 over met3 under every unit's capm in parallel with the unit, 44.6 fF a unit of C30 and 43.9 fF on CF, which ``make wirecap`` shows as 43.9 fF from ``sum`` to ``out``. Alone on CF it would lower ``gain_30p`` by 0.37 dB.
+     - Low
+     - None needed, because every unit carries the same share and the gains keep their ratios. The gain rows are judged on the extracted netlist, and ``make wirecap`` prints the summing node's capacitance to each net.
+     - ``gain_3p``, ``gain_10p`` and ``gain_30p`` at the three corners in ``signoff run signoff/preamp.toml``, and ``make wirecap`` in CI.

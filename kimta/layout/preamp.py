@@ -426,7 +426,7 @@ class GroupDrawing:
         canvas = self.canvas
         design = self.design
         replicas = design.devices["MR"].fingers
-        if design.devices["MR2"].fingers != replicas or replicas % 4:
+        if design.devices["MR2"].fingers != replicas or replicas % 4 or replicas < 4:
             raise PreampError(f"{design.path}: MR and MR2 need one finger count, a multiple of 4, "
                               f"not {replicas} and {design.devices['MR2'].fingers}")
         rows = _replica_rows(replicas // 2)

@@ -87,8 +87,9 @@ class PreampLayout:
         found.append(f"unit grid of {grid.columns} x {grid.rows} places at {grid.pitch[0]:.3f} x "
                      f"{grid.pitch[1]:.3f} um pitch, every unit {grid.size[0]:.3f} x {grid.size[1]:.3f} um")
         ring = 2 * (grid.columns + grid.rows) - 4
+        spare = (grid.columns - 2) * (grid.rows - 2) - sum(self.counts.values())
         found.append(f"dummy ring of {ring} units on {DUMMY} around a core of {grid.columns - 2} x {grid.rows - 2} "
-                     "active units")
+                     f"places, {spare} of them spare dummies")
         for array, count in self.counts.items():
             found.append(f"array {array}: {count} unit{'' if count == 1 else 's'}")
         for array, offset in self.centroids.items():

@@ -45,12 +45,12 @@ The n+ junctions on `sum` and `mid` leak towards `vss` at 85 C, and the pseudo-r
 `make preamp` sizes the block from `designs/preamp.toml`, the op-amp from `designs/preamp_opamp.toml`, and the rows of `signoff/preamp.limits.toml`. It prints each step.
 
 1. The unit capacitor is a square MIM of 22.22 um (1.001 pF nominal, 1.125 pF high, 0.883 pF low). The arrays hold 1 unit of feedback and 3, 10 and 30 units of input.
-2. The switches are single 0.42/0.15 um nfet fingers. ngspice gives their on-resistance at every corner and the leakage of one drawn strip at 85 C. The switch's pole with the 30-unit array must lie 20 times above the upper cut-off's target. Six strips of diffusion sit on `sum` and `mid` with the 30-unit array selected (the pseudo-resistor's end, three select switches, the selected plate shared by its two switches, and `mid`).
-3. The feeds' series count (25) is the reference finger's current over the design input of 1 nA, and each chain delivers 1.39 to 1.45 nA over five corners. A run of the element fed as in the block gives I0 at 85 C, and the replicas' finger count follows from I0 proportional to 1/N. A second run confirms the count and gives the resistance and the lower cut-off at five corners.
+2. The switches are single 0.42/0.15 um nfet fingers. ngspice gives their on-resistance at every corner and the leakage of one drawn strip at 85 C. The switch's pole with the 30-unit array must lie 20 times above the upper cut-off's target. Seven strips of diffusion sit on `sum` and `mid` with the 30-unit array selected (the pseudo-resistor's end, three select switches, the selected plate once for each of its two switches, and `mid`).
+3. The feeds' series count (25) is the reference finger's current over the design input of 1 nA, and each chain delivers 1.39 to 1.45 nA over five corners. A run of the element fed as in the block gives I0 at 85 C, and the replicas' finger count follows from I0 proportional to 1/N, rounded down to a multiple of four, so that each replica's pairs of fingers lie in rows mirrored about the element. A second run confirms the count and gives the resistance and the lower cut-off at five corners.
 4. The op-amp's rows come from the preamplifier's. Its unity-gain bandwidth at ss_hot with capacitors high must reach the upper cut-off's target (8 kHz times 1.15 for extraction) times the noise gain at the 30 pF setting. Its noise must leave room for the `vcm` source's thermal noise at every setting, and its supply must fit the 2 uA with the feed. The op-amp sizer then runs on its own design file (a 3 pF load and Cc at 0.25 of it), and the predicted upper cut-off adds the pair's gate capacitance to the summing node.
 5. The netlists are written, an operating point runs at five corners, and every row's bench runs at the three corners of the limits file on the written netlists.
 
-The preamplifier's op-amp is sized by the same sizer as the signed-off `opamp`, with a lighter load (2 pF and at most 1 pF through the feedback unit) and a smaller Cc. It draws 1.30 uA, against 1.61 uA for the signed-off op-amp, and reaches a higher bandwidth. Its netlist carries the junctions of every finger and the diode of its n-well, as does the preamplifier's. Its wiring terms are the signed-off op-amp's extraction until it is drawn.
+The preamplifier's op-amp is sized by the same sizer as the signed-off `opamp`, with a lighter load (2 pF and at most 1 pF through the feedback unit) and a smaller Cc. It draws 1.30 uA, against 1.61 uA for the signed-off op-amp, and reaches a higher bandwidth. Its netlist carries the junctions of every finger, as does the preamplifier's. Its wiring terms are the signed-off op-amp's extraction.
 
 ## Benches
 
@@ -70,14 +70,30 @@ Every bench runs at 1.8 V with 100 nA sunk from `ibias`, `in` at 0.5 V, 2 pF on 
 |---|---|---|
 | CF, C3, C10, C30 | feedback and input arrays | 1, 3, 10 and 30 units of 22.22 x 22.22 um |
 | MP1, MP2 | pseudo-resistor, `sum` to `mid` to `out` | 1 finger each of 0.42/10 um |
-| MR, MR2 | replicas, diodes from `vg` to `vcm` and from `vg2` to `out` | 188 fingers each of 0.42/10 um |
+| MR, MR2 | replicas, diodes from `vg` to `vcm` and from `vg2` to `out` | 160 fingers each of 0.42/10 um |
 | MF, MF2 | feeds, from `vdd` to `vg` and `vg2`, gates on `ibias` | 25 fingers each of 2/4 um in series |
 | MS3, MS10, MS30 | select switches, plate to `sum` | 1 finger each of 0.42/0.15 um |
 | MK3, MK10, MK30 | park switches, plate to `vpark` | 1 finger each of 0.42/0.15 um |
 | MN3 to MQ30 | select inverters | 0.42/0.15 um |
 | `preamp_opamp` | the op-amp | pair 4 fingers of 10/4 um each, M7 36 fingers of 2/4 um, M6 2 fingers of 1/1 um, M9 7 fingers of 1/1 um, Cc 19.25 x 19.25 um |
 
-Each feed carries 1.39 to 1.45 nA over five corners. The element measures 6.6 to 9.6 GOhm and its ceiling 7.2 to 7.6 pA (step 3 of `make preamp` at commit ca57881), so the sizer predicts a lower cut-off of 14.8 Hz at `ss_hot`, 20.2 Hz at `tt` and 27.3 Hz at `ff_cold`. The summing node and `mid` carry six strips of n+ diffusion, which leak 2.05 pA at 85 C against a ceiling of 7.46 pA at `ss_hot`. The switch measures 6.35 kOhm at `ss_hot`, so its pole with the 30-unit array lies at 742 kHz. The predicted upper cut-off at `ss_hot` is 9.81 kHz, with the pair's 0.41 pF of gate capacitance on the summing node.
+Each feed carries 1.39 to 1.45 nA over five corners. The element measures 5.5 to 7.9 GOhm and its ceiling 8.5 to 9.0 pA (step 3 of `make preamp` at commit fb2a144), so the sizer predicts a lower cut-off of 17.9 Hz at `ss_hot`, 24.3 Hz at `tt` and 32.7 Hz at `ff_cold`. The summing node and `mid` carry seven strips of n+ diffusion, which leak 2.39 pA at 85 C against a ceiling of 8.76 pA at `ss_hot`. The switch measures 6.35 kOhm at `ss_hot`, so its pole with the 30-unit array lies at 742 kHz. The predicted upper cut-off at `ss_hot` is 9.75 kHz, with the pair's 0.41 pF of gate capacitance and 218 fF of extracted wiring on the summing node.
+
+## Layout
+
+`make preamp-cells` draws `preamp_opamp` and `preamp` from the sizings that `make preamp` wrote (`kimta/layout/preamp.py`), and writes the preamplifier's netlist again from the same sizing, so that the netlist and the layout always come from one finished sizing. The block measures 289.7 by 362.0 um inside its n-tap guard ring on `vdd`.
+
+The 44 units form one array of 9 by 5 places at a pitch of 25.62 by 24.82 um, inside a ring of 32 dummy units (11 by 7 places in all). C30 fills six columns in three mirrored pairs and C10 the two columns beside the middle one. The middle column holds CF on the array's centre, C3 in the two places below it and the one above, and a spare dummy at its top. The centroids of CF, C10 and C30 lie on the array's centre, and that of C3 lies two thirds of a row pitch (16.5 um) below it. Each unit's top plate (met4) reaches its column's channel through a short stub, and every column but the middle one holds a single array, so each channel carries one top-plate net. The summing node runs in the channel to the right of the middle column, with a `vss` wire on its far side, and `p3` in the channel to its left. The bottom plates (met3) are joined within each column and leave through a met3 wire in the column's channel, and the middle column's C3 plates are joined to the C10 column on their left. CF's bottom plate drops to `out` on met2 under the middle column. Under the array, `in` is gathered on met2, and `p30` and `p10` on met3.
+
+A dummy has both plates on `vss`, tied through one via3 on a tab of its bottom plate. The dummies are joined around the ring on met3, and the bottom row is tied to a met1 bus. A dummy carries the unit's capm and plates, but only 16 via3 in its middle, because the full array of a shorted unit made Magic's resistance extraction split each dummy into about 1,750 resistors.
+
+MP1 and MP2 share `mid` in one island on the centre of the element group. Twelve rows of replica islands lie above it and twelve below, each island two fingers on a shared drain, with MR and MR2 rows in the order A B B A outward from the middle, so that both replicas and the element share one centroid. P-tap strips lie between the rows, which the latch-up rule (LU.2) asks for, inside one p-tap ring. The feeds are two rows of series fingers in an n-well ring below the group, and the group's nets run to met3 trunks on its left. The summing node leaves the element upward on met4 over a met3 `vss` shield.
+
+The switches and inverters are one island each, drawn by the block generator as `preamp_switches`, with the summing node's trunk between two `vss` trunks. The op-amp is drawn by the same generator as the signed-off `opamp` and placed as a cell, and its trunks are extended up out of its top. Under the switches, horizontal runs join the summing node, `out`, `vcm`, `ibias`, `vss` and `vdd` of the three cells.
+
+The netlists carry no diode for the n-well. Magic extracts none, so LVS would fail on it, and the diode lies between `vdd` and `vss`, where it adds only to the supply current.
+
+`make inspect` checks the unit grid, the dummy ring, the count and the centroid of each array, the common centroid of MR, MR2 and the element, the block's n-tap ring and a p-tap ring on `vss` around every NMOS group.
 
 ## Figures
 
