@@ -973,3 +973,69 @@ These cases came up while the preamplifier was drawn, checked and extracted (iss
      - Low
      - None needed, because every unit carries the same share and the gains keep their ratios. The gain rows are judged on the extracted netlist, and ``make wirecap`` prints the summing node's capacitance to each net.
      - ``gain_3p``, ``gain_10p`` and ``gain_30p`` at the three corners in ``signoff run signoff/preamp.toml``, and ``make wirecap`` in CI.
+
+Review of the preamplifier's layout
+-----------------------------------
+
+One reviewer read only the requirements, the plan, issue 19 and the layout's description in ``doc/preamp.md``, and ran small ngspice decks of its own at 85 C (an n-well junction, a lone unit capacitor, an off switch). The numbers in brackets are the review's own.
+
+.. list-table:: Preamplifier layout, review
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 140
+     - (1) The seventh strip on ``sum`` and ``mid`` raised the leakage to 2.39 pA at 85 C, so the replicas fell from 188 to 160 fingers, which leaves the current ceiling 1.8% over its target (8.76 against 8.62 pA at ``ss_hot``) and raises the lower cut-off by about 18%. ``distortion_100`` at ``ss_hot`` went from 1.20% to 1.45% on the schematic.
+     - Medium
+     - None in this issue. The switches keep an island each (row 134). Sharing the plate strip again, or one ``sum`` strip between two select switches, would take the count back up and is the route for ``distortion_100``.
+     - Step 3 of ``make preamp`` prints the ceiling against its target at both hot corners, and stops when either falls under it.
+   * - 141
+     - (2) The ceiling is quoted only at ``ss_hot``, and the junction leakage is the same at every 85 C case (0.49 pA a strip).
+     - Low
+     - Step 3 already takes the least ceiling over ``ss_hot`` and ``ff_hot``. The strips are drawn at the netlist's 0.37 um, so the extracted junctions equal the sizer's.
+     - Step 3 of ``make preamp``, and ``lvs`` in ``signoff run signoff/preamp.toml``.
+   * - 142
+     - (3) The figures in ``doc/preamp.md`` were the schematic's of commit ca57881 with 188 fingers.
+     - Medium
+     - The figures and crossings are replaced by the sign-off run on the extracted netlist.
+     - ``signoff run signoff/preamp.toml`` and ``make preamp-crossings``.
+   * - 143
+     - (4) The 44 fF a unit is likely counted twice, because the capm plate sits at met4's potential and screens met4 from met3, while the kit's model of a 22.22 um unit already gives its whole 1.0008 pF. The term would also hide real wiring from ``sum`` to ``out`` inside its 44 fF.
+     - Medium
+     - The gain rows are judged on signoff's extraction as it is, where every unit carries the term. ``make wirecap`` prints each array's term a unit and the feedback plates' coupling beyond the input arrays' mean term, so that wiring from ``sum`` to ``out`` shows apart from it. The 218 fF stored for the sizer holds the feedback unit's term (43.9 fF) and none of the input arrays'.
+     - ``tests/test_wirecap.py`` (``test_wirecap_command_prints_the_feedback_coupling_beyond_its_unit``) and ``make wirecap`` in CI.
+   * - 144
+     - (5) Under the switches the summing node's run lay next to ``out``'s, with no shield between them. (34.3 fF from ``sum`` to ``out`` outside the feedback unit takes ``gain_30p`` at ``ss_hot`` to its bound.)
+     - Medium
+     - The ``vcm`` run lies between the summing node's and ``out``'s. The plates ``p30`` and ``p10`` cross ``out`` only where its met2 drop passes their buses (0.13 and 0.11 fF).
+     - ``make wirecap`` in CI, and ``gain_30p`` in ``signoff run signoff/preamp.toml``.
+   * - 145
+     - (6) The description gave no planted cases for the new layout checks.
+     - Medium
+     - A unit moved by half a pitch, a dummy left out, a centroid just past one pitch, miswired dummies and a missing or garbled layout must each fail.
+     - ``tests/test_preamp_inspect.py``.
+   * - 146
+     - (7) A second feedback unit has only the middle column's spare place, and the replica current ten times too high is no whole series count of 25.
+     - Medium
+     - Two feedback units take rows 1 and 2 of the middle column and move C3 to rows 0, 3 and 4. The current fault cuts both feeds to 2 fingers in series, 9.86 times the current at tt.
+     - ``tests/test_preamp_layout.py`` (``test_two_feedback_units_fill_the_middle_column``), ``tests/test_preamp_faults.py``, and the faults of ``signoff run signoff/preamp.toml``.
+   * - 147
+     - (8) Leaving the n-well diode out is sound only while every n-well sits on ``vdd`` (61 pA at 85 C for 1e4 um2, 0.003% of the supply row).
+     - Low
+     - Every PMOS row is drawn in an n-tap ring on ``vdd``, and LVS holds each bulk. The plan's line on n-well diodes holds for the study's netlist only.
+     - ``make inspect`` and ``lvs`` in ``signoff run signoff/preamp.toml``.
+   * - 148
+     - (9) 160 fingers make 80 islands a replica over 12 rows, so the rows are unequal (seven islands, with five in each outer row).
+     - Low
+     - None. Mirroring about the element keeps the centroids together, which ``make inspect`` holds to 5 nm.
+     - ``make inspect``.
+   * - 149
+     - (10) The op-amp target keeps a flat factor of 1.15 for extraction, and ``mid``'s extracted capacitance is not fed in.
+     - Low
+     - The extracted wiring of ``sum`` and ``p30`` (218 fF) is stored in ``designs/preamp.toml`` with the commit that made it. ``mid`` carries 0.13 fF, which ``make wirecap`` prints.
+     - ``make preamp`` step 4 and ``make wirecap``.
+

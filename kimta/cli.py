@@ -216,6 +216,8 @@ def run_wirecap(arguments):
             print(f"net {net}: {caps[net]:.2f} fF of wire in all", flush=True)
             for other, farads in found.items():
                 print(f"net {net} to {other}: {farads:.3f} fF", flush=True)
+        if design.cells[arguments.cell].floorplan == "preamp":
+            _unit_terms(caps, design, arguments.design)
         return
 
     # print every pair before failing on any
@@ -229,6 +231,29 @@ def run_wirecap(arguments):
     if failure:
         raise failure
     print(f"every pair of {arguments.cell} within {wirecap.TOLERANCE * 100:g} % in {arguments.netlist}", flush=True)
+
+
+def _unit_terms(caps, design, design_path):
+    """Each array's plate-to-plate term a unit, and the feedback plates' coupling beyond it."""
+    from kimta import preamp, wirecap
+
+    _, inputs, _ = preamp.load_inputs(design_path)
+    arrays = {name: (cap.top, cap.bottom, inputs["units"][name]) for name, cap in design.capacitors.items()}
+    terms = wirecap.unit_terms(caps, arrays)
+    for name, (total, per_unit) in terms.items():
+        top, bottom, units = arrays[name]
+        print(f"array {name}: {total:.2f} fF from {top} to {bottom} beside its {units} "
+              f"unit{'' if units == 1 else 's'}, "
+              f"{per_unit:.3f} fF a unit", flush=True)
+
+    # the input arrays' share a unit stands for the feedback unit's own
+    feedback = next(name for name, cap in design.capacitors.items() if cap.top == "sum")
+    inputs_only = [terms[name][1] for name in terms if name != feedback]
+    share = sum(inputs_only) / len(inputs_only)
+    total, _ = terms[feedback]
+    top, bottom, units = arrays[feedback]
+    print(f"net {top} to {bottom} beyond {feedback}'s {units} unit at {share:.3f} fF a unit: "
+          f"{total - units * share:.3f} fF", flush=True)
 
 
 def run_comparator_va(arguments):

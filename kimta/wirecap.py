@@ -170,6 +170,23 @@ def couplings(caps, net):
     return dict(sorted(found.items(), key=lambda item: (-item[1], item[0])))
 
 
+def unit_terms(caps, arrays):
+    """Capacitance in fF between the plates of each unit array, in all and a unit.
+
+    arrays maps a name to (top net, bottom net, units). Magic adds the met4 over met3 under
+    each unit's capm in parallel with the unit, so this term is alike in every unit.
+    """
+    terms = {}
+    for name, (top, bottom, units) in arrays.items():
+        if not isinstance(units, int) or units < 1:
+            raise WireCapError(f"array {name} has {units!r} units")
+        total = between(caps, top, bottom)
+        if total <= 0:
+            raise WireCapError(f"{caps.path}: no capacitance between {top} and {bottom} of array {name}")
+        terms[name] = (total, total / units)
+    return terms
+
+
 def wiring_terms(caps, nodes, inputs, drains):
     """The comparator's stored wiring: each node's wire capacitance less its share
     to the inputs, and each input's capacitance to each drain, in fF."""

@@ -192,3 +192,37 @@ def test_wirecap_command_prints_each_coupling(capsys):
     print(printed)
     assert "net sum: 10.50 fF of wire in all" in printed
     assert "net sum to vss: 4.000 fF" in printed
+
+
+# Plate-to-plate terms of unit arrays
+
+UNITS = CASES / "wirecap_unit_terms.spice"
+
+
+def test_unit_terms_are_the_hand_sums():
+    caps = wirecap.read(UNITS)
+    terms = wirecap.unit_terms(caps, {"C30": ("p30", "in", 3), "C3": ("p3", "in", 1), "CF": ("sum", "out", 1)})
+    print(terms)
+    assert terms["C30"] == pytest.approx((132.0, 44.0))
+    assert terms["C3"] == pytest.approx((44.0, 44.0))
+    assert terms["CF"] == pytest.approx((46.0, 46.0))
+
+
+@pytest.mark.parametrize("arrays, words", [
+    ({"C30": ("p30", "in", 0)}, "array C30 has 0 units"),
+    ({"C30": ("p30", "vss", 3)}, "no capacitance between p30 and vss of array C30"),
+    ({"C30": ("p10", "in", 3)}, "no net p10"),
+])
+def test_unit_terms_of_a_wrong_array_fail(arrays, words):
+    with pytest.raises(wirecap.WireCapError, match=words):
+        wirecap.unit_terms(wirecap.read(UNITS), arrays)
+
+
+def test_wirecap_command_prints_the_feedback_coupling_beyond_its_unit(capsys):
+    # 44 fF a unit on every array, and 3 fF of wiring from sum to out beside the feedback unit's own
+    cli.main(["wirecap", "--netlist", str(CASES / "wirecap_preamp_arrays.spice"), "--design",
+              str(ROOT / "designs" / "preamp.toml"), "--cell", "preamp", "--net", "sum"])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "array C30: 1320.00 fF from p30 to in beside its 30 units, 44.000 fF a unit" in printed
+    assert "net sum to out beyond CF's 1 unit at 44.000 fF a unit: 3.000 fF" in printed

@@ -413,8 +413,7 @@ class GroupDrawing:
         clear = rule("difftap.3") + 0.05
         canvas.box("tap", left + clear, y - half, right - clear, y + half)
         enclosure = rule("nsd.5a")
-        canvas.box("psdm", left + clear - enclosure, y - half - enclosure, right - clear + enclosure,
-                   y + half + enclosure)
+        canvas.box("psdm", left - 0.01, y - half - enclosure, right + 0.01, y + half + enclosure)
         # contacts every few um: latch-up asks for the tap, and a dense row only adds vss resistors
         licon = rule("licon.1")
         for x in devices.cut_positions(left + clear, right - clear, licon, 5.0, 0.2):
@@ -645,11 +644,11 @@ def preamp_cell(layout, design, cell):
         _via3(canvas, x, y)
     switch_bottom = box.bottom + switch_dy
 
-    # runs under the switches
+    # runs under the switches, vcm between the summing node and out
     sum_y = snap(switch_bottom - RUN_PITCH)
-    out_y = snap(sum_y - RUN_PITCH)
-    vcm_y = snap(out_y - RUN_PITCH)
-    ibias_y = snap(vcm_y - RUN_PITCH)
+    vcm_y = snap(sum_y - RUN_PITCH)
+    out_y = snap(vcm_y - RUN_PITCH)
+    ibias_y = snap(out_y - RUN_PITCH)
     vss_y = snap(ibias_y - RUN_PITCH)
     vdd_y = snap(vss_y - RUN_PITCH)
     blocks_top = snap(vdd_y - RUN_PITCH - 1.0)
