@@ -1,6 +1,7 @@
 # Preamplifier layout checks
 
 import tomllib
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -9,7 +10,6 @@ from kimta.layout import inspect, preamp_inspect, tech
 
 from conftest import ROOT
 
-BUILT = ROOT / "build" / "gds" / "preamp.gds"
 
 # Core of the small grid, (column, row) to top-plate net; every other place is a dummy
 CORE = {(1, 1): "p3", (2, 1): "p3", (1, 2): "sum", (2, 2): "p10", (1, 3): "p3", (2, 3): "p30"}
@@ -334,14 +334,25 @@ def test_pmos_inside_the_p_tap_ring_fails(tmp_path):
 # The built layout
 
 @pytest.fixture(scope="module")
-def built():
-    """The preamplifier that make cells wrote, read once, with its unit grid."""
-    if not BUILT.is_file():
-        pytest.skip(f"{BUILT} is not built; make cells writes it")
-    found = inspect.Inspection(BUILT, "preamp")
+def built_path(preamp_sized, tmp_path_factory):
+    """The preamplifier drawn once from the session's sizing."""
+    from kimta import cli
+    from kimta.layout import cells
+
+    _, out = preamp_sized
+    design = cli.sized(ROOT / "designs" / "preamp.toml", Path(out) / "preamp" / "sizing.json")
+    path = tmp_path_factory.mktemp("preamp_gds") / "preamp.gds"
+    cells.write_cell(design, "preamp", path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def built(built_path):
+    """The drawn preamplifier, read once, with its unit grid."""
+    found = inspect.Inspection(built_path, "preamp")
     known = preamp_inspect.known_nets()
     grid = preamp_inspect.unit_grid(found, preamp_inspect.block_capm(found), known)
-    print(f"{BUILT}: {grid.columns} x {grid.rows} places at {grid.pitch[0]:.3f} x {grid.pitch[1]:.3f} um")
+    print(f"{built_path}: {grid.columns} x {grid.rows} places at {grid.pitch[0]:.3f} x {grid.pitch[1]:.3f} um")
     return found, grid, known
 
 
@@ -407,11 +418,11 @@ def _edit_unit(layout, cell, box, dx):
             shapes.insert(taken.moved(round(dx / tech.DBU), 0))
 
 
-def test_built_layout_with_edits_fails(built, tmp_path):
+def test_built_layout_with_edits_fails(built, built_path, tmp_path):
     _, grid, known = built
 
     # read the flattened copy as the same grid first
-    layout, cell = _flat_copy(BUILT)
+    layout, cell = _flat_copy(built_path)
     layout.write(str(tmp_path / "flat.gds"))
     flat = inspect.Inspection(tmp_path / "flat.gds", "preamp")
     again = preamp_inspect.unit_grid(flat, preamp_inspect.block_capm(flat), known)
@@ -427,7 +438,7 @@ def test_built_layout_with_edits_fails(built, tmp_path):
     _fails(tmp_path / "moved.gds", "off its nearest place|is no rectangle|um, the others")
 
     # take one dummy out
-    layout, cell = _flat_copy(BUILT)
+    layout, cell = _flat_copy(built_path)
     _edit_unit(layout, cell, grid.places[(0, 0)].box, None)
     layout.write(str(tmp_path / "gap.gds"))
     print("dummy on place (0, 0) taken out")

@@ -22,7 +22,7 @@ This is the op-amp's second revision. Its nulling device M9 is biased from a rep
 
 `make comparator` sizes the dynamic latched comparator in seven steps from `designs/comparator.toml`, running the project's own comparator benches (`benches/comparator/`) through ngspice with the wire capacitances of a stored extraction, and writes `build/comparator/sizing.json` and the netlist `build/cells/comparator.spice` (committed as `cells/comparator.spice`). Its first stage is a PMOS pair fed by a tail capacitor, which integrates a limited charge, and a separate latch stage and a NOR latch decide and hold. `make comparator-cells` draws it as two halves mirrored about a vertical axis, with the input pair as a cross-quad on the axis and tracks only between the device rows (`kimta/layout/compact.py`), with a LEF abstract in `lef/comparator.lef`, and signoff measures every row on its extracted netlist. `doc/comparator.md` gives the design, the steps, the layout and its figures at three corners beside those of the StrongARM that it replaced, and `doc/datasheets/comparator.md` its datasheet. `kimta comparator-va` writes a behavioural Verilog-A model (`build/comparator/comparator.va`) from the sign-off figures at `tt`, which OpenVAF compiles in its test. The comparator's rows are stretch rows but for the binding row `quantiser_function`, which holds every trial decision right, so signoff judges the block and signs it off. `studies/comparator_stage/study.py` runs the first-stage study and the recorded attempts of the second cut outside CI.
 
-`make preamp` sizes the capacitive-feedback microphone preamplifier in five steps from `designs/preamp.toml` and its own op-amp from `designs/preamp_opamp.toml`, which the op-amp's sizer sizes from the preamplifier's rows. It writes `build/preamp/sizing.json` and the netlists `build/cells/preamp.spice` and `build/cells/preamp_opamp.spice` (committed in `cells/`), and runs every bench in `benches/preamp/` at three corners. `kimta premeasure` is the benches' post script, which measures the cut-offs, the band noise, the distortion once the output's mean has settled, and the recovery from the files that the decks write. The preamplifier is not drawn yet, so signoff holds its rows to the schematic and lists them in `signoff/pending`. `doc/preamp.md` gives the design, the steps, the figures at three corners and the crossings.
+`make preamp` sizes the capacitive-feedback microphone preamplifier in five steps from `designs/preamp.toml` and its own op-amp from `designs/preamp_opamp.toml`, which the op-amp's sizer sizes from the preamplifier's rows. It writes `build/preamp/sizing.json` and the netlists `build/cells/preamp.spice` and `build/cells/preamp_opamp.spice` (committed in `cells/`), and runs every bench in `benches/preamp/` at three corners. `kimta premeasure` is the benches' post script, which measures the cut-offs, the band noise, the distortion once the output's mean has settled, and the recovery from the files that the decks write. `make preamp-cells` draws the preamplifier and its op-amp from those sizings (`kimta/layout/preamp.py`): one common-centroid array of the 44 capacitor units inside a ring of dummy units, the pseudo-resistor and its replicas as one group with a common centroid, the switches and the op-amp as cells, with a LEF abstract in `lef/preamp.lef`, and signoff measures every row on its extracted netlist. `make wirecap` prints the summing node's extracted capacitance to every other net. `doc/preamp.md` gives the design, the steps, the layout, the figures at three corners and the crossings, and `doc/datasheets/preamp.md` its datasheet.
 
 The router draws the two nets of each differential pair alike, and `kimta wirecap` holds their extracted wire capacitances within 10% of each other (`make wirecap`, run by CI after sign-off). `kimta wiring` prints the comparator's `[wiring]` terms from an extracted netlist.
 
@@ -51,7 +51,7 @@ To build the cells from source into `build/` and sign them off, run:
 make signoff
 ```
 
-This sizes the comparator and the preamplifier, rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells of the op-amp and the comparator, checks the guard ring of every cell and of every member of the op-amp, judged by implant, well and net, and the gate centroids of every matched group, and in the comparator its two rings, the quad's centroids and every other device against its mirror image (`make inspect`), runs `signoff run` on `signoff/opamp.toml`, `signoff/comparator.toml` and `signoff/preamp.toml`, holds the wire capacitance of each differential pair in both extractions, writes the comparator's Verilog-A model, and then prints the open rows of `signoff/pending`. Most of its time goes to sizing the comparator and to the signoff runs.
+This sizes the comparator and the preamplifier, rebuilds the gm/ID tables into `build/gmid/`, sizes the op-amp, draws the cells of the op-amp, the comparator and the preamplifier, checks the guard ring of every cell and of every member of the op-amp, judged by implant, well and net, and the gate centroids of every matched group, in the comparator its two rings, the quad's centroids and every other device against its mirror image, and in the preamplifier its unit grid, dummy ring, the centroids of each array and of the pseudo-resistor's group and its rings (`make inspect`), runs `signoff run` on `signoff/opamp.toml`, `signoff/comparator.toml` and `signoff/preamp.toml`, holds the wire capacitance of each differential pair in both extractions and prints the preamplifier's summing node against every other net, writes the comparator's Verilog-A model, and then prints the open rows of `signoff/pending`. Most of its time goes to sizing the comparator and to the signoff runs.
 
 To run the tests, run:
 
@@ -73,7 +73,7 @@ CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps w
 
 The 2-core run of commit f1a43b6 passed in 38 min 12 s, with the comparator signed off on its schematic and the first revision of the op-amp. CI has not been timed on 2 cores since the comparator moved to its extracted netlist and the op-amp gained its settling and phase-margin rows.
 
-Seven more targets run outside CI. `make preamp-crossings` runs the preamplifier's `pre_op` and `pre_ac` on its schematic at its corners and the crossings. `make datasheet` writes `doc/datasheets/opamp.md` and `doc/datasheets/comparator.md` from the last sign-off runs and from `make ranges`, which measures the op-amp's input common-mode range and output swing at five corners, `make attempts` sizes and judges the compensation attempts, `make mc500` runs 500 mismatch samples of the op-amp's offset bench, `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V, and `make comparator-crossings` runs `cmp_kick` and `cmp_decide` on the comparator's extracted netlist at its corners and the crossings.
+Seven more targets run outside CI. `make preamp-crossings` runs the preamplifier's `pre_op` and `pre_ac` on its extracted netlist at its corners and the crossings. `make datasheet` writes `doc/datasheets/opamp.md`, `doc/datasheets/comparator.md` and `doc/datasheets/preamp.md` from the last sign-off runs and from `make ranges`, which measures the op-amp's input common-mode range and output swing at five corners, `make attempts` sizes and judges the compensation attempts, `make mc500` runs 500 mismatch samples of the op-amp's offset bench, `make crossings` runs the op-amp at the crossings of corners and passives and with its output at 1.2 V, and `make comparator-crossings` runs `cmp_kick` and `cmp_decide` on the comparator's extracted netlist at its corners and the crossings.
 
 ## Tree
 
@@ -87,14 +87,14 @@ Seven more targets run outside CI. `make preamp-crossings` runs the preamplifier
 | `benches/preamp/` | the preamplifier's testbenches `pre_op`, `pre_ac`, `pre_noise`, `pre_thd` and `pre_burst`, and the sources they share |
 | `designs/` | design inputs per block, with the first-cut sizes and the cell patterns |
 | `data/gmid/` | committed gm/ID tables and fits, which signoff's `[[rebuilt]]` check holds to the ones just built in `build/gmid/` |
-| `lef/` | committed LEF abstracts of both blocks, held to the ones just built |
+| `lef/` | committed LEF abstracts of the drawn blocks, held to the ones just built |
 | `cells/` | committed netlists with a generator header. signoff's `[[rebuilt]]` check holds them to the ones just built in `build/cells/`. |
 | `signoff/` | sign-off configuration, locked limits files and `pending` |
 | `tests/` | pytest, with `tests/cases` (inputs the project writes), `tests/fixtures` (files taken from elsewhere) and `tests/faults` (planted faults) |
 | `doc/` | method notes, with the findings of the design review in `doc/design_review.rst` |
 | `studies/comparator_stage/` | the comparator's first-stage study and recorded attempts: the runner, its variants and the figures of its last run |
 
-Generated netlists in `cells/` and abstracts in `lef/` must not be edited. Change `designs/opamp.toml`, `designs/comparator.toml`, `designs/preamp.toml` or `designs/preamp_opamp.toml`, or the generator, run `make cells`, `make comparator`, `make comparator-cells` or `make preamp`, and copy the files from `build/cells/` and `build/lef/`.
+Generated netlists in `cells/` and abstracts in `lef/` must not be edited. Change `designs/opamp.toml`, `designs/comparator.toml`, `designs/preamp.toml` or `designs/preamp_opamp.toml`, or the generator, run `make cells`, `make comparator`, `make comparator-cells`, `make preamp` or `make preamp-cells`, and copy the files from `build/cells/` and `build/lef/`.
 
 ## Open items
 
