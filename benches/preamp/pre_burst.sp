@@ -5,6 +5,10 @@
 vin in stop sin(0.5 50m 1k 0 0 0)
 vstop stop 0 sin(0 -50m 1k 20m 0 0)
 
+* KLU halves the transient of the extracted netlist; .noise does not run with it, so
+* it is set here and not in signoff's options
+.option klu
+
 .control
 * Fifteen digits keep the time points apart where the steps shrink to 0.1 us
 set wr_singlescale

@@ -3,6 +3,10 @@
 vin in 0 dc 0.5 sin(0.5 5m {frequency})
 .param frequency = 1k
 
+* KLU halves the transient of the extracted netlist; .noise does not run with it, so
+* it is set here and not in signoff's options
+.option klu
+
 .control
 * A fixed step of 1/200 period gives the post script whole periods; the
 * records are long enough for the mean to settle at the slowest corner

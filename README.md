@@ -61,7 +61,7 @@ make test
 
 This runs pytest on `tests/`.
 
-CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps with the three signoff runs side by side, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. Each stage prints its time. The run on a clean clone of commit 9965f00 with 8 cores and an empty HOME passed in 27 min 56 s, with 706 tests passed and 6 listed misses, the op-amp and the comparator (the mirrored StrongARM) signed off, and the preamplifier open on its schematic. The run of commit c0dbcd2, the same design, pinned to 4 cores (`taskset -c 0-3`) passed in 53 min 19 s, while other simulations ran on the other 4 cores. The comparator's extracted benches take most of the signoff stage, 1692 s of it on 4 cores.
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. It draws every cell and runs `make inspect` next, and starts the sign-off of the comparator and the preamplifier before the tests and the tables, because their extracted benches take most of its time. The op-amp's sign-off follows the tables, which it compares with `data/gmid`. Each stage prints its time. The run on a clean clone of commit 9965f00 with 8 cores and an empty HOME passed in 27 min 56 s, with 706 tests passed and 6 listed misses, the op-amp and the comparator (the mirrored StrongARM) signed off, and the preamplifier open on its schematic. The run of commit c0dbcd2, the same design, pinned to 4 cores (`taskset -c 0-3`) passed in 53 min 19 s, while other simulations ran on the other 4 cores. The comparator's extracted benches take most of the signoff stage, 1692 s of it on 4 cores.
 
 | stage | 8 cores (9965f00) | 4 cores (c0dbcd2) | 8 cores (bc3e69e) | 2 cores (f1a43b6) |
 |---|---|---|---|---|
