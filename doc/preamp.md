@@ -97,27 +97,32 @@ The netlists carry no diode for the n-well. Magic extracts none, so LVS would fa
 
 ## Figures
 
-The table gives every row at the three corners of the limits file, from `signoff run signoff/preamp.toml` at commit ca57881. No layout exists yet, so every figure is the schematic's, and signoff lists the binding rows as open until the extracted netlist holds them. Step 5 of `make preamp` runs the same benches with its own call of the measurements and agrees within 0.1%, except for the noise at `ss_hot` (357.6 against 357.3 nV/rtHz) and the recovery at `ff_cold` (23.5 against 23.2 ms).
+The table gives every row at the three corners of the limits file on the extracted netlist, from `signoff run signoff/preamp.toml` at commit 49c4ed6, which signs the block off, with the schematic's figures from step 5 of `make preamp` at commit fb2a144 (the same sizing) in brackets.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| supply_current | at most 2 uA | 1.305 uA | 1.306 uA | 1.301 uA |
-| output_level | 0.4 to 0.6 V | 0.5002 V | 0.5143 V | 0.5002 V |
-| gain_3p | 9.24 to 9.84 dB | 9.574 dB | 9.574 dB | 9.572 dB |
-| gain_10p | 19.7 to 20.3 dB | 20.030 dB | 20.028 dB | 20.029 dB |
-| gain_30p | 29.24 to 29.84 dB | 29.549 dB | 29.533 dB | 29.562 dB |
-| low_cutoff | at most 100 Hz | 23.56 Hz | 17.43 Hz | 30.99 Hz |
-| low_cutoff_floor | at least 1 Hz | 23.41 Hz | 17.26 Hz | 30.90 Hz |
-| high_cutoff | at least 8 kHz | 11.57 kHz | 9.59 kHz | 16.00 kHz |
-| noise_30p | at most 450 nV/rtHz | 336.6 | 357.3 | 284.3 |
-| noise_3p | at most 600 nV/rtHz | 466.2 | 489.4 | 401.6 |
-| noise_band | at most 30 uVrms | 24.71 | 26.14 | 20.84 |
-| distortion | at most 1% | 0.197% | 0.183% | 0.216% |
-| recovery | at most 1000 ms | 25.7 ms | 41.1 ms | 23.2 ms |
-| distortion_100 (stretch) | at most 1% | 0.84% | 1.20%, missed | 0.99% |
-| low_cutoff_mismatch (stretch) | at most 100 Hz | 21.2 to 25.4 Hz over 40 samples | | |
+| supply_current | at most 2 uA | 1.305 (1.305) uA | 1.306 (1.306) uA | 1.301 (1.301) uA |
+| output_level | 0.4 to 0.6 V | 0.5002 (0.5002) V | 0.5151 (0.5151) V | 0.5002 (0.5002) V |
+| gain_3p | 9.24 to 9.84 dB | 9.572 (9.574) dB | 9.574 (9.574) dB | 9.569 (9.571) dB |
+| gain_10p | 19.7 to 20.3 dB | 20.039 (20.03) dB | 20.038 (20.03) dB | 20.038 (20.03) dB |
+| gain_30p | 29.24 to 29.84 dB | 29.561 (29.55) dB | 29.546 (29.54) dB | 29.573 (29.56) dB |
+| low_cutoff | at most 100 Hz | 26.52 (27.64) Hz | 19.64 (20.39) Hz | 34.70 (36.39) Hz |
+| low_cutoff_floor | at least 1 Hz | 26.38 (27.48) Hz | 19.47 (20.19) Hz | 34.63 (36.28) Hz |
+| high_cutoff | at least 8 kHz | 11.18 (11.57) kHz | 9.27 (9.59) kHz | 15.42 (16.01) kHz |
+| noise_30p | at most 450 nV/rtHz | 338.2 (336.6) | 358.9 (357.6) | 285.8 (283.9) |
+| noise_3p | at most 600 nV/rtHz | 474.6 (467.0) | 497.5 (490.3) | 409.4 (402.3) |
+| noise_band | at most 30 uVrms | 24.78 (24.71) | 26.17 (26.15) | 20.94 (20.80) |
+| distortion | at most 1% | 0.241 (0.208)% | 0.213 (0.202)% | 0.260 (0.226)% |
+| recovery | at most 1000 ms | 25.7 (22.6) ms | 41.3 (39.2) ms | 23.9 (20.8) ms |
+| distortion_100 (stretch) | at most 1% | 0.95 (0.98)% | 1.40 (1.45)%, missed | 1.12 (1.16)%, missed |
+| low_cutoff_mismatch (stretch) | at most 100 Hz | 23.7 to 32.2 Hz over 40 samples | | |
+| area (stretch) | at most 60,000 um2 | 104,864 um2, missed | | |
 
-The output sits 14 mV above rest at 85 C, because the leakage of `sum` holds the element off zero. Under 10 mV peak to peak at the 30 pF setting the output's mean rises to 0.520, 0.566 and 0.517 V at 1 kHz, and stays at 0.502, 0.552 and 0.502 V at 100 Hz. It settles within 0.2 mV a period after 40, 62 and 34 ms at 1 kHz. The run at commit ca57881 recorded 80 ms at 1 kHz, which left only 14 ms beyond the settling at `ss_hot`, so the record is now 150 ms. The noise rows include the thermal noise of the 100 kOhm `vcm` source, about 45 nV/rtHz at 85 C before the noise gain of each setting.
+Both planted faults are caught in the same run. Two feedback units give `gain_30p` 23.54 dB at `ss_hot`, and the feeds cut to 2 fingers in series give `low_cutoff` 311.7 Hz at `ff_cold`.
+
+The extraction adds 44 fF a unit to every array (`make wirecap`), so the feedback unit grows by 4.4% and the lower cut-off falls by about the same share, from 27.64 to 26.52 Hz at `tt`. The gains keep their ratios. The summing node carries 124.4 fF of wire, 43.4 fF of it to `out` beside the feedback unit, which is that unit's own term (the input arrays carry 43.4 to 44.7 fF a unit). Its next largest terms are 40.3 fF to `vss` and 9.8 fF to `vdd`, and it has 7.0 fF to `vcm`, 0.84 fF to `in` and at most 0.25 fF to each select line. `mid` carries 0.13 fF. The upper cut-off falls by 3.3% at `ss_hot` (9.27 against 9.59 kHz). The extraction adds both the summing node's wiring and the same term on the op-amp's own Cc, and this run does not separate the two.
+
+The output sits 15 mV above rest at 85 C, because the leakage of `sum` holds the element off zero. The noise rows include the thermal noise of the 100 kOhm `vcm` source, about 45 nV/rtHz at 85 C before the noise gain of each setting.
 
 ## Crossings
 
@@ -142,6 +147,6 @@ The stretch row `distortion_100` is missed at `ss_hot` only. At 100 Hz the feedb
 | 1: 4 devices in series, 52 replica fingers | 5.77 / 3.50 / 6.71% | 0.71 / 0.46 / 0.83% | two more strips on the middle nodes take the ceiling under three times the leakage |
 | 2: 8 devices in series, 26 replica fingers | 5.84 / 3.28 / 6.80% | 0.86 / 0.53 / 0.97% | `gain_30p` 29.76 dB at ff_cold, near its 29.84 dB bound |
 | 3: 2 devices, 312 replica fingers (a third of the current a finger) | 1.90% / no figure / 2.24% | 0.22% at tt, no figure at ss_hot | at ss_hot the lower cut-off falls to 3.4 Hz, `out` sits at 0.540 V, the 1 kHz mean never settles within 0.2 mV a period, and `out` does not recover within the 1.5 s record; the ceiling is 1.2 times the leakage |
-| 4, carried: balanced, 188 fingers in each replica | 0.84 / 1.20 / 0.99% | 0.20 / 0.18 / 0.22% | all binding rows met; recovery 24 to 41 ms |
+| 4, carried: balanced, 188 fingers in each replica (160 in the drawn block) | 0.84 / 1.20 / 0.99% | 0.20 / 0.18 / 0.22% | all binding rows met; recovery 24 to 41 ms |
 
-More devices in series spread the swing, but the shared gate still lets the device at `out` conduct exponentially when `out` falls, so attempts 1 and 2 change nothing. A lower cut-off helps (attempt 3), but the leakage ceiling forbids it. The balanced element saturates alike in both directions, so its distortion is mostly third order, and it was carried. The best figure is 1.20% at `ss_hot` (make preamp at commit ca57881), which stands in `signoff/pending`.
+More devices in series spread the swing, but the shared gate still lets the device at `out` conduct exponentially when `out` falls, so attempts 1 and 2 change nothing. A lower cut-off helps (attempt 3), but the leakage ceiling forbids it. The balanced element saturates alike in both directions, so its distortion is mostly third order, and it was carried. The best figure was 1.20% at `ss_hot` on the schematic with 188 replica fingers (make preamp at commit ca57881). The seventh strip on `sum` and `mid` took the replicas to 160 fingers, which raised the lower cut-off, and the drawn block gives 1.40% at `ss_hot` on its extracted netlist (sign-off run at commit 49c4ed6), which stands in `signoff/pending`.
