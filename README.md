@@ -79,9 +79,9 @@ Seven more targets run outside CI. `make preamp-crossings` runs the preamplifier
 
 | folder | contents |
 |---|---|
-| `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, the shared sizer helpers, the op-amp, comparator and preamplifier sizers, design file, netlist writer, the range measurement of the op-amp's DC sweeps, the preamplifier benches' measurements, the pair wire-capacitance check, and command line |
-| `kimta/layout/` | layer and rule values, device primitives, placer, row router, cell generators, block assembly and the guard-ring and centroid check |
-| `kimta/views/` | LEF, Verilog-A and datasheet writers of both blocks |
+| `kimta/` | the Python package: kit data, ngspice runner, characterisation, gm/ID lookups, fits, the shared sizer helpers, the op-amp, comparator and preamplifier sizers, design file, netlist writer, the range measurement of the op-amp's DC sweeps, the preamplifier benches' measurements, the wire-capacitance checks of pairs and of single nets, and command line |
+| `kimta/layout/` | layer and rule values, device primitives, placer, row router, cell generators, block assembly, the comparator's and the preamplifier's floorplans, and the checks of rings, centroids and the preamplifier's unit array |
+| `kimta/views/` | LEF, Verilog-A and datasheet writers |
 | `benches/opamp/` | ngspice testbenches that signoff runs: `op`, `loop`, `noise`, `offset`, `cmrr`, `psrr`, `settle`, `loop_swing`, and outside CI `loop_high` and `ranges` |
 | `benches/comparator/` | the comparator's testbenches `cmp_offset`, `cmp_decide` and `cmp_kick`, and the threshold search they share |
 | `benches/preamp/` | the preamplifier's testbenches `pre_op`, `pre_ac`, `pre_noise`, `pre_thd` and `pre_burst`, and the sources they share |

@@ -81,11 +81,11 @@ Each feed carries 1.39 to 1.45 nA over five corners. The element measures 5.5 to
 
 ## Layout
 
-`make preamp-cells` draws `preamp_opamp` and `preamp` from the sizings that `make preamp` wrote (`kimta/layout/preamp.py`), and writes the preamplifier's netlist again from the same sizing, so that the netlist and the layout always come from one finished sizing. The block measures 289.7 by 362.0 um inside its n-tap guard ring on `vdd`.
+`make preamp-cells` draws `preamp_opamp` and `preamp` from the sizings that `make preamp` wrote (`kimta/layout/preamp.py`), and writes the preamplifier's netlist again from the same sizing, so that the netlist and the layout always come from one finished sizing. The block measures 289.7 by 362.0 um inside its n-tap guard ring on `vdd` (the LEF check of the sign-off run at commit 49c4ed6).
 
-The 44 units form one array of 9 by 5 places at a pitch of 25.62 by 24.82 um, inside a ring of 32 dummy units (11 by 7 places in all). C30 fills six columns in three mirrored pairs and C10 the two columns beside the middle one. The middle column holds CF on the array's centre, C3 in the two places below it and the one above, and a spare dummy at its top. The centroids of CF, C10 and C30 lie on the array's centre, and that of C3 lies two thirds of a row pitch (16.5 um) below it. Each unit's top plate (met4) reaches its column's channel through a short stub, and every column but the middle one holds a single array, so each channel carries one top-plate net. The summing node runs in the channel to the right of the middle column, with a `vss` wire on its far side, and `p3` in the channel to its left. The bottom plates (met3) are joined within each column and leave through a met3 wire in the column's channel, and the middle column's C3 plates are joined to the C10 column on their left. CF's bottom plate drops to `out` on met2 under the middle column. Under the array, `in` is gathered on met2, and `p30` and `p10` on met3.
+The 44 units form one array of 9 by 5 places at a pitch of 25.62 by 24.82 um, inside a ring of 32 dummy units (11 by 7 places in all). C30 fills six columns in three mirrored pairs and C10 the two columns beside the middle one. The middle column holds CF on the array's centre, C3 in the two places below it and the one above, and a spare dummy at its top. The centroids of CF, C10 and C30 lie on the array's centre, and that of C3 lies two thirds of a row pitch (16.5 um) below it, as `make inspect` prints. Each unit's top plate (met4) reaches its column's channel through a short stub, and every column but the middle one holds a single array, so each channel carries one top-plate net. The summing node runs in the channel to the right of the middle column, with a `vss` wire on its far side, and `p3` in the channel to its left. The bottom plates (met3) are joined within each column and leave through a met3 wire in the column's channel, and the middle column's C3 plates are joined to the C10 column on their left. CF's bottom plate drops to `out` on met2 under the middle column. Under the array, `in` is gathered on met2, and `p30` and `p10` on met3.
 
-A dummy has both plates on `vss`, tied through one via3 on a tab of its bottom plate. The dummies are joined around the ring on met3, and the bottom row is tied to a met1 bus. A dummy carries the unit's capm and plates, but only 16 via3 in its middle, because the full array of a shorted unit made Magic's resistance extraction split each dummy into about 1,750 resistors.
+A dummy has both plates on `vss`, tied through one via3 on a tab of its bottom plate. The dummies are joined around the ring on met3, and the bottom row is tied to a met1 bus. A dummy carries the unit's capm and plates, but only 16 via3 in its middle, because the full array of a shorted unit made Magic's resistance extraction split each dummy into about 1,750 resistors (57,824 on `vss` in the sign-off run of commit 0e5b911, against 7,708 resistors in all at commit 49c4ed6).
 
 MP1 and MP2 share `mid` in one island on the centre of the element group. Twelve rows of replica islands lie above it and twelve below, each island two fingers on a shared drain, with MR and MR2 rows in the order A B B A outward from the middle, so that both replicas and the element share one centroid. P-tap strips lie between the rows, which the latch-up rule (LU.2) asks for, inside one p-tap ring. The feeds are two rows of series fingers in an n-well ring below the group, and the group's nets run to met3 trunks on its left. The summing node leaves the element upward on met4 over a met3 `vss` shield.
 
@@ -126,16 +126,19 @@ The output sits 15 mV above rest at 85 C, because the leakage of `sum` holds the
 
 ## Crossings
 
-`make preamp-crossings` ran `pre_op` and `pre_ac` once on the schematic of commit ca57881 at the corners and the crossings, with 40 mismatch samples of `pre_ac` at each for `low_cutoff_mismatch`. Every row that these benches measure holds at every case.
+`signoff sim signoff/preamp_crossings.toml pre_op pre_ac` (the commands of `make preamp-crossings`) ran once on the extracted netlist of commit 0d4b331, on four cores beside a CI run, at the corners and the crossings. Every row that these benches measure holds at every case. The run also started 40 mismatch samples of `pre_ac` at each case for `low_cutoff_mismatch`. It was stopped after the 40 at `tt` and 27 at `ss_hot`, because the samples at all seven cases would have taken over two hours.
 
-| case | supply | out DC | gain 30 pF | lower cut-off, least to greatest | upper cut-off | lower cut-off over 40 samples |
+| case | supply | out DC | gain 30 pF | lower cut-off, least to greatest | upper cut-off | lower cut-off over mismatch samples |
 |---|---|---|---|---|---|---|
-| ss -40 C | 1.300 uA | 0.5002 V | 29.555 dB | 26.64 to 26.75 Hz | 13.98 kHz | 23.4 to 29.4 Hz |
-| ff 85 C, 1.62 V | 1.306 uA | 0.5141 V | 29.543 dB | 19.75 to 19.90 Hz | 10.80 kHz | 18.1 to 22.3 Hz |
-| ss 85 C, passives low | 1.306 uA | 0.5143 V | 29.560 dB | 22.09 to 22.22 Hz | 12.20 kHz | 20.2 to 24.8 Hz |
-| ff -40 C, passives high | 1.301 uA | 0.5002 V | 29.545 dB | 24.19 to 24.32 Hz | 12.55 kHz | 21.3 to 26.8 Hz |
+| tt | 1.305 uA | 0.5002 V | 29.561 dB | 26.38 to 26.52 Hz | 11.18 kHz | 23.7 to 32.2 Hz, 40 samples |
+| ss 85 C | 1.306 uA | 0.5151 V | 29.546 dB | 19.47 to 19.64 Hz | 9.27 kHz | 17.9 to 23.4 Hz, 27 samples |
+| ff -40 C | 1.301 uA | 0.5002 V | 29.573 dB | 34.63 to 34.70 Hz | 15.42 kHz | not run |
+| ss -40 C | 1.300 uA | 0.5002 V | 29.567 dB | 30.01 to 30.11 Hz | 13.52 kHz | not run |
+| ff 85 C, 1.62 V | 1.306 uA | 0.5149 V | 29.557 dB | 22.19 to 22.33 Hz | 10.40 kHz | not run |
+| ss 85 C, passives low | 1.306 uA | 0.5151 V | 29.575 dB | 24.68 to 24.79 Hz | 11.69 kHz | not run |
+| ff -40 C, passives high | 1.301 uA | 0.5002 V | 29.556 dB | 27.38 to 27.50 Hz | 12.18 kHz | not run |
 
-Over the three corners of the limits file the 40 samples spread the lower cut-off from 15.8 Hz (`ss_hot`) to 34.2 Hz (`ff_cold`), so `low_cutoff_mismatch` would also hold at the extremes, where signoff runs it only at `tt`.
+The schematic of commit ca57881, with 188 replica fingers, spread the lower cut-off over its 40 samples from 15.8 Hz (`ss_hot`) to 34.2 Hz (`ff_cold`).
 
 ## Distortion at 100 Hz
 
