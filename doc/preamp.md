@@ -126,7 +126,7 @@ The output sits 15 mV above rest at 85 C, because the leakage of `sum` holds the
 
 ## Crossings
 
-`signoff sim signoff/preamp_crossings.toml pre_op pre_ac` (the commands of `make preamp-crossings`) ran once on the extracted netlist of commit 0d4b331, on four cores beside a CI run, at the corners and the crossings. Every row that these benches measure holds at every case. The run also started 40 mismatch samples of `pre_ac` at each case for `low_cutoff_mismatch`. It was stopped after the 40 at `tt` and 27 at `ss_hot`, because the samples at all seven cases would have taken over two hours.
+`signoff sim signoff/preamp_crossings.toml pre_op pre_ac` (the commands of `make preamp-crossings`) ran once on the extracted netlist of commit 075fbbb, on four cores beside a CI run, at the corners and the crossings. Every row that these benches measure holds at every case. The run also started 40 mismatch samples of `pre_ac` at each case for `low_cutoff_mismatch`. It was stopped after the 40 at `tt` and 27 at `ss_hot`, because the samples at all seven cases would have taken over two hours.
 
 | case | supply | out DC | gain 30 pF | lower cut-off, least to greatest | upper cut-off | lower cut-off over mismatch samples |
 |---|---|---|---|---|---|---|
