@@ -61,15 +61,16 @@ make test
 
 This runs pytest on `tests/`.
 
-CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. It draws every cell and runs `make inspect` next, and starts the sign-off of the comparator and the preamplifier before the tests and the tables, because their extracted benches take most of its time. The op-amp's sign-off follows the tables, which it compares with `data/gmid`. Each stage prints its time. The run on a clean clone of commit 9965f00 with 8 cores and an empty HOME passed in 27 min 56 s, with 706 tests passed and 6 listed misses, the op-amp and the comparator (the mirrored StrongARM) signed off, and the preamplifier open on its schematic. The run of commit c0dbcd2, the same design, pinned to 4 cores (`taskset -c 0-3`) passed in 53 min 19 s, while other simulations ran on the other 4 cores. The comparator's extracted benches take most of the signoff stage, 1692 s of it on 4 cores.
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. It draws every cell and runs `make inspect` next, and starts the sign-off of the comparator and the preamplifier before the tests and the tables, because their extracted benches take most of its time. The op-amp's sign-off follows the tables, which it compares with `data/gmid`. Each stage prints its time. Since the preamplifier is signed off on its extracted netlist, CI holds the 60-minute budget on 8 cores only. The run of commit 075fbbb pinned to 4 cores (`taskset -c 0-3`), with an empty HOME and the other 4 cores mostly idle, was stopped after 82 min 36 s: the tests had passed (884, with 5 listed misses), `signoff/opamp.toml` and `signoff/preamp.toml` had ended in SIGNOFF PASS, and the comparator's sign-off had reached mismatch sample 23 of 40 of `cmp_offset`. The preamplifier's extracted benches took 3732 s of that run, against 996 s alone on 8 cores (the sign-off run of commit 49c4ed6). Earlier runs, before the preamplifier was drawn, are in the last two columns.
 
-| stage | 8 cores (9965f00) | 4 cores (c0dbcd2) | 8 cores (bc3e69e) | 2 cores (f1a43b6) |
-|---|---|---|---|---|
-| `make comparator` and `make preamp` side by side, with the virtual environment | 5 min 15 s | 11 min 38 s | 15 min 55 s, shared | 13 min 15 s (comparator only) |
-| `make test` | 6 min 59 s | 10 min 27 s | 9 min 15 s | 11 min 53 s |
-| `make tables` | 1 min 21 s | 2 min 7 s | 1 min 19 s | 3 min 8 s |
-| `make inspect` | 39 s | 52 s | 41 s | 39 s |
-| the signoff runs side by side | 13 min 40 s | 28 min 13 s | 15 min 36 s | 9 min 17 s (two blocks) |
+| stage | 4 cores (075fbbb), stopped | 8 cores (9965f00) | 4 cores (c0dbcd2) |
+|---|---|---|---|
+| `make comparator` and `make preamp` side by side, with the virtual environment | 12 min 52 s | 5 min 15 s | 11 min 38 s |
+| `make inspect`, with every cell drawn | 1 min 9 s | 39 s | 52 s |
+| `make test`, beside the comparator's and the preamplifier's sign-off | 28 min 7 s | 6 min 59 s (alone) | 10 min 27 s (alone) |
+| `make tables` | 5 min 26 s | 1 min 21 s | 2 min 7 s |
+| the op-amp's sign-off and the end of the other two | stopped after 35 min | 13 min 40 s | 28 min 13 s |
+| whole run | over 82 min 36 s | 27 min 56 s | 53 min 19 s |
 
 The 2-core run of commit f1a43b6 passed in 38 min 12 s, with the comparator signed off on its schematic and the first revision of the op-amp. CI has not been timed on 2 cores since the comparator moved to its extracted netlist and the op-amp gained its settling and phase-margin rows.
 
