@@ -61,7 +61,7 @@ make test
 
 This runs pytest on `tests/`.
 
-CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. It draws every cell and runs `make inspect` next, and starts the sign-off of the comparator and the preamplifier before the tests and the tables, because their extracted benches take most of its time. The op-amp's sign-off follows the tables, which it compares with `data/gmid`. Each stage prints its time. Since the preamplifier is signed off on its extracted netlist, CI holds the 60-minute budget on 8 cores only. The run of commit 075fbbb pinned to 4 cores (`taskset -c 0-3`), with an empty HOME and the other 4 cores mostly idle, was stopped after 82 min 36 s: the tests had passed (884, with 5 listed misses), `signoff/opamp.toml` and `signoff/preamp.toml` had ended in SIGNOFF PASS, and the comparator's sign-off had reached mismatch sample 23 of 40 of `cmp_offset`. The preamplifier's extracted benches took 3732 s of that run, against 996 s alone on 8 cores (the sign-off run of commit 49c4ed6). Earlier runs, before the preamplifier was drawn, are in the last two columns.
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. It draws every cell and runs `make inspect` next, and starts the sign-off of the comparator and the preamplifier before the tests and the tables, because their extracted benches take most of its time. The op-amp's sign-off follows the tables, which it compares with `data/gmid`. Each stage prints its time. With the preamplifier signed off on its extracted netlist, CI no longer holds the 60-minute budget. The run of commit 48b9211 on a clean clone with 8 cores and an empty HOME took 7 min 13 s to size, 50 s for `make inspect`, 13 min 41 s for the tests (884 passed, 5 listed misses) and 3 min 24 s for the tables, and signed off the op-amp. At 49 min the preamplifier's sign-off was at mismatch sample 29 of 40 of `pre_ac` and the comparator's at sample 20 of 40 of `cmp_offset`, whose extracted runs took over 6 minutes of a core each beside the preamplifier's, so the run could not end within 60 minutes. The run of commit 075fbbb pinned to 4 cores (`taskset -c 0-3`), with an empty HOME and the other 4 cores mostly idle, was stopped after 82 min 36 s: the tests had passed (884, with 5 listed misses), `signoff/opamp.toml` and `signoff/preamp.toml` had ended in SIGNOFF PASS, and the comparator's sign-off had reached mismatch sample 23 of 40 of `cmp_offset`. The preamplifier's extracted benches took 3732 s of that run, against 996 s alone on 8 cores (the sign-off run of commit 49c4ed6). Earlier runs, before the preamplifier was drawn, are in the last two columns.
 
 | stage | 4 cores (075fbbb), stopped | 8 cores (9965f00) | 4 cores (c0dbcd2) |
 |---|---|---|---|
