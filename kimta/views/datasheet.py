@@ -217,6 +217,16 @@ def _opamp(sizing):
     return "Two-stage Miller op-amp", about, pins, devices
 
 
+def _check_devices(sizing, expected, block):
+    """Refuse a sizing whose devices are not exactly the block's."""
+    missing = [name for name in expected if name not in sizing["devices"]]
+    if missing:
+        raise DatasheetError(f"the sizing has no devices {missing}")
+    extra = [name for name in sizing["devices"] if name not in expected]
+    if extra:
+        raise DatasheetError(f"the sizing has devices {extra} that the {block} does not have")
+
+
 def _comparator(sizing):
     inputs = sizing["inputs"]
     clock = f"{inputs['clock_frequency'] / 1e3:g} kHz"
@@ -229,13 +239,7 @@ def _comparator(sizing):
             "| `outp`, `outn` | latched decision, with `outp` high when `inp` is above `inn` by more than the threshold |",
             "| `vdd`, `vss` | 1.8 V supply and ground |"]
 
-    # check the sizing against the comparator's device list
-    missing = [name for name in COMPARATOR_DEVICES if name not in sizing["devices"]]
-    if missing:
-        raise DatasheetError(f"the sizing has no devices {missing}")
-    extra = [name for name in sizing["devices"] if name not in COMPARATOR_DEVICES]
-    if extra:
-        raise DatasheetError(f"the sizing has devices {extra} that the comparator does not have")
+    _check_devices(sizing, COMPARATOR_DEVICES, "comparator")
     devices = ["The tail capacitor's units are the fingers of MCT1 and MCT2.", "",
                "| device | fingers | W/L per finger (um) |", "|---|---|---|"]
     for name in COMPARATOR_DEVICES:
@@ -311,12 +315,7 @@ def _preamp(sizing):
     for array in arrays:
         roles |= {array.select: "select switch", array.park: "park switch"}
         roles |= {inverter: f"inverter of `{array.pin}`" for inverter in array.inverter}
-    missing = [name for name in roles if name not in sizing["devices"]]
-    if missing:
-        raise DatasheetError(f"the sizing has no devices {missing}")
-    extra = [name for name in sizing["devices"] if name not in roles]
-    if extra:
-        raise DatasheetError(f"the sizing has devices {extra} that the preamplifier does not have")
+    _check_devices(sizing, roles, "preamplifier")
 
     # list the devices with the nets they join
     devices += ["", "| device | role | fingers | W/L per finger (um) |", "|---|---|---|---|"]
