@@ -18,6 +18,7 @@ BRIDGE = 2.0          # met3 joining two bottom plates of one net
 CORE_ROWS = 5
 TAB = 0.8             # met3 tab under a plate for a dummy's ties
 SHIELD_TIE = -2.0     # far enough below the array for capm.11
+DUMMY_BUS_Y = -0.6    # met1 bus of the bottom row of dummies
 
 # routing below the array, down from the array's bottom plate edge
 IN_Y = -3.0
@@ -252,7 +253,7 @@ class ArrayDrawing:
                 shield = centre + WIRE_OFFSET
                 _vwire(canvas, "met4", shield, top, SHIELD_TIE)
                 devices.via_stack(canvas, shield, SHIELD_TIE, "met1", "met4")
-                _vwire(canvas, "met1", shield, SHIELD_TIE, -0.6)
+                _vwire(canvas, "met1", shield, SHIELD_TIE, DUMMY_BUS_Y)
 
         # bottom plates: joined within a column, the middle column across to its left neighbour
         for column in range(core):
@@ -307,7 +308,7 @@ class ArrayDrawing:
                     self._bridge_up(column, row)
         left = self.x0(-1) + side / 4
         right = self.x0(core) + side / 4 + 1.0
-        _hwire(self.canvas, "met1", -0.6, left - 0.5, right + 0.5, 0.6)
+        _hwire(self.canvas, "met1", DUMMY_BUS_Y, left - 0.5, right + 0.5, 0.6)
         self.vss_bus = (left - 0.5, right + 0.5)
 
         # labels for the checks
@@ -315,7 +316,7 @@ class ArrayDrawing:
             x, layer, top = ends[0]
             canvas.label(layer, net, x, top - 0.2)
         canvas.label("met2", "out", out_x, self.out_top)
-        canvas.label("met1", "vss", left, -0.6)
+        canvas.label("met1", "vss", left, DUMMY_BUS_Y)
 
     def _bridge_up(self, column, row):
         x0, _, x1, y1 = self.plate(column, row)
@@ -338,7 +339,7 @@ class ArrayDrawing:
         _via3(canvas, x, tab_y)
         canvas.box("met4", x - 0.3, tab_y - 0.3, x + 0.3, y0 + 1.0)
         if to_bus:
-            devices.via_stack(canvas, x + 1.0, -0.6, "met1", "met3")
+            devices.via_stack(canvas, x + 1.0, DUMMY_BUS_Y, "met1", "met3")
 
 
 # Pseudo-resistor group
@@ -732,9 +733,9 @@ def preamp_cell(layout, design, cell):
         devices.via_stack(canvas, x, vdd_y, "met1", "met2")
     bus_left = array.vss_bus[0]
     vss_x = snap(left_edge - 2.0)
-    canvas.box("met1", vss_x - 0.3, -0.9, bus_left + 0.6, -0.3)
-    devices.via_stack(canvas, vss_x, -0.6, "met1", "met4")
-    _vwire(canvas, "met4", vss_x, -0.6, vss_y)
+    canvas.box("met1", vss_x - 0.3, DUMMY_BUS_Y - 0.3, bus_left + 0.6, DUMMY_BUS_Y + 0.3)
+    devices.via_stack(canvas, vss_x, DUMMY_BUS_Y, "met1", "met4")
+    _vwire(canvas, "met4", vss_x, DUMMY_BUS_Y, vss_y)
     devices.via_stack(canvas, vss_x, vss_y, "met2", "met4")
     spans["vss"].append(vss_x)
 
