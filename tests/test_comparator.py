@@ -60,7 +60,7 @@ def test_injected_pair_offset_moves_the_threshold_one_for_one(comparator_sized):
 def _sample(job):
     text, seed, folder = job
     deck = _deck("cmp_offset", text, library="tt_mm",
-                 edits=[(".option method=gear", f".option seed={seed} method=gear")])
+                 edits=[(".option ", f".option seed={seed} ")])
     return spice.run(deck, folder, timeout=600)["vos_mv"]
 
 
@@ -371,7 +371,7 @@ def test_threshold_holds_when_reltol_is_cut_tenfold(comparator_sized, tmp_path):
     tighter = options.replace(f"reltol={reltol}", f"reltol={float(reltol) / 10:g}")
     thresholds = {}
     for name, chosen in ((f"reltol {reltol}", options), (f"reltol {float(reltol) / 10:g}", tighter)):
-        seeded = [(".option method=gear", ".option seed=1 method=gear")] + FINE
+        seeded = [(".option ", ".option seed=1 ")] + FINE
         deck = _deck("cmp_offset", _netlist(out), options=chosen, edits=seeded, library="tt_mm")
         thresholds[name] = spice.run(deck, tmp_path / name.replace(" ", "_"))["vos_mv"]
     values = list(thresholds.values())
