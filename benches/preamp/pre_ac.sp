@@ -2,6 +2,11 @@
 .include source.inc
 vin in 0 dc 0.5 ac 1
 
+* KLU, as in the transient decks: on the extracted netlist at tt the three sweeps
+* took 28 s against 78 s with Sparse, each beside a loaded machine, and the
+* magnitudes agreed within 2e-5 of each other at every point
+.option klu
+
 .control
 * Select each setting alone at the supply's level, sweep, and write the
 * magnitude for the post script

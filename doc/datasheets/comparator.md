@@ -4,7 +4,7 @@
 
 A dynamic latched comparator for SKY130 at 1.8 V, the 1-bit quantiser of the first-order modulator, clocked at 256 kHz. Its PMOS input pair, at an input common mode of 0.5 V, draws a limited charge from a tail capacitor and drives a separate latch stage, and a NOR SR latch holds each decision. A high `clk` resets both stages, and the decision is made on its falling edge.
 
-Figures come from `signoff run signoff/comparator.toml` at commit 4ab0439 on 2026-12-25, on the netlist extracted from the layout, as the worst value over the specification's corners.
+Figures come from `signoff run signoff/comparator.toml` at commit 5d40a4f on 2026-12-25, on the netlist extracted from the layout, as the worst value over the specification's corners.
 
 ## Pins
 
@@ -23,8 +23,8 @@ Figures come from `signoff run signoff/comparator.toml` at commit 4ab0439 on 202
 | input offset found by a threshold search, standard deviation over mismatch samples | at most 5 mV | 4.48 mV | tt, sigma of 40 samples | met, stretch row |
 | clock edge to a full-swing decision at 1 mV overdrive, the slower polarity | at most 1,000 ns | 232.2 ns | ff_cold | met, stretch row |
 | energy drawn from vdd and from the clock input for one decision | at most 200 fJ | 358.1 fJ | ff_cold | missed, stretch row |
-| peak differential disturbance on the inputs when each is held by a 1 pF source | at most 1 mV | 3.217 mV | ss_hot | missed, stretch row |
-| magnitude of the threshold after a stored 1 less the threshold after a stored 0 | at most 0.5 mV | 0.04395 mV | tt | met, stretch row |
+| peak differential disturbance on the inputs when each is held by a 1 pF source | at most 1 mV | 3.216 mV | ss_hot | missed, stretch row |
+| magnitude of the threshold after a stored 1 less the threshold after a stored 0 | at most 0.5 mV | 0.03906 mV | tt | met, stretch row |
 | wrong outputs at 0.5, 1, 2 and 5 mV each side of the threshold, after a stored 0 and after a stored 1 | at most 0 decisions | 0 decisions | tt | met, stretch row |
 
 ## Devices
