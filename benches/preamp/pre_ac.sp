@@ -2,16 +2,18 @@
 .include source.inc
 vin in 0 dc 0.5 ac 1
 
-* KLU, as in the transient decks: on the extracted netlist at tt the three sweeps
-* took 28 s against 78 s with Sparse, each beside a loaded machine, and the
-* magnitudes agreed within 2e-5 of each other at every point
-.option klu
+* No KLU here, unlike the transient decks: with KLU the extracted netlist's
+* 10 pF magnitude at ff_cold came out 0.6% low from 5 Hz to 100 kHz against
+* Sparse (sign-off runs at commits f2cc3c2 and 5d40a4f), while the other
+* eight sweeps agreed within 6e-5. The cause was not found; an AC sweep has
+* no Newton loop to correct an inexact solve, as a DC or transient run has.
 
 .control
 * Select each setting alone at the supply's level, sweep, and write the
 * magnitude for the post script
-op
-let high = v(vdd)
+* The supply's level is read from its source, because an operating point only
+* for it took a quarter of pre_ac's time on the extracted netlist
+let high = @vdd[dc]
 set high = "$&high"
 set wr_singlescale
 set numdgt=15

@@ -3,8 +3,9 @@
 vin in 0 dc 0.5 ac 1
 
 .control
-op
-let high = v(vdd)
+* The supply's level is read from its source, as in pre_ac, which spent a
+* quarter of its time on the extracted netlist on an operating point only for it
+let high = @vdd[dc]
 set high = "$&high"
 set wr_singlescale
 set numdgt=15

@@ -4,7 +4,7 @@
 
 A capacitive-feedback microphone preamplifier for SKY130 at 1.8 V, built around its own two-stage op-amp (`preamp_opamp`). The input array selected by `s3`, `s10` or `s30` couples `in` to the op-amp's inverting input, and the gain is the ratio of its units to the 1 unit of the feedback array CF (9.54, 20.00 or 29.54 dB). The DC path from the summing node to `out` is an NMOS pseudo-resistor of two devices in series (MP1 and MP2). Each of their gates sits on a replica diode of its own, MR with its sources at `vcm` and MR2 with its sources at `out`, and each replica is fed from the op-amp's reference by a series chain of reference fingers (MF and MF2). The element therefore saturates alike in both directions and, with the feedback unit, sets the lower cut-off. A 100 nA bias current is taken from the `ibias` pin.
 
-Figures come from `signoff run signoff/preamp.toml` at commit 49c4ed6 on 2026-12-25, on the netlist extracted from the layout, as the worst value over the specification's corners. A row with both a lower and an upper limit gives its least and greatest value instead, with their corners in the same order.
+Figures come from `signoff run signoff/preamp.toml` at commit 5d40a4f on 2026-12-25, on the netlist extracted from the layout, as the worst value over the specification's corners. A row with both a lower and an upper limit gives its least and greatest value instead, with their corners in the same order.
 
 ## Pins
 
@@ -34,8 +34,8 @@ Figures come from `signoff run signoff/preamp.toml` at commit 49c4ed6 on 2026-12
 | input-referred noise density at 1 kHz with 3 pF selected | at most 600 nV/rtHz | 497.5 nV/rtHz | ss_hot | met |
 | input-referred noise from 100 Hz to 8 kHz with 30 pF selected | at most 30 uVrms | 26.16 uVrms | ss_hot | met |
 | total harmonic distortion at 1 kHz, 10 mV peak to peak in, 30 pF selected | at most 1 % | 0.2596 % | ff_cold | met |
-| time for out to return within 10 mV of rest after a 20 ms burst of 50 mV at 1 kHz, 30 pF selected | at most 1,000 ms | 41.33 ms | ss_hot | met |
-| total harmonic distortion at 100 Hz, 10 mV peak to peak in, 30 pF selected | at most 1 % | 1.397 % | ss_hot | missed, stretch row |
+| time for out to return within 10 mV of rest after a 20 ms burst of 50 mV at 1 kHz, 30 pF selected | at most 1,000 ms | 41.49 ms | ss_hot | met |
+| total harmonic distortion at 100 Hz, 10 mV peak to peak in, 30 pF selected | at most 1 % | 1.398 % | ss_hot | missed, stretch row |
 | lower -3 dB frequency on every one of 40 mismatch samples | at most 100 Hz | 32.23 Hz | tt sample 8 | met, stretch row |
 | 0.06 mm2 for the whole block, guard ring included | at most 60,000 um2 | 104,864 um2 | the bounding box of preamp | missed, stretch row |
 
