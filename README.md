@@ -61,16 +61,18 @@ make test
 
 This runs pytest on `tests/`.
 
-CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. It draws every cell and runs `make inspect` next, and starts the sign-off of the comparator and the preamplifier before the tests and the tables, because their extracted benches take most of its time. The op-amp's sign-off follows the tables, which it compares with `data/gmid`. Each stage prints its time. With the preamplifier signed off on its extracted netlist, CI no longer holds the 60-minute budget. The run of commit 48b9211 on a clean clone with 8 cores and an empty HOME took 7 min 13 s to size, 50 s for `make inspect`, 13 min 41 s for the tests (884 passed, 5 listed misses) and 3 min 24 s for the tables, and signed off the op-amp. At 49 min the preamplifier's sign-off was at mismatch sample 29 of 40 of `pre_ac` and the comparator's at sample 20 of 40 of `cmp_offset`, whose extracted runs took over 6 minutes of a core each beside the preamplifier's, so the run could not end within 60 minutes. The run of commit 075fbbb pinned to 4 cores (`taskset -c 0-3`), with an empty HOME and the other 4 cores mostly idle, was stopped after 82 min 36 s: the tests had passed (884, with 5 listed misses), `signoff/opamp.toml` and `signoff/preamp.toml` had ended in SIGNOFF PASS, and the comparator's sign-off had reached mismatch sample 23 of 40 of `cmp_offset`. The preamplifier's extracted benches took 3732 s of that run, against 996 s alone on 8 cores (the sign-off run of commit 49c4ed6). Earlier runs, before the preamplifier was drawn, are in the last two columns.
+CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. It draws every cell and runs `make inspect` next, and starts the sign-off of the comparator and the preamplifier before the tests and the tables, because their extracted benches take most of its time. The op-amp's sign-off follows the tables, which it compares with `data/gmid`. Each stage prints its time.
 
-| stage | 4 cores (075fbbb), stopped | 8 cores (9965f00) | 4 cores (c0dbcd2) |
+The comparator's sign-off solves with KLU, four times as fast as Sparse on its extracted netlist (the comparison is in `signoff/comparator.toml`), and the preamplifier's `pre_ac` and `pre_noise` read the supply from its source instead of from an operating point of their own. Before these changes the CI machine's run of commit 7868ca6 took 83 min 17 s and failed: `cmp_decide` of the comparator at tt had not finished after signoff's 30 minutes. The runs below are clean clones with an empty HOME; the 4-core run is pinned with `taskset -c 0-3`.
+
+| stage | 8 cores (666fdc7) | 4 cores (666fdc7), not timed | 8 cores (5d40a4f, with the extra operating points) |
 |---|---|---|---|
-| `make comparator` and `make preamp` side by side, with the virtual environment | 12 min 52 s | 5 min 15 s | 11 min 38 s |
-| `make inspect`, with every cell drawn | 1 min 9 s | 39 s | 52 s |
-| `make test`, beside the comparator's and the preamplifier's sign-off | 28 min 7 s | 6 min 59 s (alone) | 10 min 27 s (alone) |
-| `make tables` | 5 min 26 s | 1 min 21 s | 2 min 7 s |
-| the op-amp's sign-off and the end of the other two | stopped after 35 min | 13 min 40 s | 28 min 13 s |
-| whole run | over 82 min 36 s | 27 min 56 s | 53 min 19 s |
+| `make comparator` and `make preamp` side by side, with the virtual environment | 8 min 0 s | not run | 10 min 27 s |
+| `make inspect`, with every cell drawn | 59 s | not run | 1 min 16 s |
+| `make test` (884 passed, 5 listed misses), beside the comparator's and the preamplifier's sign-off | 15 min 30 s | not run | 19 min 38 s |
+| `make tables` | 2 min 58 s | not run | 3 min 58 s |
+| the op-amp's sign-off and the end of the other two | 11 min 46 s | not run | 21 min 7 s |
+| whole run, every block ending in SIGNOFF PASS | 39 min 16 s | not run | 56 min 29 s |
 
 The 2-core run of commit f1a43b6 passed in 38 min 12 s, with the comparator signed off on its schematic and the first revision of the op-amp. CI has not been timed on 2 cores since the comparator moved to its extracted netlist and the op-amp gained its settling and phase-margin rows.
 
