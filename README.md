@@ -63,16 +63,16 @@ This runs pytest on `tests/`.
 
 CI runs `.ci/run`, which removes any old `.venv` and `build/`, runs both steps, and fails when any signoff run, the pair wire-capacitance check, the comparator's Verilog-A model or the listing of `signoff/pending` fails. It sizes the comparator and the preamplifier once, side by side and before the tests, and the tests read those sizings through `KIMTA_COMPARATOR_BUILD` and `KIMTA_PREAMP_BUILD`. It draws every cell and runs `make inspect` next, and starts the sign-off of the comparator and the preamplifier before the tests and the tables, because their extracted benches take most of its time. The op-amp's sign-off follows the tables, which it compares with `data/gmid`. Each stage prints its time.
 
-The comparator's sign-off solves with KLU, four times as fast as Sparse on its extracted netlist (the comparison is in `signoff/comparator.toml`), and the preamplifier's `pre_ac` and `pre_noise` read the supply from its source instead of from an operating point of their own. Before these changes the CI machine's run of commit 7868ca6 took 83 min 17 s and failed: `cmp_decide` of the comparator at tt had not finished after signoff's 30 minutes. The runs below are clean clones with an empty HOME; the 4-core run is pinned with `taskset -c 0-3`.
+The comparator's sign-off solves with KLU, four times as fast as Sparse on its extracted netlist (the comparison is in `signoff/comparator.toml`), and the preamplifier's `pre_ac` and `pre_noise` read the supply from its source instead of from an operating point of their own. Before these changes the CI machine's run of commit 7868ca6 took 83 min 17 s and failed: `cmp_decide` of the comparator at tt had not finished after signoff's 30 minutes. The runs below are clean clones with an empty HOME; the 4-core run is pinned with `taskset -c 0-3`, with the other 4 cores mostly idle. Every one passed. On 8 cores CI ends in 39 min 16 s, within the 60-minute budget; on 4 cores it takes 73 min 12 s, over it, because the whole run needs about 16,500 s of processor time (16,761 s on 8 cores, 16,543 s on 4).
 
-| stage | 8 cores (666fdc7) | 4 cores (666fdc7), not timed | 8 cores (5d40a4f, with the extra operating points) |
+| stage | 8 cores (666fdc7) | 4 cores (666fdc7) | 8 cores (5d40a4f, with the extra operating points) |
 |---|---|---|---|
-| `make comparator` and `make preamp` side by side, with the virtual environment | 8 min 0 s | not run | 10 min 27 s |
-| `make inspect`, with every cell drawn | 59 s | not run | 1 min 16 s |
-| `make test` (884 passed, 5 listed misses), beside the comparator's and the preamplifier's sign-off | 15 min 30 s | not run | 19 min 38 s |
-| `make tables` | 2 min 58 s | not run | 3 min 58 s |
-| the op-amp's sign-off and the end of the other two | 11 min 46 s | not run | 21 min 7 s |
-| whole run, every block ending in SIGNOFF PASS | 39 min 16 s | not run | 56 min 29 s |
+| `make comparator` and `make preamp` side by side, with the virtual environment | 8 min 0 s | 12 min 54 s | 10 min 27 s |
+| `make inspect`, with every cell drawn | 59 s | 1 min 20 s | 1 min 16 s |
+| `make test` (884 passed, 5 listed misses), beside the comparator's and the preamplifier's sign-off | 15 min 30 s | 25 min 31 s | 19 min 38 s |
+| `make tables` | 2 min 58 s | 6 min 0 s | 3 min 58 s |
+| the op-amp's sign-off and the end of the other two | 11 min 46 s | 27 min 24 s | 21 min 7 s |
+| whole run, every block ending in SIGNOFF PASS | 39 min 16 s | 73 min 12 s | 56 min 29 s |
 
 The 2-core run of commit f1a43b6 passed in 38 min 12 s, with the comparator signed off on its schematic and the first revision of the op-amp. CI has not been timed on 2 cores since the comparator moved to its extracted netlist and the op-amp gained its settling and phase-margin rows.
 
