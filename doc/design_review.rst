@@ -702,8 +702,8 @@ One reviewer read only the requirements, the plan, the limits file and a descrip
    * - 102
      - (4) The range bench judges the DC gain alone. At ss -40 C it puts the top of the input range at 0.96 V, where the unity-gain frequency has fallen to 4.5 kHz, and the 200 kHz row already fails from 0.74 V. The output swing's 1.7 V had 53.9 deg at ``ff_cold`` (before fault 99 was mended).
      - Medium
-     - Open. The bench keeps the definition of the issue that asked for it, and the datasheet states it. A range where gain, bandwidth and phase margin all hold needs an AC sweep at every point.
-     - ``make ranges``.
+     - Open. The bench keeps the definition of the issue that asked for it. The datasheet's Ranges paragraph says that its edges hold the DC gain row alone and gives the 0.74 V. A range where gain, bandwidth and phase margin all hold needs an AC sweep at every point.
+     - ``make ranges``; the paragraph in ``tests/test_datasheet.py``.
    * - 103
      - (5) The rejection bound assumes that the return node's shares are the same at the test frequency as at the crossover. A high-pass Miller path (Cc to a node that couples to ``out`` through about 9 pF and returns to ``vss`` through an ideal 536 kOhm) met 77.6 dB of ``psrr_vss`` at ``ss_hot`` at 1.60 uA, with 56.9 deg of phase margin and a 0.1% settling time of 20 to 27 us.
      - Medium

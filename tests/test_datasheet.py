@@ -145,6 +145,10 @@ def test_opamp_sheet_ranges_table(tmp_path):
     print(section)
     assert "at or above 70 dB, the limit of the DC gain row" in section
     assert "`signoff sim signoff/opamp_ranges.toml ranges` (`make ranges`)" in section
+    assert ("These edges hold the DC gain row alone. Toward the upper input edge the tail device leaves saturation "
+            "and the unity-gain frequency falls far below the 200 kHz of the unity-gain bandwidth row (under 200 kHz "
+            "from 0.74 V at ss_cold, row 102 of the design review), so the other rows hold only near the 0.5 V "
+            "common mode.") in section
     rows = _table(text, "Ranges")
     assert [row[0] for row in rows] == list(datasheet.RANGE_CORNERS)
     assert rows[0] == ["tt", "0.000", "1.131", "0.106", "1.716"]
@@ -156,6 +160,26 @@ def test_ranges_threshold_follows_the_limits(tmp_path):
     limits.write_text(OPAMP_LIMITS.read_text().replace("min = 70.0\nunit = \"dB\"", "min = 75.0\nunit = \"dB\"", 1))
     section = _opamp_sheet(tmp_path, limits=limits).read_text().split("## Ranges\n", 1)[1]
     assert "at or above 75 dB, the limit of the DC gain row" in section
+
+
+def test_ranges_bandwidth_follows_the_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(OPAMP_LIMITS.read_text().replace("min = 200.0\nunit = \"kHz\"", "min = 250.0\nunit = \"kHz\"", 1))
+    section = _opamp_sheet(tmp_path, limits=limits).read_text().split("## Ranges\n", 1)[1]
+    assert "far below the 250 kHz of the unity-gain bandwidth row (under 200 kHz from 0.74 V" in section
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: re.sub(r'\[\[spec\]\]\nname = "unity_gain_bandwidth"\n[^\[]*', "", text, count=1),
+    lambda text: text.replace("min = 200.0\nunit = \"kHz\"", "max = 200.0\nunit = \"kHz\"", 1),
+])
+def test_ranges_without_the_bandwidth_row_s_min_fail(tmp_path, change):
+    limits = tmp_path / "limits.toml"
+    text = OPAMP_LIMITS.read_text()
+    assert change(text) != text
+    limits.write_text(change(text))
+    with pytest.raises(datasheet.DatasheetError, match="the ranges need the unity_gain_bandwidth row's min"):
+        _opamp_sheet(tmp_path, limits=limits)
 
 
 def test_ranges_file_missing_fails_naming_it(tmp_path, monkeypatch):

@@ -110,6 +110,11 @@ RANGES = {"opamp": "build/signoff/opamp_ranges/spec/values.csv"}
 RANGE_CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
 RANGE_ROWS = ("icmr_low", "icmr_high", "swing_low", "swing_high")
 
+# The lowest input common mode at which the follower's unity-gain frequency
+# is under 200 kHz, at ss_cold, from row 102 of the design review (the review
+# of commit cfaa7a7); make ranges does not measure it
+BANDWIDTH_EDGE = {"input": 0.74, "corner": "ss_cold", "khz": 200.0, "source": "row 102 of the design review"}
+
 
 def range_rows(path, corners=RANGE_CORNERS):
     """{corner: (icmr_low, icmr_high, swing_low, swing_high)} in V from the values.csv of make ranges."""
@@ -149,13 +154,21 @@ def _ranges(path, table):
     gain = next((row for row in table if row["name"] == "dc_gain"), None)
     if gain is None or gain["bound"] != "min":
         raise DatasheetError("the ranges need the dc_gain row's min, which the limits do not give")
+    bandwidth = next((row for row in table if row["name"] == "unity_gain_bandwidth"), None)
+    if bandwidth is None or bandwidth["bound"] != "min":
+        raise DatasheetError("the ranges need the unity_gain_bandwidth row's min, which the limits do not give")
+    edge = BANDWIDTH_EDGE
     rows = range_rows(path)
     lines = ["", "## Ranges", "",
              f"Each range is where the follower's loop gain at 1 Hz is at or above {_number(gain['limit'])} "
              f"{gain['unit']}, the limit of the DC gain row: the input common mode with the output held at 0.9 V, "
-             "and the output with the inputs at 0.5 V. Figures come from `signoff sim signoff/opamp_ranges.toml "
-             "ranges` (`make ranges`) on the netlist extracted from the layout. An edge at 0 V or 1.8 V is the "
-             "rail, which the sweep reaches with the gain still above the limit.", "",
+             "and the output with the inputs at 0.5 V. These edges hold the DC gain row alone. Toward the upper "
+             "input edge the tail device leaves saturation and the unity-gain frequency falls far below the "
+             f"{_number(bandwidth['limit'])} {bandwidth['unit']} of the unity-gain bandwidth row (under "
+             f"{_number(edge['khz'])} kHz from {edge['input']:g} V at {edge['corner']}, {edge['source']}), so the "
+             "other rows hold only near the 0.5 V common mode. Figures come from `signoff sim "
+             "signoff/opamp_ranges.toml ranges` (`make ranges`) on the netlist extracted from the layout. An edge "
+             "at 0 V or 1.8 V is the rail, which the sweep reaches with the gain still above the limit.", "",
              "| corner | input low (V) | input high (V) | output low (V) | output high (V) |",
              "|---|---|---|---|---|"]
     lines += ["| " + " | ".join([corner, *(f"{value:.3f}" for value in edges)]) + " |"
