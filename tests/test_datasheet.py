@@ -146,7 +146,7 @@ def test_opamp_sheet_ranges_table(tmp_path):
     assert "at or above 70 dB, the limit of the DC gain row" in section
     assert "`signoff sim signoff/opamp_ranges.toml ranges` (`make ranges`)" in section
     assert ("These edges hold the DC gain row alone. Toward the upper input edge the tail device leaves saturation "
-            "and the unity-gain frequency falls far below the 200 kHz of the unity-gain bandwidth row (under 200 kHz "
+            "and the unity-gain frequency falls far below the 200 kHz of the unity-gain bandwidth row (below it "
             "from 0.74 V at ss_cold, row 102 of the design review), so the other rows hold only near the 0.5 V "
             "common mode.") in section
     rows = _table(text, "Ranges")
@@ -166,7 +166,7 @@ def test_ranges_bandwidth_follows_the_limits(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(OPAMP_LIMITS.read_text().replace("min = 200.0\nunit = \"kHz\"", "min = 250.0\nunit = \"kHz\"", 1))
     section = _opamp_sheet(tmp_path, limits=limits).read_text().split("## Ranges\n", 1)[1]
-    assert "far below the 250 kHz of the unity-gain bandwidth row (under 200 kHz from 0.74 V" in section
+    assert "far below the 250 kHz of the unity-gain bandwidth row (below it from 0.74 V" in section
 
 
 @pytest.mark.parametrize("change", [

@@ -110,11 +110,6 @@ RANGES = {"opamp": "build/signoff/opamp_ranges/spec/values.csv"}
 RANGE_CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
 RANGE_ROWS = ("icmr_low", "icmr_high", "swing_low", "swing_high")
 
-# The lowest input common mode at which the follower's unity-gain frequency
-# is under 200 kHz, at ss_cold, from row 102 of the design review (the review
-# of commit cfaa7a7); make ranges does not measure it
-BANDWIDTH_EDGE = {"input": 0.74, "corner": "ss_cold", "khz": 200.0, "source": "row 102 of the design review"}
-
 
 def range_rows(path, corners=RANGE_CORNERS):
     """{corner: (icmr_low, icmr_high, swing_low, swing_high)} in V from the values.csv of make ranges."""
@@ -149,26 +144,29 @@ def range_rows(path, corners=RANGE_CORNERS):
     return table
 
 
+def _min_row(table, name):
+    """The specification row that the Ranges section names, which must be a min row."""
+    row = next((row for row in table if row["name"] == name), None)
+    if row is None or row["bound"] != "min":
+        raise DatasheetError(f"the ranges need the {name} row's min, which the limits do not give")
+    return row
+
+
 def _ranges(path, table):
     """Lines of the op-amp's Ranges section."""
-    gain = next((row for row in table if row["name"] == "dc_gain"), None)
-    if gain is None or gain["bound"] != "min":
-        raise DatasheetError("the ranges need the dc_gain row's min, which the limits do not give")
-    bandwidth = next((row for row in table if row["name"] == "unity_gain_bandwidth"), None)
-    if bandwidth is None or bandwidth["bound"] != "min":
-        raise DatasheetError("the ranges need the unity_gain_bandwidth row's min, which the limits do not give")
-    edge = BANDWIDTH_EDGE
+    gain, bandwidth = _min_row(table, "dc_gain"), _min_row(table, "unity_gain_bandwidth")
     rows = range_rows(path)
     lines = ["", "## Ranges", "",
              f"Each range is where the follower's loop gain at 1 Hz is at or above {_number(gain['limit'])} "
              f"{gain['unit']}, the limit of the DC gain row: the input common mode with the output held at 0.9 V, "
              "and the output with the inputs at 0.5 V. These edges hold the DC gain row alone. Toward the upper "
              "input edge the tail device leaves saturation and the unity-gain frequency falls far below the "
-             f"{_number(bandwidth['limit'])} {bandwidth['unit']} of the unity-gain bandwidth row (under "
-             f"{_number(edge['khz'])} kHz from {edge['input']:g} V at {edge['corner']}, {edge['source']}), so the "
-             "other rows hold only near the 0.5 V common mode. Figures come from `signoff sim "
-             "signoff/opamp_ranges.toml ranges` (`make ranges`) on the netlist extracted from the layout. An edge "
-             "at 0 V or 1.8 V is the rail, which the sweep reaches with the gain still above the limit.", "",
+             f"{_number(bandwidth['limit'])} {bandwidth['unit']} of the unity-gain bandwidth row (below it "
+             # from the review of commit cfaa7a7; make ranges does not measure it
+             "from 0.74 V at ss_cold, row 102 of the design review), so the other rows hold only near the 0.5 V "
+             "common mode. Figures come from `signoff sim signoff/opamp_ranges.toml ranges` (`make ranges`) on the "
+             "netlist extracted from the layout. An edge at 0 V or 1.8 V is the rail, which the sweep reaches with "
+             "the gain still above the limit.", "",
              "| corner | input low (V) | input high (V) | output low (V) | output high (V) |",
              "|---|---|---|---|---|"]
     lines += ["| " + " | ".join([corner, *(f"{value:.3f}" for value in edges)]) + " |"

@@ -36,7 +36,7 @@ Figures come from `signoff run signoff/opamp.toml` at commit cfaa7a7 on 2026-12-
 
 ## Ranges
 
-Each range is where the follower's loop gain at 1 Hz is at or above 70 dB, the limit of the DC gain row: the input common mode with the output held at 0.9 V, and the output with the inputs at 0.5 V. These edges hold the DC gain row alone. Toward the upper input edge the tail device leaves saturation and the unity-gain frequency falls far below the 200 kHz of the unity-gain bandwidth row (under 200 kHz from 0.74 V at ss_cold, row 102 of the design review), so the other rows hold only near the 0.5 V common mode. Figures come from `signoff sim signoff/opamp_ranges.toml ranges` (`make ranges`) on the netlist extracted from the layout. An edge at 0 V or 1.8 V is the rail, which the sweep reaches with the gain still above the limit.
+Each range is where the follower's loop gain at 1 Hz is at or above 70 dB, the limit of the DC gain row: the input common mode with the output held at 0.9 V, and the output with the inputs at 0.5 V. These edges hold the DC gain row alone. Toward the upper input edge the tail device leaves saturation and the unity-gain frequency falls far below the 200 kHz of the unity-gain bandwidth row (below it from 0.74 V at ss_cold, row 102 of the design review), so the other rows hold only near the 0.5 V common mode. Figures come from `signoff sim signoff/opamp_ranges.toml ranges` (`make ranges`) on the netlist extracted from the layout. An edge at 0 V or 1.8 V is the rail, which the sweep reaches with the gain still above the limit.
 
 | corner | input low (V) | input high (V) | output low (V) | output high (V) |
 |---|---|---|---|---|
